@@ -1,0 +1,32 @@
+# surfbaseband
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
+
+.PHONY: all build lock test pytest signoff pending clean
+
+all: build
+
+build:
+	$(PYTHON) -m surfbaseband.build --out build
+
+# copy the locked specification in; the copies are committed
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+test: build
+	$(PYTHON) -m pytest -v
+	$(SIGNOFF) run signoff/primitives.toml
+	$(SIGNOFF) run signoff/surfbaseband.toml
+	@$(MAKE) --no-print-directory pending
+
+pytest:
+	$(PYTHON) -m pytest -v
+
+pending:
+	@echo "open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
+
+clean:
+	rm -rf build
