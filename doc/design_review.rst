@@ -7,10 +7,11 @@ seven ways in which that plan would fail, and the architecture carries the fix f
 table below keeps every finding with its fix and with what covers it in the project.
 
 At present only the primitive library's first cells are built. guard_ring and switch_quad (which
-is drawn from mos) pass DRC and LVS in signoff. No sizing code, block netlist, testbench (ac,
-conv, noise, idd, startup or iip3) or temperature study exists yet, so none of the findings is
-covered by a test today. Each row names the step of the architecture's Order of work in which its
-cover is planned.
+is drawn from mos) pass DRC, LVS and their on-resistance rows in signoff. No sizing code, block
+netlist, testbench of the block (ac, conv, noise, idd, startup or iip3) or temperature filter
+exists yet, so no finding about the block is covered by a test today. Each row names the step of
+the architecture's Order of work in which its cover is planned, and signoff/pending lists every
+part that is still missing.
 
 Findings
 --------
@@ -91,55 +92,133 @@ Findings
        crossings run outside CI. A conv run on the extracted block may take at most 60 s on one
        core, and startup runs 6.5 us. The IIP3 level check is a pytest on the schematic,
        rf_unit_half_width is caught at tt, and the top-level layout is split over several issues.
-     - Partly covered. The closing note of each issue gives the CI time and signoff's seconds
-       per check, and signoff already reports those seconds for the primitives' DRC and LVS.
-       The CI script itself is not written yet, and the conv budget is first measured in step 4.
+     - Partly covered. .ci/run runs pytest and both signoff configurations and prints the
+       elapsed time, and the closing note of each issue gives the CI time and signoff's seconds
+       per check. The conv budget is first measured in step 4.
 
 Second review of the plan
 -------------------------
 
-A second pass over the architecture found five more cases. They were found by reading only, and
-none of them has been simulated yet. The figures in case 1 are calculated from the card's
-coefficient.
+A second reading of the plan found five more cases. Each was then checked with the shortest run
+that shows it, or by reading signoff's own code, and the result is in the Check column. Where a
+case concerns a part that is not built yet, its rule is written into the block's description (the
+block guide in the doc folder) and the case stands in signoff/pending as ``unbuilt:case:NAME``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 34 40 22
+   :widths: 4 26 26 24 20
 
    * - #
      - Failing case
+     - Check
      - Rule
      - Status
-   * - 1
-     - ngspice 45 drops the -2.5e-3/K of res_xhigh_po, so at ff_hot the bias reference current
-       on silicon is about 910 uA (V/R reference) or 1070 uA (constant-gm) where simulation
-       reads 780 uA. The limit is 800 uA.
-     - The temperature study scales every res_xhigh_po (the bias resistor and R_in as well as
-       Rf) by the card's coefficient. Supply current, startup, gain and bandwidth must hold
-       there.
-     - Not built yet (bias is step 6).
-   * - 2
-     - The trim search picks a new code at each temperature, but a die keeps one code.
-     - The code is the one nearest 0.99 MHz at 27 C. It is kept for the same die at -40 and
-       85 C with the card's coefficient applied, and the case fails if the bandwidth leaves
-       0.7 to 1.4 MHz.
-     - Not built yet (ac testbench in step 4).
-   * - 3
-     - Nothing checks the sign of Q against I, so swapped LO or output pins would pass.
-     - BBxP - BBxN follows the sign of RFP - RFN while LOxP is high (x is I or Q). The conv
-       testbench fails unless Q leads I by about 90 degrees with the RF tone at 915.2 MHz.
-     - Not built yet (conv testbench in step 4).
-   * - 4
-     - The startup final value is the mean of 6.0 to 6.5 us, which can hide a slow tail.
-     - Final values come from a second run started from the enabled, settled operating point,
-       with the same stimuli and trim code.
-     - Not built yet (startup testbench in step 6).
-   * - 5
-     - The mismatch row alone is 40 samples at 5 corners, or 200 conv runs. At 60 s each on
-       2 cores that is 100 minutes of CI.
-     - The conv budget is about 12 s per run (for example by fitting DC plus a 200 kHz sine to a
-       shorter settled record), so that 200 runs take 20 minutes. If signoff allows it, the row
-       can instead run its samples at fewer corners.
-     - Not built yet (mismatch in step 9).
+   * - 8
+     - ngspice drops the -2.5e-3/K of res_xhigh_po, so at ff_hot a bias reference that reads
+       780 uA in simulation draws about 910 uA (V/R) or 1070 uA (constant gm) on silicon,
+       against the 800 uA limit. The resistor is 0.87 of its simulated value at 85 C with low R.
+     - Holds. One sky130_fd_pr__res_xhigh_po_0p35 unit of L = 20 um gave 147.29 kohm at -40 C,
+       147.29 kohm at 27 C and 147.28 kohm at 85 C at tt (``ngspice -b`` on the deck
+       tests/cases/xhigh_po_tempco.sp).
+     - A netlist filter scales the length of every res_xhigh_po instance, the bias resistor and
+       R_in included, by the card's f(T). The rows supply_current_tempco, startup_tempco,
+       gain_tempco and bandwidth_tempco judge the filtered extracted netlist with the
+       specification's limits, and the bias is sized from the filtered ratio.
+     - Not built yet. The four rows are written in signoff/surfbaseband.toml and pending;
+       ``unbuilt:case:bias_tempco`` and the filter's benches are listed.
+   * - 9
+     - Each bench searched its own trim code at its own temperature, but a die keeps one code.
+       A die trimmed to 0.75 MHz at 27 C falls to 0.64 MHz at -40 C, and the bench at -40 C hid
+       that by picking less Cf.
+     - Holds by calculation: with the card's coefficient at 2300 ohm/sq, Rf at -40 C is 1.188
+       times its 27 C value, and 0.75 / 1.188 = 0.63 MHz.
+     - The code is the one whose bandwidth lies nearest 0.99 MHz at 27 C with the corner's
+       process, R and C, found by an .ac search at 27 C and kept at the corner's temperature. The
+       code must give 0.83 to 1.22 MHz at 27 C.
+     - Not built yet (trim search and ac bench, step 4); ``unbuilt:case:trim_per_die`` is
+       listed.
+   * - 10
+     - No row checks the sign of Q against I, so a swapped LO or output pair inverts the
+       spectrum while every magnitude row and LVS pass.
+     - Holds by reading: every locked row is a magnitude, and LVS compares the layout with a
+       netlist written from the same description.
+     - BBxP - BBxN has the sign of RFP - RFN while LOxP is high. The project row iq_phase
+       requires Q to lead I by 85 to 95 degrees for a tone 200 kHz above the LO, at every
+       corner.
+     - Not built yet (conv bench, step 4). The row iq_phase is written and pending, and
+       ``unbuilt:case:q_sign`` (a test with the Q outputs swapped) is listed.
+   * - 11
+     - The start-up final value was the mean from 6.0 to 6.5 us. A tail that is 4 % off at
+       5.2 us and decays with 5 us is still 3.2 % off there, so the bench reads 0.8 % and passes
+       while the output needs about 11.9 us after EN.
+     - Holds by calculation: 4 % x exp(-0.8 / 5) = 3.4 % and 4 % x exp(-1.3 / 5) = 3.1 %, and
+       the 1 % crossing lies 5 ln 4 = 6.9 us after 5.2 us.
+     - The final values come from a reference run with EN high from the start and the same
+       stimuli and trim code. Both runs are averaged over one LO period at each point.
+     - Not built yet (startup bench, step 6); ``unbuilt:case:startup_final`` (a test on a
+       synthetic slow tail) is listed.
+   * - 12
+     - The mismatch row was said to need 40 samples at each of five corners, 200 conv runs and
+       about 100 minutes on 2 cores.
+     - Wrong in its count. signoff runs a row's samples at the typical corner alone when the row
+       names no corners (its spec check picks the corner whose process, R and C are typical).
+       The budget concern stands, because 40 conv transients on the extracted block would still
+       take far more than the hour.
+     - The locked row now uses the static two-state .ac at 200 kHz (mismatch.iq_gain_db), and
+       the conv transient judges the systematic mismatch at every corner.
+     - Already handled by the locked specification. The mismatch bench is not built yet
+       (step 4) and is listed as ``unbuilt:bench:mismatch``.
 
-Note that the repository has no signoff/pending yet, so none of these cases is listed there.
+Later reviews of the plan
+-------------------------
+
+The plan carries nine more findings (numbers 13 to 21 of its review), each with its fix. None of
+them is covered yet, because every one concerns a part of the block that is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 44 12 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Planned cover
+   * - 13
+     - A conv transient on a transistor-level stand-in costs about 234 s per simulated us, so 40
+       conv samples cannot fit the hour.
+     - high
+     - Stand-in timing in the sizing step (step 4), ``make crosscheck`` (step 8).
+   * - 14
+     - A ``_tempco`` bench that searches its trim code on the netlist filtered for the corner's
+       temperature hides the drift.
+     - medium
+     - A test that forces f = 1.2 and expects the same code and 1/1.2 of the bandwidth (step 4).
+   * - 15
+     - The temperature factors used 2000 ohm/sq at corners that use 2300 or 1700 ohm/sq.
+     - low
+     - Filter tests at 1700, 2000 and 2300 ohm/sq (step 4).
+   * - 16
+     - The single-pole 200 MHz OTA stand-in gave 0.875 MHz, 12.6 % below the hand pole.
+     - high
+     - The hand-bandwidth acceptance test and the sizing report's loop gain (step 4).
+   * - 17
+     - The kit's res_xhigh_po body has no thermal noise in .noise.
+     - high
+     - A test expecting 12.9 nV/rtHz within 2 % from one 10 kohm unit (step 4).
+   * - 18
+     - One short R_in unit gives about 0.8 dB of 3 sigma I/Q gain difference.
+     - high
+     - The sizing test of the mismatch budget (step 4) and the iq_mismatch_3sigma row (step 9).
+   * - 19
+     - The CI budget undercounted the transients.
+     - high
+     - The CI time in each closing note and the sizing step's timing (step 4).
+   * - 20
+     - A small input pair leaves the feedback factor near 0.9, so the loop crosses over near
+       the full GBW.
+     - high
+     - The sizing report's phase margin at ss_cold with the extracted load (step 5).
+   * - 21
+     - A start-up short form held to 5 us lets a block that needs 5.2 us at 915 MHz pass.
+     - medium
+     - The startup_short row (written, pending) and ``make crosscheck`` (step 8).

@@ -1,0 +1,53 @@
+# iq_mixer_tia
+
+iq_mixer_tia is the quadrature passive mixer with transimpedance baseband of a duty-cycled 902 to
+928 MHz direct-conversion receiver, after *A 900 MHz CMOS RF Direct Conversion Receiver Front-end
+with 3-dB NF and 30-KHz 1/f Noise Corner* (section III.B for the mixer, section III.C for the
+baseband amplifier). The RF input feeds two double-balanced switch quads, one on the I phase of
+the LO and one on the Q phase. Each quad drives its own fully differential amplifier with Rf and
+Cf in feedback, which sets a pole near 1 MHz. A bias block with an enable input supplies every
+current and the levels VCM and VG. The block is not drawn yet; this guide states what it must do,
+and the primitives it will be built from are signed off in the primitive library.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| VDD | supply | 1.2 V (1.14 V to 1.26 V) |
+| VSS | supply | ground, which also ties the substrate |
+| EN | input | high for on; low turns every current path off |
+| RFP, RFN | input | RF input, AC-coupled by the driving stage, DC level VCM set through the switches |
+| LOIP, LOIN, LOQP, LOQN | input | LO square wave, 0 to VDD, 50 % duty, I leading Q by 90 degrees, AC-coupled by the driver, DC level VG set inside |
+| TRIM0, TRIM1, TRIM2 | input | static bandwidth trim code, chosen once per die at 27 C |
+| BBIP, BBIN, BBQP, BBQN | output | baseband outputs, common mode VCM, 0.5 pF load per pin |
+
+BBIP - BBIN has the sign of RFP - RFN while LOIP is high, and BBQP - BBQN has it while LOQP is
+high. With I leading Q on the LO, a tone above the LO (915.2 MHz against 915 MHz) gives a Q output
+that leads I by 90 degrees, and a tone below the LO gives one that lags. The conv testbench holds
+the block to this with the project row iq_phase (85 to 95 degrees at every corner), because a
+swapped LO or output pair inverts the spectrum and leaves every magnitude row unchanged.
+
+## Trim
+
+The trim code belongs to the die. At test you choose the code whose bandwidth lies nearest
+0.99 MHz at 27 C, and the die keeps that code at every temperature. The chosen code must give
+0.83 to 1.22 MHz at 27 C, so that the card's temperature coefficient of res_xhigh_po (the resistor
+is 1.188 times its 27 C value at -40 C with high R, and 0.875 times at 85 C with low R) keeps the
+bandwidth inside 0.7 to 1.4 MHz. Every testbench that needs a code searches it at 27 C with the
+corner's process, R and C, and then measures at the corner's temperature with that code.
+
+## Temperature coefficient of the resistors
+
+ngspice 45 does not apply the card's temperature coefficient to the res_xhigh_po body: one unit of
+L = 20 um measures 147.29 kohm at -40, 27 and 85 C (pytest test_kit_hazards). The coefficient
+moves every res_xhigh_po in the block, the bias reference and R_in as well as Rf. The rows whose
+figures it moves (bandwidth_tempco, supply_current_tempco, startup_tempco and gain_tempco) are
+therefore judged on the extracted netlist with every res_xhigh_po length scaled by the card's
+f(T), and the bias current is sized with the coefficient applied.
+
+## Start-up
+
+Start-up is timed from EN rising to both baseband outputs within 1 % of their final values. The
+final values come from a reference run with the same stimuli and trim code in which EN is high
+from the start. They are never taken from the tail of the start-up run itself, because a slow
+tail would then hide inside its own final value.
