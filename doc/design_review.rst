@@ -99,11 +99,11 @@ Findings
 Second review of the plan
 -------------------------
 
-A second reading of the plan found five more cases, numbered 8 to 12 here and 1 to 5 in the
-review itself. Each was then checked with the shortest run
-that shows it, or by reading signoff's own code, and the result is in the Check column. Where a
-case concerns a part that is not built yet, its rule is written into the block's description (the
-block guide in the doc folder) and the case stands in signoff/pending as ``unbuilt:case:NAME``.
+A second reading of the plan found five more cases, numbered 8 to 12 here and 1 to 5 in the review
+itself. Each was then checked with the shortest run that shows it, or by reading signoff's own
+code, and the result is in the Check column. Where a case concerns a part that is not built yet,
+its rule is written into the block's description (the block guide in the doc folder) and the case
+stands in signoff/pending as ``unbuilt:case:NAME``.
 
 .. list-table::
    :header-rows: 1
