@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all build lock test pytest signoff pending clean
+.PHONY: all build lock test pytest pending clean check-centroid
 
 all: build
 
@@ -27,6 +27,12 @@ pytest:
 pending:
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
+
+
+
+# rebuild first, so that a changed primitive is judged and not its old GDS
+check-centroid: build
+	$(PYTHON) -m surfbaseband.checks.centroid
 
 clean:
 	rm -rf build
