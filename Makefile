@@ -28,8 +28,6 @@ pending:
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 
-
-
 # rebuild first, so that a changed primitive is judged and not its old GDS
 check-centroid: build
 	$(PYTHON) -m surfbaseband.checks.centroid
