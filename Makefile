@@ -17,6 +17,7 @@ lock:
 
 test: build
 	$(PYTHON) -m pytest -v
+	$(PYTHON) -m surfbaseband.checks.centroid
 	$(SIGNOFF) run signoff/primitives.toml
 	$(SIGNOFF) run signoff/surfbaseband.toml
 	@$(MAKE) --no-print-directory pending
