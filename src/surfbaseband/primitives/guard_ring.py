@@ -65,17 +65,20 @@ def draw_ring(cell, hole, net, kind="ptap"):
     return outer
 
 
-def guard_ring(w=1.0, l=0.15, kind="ptap", name=None, kit=tech.KIT):
+def guard_ring(w=1.0, l=None, kind="ptap", name=None, kit=tech.KIT):
     """A guard ring around one transistor unit, the ring's own test cell.
 
     A ring alone holds no device for LVS to match, so the cell guards a single nfet_01v8_lvt
-    (ptap ring to VSS) or pfet_01v8_lvt (ntap ring in nwell to VDD).
+    (ptap ring to VSS) or pfet_01v8_lvt (ntap ring in nwell to VDD). The length defaults to
+    the device's least.
     """
     tech.check_kit(kit)
     if kind not in ("ptap", "ntap"):
         raise CellError(f"unknown tap kind '{kind}'")
     device = "nfet_01v8_lvt" if kind == "ptap" else "pfet_01v8_lvt"
     supply = "VSS" if kind == "ptap" else "VDD"
+    if l is None:
+        l = tech.model(device)[2]
     name = name or f"guard_ring_{kind}_w{w:g}".replace(".", "p")
     unit = mos(device, w, l, 1, name=f"{name}_unit")
     cell = Cell(name, ["D", "G", "S", supply])

@@ -8,6 +8,9 @@ from surfbaseband.tech.sky130 import nm
 
 PORTS = ["D", "G", "S", "B"]
 
+# Magic's full rules only; the KLayout deck has no such check
+POLY_LICON_PDIFF_SPACING = 0.235  # licon.9 + psdm.5a
+
 
 def contact_row(start, stop, size, spacing):
     """Centres of as many cuts of one size as fit between start and stop, centred."""
@@ -24,7 +27,8 @@ def mos(kind="nfet_01v8_lvt", w=1.0, l=0.15, nf=1, name=None, kit=tech.KIT):
     """One transistor of nf fingers, gates joined on a met1 bar above the diffusion.
 
     Source and drain columns alternate from the left, starting with the source. The bulk is
-    a port only: the guard ring around the unit ties it.
+    a port only: the guard ring around the unit ties it. A pfet sits in its own nwell, which
+    the ntap ring around it joins.
     """
     tech.check_kit(kit)
     model, least_w, least_l = tech.model(kind)
@@ -78,6 +82,8 @@ def mos(kind="nfet_01v8_lvt", w=1.0, l=0.15, nf=1, name=None, kit=tech.KIT):
     gate_m1_half = via1 // 2 + nm(tech.MET1_VIA1_ENCLOSURE)
     gate_y = m1_top + nm(tech.MET1_SPACING) + gate_m1_half
     gate_y = max(gate_y, wf + nm(tech.POLY_LICON_DIFF_SPACING) + licon // 2)
+    if kind.startswith("pfet"):
+        gate_y = max(gate_y, wf + nm(POLY_LICON_PDIFF_SPACING) + licon // 2)
     gate_y = tech.snap(gate_y)
     poly_half = licon // 2 + nm(tech.POLY_LICON_ENCLOSURE)
     gates = [end + index * column_pitch for index in range(nf)]
@@ -119,8 +125,22 @@ def mos(kind="nfet_01v8_lvt", w=1.0, l=0.15, nf=1, name=None, kit=tech.KIT):
         cell.box(tech.NSDM, -sdm, -sdm, diff_right + sdm, wf + sdm)
     else:
         cell.box(tech.PSDM, -sdm, -sdm, diff_right + sdm, wf + sdm)
+        well_box(cell, kdb.Box(0, 0, diff_right, wf))
     if "lvt" in kind:
         lvtn = nm(tech.LVTN_GATE_ENCLOSURE)
         cell.box(tech.LVTN, -lvtn, -lvtn, diff_right + lvtn, wf + lvtn)
     cell.diff = kdb.Box(0, 0, diff_right, wf)
     return cell
+
+
+def well_box(cell, diff):
+    """Draw the nwell around a pdiff box, at least as wide as the rule allows."""
+    enclosure, least = nm(tech.NWELL_PDIFF_ENCLOSURE), nm(tech.NWELL_WIDTH)
+    well = diff.enlarged(enclosure, enclosure)
+    grow_x = max(0, least - well.width())
+    grow_y = max(0, least - well.height())
+    left = well.left - tech.snap(grow_x // 2)
+    bottom = well.bottom - tech.snap(grow_y // 2)
+    right = max(well.right, left + least)
+    top = max(well.top, bottom + least)
+    return cell.box(tech.NWELL, left, bottom, right, top)
