@@ -9,6 +9,9 @@ NMOS, PMOS = "nfet_01v8_lvt", "pfet_01v8_lvt"
 
 CELLS = {
     "guard_ring_ptap_w1": lambda: guard_ring(1.0, kind="ptap"),
+    "guard_ring_ptap_w2": lambda: guard_ring(2.0, kind="ptap"),
+    "guard_ring_ptap_w5": lambda: guard_ring(5.0, kind="ptap"),
+    "guard_ring_ptap_w10": lambda: guard_ring(10.0, kind="ptap"),
     "switch_quad_w10": lambda: switch_quad(10.0),
     "switch_quad_w24": lambda: switch_quad(24.0, nf=4),
     "guard_ring_ntap_w1": lambda: guard_ring(1.0, kind="ntap"),
