@@ -157,3 +157,13 @@ def test_garbled_quad_width_stops():
         switch_quad(w=-10)
     with pytest.raises((CellError, TechError), match="below 0.42"):
         switch_quad(w=0.8)
+
+
+# listed miss: below about 8 um per switch the routed quad leaves too few free tracks beside
+# its units, and the router stops on BBP or BBN
+@pytest.mark.xfail(strict=True, raises=CellError,
+                   reason="router cannot complete BBP or BBN in quads below about 8 um per switch")
+@pytest.mark.parametrize("width", [4.0, 5.0, 6.0])
+def test_small_quad_routes(width):
+    cell = switch_quad(width, nf=2)
+    print(f"switch_quad(w={width}) routed as {cell.name}")

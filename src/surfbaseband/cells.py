@@ -3,6 +3,7 @@
 from surfbaseband.primitives.diff_pair import diff_pair
 from surfbaseband.primitives.guard_ring import guard_ring
 from surfbaseband.primitives.mirror import mirror
+from surfbaseband.primitives.router_pair import router_pair
 from surfbaseband.primitives.switch_quad import switch_quad
 
 NMOS, PMOS = "nfet_01v8_lvt", "pfet_01v8_lvt"
@@ -13,7 +14,10 @@ CELLS = {
     "guard_ring_ptap_w5": lambda: guard_ring(5.0, kind="ptap"),
     "guard_ring_ptap_w10": lambda: guard_ring(10.0, kind="ptap"),
     "switch_quad_w10": lambda: switch_quad(10.0),
+    "switch_quad_w16": lambda: switch_quad(16.0, nf=2),
     "switch_quad_w24": lambda: switch_quad(24.0, nf=4),
+    "switch_quad_w40": lambda: switch_quad(40.0, nf=8),
+    "router_pair": router_pair,
     "guard_ring_ntap_w1": lambda: guard_ring(1.0, kind="ntap"),
     "guard_ring_ntap_w2": lambda: guard_ring(2.0, kind="ntap"),
     "guard_ring_ntap_w5": lambda: guard_ring(5.0, kind="ntap"),

@@ -1,0 +1,3 @@
+from surfbaseband.router.grid import Node, Route, Router, RouteError, Terminal
+
+__all__ = ["Node", "Route", "Router", "RouteError", "Terminal"]

@@ -40,7 +40,9 @@ signoff/pending, which CI prints.
 |---|---|
 | src/surfbaseband/tech | SKY130 layers and rule constants, each with the PDK's rule name |
 | src/surfbaseband/layout | the Cell description and its GDS and SPICE writers |
-| src/surfbaseband/primitives | mos, guard_ring and switch_quad |
+| src/surfbaseband/primitives | mos, guard_ring, switch_quad, diff_pair, mirror and the router's test cell |
+| src/surfbaseband/router | the grid router on met1 to met4 |
+| src/surfbaseband/checks | the centroid check |
 | benches | ngspice testbenches |
 | signoff | the two configurations, the locked limits and the list of open items |
 | tests | pytest files, with cases/ for inputs written here and faults/ for planted bugs |
@@ -50,10 +52,22 @@ signoff/pending, which CI prints.
 
 | cell | contents |
 |---|---|
-| guard_ring_ptap_w1 | a ptap ring to VSS around one 1 um nfet_01v8_lvt, the ring's own test cell |
-| switch_quad_w10 | four 10 um nfet_01v8_lvt switches at L = 0.15 um in cross-coupled common centroid |
-| switch_quad_w24 | the same with 24 um switches |
+| guard_ring_ptap_w1, _w2, _w5, _w10 | a ptap ring to VSS around one nfet_01v8_lvt of that width |
+| guard_ring_ntap_w1, _w2, _w5, _w10 | an ntap ring in nwell to VDD around one pfet_01v8_lvt |
+| switch_quad_w10, _w16, _w24, _w40 | four nfet_01v8_lvt switches at L = 0.15 um in cross-coupled common centroid, wired by the router |
+| diff_pair_n_*, diff_pair_p_* | two matched transistors in ABBA with end dummies, in their own ring |
+| mirror_n_*, mirror_p_* | a 1:N mirror with the output units split about the reference |
+| router_pair | two units in series, wired by the router, which signoff checks on its own |
 
-The switch quad's ports are RFP, RFN, LOP, LON, BBP, BBN and VSS, each labelled on met3 or met1.
-Switch A joins RFP to BBP and B joins RFN to BBN while LOP is high, and C joins RFP to BBN and D
-joins RFN to BBP while LON is high.
+The switch quad's ports are RFP, RFN, LOP, LON, BBP, BBN and VSS, labelled on met4 (VSS on the
+met1 ring). Switch A joins RFP to BBP and B joins RFN to BBN while LOP is high, and C joins RFP to
+BBN and D joins RFN to BBP while LON is high. A differential pair has the ports D1, D2, G1, G2, S
+and its ring (VSS for NMOS, the well B for PMOS, so that the well can be tied to the tail). A
+mirror has IN (reference drain and every gate), OUT, S and its ring (VSS or VDD).
+
+## Own checks
+
+| command | fails when |
+|---|---|
+| make check-centroid | a multi-unit device's centroid in a built GDS lies more than 5 nm from the common centroid of its cell |
+| make pytest | a description, the router or a check does not do what its tests expect |

@@ -19,20 +19,22 @@ field of 6.2e7 V/m) raises it to 0.0157 m2/Vs, and Cox is 8.32 mF/m2 for a 4.148
 threshold is taken as 0.45 V with the body 0.3 V below the source, so the overdrive is 0.70 V. The
 channel of a 10 um switch then has 141 ohm, and rdsw adds 11 ohm.
 
-| corner | hand estimate, 10 um | ron_w10 | ron_w24 | limit, 10 um / 24 um |
-|---|---|---|---|---|
-| tt | 151 ohm | 136.5 ohm | 56.6 ohm | 240 / 100 ohm |
-| ss_hot | 204 ohm | 198.0 ohm | 81.6 ohm | 240 / 100 ohm |
-| ff_cold | 100 ohm | 90.4 ohm | 37.6 ohm | 240 / 100 ohm |
+| corner | hand estimate, 10 um | ron_w10 | ron_w16 | ron_w24 | ron_w40 |
+|---|---|---|---|---|---|
+| tt | 151 ohm | 136.5 ohm | 81.8 ohm | 56.6 ohm | 34.1 ohm |
+| ss_hot | 204 ohm | 198.0 ohm | 118.3 ohm | 81.6 ohm | 49.5 ohm |
+| ff_cold | 100 ohm | 90.4 ohm | 54.1 ohm | 37.6 ohm | 22.6 ohm |
+| limit | | 240 ohm | 150 ohm | 100 ohm | 60 ohm |
 
 The ss_hot estimate takes the mobility 0.76 times lower at 85 C (ute = -1.66) and the threshold
 0.06 V lower (kt1), with 1.12 V of gate drive. The ff_cold estimate takes the mobility 1.55 times
 higher and the threshold 0.08 V higher, with 1.18 V of gate drive. The limits are the worst hand
-figure with 20 % margin, scaled by width for the 24 um quad. A switch that loses one of its two
+figure with 20 % margin, scaled by 10/W for the other widths. A switch that loses one of its two
 units reads about twice its Ron and fails at every corner.
 
 The simulated figures come from `signoff sim signoff/primitives.toml ron --corner CORNER` on the
-extracted netlists, run on 2026-12-22 at the commit that added this table.
+extracted netlists of the routed quads, run on 2026-12-22 at the commit that added the 16 um and
+40 um rows.
 
 ## Mirror ratio error
 
