@@ -38,4 +38,7 @@ CELLS = {
     "mirror_p_1to4_w2_l1": lambda: mirror(4, 2.0, 1.0, PMOS),
     "mirror_p_1to3_w4_l2": lambda: mirror(3, 4.0, 2.0, PMOS),
     "mirror_p_1to8_w4_l2": lambda: mirror(8, 4.0, 2.0, PMOS, nf=2),
+    # resistor arrays
+    # capacitor arrays
+    # native devices
 }
