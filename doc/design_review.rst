@@ -6,8 +6,9 @@ built on the SKY130 low-threshold devices at 1.2 V. The design review of the fir
 seven ways in which that plan would fail, and the architecture carries the fix for each. The
 table below keeps every finding with its fix and with what covers it in the project.
 
-At present only the primitive library's first cells are built. guard_ring and switch_quad (which
-is drawn from mos) pass DRC, LVS and their on-resistance rows in signoff. No sizing code, block
+At present only the primitive library is being built. guard_ring, switch_quad (wired by the
+project's router), diff_pair and mirror, each in NMOS and PMOS where it applies and at four sizes,
+pass DRC, LVS and their characterisation rows in signoff. No sizing code, block
 netlist, testbench of the block (ac, conv, noise, idd, startup or iip3) or temperature filter
 exists yet, so no finding about the block is covered by a test today. Each row names the step of
 the architecture's Order of work in which its cover is planned, and signoff/pending lists every
