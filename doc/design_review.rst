@@ -8,11 +8,11 @@ table below keeps every finding with its fix and with what covers it in the proj
 
 At present only the primitive library is being built. guard_ring, switch_quad (wired by the
 project's router), diff_pair and mirror, each in NMOS and PMOS where it applies and at four sizes,
-pass DRC, LVS and their characterisation rows in signoff. No sizing code, block
-netlist, testbench of the block (ac, conv, noise, idd, startup or iip3) or temperature filter
-exists yet, so no finding about the block is covered by a test today. Each row names the step of
-the architecture's Order of work in which its cover is planned, and signoff/pending lists every
-part that is still missing.
+pass DRC, LVS and their characterisation rows in signoff. No sizing code, block netlist, testbench
+of the block (ac, conv, noise, idd, startup or iip3) or temperature filter exists yet, so no
+finding about the block is covered by a test today. Each row names the step of the architecture's
+Order of work in which its cover is planned, and signoff/pending lists every part that is still
+missing.
 
 Findings
 --------
