@@ -12,13 +12,11 @@ from surfbaseband.primitives.guard_ring import guard_ring
 from surfbaseband.primitives.mos import mos
 from surfbaseband.tech import sky130 as tech
 from surfbaseband.tech.sky130 import TechError
+from views import DRAWING, instance_lines, metal_labels, subckts
 
 STOPS = (CellError, TechError)
 PAIRS = [name for name in CELLS if name.startswith("diff_pair_")]
 RINGS = [name for name in CELLS if name.startswith("guard_ring_ntap_")]
-METALS = [68, 69, 70, 71]
-PURPOSES = [16, 5]  # pin, label
-DRAWING = 20
 TOLERANCE = 5  # nm
 
 
@@ -26,32 +24,8 @@ def ring_net(name):
     return "VSS" if name.startswith("diff_pair_n") else "B"
 
 
-def subckts(text):
-    """Map each subckt name to its ports and body lines."""
-    blocks, current = {}, None
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            current = words[1]
-            blocks[current] = {"ports": words[2:], "lines": []}
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current:
-            blocks[current]["lines"].append(words)
-    return blocks
 
 
-def instance_lines(cell):
-    """Instance lines of a cell's subckt, each with its sub-cell's port map."""
-    blocks = subckts(cell.to_spice())
-    lines = []
-    for words in blocks[cell.name]["lines"]:
-        assert words[0].upper().startswith("X"), f"{cell.name}: unexpected line {words}"
-        ports = blocks[words[-1]]["ports"]
-        lines.append((words[0][1:], dict(zip(ports, words[1:-1]))))
-    return lines
 
 
 def unit_centre(instance):
@@ -59,17 +33,6 @@ def unit_centre(instance):
     return box.center().x, box.center().y
 
 
-def metal_labels(layout, top):
-    """Texts on metal pin and label layers of the top cell."""
-    labels = []
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if info.layer not in METALS or info.datatype not in PURPOSES:
-            continue
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                labels.append((info.layer, shape.text_string, shape.text_pos))
-    return labels
 
 
 # port order and netlist

@@ -3,31 +3,13 @@
 import klayout.db as kdb
 import pytest
 
-METALS = [68, 69, 70, 71]
-PURPOSES = [16, 5]  # pin, label
-DRAWING = 20
+from views import DRAWING, drawn_region, metal_labels
+
 CELLS_CHECKED = ["switch_quad_w10", "guard_ring_ptap_w1", "switch_quad_w24"]
 
 
-def metal_labels(layout, top):
-    """Texts on metal pin and label layers of the top cell."""
-    labels = []
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if info.layer not in METALS or info.datatype not in PURPOSES:
-            continue
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                labels.append((info.layer, shape.text_string, shape.text_pos))
-    return labels
 
 
-def drawn_region(layout, top, metal):
-    """Merged drawing of one metal over the hierarchy."""
-    index = layout.find_layer(metal, DRAWING)
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(top.begin_shapes_rec(index)).merged()
 
 
 @pytest.mark.parametrize("name", CELLS_CHECKED)

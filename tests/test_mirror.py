@@ -9,12 +9,10 @@ from surfbaseband.cells import CELLS
 from surfbaseband.layout.cell import PROP_UNIT, CellError
 from surfbaseband.primitives.mirror import mirror, mirror_order
 from surfbaseband.tech.sky130 import TechError
+from views import DRAWING, instance_lines, metal_labels, subckts
 
 STOPS = (CellError, TechError)
 MIRRORS = [name for name in CELLS if name.startswith("mirror_")]
-METALS = [68, 69, 70, 71]
-PURPOSES = [16, 5]  # pin, label
-DRAWING = 20
 TOLERANCE = 5  # nm
 
 
@@ -26,32 +24,8 @@ def ratio_of(name):
     return int(re.search(r"_1to(\d+)_", name).group(1))
 
 
-def subckts(text):
-    """Map each subckt name to its ports and body lines."""
-    blocks, current = {}, None
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            current = words[1]
-            blocks[current] = {"ports": words[2:], "lines": []}
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current:
-            blocks[current]["lines"].append(words)
-    return blocks
 
 
-def instance_lines(cell):
-    """Instance lines of a cell's subckt, each with its sub-cell's port map."""
-    blocks = subckts(cell.to_spice())
-    lines = []
-    for words in blocks[cell.name]["lines"]:
-        assert words[0].upper().startswith("X"), f"{cell.name}: unexpected line {words}"
-        ports = blocks[words[-1]]["ports"]
-        lines.append((words[0][1:], dict(zip(ports, words[1:-1]))))
-    return lines
 
 
 def centroid(instances):
@@ -165,12 +139,7 @@ def test_unit_property_in_gds(name, read_layout):
 def test_ports_labelled_on_metal(name, built_cells, read_layout):
     layout = read_layout(name)
     top = layout.top_cell()
-    labels = []
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if info.layer in METALS and info.datatype in PURPOSES:
-            labels += [(info.layer, shape.text_string, shape.text_pos)
-                       for shape in top.shapes(index).each() if shape.is_text()]
+    labels = metal_labels(layout, top)
     ports = built_cells[name].ports
     print(name, "ports", ports, "labels", sorted(text for _, text, _ in labels))
     missing = [port for port in ports if port not in {text for _, text, _ in labels}]

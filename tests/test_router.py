@@ -11,8 +11,6 @@ import pytest
 
 from surfbaseband.cells import CELLS
 from surfbaseband.layout.cell import PROP_NET, Cell, CellError
-from surfbaseband.primitives.guard_ring import draw_ring
-from surfbaseband.primitives.mos import mos
 from surfbaseband.primitives.router_pair import router_pair
 from surfbaseband.primitives.switch_quad import KINDS, route_lengths, switch_quad
 from surfbaseband.router import Node, Router, RouteError, Terminal

@@ -7,6 +7,7 @@ import pytest
 from surfbaseband.layout.cell import PROP_UNIT, CellError
 from surfbaseband.primitives.switch_quad import switch_quad
 from surfbaseband.tech.sky130 import TechError
+from views import subckts as parse_subckts
 
 QUAD = "switch_quad_w10"
 QUADS = ["switch_quad_w10", "switch_quad_w24"]
@@ -20,22 +21,6 @@ SWITCHES = {
 TOLERANCE = 5  # nm
 
 
-def parse_subckts(text):
-    """Map each subckt name to its ports and body lines."""
-    blocks = {}
-    current = None
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            current = words[1]
-            blocks[current] = {"ports": words[2:], "lines": []}
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current:
-            blocks[current]["lines"].append(words)
-    return blocks
 
 
 @pytest.fixture(scope="module")
