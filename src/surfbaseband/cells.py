@@ -2,7 +2,10 @@
 
 from surfbaseband.primitives.diff_pair import diff_pair
 from surfbaseband.primitives.guard_ring import guard_ring
+from surfbaseband.primitives.mim_array import mim_array, mim_feedback
 from surfbaseband.primitives.mirror import mirror
+from surfbaseband.primitives.native import native
+from surfbaseband.primitives.res_array import res_array
 from surfbaseband.primitives.router_pair import router_pair
 from surfbaseband.primitives.switch_quad import switch_quad
 
@@ -39,6 +42,19 @@ CELLS = {
     "mirror_p_1to3_w4_l2": lambda: mirror(3, 4.0, 2.0, PMOS),
     "mirror_p_1to8_w4_l2": lambda: mirror(8, 4.0, 2.0, PMOS, nf=2),
     # resistor arrays
+    "res_array_4x8_w0p69_l15p85": lambda: res_array(4, 8, 0.69, 15.85),
+    "res_array_4x2_w5p73_l14": lambda: res_array(4, 2, 5.73, 14.0),
+    "res_array_2x4_w0p69_l5": lambda: res_array(2, 4, 0.69, 5.0),
+    "res_array_2x4_w0p35_l4": lambda: res_array(2, 4, 0.35, 4.0),
+    "res_array_3x2_w1p41_l8": lambda: res_array(3, 2, 1.41, 8.0),
+    "res_array_2x2_w2p85_l6": lambda: res_array(2, 2, 2.85, 6.0),
     # capacitor arrays
+    "mim_cf_w2p6": lambda: mim_feedback(),
+    "mim_2x4_w1": lambda: mim_array(
+        [("A", 4, "TOP_A"), ("B", 4, "TOP_B")], 1.0, 1.0, 2, "mim_2x4_w1"),
+    "mim_1to4_w5": lambda: mim_array(
+        [("A", 1, "TOP"), ("B", 4, "TOP")], 5.0, 5.0, 5, "mim_1to4_w5"),
     # native devices
+    "mos_native_w2_l0p5": lambda: native(2.0, 0.5),
+    "mos_native_w5_l0p5": lambda: native(5.0, 0.5),
 }

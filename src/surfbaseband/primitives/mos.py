@@ -8,9 +8,6 @@ from surfbaseband.tech.sky130 import nm
 
 PORTS = ["D", "G", "S", "B"]
 
-# Magic's full rules only; the KLayout deck has no such check
-POLY_LICON_PDIFF_SPACING = 0.235  # licon.9 + psdm.5a
-
 
 def contact_row(start, stop, size, spacing):
     """Centres of as many cuts of one size as fit between start and stop, centred."""
@@ -28,7 +25,8 @@ def mos(kind="nfet_01v8_lvt", w=1.0, l=0.15, nf=1, name=None, kit=tech.KIT):
 
     Source and drain columns alternate from the left, starting with the source. The bulk is
     a port only: the guard ring around the unit ties it. A pfet sits in its own nwell, which
-    the ntap ring around it joins.
+    the ntap ring around it joins. A native nfet carries its thick-oxide and 3.3 V marks over
+    the whole diffusion, because a mark edge across the device fails DRC.
     """
     tech.check_kit(kit)
     model, least_w, least_l = tech.model(kind)
@@ -42,6 +40,10 @@ def mos(kind="nfet_01v8_lvt", w=1.0, l=0.15, nf=1, name=None, kit=tech.KIT):
                         "where the PDK has no model")
     if l < least_l - 1e-9:
         raise CellError(f"{kind}: l = {l:g} um is below {least_l} um")
+    native = kind.endswith("_nvt")
+    if native and l > tech.NATIVE_GREATEST_LENGTH + 1e-9:
+        raise CellError(f"{kind}: l = {l:g} um is above {tech.NATIVE_GREATEST_LENGTH} um, "
+                        "where the PDK has no model")
     wf = nm(round(finger_w, 6))
     length = nm(l)
     name = name or f"{kind}_w{w:g}_l{l:g}_nf{nf}".replace(".", "p")
@@ -83,7 +85,7 @@ def mos(kind="nfet_01v8_lvt", w=1.0, l=0.15, nf=1, name=None, kit=tech.KIT):
     gate_y = m1_top + nm(tech.MET1_SPACING) + gate_m1_half
     gate_y = max(gate_y, wf + nm(tech.POLY_LICON_DIFF_SPACING) + licon // 2)
     if kind.startswith("pfet"):
-        gate_y = max(gate_y, wf + nm(POLY_LICON_PDIFF_SPACING) + licon // 2)
+        gate_y = max(gate_y, wf + nm(tech.POLY_LICON_PDIFF_SPACING) + licon // 2)
     gate_y = tech.snap(gate_y)
     poly_half = licon // 2 + nm(tech.POLY_LICON_ENCLOSURE)
     gates = [end + index * column_pitch for index in range(nf)]
@@ -126,9 +128,15 @@ def mos(kind="nfet_01v8_lvt", w=1.0, l=0.15, nf=1, name=None, kit=tech.KIT):
     else:
         cell.box(tech.PSDM, -sdm, -sdm, diff_right + sdm, wf + sdm)
         well_box(cell, kdb.Box(0, 0, diff_right, wf))
-    if "lvt" in kind:
+    if "lvt" in kind or native:
         lvtn = nm(tech.LVTN_GATE_ENCLOSURE)
         cell.box(tech.LVTN, -lvtn, -lvtn, diff_right + lvtn, wf + lvtn)
+
+    # thick-oxide and native marks around the whole diffusion
+    if native:
+        hvi = nm(tech.HVI_DIFF_ENCLOSURE)
+        for layer in (tech.HVI, tech.LVID):
+            cell.box(layer, -hvi, -hvi, diff_right + hvi, wf + hvi)
     cell.diff = kdb.Box(0, 0, diff_right, wf)
     return cell
 

@@ -65,6 +65,7 @@ POLY_LICON_ENCLOSURE = 0.05  # licon.8
 POLY_LICON_ENCLOSURE_END = 0.08  # licon.8a
 LICON_GATE_SPACING = 0.055  # licon.11
 POLY_LICON_DIFF_SPACING = 0.19  # licon.14
+POLY_LICON_PDIFF_SPACING = 0.235  # licon.9 + psdm.5a, a Magic rule the KLayout deck lacks
 NPC_POLY_LICON_ENCLOSURE = 0.1  # licon.6 grown as Magic draws it
 NPC_WIDTH = 0.27  # npc.1
 
@@ -135,6 +136,7 @@ METAL_AREA = {MET1: MET1_AREA, MET2: MET2_AREA, MET3: MET3_AREA, MET4: MET4_AREA
 MODELS = {
     "nfet_01v8_lvt": ("sky130_fd_pr__nfet_01v8_lvt", 0.42, 0.15),
     "pfet_01v8_lvt": ("sky130_fd_pr__pfet_01v8_lvt", 0.42, PFET_LVT_MIN_LENGTH),
+    "nfet_03v3_nvt": ("sky130_fd_pr__nfet_03v3_nvt", 0.42, 0.5),
 }
 
 
@@ -177,3 +179,46 @@ def snap(value_nm, up=True):
     """Round an nm value to the grid, away from zero by default."""
     step = round(GRID / DBU)
     return -((-value_nm) // step) * step if up else (value_nm // step) * step
+
+
+# 3.3 V native device
+LVID = (81, 60)  # areaid.le, which makes a thick-oxide native gate the 3.3 V device
+HVI_DIFF_ENCLOSURE = 0.18  # diff/tap.22
+HVI_LV_DIFF_SPACING = 0.18  # diff/tap.23
+NATIVE_GREATEST_LENGTH = 0.905  # the card's last length bin ends at 0.908 um
+
+# precision poly resistor
+# The rpm and resistor licon rules are named as in the PDK's full KLayout deck, because the
+# manufacturing deck that signoff runs checks only the rpm width and spacing.
+POLYRES = (66, 13)
+URPM = (79, 20)
+XHIGH_PO_MODELS = {
+    0.35: "sky130_fd_pr__res_xhigh_po_0p35",
+    0.69: "sky130_fd_pr__res_xhigh_po_0p69",
+    1.41: "sky130_fd_pr__res_xhigh_po_1p41",
+    2.85: "sky130_fd_pr__res_xhigh_po_2p85",
+    5.73: "sky130_fd_pr__res_xhigh_po_5p73",
+}
+XHIGH_PO_LEAST_LENGTH = 0.51  # P+ poly.1a, a 0.35 um body between the heads' 0.08 um overlaps
+RES_POLY_SPACING = 0.48  # poly.9
+RES_HEAD_LENGTH = 2.16  # licon.1c + 2 * li.5, contact head beyond the body
+RES_POLYRES_HEAD_OVERLAP = 0.08  # li.5, poly.res reaches the edge of the contact slot
+RES_LICON_WIDTH = 0.19  # licon.1b
+RES_LICON_LENGTH = 2.0  # licon.1c
+RES_LICON_SPACING = 0.51  # licon.2c
+RES_POLY_LICON_ENCLOSURE = 0.08  # li.5 in Magic's head width, licon.1b + 2 * li.5
+URPM_WIDTH = 1.27  # urpm.1a
+URPM_SPACING = 0.84  # urpm.2
+URPM_RES_ENCLOSURE = 0.2  # rpm.3
+PSDM_RES_ENCLOSURE = 0.11  # rpm.4
+NPC_RES_ENCLOSURE = 0.095  # rpm.5
+
+# MiM capacitor
+CAPM = (89, 44)
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+CAPM_WIDTH = 1.0  # capm.1
+CAPM_PLATE_SPACING = 1.2  # capm.2b, which with capm.3 also keeps Magic's 1.34 um of capm.11
+MET3_CAPM_ENCLOSURE = 0.14  # capm.3
+CAPM_VIA3_ENCLOSURE = 0.14  # capm.4
+CAPM_VIA3_SPACING = 0.14  # capm.5
+CAPM_VIA2_SPACING = 0.14  # capm.8, Magic's 0.1 um from via2 with its 0.04 um border

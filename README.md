@@ -40,7 +40,7 @@ signoff/pending, which CI prints.
 |---|---|
 | src/surfbaseband/tech | SKY130 layers and rule constants, each with the PDK's rule name |
 | src/surfbaseband/layout | the Cell description and its GDS and SPICE writers |
-| src/surfbaseband/primitives | mos, guard_ring, switch_quad, diff_pair, mirror and the router's test cell |
+| src/surfbaseband/primitives | mos (with the native device), guard_ring, switch_quad, diff_pair, mirror, res_array, mim_array and the router's test cell |
 | src/surfbaseband/router | the grid router on met1 to met4 |
 | src/surfbaseband/checks | the centroid check |
 | benches | ngspice testbenches |
@@ -58,6 +58,9 @@ signoff/pending, which CI prints.
 | diff_pair_n_*, diff_pair_p_* | two matched transistors in ABBA with end dummies, in their own ring |
 | mirror_n_*, mirror_p_* | a 1:N mirror with the output units split about the reference |
 | router_pair | two units in series, wired by the router, which signoff checks on its own |
+| res_array_* | res_xhigh_po units of several resistors interleaved in common centroid, end dummies, ptap ring |
+| mim_cf_w2p6, mim_2x4_w1, mim_1to4_w5 | cap_mim_m3_1 units of several capacitors in a common-centroid grid with one ring of dummies |
+| mos_native_w2_l0p5, mos_native_w5_l0p5 | one nfet_03v3_nvt inside the thick-oxide mark, in a ptap ring |
 
 The switch quad's ports are RFP, RFN, LOP, LON, BBP, BBN and VSS, labelled on met4 (VSS on the
 met1 ring). Switch A joins RFP to BBP and B joins RFN to BBN while LOP is high, and C joins RFP to

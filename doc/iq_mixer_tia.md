@@ -36,6 +36,11 @@ is 1.188 times its 27 C value at -40 C with high R, and 0.875 times at 85 C with
 bandwidth inside 0.7 to 1.4 MHz. Every testbench that needs a code searches it at 27 C with the
 corner's process, R and C, and then measures at the corner's temperature with that code.
 
+A trim switch must hold the bottom plate of an unselected trim capacitor at a fixed level rather
+than leave it floating. In the Cf array the bottom plates of one set couple to each other by up to
+13 fF through their met1 tracks (see the MiM capacitor arrays of the primitive characterisation),
+so a floating plate would carry part of the selected plates' signal.
+
 ## Temperature coefficient of the resistors
 
 ngspice 45 does not apply the card's temperature coefficient to the res_xhigh_po body: one unit of
