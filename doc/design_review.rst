@@ -6,13 +6,16 @@ built on the SKY130 low-threshold devices at 1.2 V. The design review of the fir
 seven ways in which that plan would fail, and the architecture carries the fix for each. The
 table below keeps every finding with its fix and with what covers it in the project.
 
-At present only the primitive library is being built. guard_ring, switch_quad (wired by the
-project's router), diff_pair and mirror, each in NMOS and PMOS where it applies and at four sizes,
-pass DRC, LVS and their characterisation rows in signoff. No sizing code, block netlist, testbench
-of the block (ac, conv, noise, idd, startup or iip3) or temperature filter exists yet, so no
-finding about the block is covered by a test today. Each row names the step of the architecture's
-Order of work in which its cover is planned, and signoff/pending lists every part that is still
-missing.
+At present only the primitive library is built. guard_ring, switch_quad (wired by the project's
+router), diff_pair and mirror in NMOS and PMOS, the interleaved res_xhigh_po arrays, the MiM arrays
+with the Cf trim set and the native device pass DRC, LVS and their characterisation rows in
+signoff. The res_xhigh_po rows confirm the hazard of finding 1 from the other side: the unit
+resistance matches the card's sheet and head terms within 0.01 % at every corner only once the
+body's temperature coefficient is left out, as ngspice does. No sizing code, block netlist,
+testbench of the block (ac, conv, noise, idd, startup or iip3) or temperature filter exists yet, so
+no finding about the block is covered by a test today. Each row names the step of the
+architecture's Order of work in which its cover is planned, and signoff/pending lists every part
+that is still missing.
 
 Findings
 --------
