@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all build lock test pytest pending clean check-centroid
+.PHONY: all build lock test pytest pending clean check-centroid tables
 
 all: build
 
@@ -32,6 +32,10 @@ pending:
 # rebuild first, so that a changed primitive is judged and not its old GDS
 check-centroid: build
 	$(PYTHON) -m surfbaseband.checks.centroid
+
+# rerun every ngspice sweep of the gm/ID tables and rewrite the committed CSV files
+tables:
+	$(PYTHON) -m surfbaseband.sizing.tables
 
 clean:
 	rm -rf build
