@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all build lock test pytest pending clean check-centroid tables
+.PHONY: all build lock test pytest pending clean check-centroid tables sizing standin
 
 all: build
 
@@ -36,6 +36,15 @@ check-centroid: build
 # rerun every ngspice sweep of the gm/ID tables and rewrite the committed CSV files
 tables:
 	$(PYTHON) -m surfbaseband.sizing.tables
+
+# write doc/sizing.md and doc/budget.md from the committed tables and timing
+sizing:
+	$(PYTHON) -m surfbaseband.sizing.report
+	$(PYTHON) -m surfbaseband.sizing.standin budget
+
+# rerun the stand-in's timing, about four minutes of one core
+standin:
+	$(PYTHON) -m surfbaseband.sizing.standin time
 
 clean:
 	rm -rf build
