@@ -45,6 +45,7 @@ sizing:
 # rerun the stand-in's timing, about four minutes of one core
 standin:
 	$(PYTHON) -m surfbaseband.sizing.standin time
+	$(PYTHON) -m surfbaseband.sizing.standin budget
 
 clean:
 	rm -rf build
