@@ -129,8 +129,11 @@ stands in signoff/pending as ``unbuilt:case:NAME``.
        R_in included, by the card's f(T). The rows supply_current_tempco, startup_tempco,
        gain_tempco and bandwidth_tempco judge the filtered extracted netlist with the
        specification's limits, and the bias is sized from the filtered ratio.
-     - Not built yet. The four rows are written in signoff/surfbaseband.toml and pending;
-       ``unbuilt:case:bias_tempco`` and the filter's benches are listed.
+     - Partly built. The sizing study applies f(T) at each corner's sheet resistance to the
+       bias reference, and chooses a VGS/R reference for its ratio of 0.71 to 1.43 (constant gm
+       gives 0.59 to 1.59), with at most 760 uA by hand at fs_hot (doc/sizing.md, from
+       ``make sizing``). The four rows are written in signoff/surfbaseband.toml and pending, and
+       ``unbuilt:case:bias_tempco`` and the filter's benches stay listed until the bias is drawn.
    * - 9
      - Each bench searched its own trim code at its own temperature, but a die keeps one code.
        A die trimmed to 0.75 MHz at 27 C falls to 0.64 MHz at -40 C, and the bench at -40 C hid
@@ -140,8 +143,10 @@ stands in signoff/pending as ``unbuilt:case:NAME``.
      - The code is the one whose bandwidth lies nearest 0.99 MHz at 27 C with the corner's
        process, R and C, found by an .ac search at 27 C and kept at the corner's temperature. The
        code must give 0.83 to 1.22 MHz at 27 C.
-     - Not built yet (trim search and ac bench, step 4); ``unbuilt:case:trim_per_die`` is
-       listed.
+     - Partly built. The sizing study holds each corner's 27 C code: every code lands at 0.89
+       to 1.16 MHz at 27 C, and with f(T) the held code gives 0.75 to 1.39 MHz, so by hand no
+       corner leaves 0.7 to 1.4 MHz (doc/sizing.md). The trim search of the benches is not built,
+       and ``unbuilt:case:trim_per_die`` stays listed.
    * - 10
      - No row checks the sign of Q against I, so a swapped LO or output pair inverts the
        spectrum while every magnitude row and LVS pass.
