@@ -15,6 +15,11 @@ make          # every cell's GDS and SPICE into build/
 make test     # pytest, then signoff on the primitives and on the block, then the open items
 ```
 
+The sizing study has targets of its own: `make tables` reruns the ngspice sweeps of the gm/ID
+tables, `make sizing` writes doc/sizing.md and doc/budget.md from the committed tables and
+timing, and `make standin` reruns the timing of the block's transistor-level stand-in (about four
+minutes of one core).
+
 `make test` expects the package and its test tools to be installed (`pip install -e '.[test]'`),
 which `.ci/run` does before it calls `make test`. `make lock` copies the locked specification in
 from the shared folder, and the copies are committed.
@@ -43,6 +48,7 @@ signoff/pending, which CI prints.
 | src/surfbaseband/primitives | mos (with the native device), guard_ring, switch_quad, diff_pair, mirror, res_array, mim_array and the router's test cell |
 | src/surfbaseband/router | the grid router on met1 to met4 |
 | src/surfbaseband/checks | the centroid check |
+| src/surfbaseband/sizing | gm/ID tables, the resistor temperature factor, the sizing code, its report and the stand-in |
 | benches | ngspice testbenches |
 | signoff | the two configurations, the locked limits and the list of open items |
 | tests | pytest files, with cases/ for inputs written here and faults/ for planted bugs |
