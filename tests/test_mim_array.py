@@ -13,6 +13,7 @@ from surfbaseband.primitives.mim_array import (feedback_capacitors, mim_array, m
                                                 placement)
 from surfbaseband.tech import sky130 as tech
 from surfbaseband.tech.sky130 import TechError
+from views import instance_lines, subckts
 
 STOPS = (CellError, TechError)
 MIMS = [name for name in CELLS if name.startswith("mim_")]
@@ -51,34 +52,6 @@ def layouts(cells, tmp_path_factory):
         read[name] = (path, layout)
         print(f"wrote and read {path}")
     return read
-
-
-def subckts(text):
-    """Map each subckt name to its ports and body lines."""
-    blocks, current = {}, None
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            current = words[1]
-            blocks[current] = {"ports": words[2:], "lines": []}
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current:
-            blocks[current]["lines"].append(words)
-    return blocks
-
-
-def instance_lines(cell):
-    """Instance lines of a cell's subckt, each with its sub-cell's port map."""
-    blocks = subckts(cell.to_spice())
-    lines = []
-    for words in blocks[cell.name]["lines"]:
-        assert words[0].upper().startswith("X"), f"{cell.name}: unexpected line {words}"
-        ports = blocks[words[-1]]["ports"]
-        lines.append((words[0][1:], dict(zip(ports, words[1:-1]))))
-    return lines
 
 
 def centroids(cell):
