@@ -2,7 +2,6 @@
 
 import re
 
-import klayout.db as kdb
 import pytest
 
 from surfbaseband.cells import CELLS
@@ -12,7 +11,7 @@ from surfbaseband.primitives.guard_ring import guard_ring
 from surfbaseband.primitives.mos import mos
 from surfbaseband.tech import sky130 as tech
 from surfbaseband.tech.sky130 import TechError
-from views import DRAWING, instance_lines, metal_labels, subckts
+from views import instance_lines, subckts
 
 STOPS = (CellError, TechError)
 PAIRS = [name for name in CELLS if name.startswith("diff_pair_")]
@@ -24,15 +23,9 @@ def ring_net(name):
     return "VSS" if name.startswith("diff_pair_n") else "B"
 
 
-
-
-
-
 def unit_centre(instance):
     box = instance.cell.bbox().transformed(instance.trans)
     return box.center().x, box.center().y
-
-
 
 
 # port order and netlist
@@ -117,27 +110,6 @@ def test_unit_property_in_gds(name, read_layout):
     print(name, devices)
     assert sorted(str(device) for device in devices if device is not None) == ["A", "A", "B", "B"]
     assert devices.count(None) == 2
-
-
-# port labels
-
-@pytest.mark.parametrize("name", PAIRS + RINGS)
-def test_ports_labelled_on_metal(name, built_cells, read_layout):
-    layout = read_layout(name)
-    top = layout.top_cell()
-    labels = metal_labels(layout, top)
-    ports = built_cells[name].ports
-    print(name, "ports", ports, "labels", sorted(text for _, text, _ in labels))
-    missing = [port for port in ports if port not in {text for _, text, _ in labels}]
-    assert not missing, f"{name}: ports {missing} carry no metal label"
-
-    # each label sits on drawn metal of its own layer
-    for metal, text, position in labels:
-        index = layout.find_layer(metal, DRAWING)
-        region = kdb.Region(top.begin_shapes_rec(index)).merged() if index is not None \
-            else kdb.Region()
-        assert any(polygon.inside(position) for polygon in region.each()), \
-            f"{name}: label {text} at {position} sits on no {metal}/{DRAWING} shape"
 
 
 # PMOS unit and its ntap ring

@@ -2,14 +2,13 @@
 
 import re
 
-import klayout.db as kdb
 import pytest
 
 from surfbaseband.cells import CELLS
 from surfbaseband.layout.cell import PROP_UNIT, CellError
 from surfbaseband.primitives.mirror import mirror, mirror_order
 from surfbaseband.tech.sky130 import TechError
-from views import DRAWING, instance_lines, metal_labels, subckts
+from views import instance_lines, subckts
 
 STOPS = (CellError, TechError)
 MIRRORS = [name for name in CELLS if name.startswith("mirror_")]
@@ -22,10 +21,6 @@ def ring_net(name):
 
 def ratio_of(name):
     return int(re.search(r"_1to(\d+)_", name).group(1))
-
-
-
-
 
 
 def centroid(instances):
@@ -131,27 +126,6 @@ def test_unit_property_in_gds(name, read_layout):
     assert set(tagged) == {"ref", "out"}
     assert tagged.count("out") == ratio_of(name) * tagged.count("ref")
     assert devices.count(None) == 2
-
-
-# port labels
-
-@pytest.mark.parametrize("name", MIRRORS)
-def test_ports_labelled_on_metal(name, built_cells, read_layout):
-    layout = read_layout(name)
-    top = layout.top_cell()
-    labels = metal_labels(layout, top)
-    ports = built_cells[name].ports
-    print(name, "ports", ports, "labels", sorted(text for _, text, _ in labels))
-    missing = [port for port in ports if port not in {text for _, text, _ in labels}]
-    assert not missing, f"{name}: ports {missing} carry no metal label"
-
-    # each label sits on drawn metal of its own layer
-    for metal, text, position in labels:
-        index = layout.find_layer(metal, DRAWING)
-        region = kdb.Region(top.begin_shapes_rec(index)).merged() if index is not None \
-            else kdb.Region()
-        assert any(polygon.inside(position) for polygon in region.each()), \
-            f"{name}: label {text} at {position} sits on no {metal}/{DRAWING} shape"
 
 
 # sizes that build and sizes that stop

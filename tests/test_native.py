@@ -13,7 +13,7 @@ from surfbaseband.primitives.mos import mos
 from surfbaseband.primitives.native import NATIVE, native
 from surfbaseband.tech import sky130 as tech
 from surfbaseband.tech.sky130 import TechError, nm
-from views import DRAWING, drawn_region, metal_labels, subckts
+from views import subckts
 
 STOPS = (CellError, TechError)
 NATIVES = [name for name in CELLS if name.startswith("mos_native_")]
@@ -76,25 +76,6 @@ def test_one_device_line(name, built_cells):
     assert f"w={width}" in words and f"l={length.replace('p', '.')}" in words
     assert "nf=1" in words
     assert not re.search(r"\bm\s*=", spice, re.IGNORECASE)
-
-
-# port labels
-
-@pytest.mark.parametrize("name", NATIVES)
-def test_ports_labelled_on_metal(name, built_cells, read_layout):
-    layout = read_layout(name)
-    top = layout.top_cell()
-    labels = metal_labels(layout, top)
-    ports = built_cells[name].ports
-    print(name, "ports", ports, "labels", sorted(text for _, text, _ in labels))
-    missing = [port for port in ports if port not in {text for _, text, _ in labels}]
-    assert not missing, f"{name}: ports {missing} carry no metal label"
-
-    # each label sits on drawn metal of its own layer
-    for metal, text, position in labels:
-        drawn = drawn_region(layout, top, metal)
-        assert any(polygon.inside(position) for polygon in drawn.each()), \
-            f"{name}: label {text} at {position} sits on no {metal}/{DRAWING} shape"
 
 
 # thick-oxide mark

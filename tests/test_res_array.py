@@ -9,7 +9,7 @@ from surfbaseband.layout.cell import PROP_NET, PROP_UNIT, CellError
 from surfbaseband.primitives.res_array import interleave, res_array, resistor_unit, unit_nets
 from surfbaseband.tech import sky130 as tech
 from surfbaseband.tech.sky130 import TechError
-from views import drawn_region, instance_lines, metal_labels, subckts
+from views import instance_lines, subckts
 
 STOPS = (CellError, TechError)
 ARRAYS = [name for name in CELLS if name.startswith("res_array_")]
@@ -193,23 +193,6 @@ def test_joining_metal_tagged(name, built_cells, read_layout):
         index = layout.find_layer(*layer)
         shapes = [shape for shape in top.shapes(index).each() if not shape.is_text()]
         assert shapes and all(shape.property(PROP_NET) for shape in shapes)
-
-
-@pytest.mark.parametrize("name", ARRAYS)
-def test_ports_labelled_on_metal(name, built_cells, read_layout):
-    layout = read_layout(name)
-    top = layout.top_cell()
-    labels = metal_labels(layout, top)
-    ports = built_cells[name].ports
-    print(name, "ports", ports, "labels", sorted(text for _, text, _ in labels))
-    missing = [port for port in ports if port not in {text for _, text, _ in labels}]
-    assert not missing, f"{name}: ports {missing} carry no metal label"
-
-    # each label sits on drawn metal of its own layer
-    for metal, text, position in labels:
-        region = drawn_region(layout, top, metal)
-        assert any(polygon.inside(position) for polygon in region.each()), \
-            f"{name}: label {text} at {position} sits on no metal {metal} shape"
 
 
 # sizes that build and sizes that stop

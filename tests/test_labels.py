@@ -1,11 +1,12 @@
-# Port label tests
+# Port label tests of every cell
 
 import klayout.db as kdb
 import pytest
 
+from surfbaseband.cells import CELLS
 from views import DRAWING, drawn_region, metal_labels
 
-CELLS_CHECKED = ["switch_quad_w10", "guard_ring_ptap_w1", "switch_quad_w24"]
+CELLS_CHECKED = list(CELLS)
 
 
 
