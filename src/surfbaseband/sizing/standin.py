@@ -625,6 +625,17 @@ def conv_deck(design, form, stop=None):
     return "\n".join(lines) + "\n", counts
 
 
+def logged_number(text, pattern, label):
+    """The number that a log line matching the pattern gives, or a StandinError."""
+    found = re.search(pattern, text, re.M)
+    if not found:
+        raise StandinError(f"ngspice log lacks '{label}'")
+    try:
+        return float(found[1])
+    except ValueError:
+        raise StandinError(f"ngspice log has '{label} = {found[1]}'") from None
+
+
 def read_run(text):
     """Timing and operating figures of one ngspice log; a failed or unparsed run stops."""
     failures = [line.strip() for line in text.splitlines() if FAILURES.search(line)]
@@ -632,21 +643,10 @@ def read_run(text):
         raise StandinError(f"ngspice failed: {failures[0][:200]}")
     figures = {}
     for key, label in RUSAGE.items():
-        found = re.search(rf"^{re.escape(label)}\s*(?:\(seconds\))?\s*=\s*(\S+)", text, re.M)
-        if not found:
-            raise StandinError(f"ngspice log lacks '{label}'")
-        try:
-            figures[key] = float(found[1])
-        except ValueError:
-            raise StandinError(f"ngspice log has '{label} = {found[1]}'") from None
+        pattern = rf"^{re.escape(label)}\s*(?:\(seconds\))?\s*=\s*(\S+)"
+        figures[key] = logged_number(text, pattern, label)
     for key in ("idd", "vcm", "vg", "bb_cm", "bb_cm_end"):
-        found = re.search(rf"^{key} = (\S+)$", text, re.M)
-        if not found:
-            raise StandinError(f"ngspice log lacks '{key} = '")
-        try:
-            figures[key] = float(found[1])
-        except ValueError:
-            raise StandinError(f"ngspice log has '{key} = {found[1]}'") from None
+        figures[key] = logged_number(text, rf"^{key} = (\S+)$", key)
     if figures["timepoints"] < 1:
         raise StandinError("ngspice ran no transient time point")
     return figures
