@@ -8,14 +8,30 @@ export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 all: build
 
-build:
+# install the package and its imports with pip when one of them is missing
+# The check drops src from the path, because the surfbaseband.egg-info that an editable install
+# leaves in src would otherwise pass for an installed package.
+IMPORT_CHECK = import sys, importlib, importlib.metadata; \
+	sys.excepthook = lambda kind, error, trace: print("missing:", error, file=sys.stderr); \
+	sys.path[:] = [entry for entry in sys.path if entry != "$(CURDIR)/src"]; \
+	[importlib.import_module(name) for name in ("numpy", "scipy.linalg", "klayout.db", "pytest")]; \
+	importlib.metadata.version("surfbaseband")
+
+.PHONY: deps
+deps:
+	@$(PYTHON) -c '$(IMPORT_CHECK)' || { \
+		echo "installing the package and its imports with pip"; \
+		PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON) -m pip install --quiet -e '.[test]' && \
+		$(PYTHON) -c '$(IMPORT_CHECK)'; }
+
+build: deps
 	$(PYTHON) -m surfbaseband.build --out build
 
 # copy the locked specification in; the copies are committed
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-test: build
+test: deps build
 	$(PYTHON) -m pytest -v
 	$(PYTHON) -m surfbaseband.checks.centroid
 	$(SIGNOFF) run signoff/primitives.toml

@@ -20,9 +20,12 @@ tables, `make sizing` writes doc/sizing.md and doc/budget.md from the committed 
 timing, and `make standin` reruns the timing of the block's transistor-level stand-in (about four
 minutes of one core).
 
-`make test` expects the package and its test tools to be installed (`pip install -e '.[test]'`),
-which `.ci/run` does before it calls `make test`. `make lock` copies the locked specification in
-from the shared folder, and the copies are committed.
+Where the package or one of its imports (numpy, scipy, klayout, pytest) is missing from the Python
+in use, `make` installs them with `pip install -e '.[test]'` before it builds. That Python is
+python3 unless you set `PYTHON`, for example `make PYTHON=venv/bin/python`.
+
+`make lock` copies the locked specification in from the shared folder, and the copies are
+committed.
 
 ## Tools
 
