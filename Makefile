@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all build lock test pytest pending clean check-centroid tables sizing standin
+.PHONY: all build lock test pytest pending clean check-centroid tables sizing standin crossings
 
 all: build
 
@@ -26,6 +26,7 @@ deps:
 
 build: deps
 	$(PYTHON) -m surfbaseband.build --out build
+	$(PYTHON) -m surfbaseband.block.build --out build
 
 # copy the locked specification in; the copies are committed
 lock:
@@ -62,6 +63,10 @@ sizing:
 standin:
 	$(PYTHON) -m surfbaseband.sizing.standin time
 	$(PYTHON) -m surfbaseband.sizing.standin budget
+
+# amplifier benches at every corner and crossing, outside CI; rewrites doc/amplifier.md
+crossings: build
+	$(PYTHON) -m surfbaseband.block.crossings
 
 clean:
 	rm -rf build

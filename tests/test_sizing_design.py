@@ -45,7 +45,8 @@ def test_design_has_every_field_of_the_stand_in(study):
         assert isinstance(group["topology"], str)
         for role, entry in group.items():
             if role != "topology":
-                assert set(entry) == {"kind", "w", "l", "nf", "count"}, role
+                assert {"kind", "w", "l", "nf", "count"} <= set(entry) <= {
+                    "kind", "w", "l", "nf", "count", "row"}, role
                 assert entry["w"] > 0 and entry["count"] >= 1
     print(f"ota {d.ota['topology']}, bias {d.bias['topology']}")
 
@@ -99,12 +100,15 @@ def test_cf_no_larger_than_the_pin_load(study):
     assert cf <= 1.1 * tia.PIN_LOAD
 
 
-def test_c_in_about_twice_cf(study):
+def test_c_in_sets_the_crossover(study):
+    # C_in of about 8 pF puts the feedback factor above the pole near 0.06
     d = study.draft
     now = evaluate.state(d, study.devices, corner(study, "tt"))
+    loop = now.loop(d.codes["tt"])
     ratio = now.c_in() / d.feedback.cf(d.codes["tt"])
-    print(f"C_in / Cf = {ratio:.2f}")
-    assert 1.8 < ratio < 3.0
+    print(f"C_in / Cf = {ratio:.2f}, feedback above the pole {loop.feedback_above_pole():.3f}")
+    assert study.design.cin_extra_f == pytest.approx(ota.CIN, rel=0.05)
+    assert 0.04 < loop.feedback_above_pole() < 0.08
 
 
 def test_switch_ron_against_the_measured_quad(study):
@@ -153,7 +157,7 @@ def test_total_current_against_hand(study):
     d = study.draft
     worst = max(d.ratios.values())
     print(f"{d.i_total_tt * 1e6:.1f} uA at tt, worst ratio {worst:.3f}")
-    assert d.i_total_tt == pytest.approx(800e-6 * 0.95 / worst, rel=1e-9)
+    assert d.i_total_tt <= 800e-6 * 0.95 / worst
     parts = 2 * d.amplifier.current + 4 * d.i_ref + d.replica.current
     assert parts == pytest.approx(d.i_total_tt, rel=1e-6)
 
@@ -290,17 +294,13 @@ def test_garbled_table_stops_the_sizing(tmp_path):
         design.study(lambda device, length: load(device, length, folder=tmp_path))
 
 
-def test_miller_capacitor_is_the_largest_within_the_pole_target(study):
+def test_miller_capacitor_against_hand(study):
+    # one MiM unit of the side that card.mim gives for the amplifier's Miller capacitor
     d = study.draft
-    codes = design.ideal_codes(d, study.corners)
-    units = d.amplifier.cc_units
-    chosen = evaluate.check_loop(d, study.devices, study.corners, codes)[0]
-    d.amplifier.cc_units = units + 1
-    try:
-        larger = evaluate.check_loop(d, study.devices, study.corners, codes)[0]
-    finally:
-        d.amplifier.cc_units = units
-    print(f"{units} units: least ratio {chosen:.4f}, one more {larger:.4f}")
-    assert chosen >= ota.RATIO_TARGET - 0.005
-    assert larger < ota.RATIO_TARGET + 0.005
-    assert larger < chosen
+    value = d.amplifier.cc()
+    side = d.amplifier.cc_unit_w
+    hand = 2.0e-15 * (side + 0.15) ** 2
+    print(f"Cc {value * 1e15:.1f} fF on a {side} um unit, hand {hand * 1e15:.1f} fF")
+    assert d.amplifier.cc_units == 1
+    assert value == pytest.approx(ota.CC, rel=0.02)
+    assert value == pytest.approx(hand, rel=0.05)

@@ -1,5 +1,6 @@
 # Hand budget of every corner
 
+import math
 from dataclasses import dataclass
 
 from surfbaseband.sizing import bias, card, evaluate, network, ota, switch, tia
@@ -31,6 +32,15 @@ def own(name, low=None, high=None, unit=""):
     return Limit(name, name, low, high, unit, False)
 
 
+def guarded(function, loop, count=1):
+    """A loop figure, or NaN where the hand loop has none (a corner where the amplifier fails),
+    which every limit then marks as a miss."""
+    try:
+        return function(loop)
+    except network.NetworkError:
+        return (math.nan,) * count if count > 1 else math.nan
+
+
 def corner_figures(study, corner):
     """Every figure of the report at one corner, each against its row's limit."""
     draft, devices, limits = study.draft, study.devices, study.limits
@@ -39,15 +49,15 @@ def corner_figures(study, corner):
     code, band_27 = evaluate.held_code(draft, devices, corner)
     loop = now.loop(code)
     plain_loop = plain.loop(code)
-    crossing, phase = network.crossover(loop)
+    crossing, phase = guarded(network.crossover, loop, count=2)
     gain_i, gain_q, lead = evaluate.conversion_gain(now, code)
     noise = evaluate.noise(now, code)
     spread, _ = evaluate.mismatch(now, code)
     band = tia.band_at_27(limits["bandwidth"].low, limits["bandwidth"].high)
-    bandwidth = network.bandwidth(loop)
-    plain_bandwidth = network.bandwidth(plain_loop)
+    bandwidth = guarded(network.bandwidth, loop)
+    plain_bandwidth = guarded(network.bandwidth, plain_loop)
     figures = [
-        Figure("VCM", draft.vcm, "V"),
+        Figure("VCM", now.vcm, "V"),
         Figure("VG", now.vg, "V"),
         Figure("trim code", code, ""),
         Figure("bandwidth at 27 C", band_27 / 1e6, "MHz", own("held band", *band, "MHz")),
@@ -99,8 +109,8 @@ def startup(study, corner):
         bias.Charge("VG line through R_b", 4 * (switch.LO_COUPLING + gate), now.vg, bias.BOOST,
                     rb / 4),
         bias.Charge("VCM line and RF inputs", 2 * rf_coupling + 4 * (2 * now.cm() + now.c_mix())
-                    + 4 * now.c_in(), draft.vcm, bias.BOOST),
-        bias.Charge("amplifier outputs", 4 * loop.c2, draft.vcm,
+                    + 4 * now.c_in(), now.vcm, bias.BOOST),
+        bias.Charge("amplifier outputs", 4 * loop.c2, now.vcm,
                     2 * draft.amplifier.i_out * now.ratio),
         bias.Charge("Miller nodes", 4 * (loop.cc + loop.c1), p["out"].vgs,
                     2 * draft.amplifier.i_tail * now.ratio),

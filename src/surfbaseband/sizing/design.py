@@ -34,6 +34,7 @@ class Draft:
     cm_f: float = 0.0
     cm_w: float = 0.0
     cin_extra_units: int = 0
+    cin_unit_w: float = 0.0
     amplifier: object = None
     reference: object = None
     ratios: dict = field(default_factory=dict)
@@ -74,6 +75,7 @@ class Design:
     i_total_tt: float
     cm_w: float = 0.0
     cin_extra_units: int = 0
+    cin_unit_w: float = 0.0
     replica_w: float = 0.0
     i_ref_tt: float = 0.0
     gain_ratio: float = 0.0
@@ -152,35 +154,25 @@ def study(load=None, log=None):
         draft.i_amplifier = 0.5 * (draft.i_total_tt - fixed)
         if draft.i_amplifier <= 0:
             raise SizingError("the bias alone takes the whole current budget")
-        c_in_target = tia.CIN_RATIO * draft.feedback.cf(draft.codes[typical.name])
+        c_in_target = ota.CIN
         white = amplifier_white(draft, now)
         flicker_target = limits["flicker_corner_stretch"].high * 1e3
-
-        def check(candidate):
-            draft.amplifier = candidate
-            gate = candidate.pair.width * devices.at_current(
-                ota.PMOS, ota.PAIR_LENGTH, candidate.pair.width, 0.5 * candidate.i_tail,
-                typical, 0.3).cgg_per_um
-            shortfall = c_in_target - gate
-            draft.cin_extra_units = max(0, math.ceil(shortfall / draft.feedback.unit_cap()))
-            draft.vcm = choose_vcm(draft, devices, corners)
-            return evaluate.check_loop(draft, devices, corners, draft.codes)
-
-        keep = None
-        if index >= 2:
-            keep = (draft.amplifier.split, draft.amplifier.reasons["out_gm_id"])
-        draft.amplifier = ota.size_ota(devices, typical, draft.i_amplifier, c_in_target, white,
-                                       flicker_target, check, draft.feedback.unit_w, keep)
-        check(draft.amplifier)
+        draft.amplifier = ota.size_ota()
+        if draft.amplifier.current > draft.i_amplifier:
+            raise SizingError(f"each amplifier draws {draft.amplifier.current * 1e6:.0f} uA at tt "
+                              f"against {draft.i_amplifier * 1e6:.0f} uA that the budget leaves")
+        draft.i_total_tt = fixed + 2 * draft.amplifier.current
+        draft.cin_unit_w = card.mim_side(card.mim(ota.CIN_UNIT_SIDE, ota.CIN_UNIT_SIDE))
+        draft.cin_extra_units = ota.cin_units(card.mim(draft.cin_unit_w, draft.cin_unit_w))
 
         # common mode, held codes and gain
-        for _ in range(2):
-            draft.vcm = choose_vcm(draft, devices, corners)
+        draft.vcm = evaluate.state(draft, devices, typical).vcm
         draft.codes = {corner.name: evaluate.held_code(draft, devices, corner)[0]
                        for corner in corners}
+        # converge on the locked corners; the crossings' misses are listed, not chased
         gains = {corner.name: min(evaluate.conversion_gain(
             evaluate.state(draft, devices, corner), draft.codes[corner.name])[:2])
-            for corner in corners}
+            for corner in corners if corner.locked}
         least = min(gains.values())
         draft.gain_estimate = gains[typical.name]
         other = mismatch_rest(draft, devices, typical)
@@ -329,10 +321,11 @@ def finish(draft, devices, corners):
         rf_w=draft.resistors.rf_w, rf_l=draft.resistors.rf_l, rf_units=tia.RF_UNITS,
         cf_unit_w=feedback.unit_w, cf_fixed_units=feedback.fixed_units,
         cf_trim_units=tuple(feedback.trim_units), cm_f=draft.cm_f,
-        cin_extra_f=draft.cin_extra_units * feedback.unit_cap(),
+        cin_extra_f=draft.cin_extra_units * card.mim(draft.cin_unit_w, draft.cin_unit_w),
         rb_w=draft.rb[0], rb_l=draft.rb[1], rb_units=1,
         vcm=draft.vcm, vg=round(typical_state.vg, 4),
         ota=draft.amplifier.entries(), bias=bias_entries(draft, devices, corners),
         i_total_tt=draft.i_total_tt, cm_w=draft.cm_w, cin_extra_units=draft.cin_extra_units,
+        cin_unit_w=draft.cin_unit_w,
         replica_w=draft.replica.w, i_ref_tt=draft.i_ref, gain_ratio=draft.gain_ratio,
     )

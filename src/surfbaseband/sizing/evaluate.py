@@ -6,7 +6,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from surfbaseband.sizing import card, flicker, network, switch, tia
-from surfbaseband.sizing.ota import NMOS, NMOS_LENGTH, PAIR_LENGTH, PMOS, SOURCE_LENGTH
+from surfbaseband.sizing.ota import (LOAD_LENGTH, NMOS, NMOS_LENGTH, PAIR_LENGTH, PMOS,
+                                     SOURCE_LENGTH)
 
 WIRING = 20e-15  # routed wiring on each amplifier node, a first estimate before layout
 SOURCE_PATH = 2 * switch.SOURCE_HALF  # each path sees its source half through both paths' share
@@ -15,6 +16,11 @@ NOISE_GRID = np.logspace(3, 6, 61)  # the noise bench's fit range, 20 points per
 WHITE_POINT = 500e3
 IF = 200e3
 EMF = 1e-3  # conv bench amplitude
+
+# VCM follows the pair: the lower of VDD - VSG(pair) - TAIL_ROOM and the VG follower's level
+TAIL_ROOM = 0.2  # the tail's saturation voltage and 0.06 V of margin
+FOLLOWER_ROOM = 0.15
+FOLLOWER_MARGIN = 0.03
 
 
 class EvaluateError(ValueError):
@@ -48,13 +54,14 @@ class State:
     points: dict
     draft: object
     devices: object
+    vcm: float = 0.0
 
     def cf(self, code):
         return self.draft.feedback.cf(code, self.corner)
 
     @property
     def vg(self):
-        return self.draft.vcm + self.vgs_replica + card.body_shift(self.draft.vcm)
+        return self.vcm + self.vgs_replica + card.body_shift(self.vcm)
 
     @property
     def r_total(self):
@@ -67,7 +74,8 @@ class State:
     def c_in(self):
         draft = self.draft
         pair = self.points["pair"]
-        extra = draft.cin_extra_units * draft.feedback.unit_cap(self.corner)
+        extra = draft.cin_extra_units * card.mim(draft.cin_unit_w, draft.cin_unit_w,
+                                                 self.corner.cap)
         return (pair.cgg - card.overlap_cap(PMOS, pair.width) + extra + WIRING
                 + self.ends(draft.resistors.rf_w, draft.resistors.rf_l, tia.RF_UNITS)
                 + self.ends(draft.resistors.r_in_w, draft.resistors.r_in_l, tia.R_IN_UNITS))
@@ -115,16 +123,27 @@ def state(draft, devices, corner, tempco_applied=True):
     ratio = current_ratio(draft, devices, corner, tempco_applied)
     vgs_replica = switch.replica_vgs(devices, draft.replica, corner, ratio)
     ron, vgs_on, vth = switch.ron(devices, corner, draft.switch_w, vgs_replica)
-    points = amplifier_points(draft, devices, corner, ratio) if draft.amplifier else {}
+    vcm = tracking_vcm(draft, devices, corner, ratio, vgs_replica)
+    points = amplifier_points(draft, devices, corner, ratio, vcm) if draft.amplifier else {}
     return State(corner, tempco_applied, ratio, draft.resistors.r_in(corner, tempco_applied),
                  draft.resistors.rf(corner, tempco_applied), ron, vgs_on, vth, vgs_replica,
-                 points, draft, devices)
+                 points, draft, devices, vcm)
 
 
-def amplifier_points(draft, devices, corner, ratio):
+def tracking_vcm(draft, devices, corner, ratio, vgs_replica):
+    """VCM at a corner: the lower of the pair's level and the VG follower's level."""
+    follower = corner.vdd - FOLLOWER_ROOM - vgs_replica - FOLLOWER_MARGIN
+    if not draft.amplifier:
+        return min(draft.vcm, follower)
+    ota = draft.amplifier
+    pair = devices.at_current(PMOS, PAIR_LENGTH, ota.pair.width, 0.5 * ota.i_tail * ratio,
+                              corner, 0.3)
+    return min(corner.vdd - pair.vgs - TAIL_ROOM, follower)
+
+
+def amplifier_points(draft, devices, corner, ratio, vcm):
     """Operating points of one amplifier with every current scaled by the bias ratio."""
     ota = draft.amplifier
-    vcm = draft.vcm
     half = 0.5 * ota.i_tail * ratio
     out = devices.at_current(NMOS, NMOS_LENGTH, ota.out.width, ota.i_out * ratio, corner, vcm)
     pair = devices.at_current(PMOS, PAIR_LENGTH, ota.pair.width, half, corner, 0.3)
@@ -133,16 +152,16 @@ def amplifier_points(draft, devices, corner, ratio):
     tail_vds = corner.vdd - vcm - pair.vgs
     return {
         "pair": pair,
-        "load": devices.at_current(NMOS, NMOS_LENGTH, ota.load.width, half, corner, out.vgs),
+        "load": devices.at_current(NMOS, LOAD_LENGTH, ota.load.width, half, corner, out.vgs),
         "out": out,
         "source": devices.at_current(PMOS, SOURCE_LENGTH, ota.source.width, ota.i_out * ratio,
                                      corner, corner.vdd - vcm),
         "tail": devices.at_current(PMOS, SOURCE_LENGTH, ota.tail.width, ota.i_tail * ratio,
                                    corner, tail_vds),
-        "cm_pair": devices.at_current(PMOS, PAIR_LENGTH, ota.cm_pair.width,
-                                      0.25 * ota.i_cm * ratio, corner, 0.3),
-        "cm_tail": devices.at_current(PMOS, SOURCE_LENGTH, ota.cm_tail.width,
+        "cm_pair": devices.at_current(PMOS, NMOS_LENGTH, ota.cm_pair.width,
                                       0.5 * ota.i_cm * ratio, corner, 0.3),
+        "cm_tail": devices.at_current(PMOS, SOURCE_LENGTH, ota.cm_tail.width,
+                                      ota.i_cm * ratio, corner, 0.3),
     }
 
 
@@ -190,7 +209,7 @@ def noise(now, code):
     ota_white = 2 * kt4 * THERMAL_FACTOR / gm1 * (1 + gm_load / gm1)
     ota_flicker = 2 * (flicker.density(PMOS, p["pair"].width, PAIR_LENGTH, p["pair"].gm_id,
                                        NOISE_GRID)
-                       + flicker.density(NMOS, p["load"].width, NMOS_LENGTH, p["load"].gm_id,
+                       + flicker.density(NMOS, p["load"].width, LOAD_LENGTH, p["load"].gm_id,
                                          NOISE_GRID) * (gm_load / gm1) ** 2)
     referred = ((r_total + now.rf) / now.rf) ** 2
     resistors = kt4 * (SOURCE_PATH + 2 * (now.r_in + now.ron) + 2 * r_total ** 2 / now.rf)
@@ -256,7 +275,7 @@ def headroom(now):
     """
     draft = now.draft
     p = now.points
-    vdd, vcm = now.corner.vdd, draft.vcm
+    vdd, vcm = now.corner.vdd, now.vcm
     swing = 0.5 * EMF * 10 ** (draft.gain_estimate / 20.0)
     vg = now.vg
     buffer = buffer_points(now)

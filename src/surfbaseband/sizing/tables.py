@@ -20,7 +20,7 @@ VALUES = COLUMNS[4:]
 
 # device: (polarity, lengths in um)
 DEVICES = {
-    "nfet_01v8_lvt": (1, (0.15, 0.5)),
+    "nfet_01v8_lvt": (1, (0.15, 0.5, 1.0)),
     "pfet_01v8_lvt": (-1, (0.35, 0.5, 1.0)),
     "nfet_03v3_nvt": (1, (0.5,)),
 }

@@ -1,0 +1,113 @@
+amplifier closed-loop bandwidth against 1/(2 pi Rf Cf)
+* One path of the block at the trim code held from 27 C, as in the loop-gain bench, with the
+* outputs' breaks shorted. A copy of the network, its input held at VCM and one output driven,
+* gives Rf and Cf of one side at the same code: 1/Re(Y) and Im(Y)/w at 100 kHz.
+* The testbench stands in for the bias block: IBIAS draws the unit current, and VCM is the lower
+* of VDD - VSG(pair replica) - 0.2 V and VDD - 0.15 V - VGS(switch replica) - 30 mV.
+
+.param code=3 ibias=10u rsource=130
+.param ipair={3*ibias}
+.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)}
+
+* supply, bias and the corner's temperature
+vsup vdd 0 {vdd}
+ib ibias 0 {ibias}
+btemp tcorner 0 v=temper
+rtemp tcorner 0 1k
+
+* VCM from a pair replica and a switch replica
+irp vdd vsg {ipair}
+xrp 0 0 vsg vsg sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=6
+isw vdd gsw 5.3u
+xsw gsw gsw 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 nf=1
+bvcm vcm 0 v=min({vdd} - v(vsg) - 0.2, {vdd} - 0.15 - v(gsw) - 0.03)
+
+* differential EMF of 1 V through the source and switch resistance
+vsp sp vcm dc 0 ac 0.5
+vsn sn vcm dc 0 ac 0.5 180
+rsp sp mp {rsource}
+rsn sn mn {rsource}
+
+* feedback network and the held trim code
+xnet mp mn inp inn rp rn 0 t0p t1p t2p t0n t1n t2n tia_network
+rt0p t0p rp {1m + (1 - b0) * 1t}
+rt1p t1p rp {1m + (1 - b1) * 1t}
+rt2p t2p rp {1m + (1 - b2) * 1t}
+rt0n t0n rn {1m + (1 - b0) * 1t}
+rt1n t1n rn {1m + (1 - b1) * 1t}
+rt2n t2n rn {1m + (1 - b2) * 1t}
+clp rp 0 0.5p
+cln rn 0 0.5p
+
+* loop breaks
+vzp rp outp dc 0 ac 0
+vzn rn outn dc 0 ac 0
+izp 0 rp dc 0 ac 0
+izn 0 rn dc 0 ac 0
+
+xdut vdd 0 vcm ibias inp inn outp outn rp rn ota
+
+
+* copy of the network for Rf and Cf of the side fed from OUTN, apart from the path, because
+* VCM is an ideal source
+vdrv drv vcm dc 0 ac 1
+vhold hold vcm dc 0
+xrep vcm vcm hold vcm vcm drv 0 d0p d1p d2p d0n d1n d2n tia_network
+rd0n d0n drv {1m + (1 - b0) * 1t}
+rd1n d1n drv {1m + (1 - b1) * 1t}
+rd2n d2n drv {1m + (1 - b2) * 1t}
+rd0p d0p vcm 1m
+rd1p d1p vcm 1m
+rd2p d2p vcm 1m
+
+* start the operating point near VCM, because gmin stepping alone can drive a resistor body's
+* expression out of range at the fast corners
+.nodeset v(outp)=0.45 v(outn)=0.45 v(rp)=0.45 v(rn)=0.45 v(inp)=0.45 v(inn)=0.45
++ v(mp)=0.45 v(mn)=0.45
+
+.control
+set num_threads=1
+op
+let tc = v(tcorner)
+set tc = "$&tc"
+
+* find the code nearest 0.99 MHz at 27 C; variables, because vectors stay with their plot
+set best = 0
+set bestdev = 1e12
+set try = 0
+while $try < 8
+  alterparam code=$try
+  reset
+  option temp=27
+  ac dec 50 1e4 1e8
+  let h = db(v(rp) - v(rn))
+  meas ac g0 find h at=1e4
+  let target = g0 - 3.0103
+  meas ac f3 when h=$&target fall=1
+  let dev = abs(f3 - 0.99e6)
+  let least = $bestdev
+  if dev < least
+    set bestdev = "$&dev"
+    set best = $try
+  end
+  let next = $try + 1
+  set try = "$&next"
+end
+echo "trim_code = $best"
+
+* closed loop at the corner's temperature
+alterparam code=$best
+reset
+option temp=$tc
+ac dec 50 1e3 1e9
+wrdata closed.txt v(rp)-v(rn)
+
+* Rf and Cf of one side from the copy
+ac lin 1 1e5 1e5
+let y = i(vhold)
+let rf = 1 / real(y)
+let cf = imag(y) / (2 * pi * 1e5)
+echo "rf_ohm = $&rf" > network.txt
+echo "cf_farad = $&cf" >> network.txt
+.endc
+.end

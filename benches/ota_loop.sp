@@ -1,0 +1,129 @@
+amplifier loop gain by Tian's double injection
+* One path of the block: the amplifier inside its feedback network at the trim code held from
+* 27 C, the source and switch resistance on each side, and 0.5 pF on each output. Each output is
+* broken between the amplifier's pin (outp) and everything it drives (rp), which the CMFB sense
+* inputs belong to, so one break cuts both the differential and the common-mode loop. Each break
+* holds a 0 V source and a current source that leave the operating point alone.
+* The testbench stands in for the bias block: IBIAS draws the unit current, and VCM is the lower
+* of VDD - VSG(pair replica) - 0.2 V and VDD - 0.15 V - VGS(switch replica) - 30 mV, which is
+* the level the bias block will set.
+
+.param code=3 ibias=10u rsource=130
+.param ipair={3*ibias}
+.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)}
+
+* supply, bias and the corner's temperature
+vsup vdd 0 {vdd}
+ib ibias 0 {ibias}
+btemp tcorner 0 v=temper
+rtemp tcorner 0 1k
+
+* VCM from a pair replica and a switch replica
+irp vdd vsg {ipair}
+xrp 0 0 vsg vsg sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=6
+isw vdd gsw 5.3u
+xsw gsw gsw 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 nf=1
+bvcm vcm 0 v=min({vdd} - v(vsg) - 0.2, {vdd} - 0.15 - v(gsw) - 0.03)
+
+* differential EMF of 1 V through the source and switch resistance
+vsp sp vcm dc 0 ac 0.5
+vsn sn vcm dc 0 ac 0.5 180
+rsp sp mp {rsource}
+rsn sn mn {rsource}
+
+* feedback network and the held trim code
+xnet mp mn inp inn rp rn 0 t0p t1p t2p t0n t1n t2n tia_network
+rt0p t0p rp {1m + (1 - b0) * 1t}
+rt1p t1p rp {1m + (1 - b1) * 1t}
+rt2p t2p rp {1m + (1 - b2) * 1t}
+rt0n t0n rn {1m + (1 - b0) * 1t}
+rt1n t1n rn {1m + (1 - b1) * 1t}
+rt2n t2n rn {1m + (1 - b2) * 1t}
+clp rp 0 0.5p
+cln rn 0 0.5p
+
+* loop breaks
+vzp rp outp dc 0 ac 0
+vzn rn outn dc 0 ac 0
+izp 0 rp dc 0 ac 0
+izn 0 rn dc 0 ac 0
+
+xdut vdd 0 vcm ibias inp inn outp outn rp rn ota
+
+* start the operating point near VCM, because gmin stepping alone can drive a resistor body's
+* expression out of range at the fast corners
+.nodeset v(outp)=0.45 v(outn)=0.45 v(rp)=0.45 v(rn)=0.45 v(inp)=0.45 v(inn)=0.45
++ v(mp)=0.45 v(mn)=0.45
+
+.control
+set num_threads=1
+op
+let tc = v(tcorner)
+set tc = "$&tc"
+
+* find the code nearest 0.99 MHz at 27 C; variables, because vectors stay with their plot
+set best = 0
+set bestdev = 1e12
+set try = 0
+while $try < 8
+  alterparam code=$try
+  reset
+  option temp=27
+  alter vsp acmag=0.5
+  alter vsn acmag=0.5
+  ac dec 50 1e4 1e8
+  let h = db(v(rp) - v(rn))
+  meas ac g0 find h at=1e4
+  let target = g0 - 3.0103
+  meas ac f3 when h=$&target fall=1
+  let dev = abs(f3 - 0.99e6)
+  let least = $bestdev
+  if dev < least
+    set bestdev = "$&dev"
+    set best = $try
+  end
+  let next = $try + 1
+  set try = "$&next"
+end
+echo "trim_code = $best"
+
+* closed loop at the corner's temperature
+alterparam code=$best
+reset
+option temp=$tc
+ac dec 50 1e3 1e9
+wrdata closed.txt v(rp)-v(rn)
+
+* differential voltage and current injection
+alter vsp acmag=0
+alter vsn acmag=0
+alter vzp acmag=1
+alter vzn acmag=1
+alter vzn acphase=180
+ac dec 50 1e3 1e9
+wrdata loop_dm_v.txt v(outp) v(outn) v(rp) v(rn) i(vzp) i(vzn)
+alter vzp acmag=0
+alter vzn acmag=0
+alter izp acmag=1
+alter izn acmag=1
+alter izn acphase=180
+ac dec 50 1e3 1e9
+wrdata loop_dm_i.txt v(outp) v(outn) v(rp) v(rn) i(vzp) i(vzn)
+
+* common-mode voltage and current injection
+alter izp acmag=0
+alter izn acmag=0
+alter izn acphase=0
+alter vzp acmag=1
+alter vzn acmag=1
+alter vzn acphase=0
+ac dec 50 1e3 1e9
+wrdata loop_cm_v.txt v(outp) v(outn) v(rp) v(rn) i(vzp) i(vzn)
+alter vzp acmag=0
+alter vzn acmag=0
+alter izp acmag=1
+alter izn acmag=1
+ac dec 50 1e3 1e9
+wrdata loop_cm_i.txt v(outp) v(outn) v(rp) v(rn) i(vzp) i(vzn)
+.endc
+.end

@@ -1,0 +1,68 @@
+amplifier operating point
+* The amplifier inside one path's network, as in the loop-gain bench. The .op gives every
+* device's VDS and VDSAT, the output common mode against VCM and the supply current of the
+* amplifier alone (its own source, so the testbench's replicas are not counted).
+* The testbench stands in for the bias block: IBIAS draws the unit current, and VCM is the lower
+* of VDD - VSG(pair replica) - 0.2 V and VDD - 0.15 V - VGS(switch replica) - 30 mV.
+
+.param code=3 ibias=10u rsource=130
+.param ipair={3*ibias}
+.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)}
+
+* supply, bias and the corner's temperature
+vsup vdd 0 {vdd}
+ib ibias 0 {ibias}
+btemp tcorner 0 v=temper
+rtemp tcorner 0 1k
+
+* VCM from a pair replica and a switch replica
+irp vdd vsg {ipair}
+xrp 0 0 vsg vsg sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=6
+isw vdd gsw 5.3u
+xsw gsw gsw 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 nf=1
+bvcm vcm 0 v=min({vdd} - v(vsg) - 0.2, {vdd} - 0.15 - v(gsw) - 0.03)
+
+* differential EMF of 1 V through the source and switch resistance
+vsp sp vcm dc 0 ac 0.5
+vsn sn vcm dc 0 ac 0.5 180
+rsp sp mp {rsource}
+rsn sn mn {rsource}
+
+* feedback network and the held trim code
+xnet mp mn inp inn rp rn 0 t0p t1p t2p t0n t1n t2n tia_network
+rt0p t0p rp {1m + (1 - b0) * 1t}
+rt1p t1p rp {1m + (1 - b1) * 1t}
+rt2p t2p rp {1m + (1 - b2) * 1t}
+rt0n t0n rn {1m + (1 - b0) * 1t}
+rt1n t1n rn {1m + (1 - b1) * 1t}
+rt2n t2n rn {1m + (1 - b2) * 1t}
+clp rp 0 0.5p
+cln rn 0 0.5p
+
+* loop breaks
+vzp rp outp dc 0 ac 0
+vzn rn outn dc 0 ac 0
+izp 0 rp dc 0 ac 0
+izn 0 rn dc 0 ac 0
+
+vamp vdd vddamp dc 0
+xdut vddamp 0 vcm ibias inp inn outp outn rp rn ota
+
+* start the operating point near VCM, because gmin stepping alone can drive a resistor body's
+* expression out of range at the fast corners
+.nodeset v(outp)=0.45 v(outn)=0.45 v(rp)=0.45 v(rn)=0.45 v(inp)=0.45 v(inn)=0.45
++ v(mp)=0.45 v(mn)=0.45
+
+.control
+set num_threads=1
+set width=400
+op
+show m : id vds vgs vdsat > devices.txt
+let cm_error = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
+let idd = 1e6 * i(vamp)
+let vcm_v = v(vcm)
+echo "vcm_v = $&vcm_v"
+echo "out_cm_error_mv = $&cm_error"
+echo "supply_ua = $&idd"
+.endc
+.end

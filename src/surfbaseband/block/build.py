@@ -1,0 +1,38 @@
+# Netlists of the block's circuits
+
+import argparse
+import sys
+from pathlib import Path
+
+from surfbaseband.block import network, ota
+from surfbaseband.sizing import design as sizing
+
+
+def build(out, log=print):
+    folder = Path(out, "spice")
+    folder.mkdir(parents=True, exist_ok=True)
+    sizes = sizing.size()
+    texts = {
+        "ota": ota.netlist(sizes.ota),
+        "tia_network": network.netlist(sizes),
+    }
+    for name, text in texts.items():
+        (folder / f"{name}.spice").write_text(text)
+        log(f"built {name} (schematic)", flush=True)
+    return sizes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the block's netlists from the sizing.")
+    parser.add_argument("--out", default="build")
+    args = parser.parse_args(argv)
+    try:
+        build(args.out)
+    except (ValueError, OSError) as error:
+        print(f"block: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,243 @@
+# Amplifier benches at every corner and crossing, and the amplifier guide written from them
+
+import argparse
+import datetime
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from surfbaseband.sizing import corners as corner_list
+from surfbaseband.sizing import ota as sizing
+
+ROOT = Path(__file__).resolve().parents[3]
+CONFIG = ROOT / "signoff" / "surfbaseband.toml"
+SCRATCH = ROOT / "signoff" / "scratch_crossings.toml"
+OUTPUT = ROOT / "doc" / "amplifier.md"
+COMMAND = "make crossings"
+BENCHES = ("ota_op", "ota_ac", "ota_loop")
+CELL = "ota"
+
+# printed figures of each bench, in the order of the guide's tables
+FIGURES = {
+    "ota_op": ("vcm_v", "out_cm_error_mv", "vds_margin_mv", "supply_ua"),
+    "ota_ac": ("trim_code", "gain_db", "bw_mhz", "bw_ratio"),
+    "ota_loop": ("dm_loop_dc", "dm_loop_1mhz", "dm_loop_f3db", "dm_ugf_mhz", "dm_pm_deg",
+                 "cm_loop_dc", "cm_ugf_mhz", "cm_pm_deg"),
+}
+LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+): (?P<rest>.*)$")
+PAIR = re.compile(r"^(?P<name>\w+)=(?P<value>[-+0-9.eE]+)$")
+
+
+class CrossingError(RuntimeError):
+    pass
+
+
+def scratch_config(path=SCRATCH):
+    """A configuration that adds the crossings to the block's corners, for signoff sim."""
+    lines = [f'include = "{CONFIG.relative_to(ROOT)}"']
+    for corner in corner_list.CROSSINGS:
+        lines += ["", "[[corner]]", f'name = "{corner.name}"', f'process = "{corner.process}"',
+                  f"vdd = {corner.vdd:g}", f"temp = {corner.temp:g}",
+                  f'res = "{corner.res}"', f'cap = "{corner.cap}"']
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path
+
+
+def parse(text, bench):
+    """Figures by corner from what `signoff sim` printed, or the failure of a corner's run."""
+    results = {}
+    for line in text.splitlines():
+        match = LINE.match(line.strip())
+        if not match or match["bench"] != bench:
+            continue
+        figures, failure = {}, None
+        for item in match["rest"].split(", "):
+            pair = PAIR.match(item.strip())
+            if "=" in item and ".." in item:
+                continue  # a search's repeated measure, printed as a range
+            if pair:
+                figures[pair["name"]] = float(pair["value"])
+            else:
+                failure = match["rest"]
+                break
+        if failure:
+            failure = failure.replace(f"{ROOT}/", "")
+        results[match["corner"]] = {"figures": figures, "failure": failure}
+    if not results:
+        raise CrossingError(f"{bench}: signoff printed no result line")
+    return results
+
+
+def rows(config=CONFIG):
+    """The project's rows on the amplifier, by figure."""
+    with open(config, "rb") as handle:
+        specification = tomllib.load(handle)
+    found = {}
+    for row in specification.get("spec", []):
+        if row.get("cell") != CELL:
+            continue
+        bench, figure = row["figure"].split(".")
+        found.setdefault((bench, figure), []).append(row)
+    return found
+
+
+def judge(value, row, corner):
+    if row.get("corners") and corner not in row["corners"]:
+        return None
+    if value is None or math.isnan(value):
+        return False
+    low, high = row.get("min"), row.get("max")
+    return (low is None or value >= low) and (high is None or value <= high)
+
+
+def limit_text(row):
+    low, high, unit = row.get("min"), row.get("max"), row.get("unit", "")
+    where = f" at {', '.join(row['corners'])}" if row.get("corners") else ""
+    kind = " (stretch)" if row.get("stretch") else ""
+    if low is not None and high is not None:
+        text = f"{low:g} to {high:g} {unit}"
+    elif low is not None:
+        text = f"at least {low:g} {unit}"
+    elif high is not None:
+        text = f"at most {high:g} {unit}"
+    else:
+        text = "printed"
+    return f"{text.strip()}{where}{kind}"
+
+
+def cell(value, marks):
+    if value is None:
+        return "no value"
+    text = f"{value:.4g}"
+    return f"**{text} miss**" if False in marks else text
+
+
+def run(bench, config):
+    command = ["signoff", "sim", str(Path(config).relative_to(ROOT)), bench, "--schematic"]
+    print(" ".join(command), flush=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if "SIGNOFF ERROR" in done.stdout + done.stderr:
+        raise CrossingError(f"{bench}: {done.stdout.strip()} {done.stderr.strip()}")
+    return parse(done.stdout, bench)
+
+
+def render(results, limits, stamp):
+    locked = [corner.name for corner in corner_list.locked()]
+    crossings = [corner.name for corner in corner_list.CROSSINGS]
+    names = locked + crossings
+    out = [DESIGN.format(cin=sizing.CIN * 1e12, cc=sizing.CC * 1e15)]
+    out.append("## Figures at every corner and crossing\n")
+    out.append(f"Written by `{COMMAND}` ({stamp}) from `signoff sim` of each bench on the "
+               "schematic. The five locked corners come first and the crossings follow. A miss "
+               "is marked in bold. Do not edit these tables by hand.\n")
+    misses = []
+    for bench in BENCHES:
+        out.append(f"### {bench}\n")
+        header = ["figure", "limit"] + names
+        lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+        for figure in FIGURES[bench]:
+            bound = limits.get((bench, figure), [])
+            text = "; ".join(limit_text(row) for row in bound) or "printed"
+            row = [figure, text]
+            for name in names:
+                result = results[bench].get(name)
+                if result is None or result["failure"]:
+                    row.append("run failed")
+                    if bound:
+                        misses.append((bench, figure, name, "run failed"))
+                    continue
+                value = result["figures"].get(figure)
+                marks = [judge(value, limit, name) for limit in bound]
+                row.append(cell(value, marks))
+                for limit, mark in zip(bound, marks):
+                    if mark is False:
+                        misses.append((bench, figure, name, value, limit.get("stretch", False)))
+            lines.append("| " + " | ".join(row) + " |")
+        out.append("\n".join(lines) + "\n")
+        failed = [f"{name}: {result['failure']}" for name, result in results[bench].items()
+                  if result["failure"]]
+        if failed:
+            out.append("Runs that gave no figures: " + "; ".join(failed) + "\n")
+    out.append("## Misses\n")
+    if misses:
+        out.append("\n".join(f"- {item[0]}.{item[1]} at {item[2]}: "
+                             + (item[3] if isinstance(item[3], str) else
+                                f"{item[3]:.4g}" + (" (stretch)" if item[4] else ""))
+                             for item in misses) + "\n")
+    else:
+        out.append("None.\n")
+    return "\n".join(out)
+
+
+def stamp():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                          text=True).stdout.strip() or "no commit"
+    dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True,
+                           text=True).stdout.strip()
+    return f"commit {head}{' with changes' if dirty else ''}, {datetime.date.today()}"
+
+
+DESIGN = """# Baseband amplifier
+
+Each path of iq_mixer_tia has one fully differential two-stage amplifier (`ota`, written to
+build/spice/ota.spice by `make` from surfbaseband.sizing.ota). A PMOS input pair drives NMOS loads,
+and an NMOS common-source stage with PMOS current sources drives each output, with one MiM Miller
+capacitor of {cc:.0f} fF a side. Every PMOS current source is a copy of the IBIAS diode's 20 um
+finger. The first-stage load of each side has a fixed part and a part that the common-mode
+feedback (CMFB) steers. The CMFB is a differential-difference pair that compares each output with
+VCM and feeds its diode, which the steered loads copy.
+
+| port | use |
+|---|---|
+| VDD, VSS | supply |
+| VCM | common-mode reference, also the gate of the fixed part's replica |
+| IBIAS | unit bias current, drawn out of the amplifier's PMOS diode |
+| INP, INN | inputs; OUTP - OUTN has the sign of INP - INN |
+| OUTP, OUTN | outputs |
+| SENSEP, SENSEN | CMFB inputs, joined to OUTP and OUTN in the block |
+
+The fixed part of each load copies a diode fed from a PMOS source whose drain sits at the tail's
+voltage, because a replica of the pair at VCM sits between them. The fixed part therefore follows
+the tail current, which at L = 1 um moves by several percent with the tail's drain voltage, and the
+CMFB corrects only the remainder. In the sizing runs of this amplifier (scratch decks with an
+ideal-element network, not kept), a fixed part fed from a plain PMOS source left the output common
+mode up to 70 mV from VCM at the locked corners.
+
+The loop gain at 1 MHz is set by R_in and Rf and needs a GBW near 500 MHz, while the crossover is
+set by the feedback factor above the pole, Cf/(Cf + C_in). C_in is therefore {cin:.0f} pF of MiM at
+each input. In the same sizing runs, C_in near twice Cf needed a Miller capacitor of 250 fF for 60
+degrees, which left a bandwidth of 0.88 of 1/(2 pi Rf Cf), outside the acceptance. The CMFB loop is not helped by C_in, so its pair runs at
+0.2 of a unit a device and steers only 0.13 of the load, which keeps its phase margin above 60
+degrees.
+
+The benches put the amplifier inside one path's network (tia_network) with the source and switch
+resistance, 0.5 pF on each output, and the trim code found at 27 C. The testbench stands in for
+the bias block: IBIAS draws the unit current at every corner, and VCM is the lower of VDD - VSG of
+a pair replica - 0.2 V and VDD - 0.15 V - VGS of a switch replica - 30 mV. The loop is broken at each
+output by Tian's double injection, which keeps the operating point, and the differential and
+common-mode loops are driven through the same breaks.
+"""
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the amplifier benches at every corner "
+                                                 "and crossing and write doc/amplifier.md.")
+    parser.add_argument("--out", default=str(OUTPUT))
+    args = parser.parse_args(argv)
+    try:
+        config = scratch_config()
+        results = {bench: run(bench, config) for bench in BENCHES}
+        text = render(results, rows(), stamp())
+    except (CrossingError, OSError, KeyError, ValueError) as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).write_text(text)
+    print(f"wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,110 @@
+# Netlists of the amplifier and the feedback network
+
+import re
+
+import pytest
+
+from surfbaseband.block import network, ota
+from surfbaseband.sizing import design
+from surfbaseband.sizing import ota as sizing
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    print("sizing the block on the committed tables")
+    return design.size()
+
+
+def instances(text):
+    return [line.split() for line in text.splitlines() if line.startswith("X")]
+
+
+def test_every_unit_is_its_own_instance(sizes):
+    text = ota.netlist(sizes.ota)
+    lines = instances(text)
+    expected = sum(entry["count"] for role, entry in sizes.ota.items() if role != "topology")
+    print(f"{len(lines)} instances, {expected} units in the sizing")
+    assert len(lines) == expected
+    assert not re.search(r"\bm\s*=", text)
+    assert text.splitlines()[1].split()[2:] == ota.PORTS
+
+
+def test_fingers_match_the_sizing(sizes):
+    fingers = sum(int(words[-1].split("=")[1]) for words in instances(ota.netlist(sizes.ota))
+                  if "fet" in words[5])
+    expected = sum(entry["count"] * entry["nf"] for role, entry in sizes.ota.items()
+                   if role != "topology" and entry["kind"] != "cap_mim_m3_1")
+    print(f"{fingers} MOSFET fingers")
+    assert fingers == expected
+
+
+def test_no_ideal_element(sizes):
+    for text in (ota.netlist(sizes.ota), network.netlist(sizes)):
+        for words in instances(text):
+            assert words[-1].startswith(("w=", "l=", "nf=")) or "sky130_fd_pr__" in " ".join(words)
+        assert not any(line[:1].upper() in "RCLVIEGFHB" for line in text.splitlines()
+                       if line and not line.startswith(("*", ".", "X", "+")))
+
+
+def test_pair_and_load_terminals():
+    assert ota.TERMINALS["in_p"] == ("x_p", "INP", "tail", "tail")
+    assert ota.TERMINALS["out_p"][:2] == ("OUTP", "x_p")
+    assert ota.TERMINALS["cm_sense_p"][1] == "SENSEP"
+    assert ota.TERMINALS["fixed_replica"][1] == "VCM"
+
+
+def test_missing_role_fails(sizes):
+    entries = dict(sizes.ota)
+    del entries["tail"]
+    with pytest.raises(ota.NetlistError, match="tail"):
+        ota.netlist(entries)
+
+
+def test_unknown_role_fails(sizes):
+    entries = dict(sizes.ota, spare={"kind": "nfet_01v8_lvt", "w": 1, "l": 1, "nf": 1,
+                                    "count": 1})
+    with pytest.raises(ota.NetlistError, match="spare"):
+        ota.netlist(entries)
+
+
+@pytest.mark.parametrize("field, value", [("count", 0), ("count", 1.5), ("w", 0.2)])
+def test_garbled_entry_fails(sizes, field, value):
+    entries = dict(sizes.ota)
+    entries["out_p"] = dict(entries["out_p"], **{field: value})
+    with pytest.raises(ota.NetlistError):
+        ota.netlist(entries)
+
+
+def test_wrong_topology_fails(sizes):
+    with pytest.raises(ota.NetlistError, match="topology"):
+        ota.netlist(dict(sizes.ota, topology="folded_cascode"))
+
+
+def test_network_units(sizes):
+    text = network.netlist(sizes)
+    lines = instances(text)
+    resistors = [words for words in lines if "res_xhigh_po" in words[4]]
+    capacitors = [words for words in lines if "cap_mim" in words[3]]
+    per_side = sizes.cf_fixed_units + sum(sizes.cf_trim_units) + sizes.cin_extra_units
+    print(f"{len(resistors)} resistor units, {len(capacitors)} MiM units")
+    assert len(resistors) == 2 * (sizes.r_in_units + sizes.rf_units)
+    assert len(capacitors) == 2 * per_side + 1
+
+
+def test_feedback_crosses_over(sizes):
+    # OUTP feeds INN and OUTN feeds INP, through Rf and Cf
+    text = network.netlist(sizes)
+    fixed = [words for words in instances(text) if words[0].startswith("Xcf")]
+    pairs = {(words[1], words[2]) for words in fixed}
+    assert pairs == {("INP", "OUTN"), ("INN", "OUTP")}
+    banks = {(words[1], words[2]) for words in instances(text) if words[0].startswith("Xct")}
+    assert ("INN", "T0P") in banks and ("INP", "T0N") in banks
+
+
+def test_amplifier_current_against_hand():
+    amplifier = sizing.size_ota()
+    hand = (1 + 6 + 2 * 6 + 2 * 0.4 + 1.3) * sizing.UNIT_CURRENT
+    print(f"{amplifier.current * 1e6:.1f} uA, hand {hand * 1e6:.1f} uA")
+    assert amplifier.current == pytest.approx(hand, rel=1e-9)
+    assert amplifier.i_fixed * sizing.FIXED_LOAD_FINGERS + amplifier.i_cm == pytest.approx(
+        0.5 * amplifier.i_tail)
