@@ -102,6 +102,7 @@ alter vzn acmag=1
 alter vzn acphase=180
 ac dec 50 1e3 1e9
 wrdata loop_dm_v.txt v(outp) v(outn) v(rp) v(rn) i(vzp) i(vzn)
+wrdata open_dm.txt v(outp)-v(outn) v(inp)-v(inn)
 alter vzp acmag=0
 alter vzn acmag=0
 alter izp acmag=1

@@ -116,6 +116,27 @@ def test_loop_against_hand(case, ideal_runs):
     assert figures["dm_loop_f3db"] == pytest.approx(at_bandwidth, rel=0.02)
 
 
+@pytest.mark.parametrize("case", ["gbw_200mhz", "gbw_1ghz"])
+def test_open_loop_against_hand(case, ideal_runs):
+    # a0 fp1 is the ideal amplifier's gain-bandwidth; its 1 kohm output and the pole above 1 MHz
+    # of the 1 GHz case read a few percent low at 5 MHz
+    amplifier = AMPLIFIERS[case]
+    figures = dict(ota.measure_loop(ideal_runs[case])[0])
+    hand = amplifier["a0"] * amplifier["fp1"] / 1e6
+    print(f"{case}: dc gain {figures['dm_gain_dc']:.4g}, GBW {figures['dm_gbw_mhz']:.4g} MHz, "
+          f"hand {hand:.4g} MHz")
+    assert figures["dm_gbw_mhz"] == pytest.approx(hand, rel=0.08)
+    assert figures["dm_gain_dc"] == pytest.approx(amplifier["a0"], rel=0.05)
+
+
+def test_open_loop_file_missing_fails(tmp_path, ideal_runs):
+    for source in Path(ideal_runs["gbw_200mhz"]).glob("*.txt"):
+        if source.name != ota.OPEN_FILE:
+            (tmp_path / source.name).write_text(source.read_text())
+    with pytest.raises(MeasureError, match="open_dm.txt: missing"):
+        ota.measure_loop(tmp_path)
+
+
 def test_hand_cases_span_the_margins():
     # one case near 90 degrees, two near 60, so a wrong sign of the phase cannot pass
     margins = {case: hand_unity(AMPLIFIERS[case], "dm")[1] for case in ("gbw_200mhz", "gbw_1ghz", "second_pole")}
@@ -151,7 +172,7 @@ def test_command_line_on_ideal_run(ideal_runs):
     assert done.returncode == 0
     names = re.findall(r"^(\w+) = \S+$", done.stdout, re.M)
     assert names == ["dm_loop_dc", "dm_loop_1mhz", "dm_loop_f3db", "dm_ugf_mhz", "dm_pm_deg",
-                     "cm_loop_dc", "cm_ugf_mhz", "cm_pm_deg"]
+                     "cm_loop_dc", "cm_ugf_mhz", "cm_pm_deg", "dm_gain_dc", "dm_gbw_mhz"]
 
 
 # operating point on the kit

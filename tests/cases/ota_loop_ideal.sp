@@ -79,6 +79,7 @@ alter vzn acmag=1
 alter vzn acphase=180
 ac dec 100 1k 100g
 wrdata loop_dm_v.txt v(lp) v(ln) v(rp) v(rn) i(vzp) i(vzn)
+wrdata open_dm.txt v(lp)-v(ln) v(inp)-v(inn)
 
 * differential current injection
 alter vzp acmag=0

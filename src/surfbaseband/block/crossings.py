@@ -2,6 +2,7 @@
 
 import argparse
 import datetime
+import json
 import math
 import re
 import subprocess
@@ -13,6 +14,7 @@ from surfbaseband.sizing import corners as corner_list
 from surfbaseband.sizing import ota as sizing
 
 ROOT = Path(__file__).resolve().parents[3]
+RECORD = ROOT / "src" / "surfbaseband" / "sizing" / "data" / "amplifier_sim.json"
 CONFIG = ROOT / "signoff" / "surfbaseband.toml"
 SCRATCH = ROOT / "signoff" / "scratch_crossings.toml"
 OUTPUT = ROOT / "doc" / "amplifier.md"
@@ -24,8 +26,8 @@ CELL = "ota"
 FIGURES = {
     "ota_op": ("vcm_v", "out_cm_error_mv", "vds_margin_mv", "supply_ua"),
     "ota_ac": ("trim_code", "gain_db", "bw_mhz", "bw_ratio"),
-    "ota_loop": ("dm_loop_dc", "dm_loop_1mhz", "dm_loop_f3db", "dm_ugf_mhz", "dm_pm_deg",
-                 "cm_loop_dc", "cm_ugf_mhz", "cm_pm_deg"),
+    "ota_loop": ("dm_gain_dc", "dm_gbw_mhz", "dm_loop_dc", "dm_loop_1mhz", "dm_loop_f3db",
+                 "dm_ugf_mhz", "dm_pm_deg", "cm_loop_dc", "cm_ugf_mhz", "cm_pm_deg"),
 }
 LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+): (?P<rest>.*)$")
 PAIR = re.compile(r"^(?P<name>\w+)=(?P<value>[-+0-9.eE]+)$")
@@ -172,6 +174,19 @@ def render(results, limits, stamp):
     return "\n".join(out)
 
 
+def record(results, made, path=RECORD):
+    """The simulated figures by corner, for the sizing report's hand-against-simulation table."""
+    figures = {}
+    for bench, by_corner in results.items():
+        for corner, result in by_corner.items():
+            if not result["failure"]:
+                figures.setdefault(corner, {}).update(
+                    {f"{bench}.{name}": value for name, value in result["figures"].items()})
+    text = json.dumps({"generator": COMMAND, "run": made, "figures": figures}, indent=1,
+                      sort_keys=True)
+    Path(path).write_text(text + "\n")
+
+
 def stamp():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                           text=True).stdout.strip() or "no commit"
@@ -236,6 +251,8 @@ def main(argv=None):
         return 1
     Path(args.out).write_text(text)
     print(f"wrote {args.out}")
+    record(results, stamp())
+    print(f"wrote {RECORD}")
     return 0
 
 

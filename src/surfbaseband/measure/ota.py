@@ -20,6 +20,9 @@ REFERENCE_HZ = 10e3
 FLAT_HZ = 30e3
 FLAT_DB = 0.1
 SPOT_HZ = 1e6
+OPEN_FILE = "open_dm.txt"  # v(lp)-v(ln) and v(inp)-v(inn) of the differential voltage run
+# gain-bandwidth read as |A| f well above the dominant pole and below the second
+GBW_HZ = 5e6
 # half power, which a single pole reaches exactly at its corner
 HALF_POWER_DB = 10 * math.log10(2)
 PROBE_TOLERANCE = 1e-4
@@ -304,7 +307,21 @@ def measure_loop(folder):
             figures.append(("dm_loop_f3db", loop_magnitude(freq, loop, bandwidth, label,
                                                            "the closed-loop -3 dB point")))
         figures += [(f"{mode}_ugf_mhz", unity / 1e6), (f"{mode}_pm_deg", margin)]
+    figures += open_loop(folder / OPEN_FILE)
     return figures, []
+
+
+def open_loop(path):
+    """DC gain and gain-bandwidth of the amplifier with its real load, from the differential
+    voltage run, where the break leaves the output loaded and the input driven by the network."""
+    freq, (output, inputs) = read_wrdata(path, 2)
+    if np.any(np.abs(inputs) == 0):
+        raise MeasureError(f"{path}: the amplifier's input is zero at some frequency")
+    gain = output / inputs
+    if not freq[0] <= GBW_HZ <= freq[-1]:
+        raise MeasureError(f"{path}: the sweep does not hold {GBW_HZ:g} Hz")
+    spot = 10 ** (interpolate(freq, level_db(gain, path), GBW_HZ, path, "the GBW point") / 20)
+    return [("dm_gain_dc", float(abs(gain[0]))), ("dm_gbw_mhz", spot * GBW_HZ / 1e6)]
 
 
 # command line

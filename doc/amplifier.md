@@ -40,7 +40,7 @@ common-mode loops are driven through the same breaks.
 
 ## Figures at every corner and crossing
 
-Written by `make crossings` (commit 49c52a0 with changes, 2026-12-22) from `signoff sim` of each bench on the schematic. The five locked corners come first and the crossings follow. A miss is marked in bold. Do not edit these tables by hand.
+Written by `make crossings` (commit 94fa1d7 with changes, 2026-12-22) from `signoff sim` of each bench on the schematic. The five locked corners come first and the crossings follow. A miss is marked in bold. Do not edit these tables by hand.
 
 ### ota_op
 
@@ -64,6 +64,8 @@ Written by `make crossings` (commit 49c52a0 with changes, 2026-12-22) from `sign
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| dm_gain_dc | printed | 1098 | 709.2 | 683.6 | 1204 | 1335 | 469.5 | 985.9 | 133.8 | run failed | 684.3 | 770.2 | 1202 |
+| dm_gbw_mhz | printed | 562.2 | 581.2 | 541.4 | 600.9 | 565.8 | 496.8 | 572.1 | 400 | run failed | 691.3 | 586 | 462.6 |
 | dm_loop_dc | printed | 27.56 | 17.56 | 18 | 29.07 | 34.08 | 12.6 | 24.42 | 3.42 | run failed | 17.75 | 18.76 | 29.98 |
 | dm_loop_1mhz | printed | 16.17 | 14.39 | 13.24 | 17.43 | 16.13 | 10.91 | 16.27 | 4.044 | run failed | 16.43 | 14.69 | 13.19 |
 | dm_loop_f3db | at least 16 (stretch) | 16.61 | **14.49 miss** | **13.38 miss** | 17.7 | 16.49 | **10.97 miss** | 16.48 | **4.004 miss** | run failed | 16.47 | **14.81 miss** | **13.53 miss** |
@@ -73,7 +75,7 @@ Written by `make crossings` (commit 49c52a0 with changes, 2026-12-22) from `sign
 | cm_ugf_mhz | printed | 25.3 | 23.62 | 24.99 | 25.72 | 26.69 | 24.18 | 25 | 16.17 | run failed | 29.72 | 23.23 | 21.44 |
 | cm_pm_deg | at least 60 deg | 69.79 | 67.16 | 74.16 | 65.68 | 72.81 | 75.68 | 66.48 | 78.28 | run failed | 67.92 | 67.62 | 72.57 |
 
-Runs that gave no figures: fs_hot: the post of bench ota_loop exited with 1: ota loop: /work/main/build/signoff/surfbaseband.sim.ota_loop/spec/ota_loop/fs_hot/loop_dm_v.txt and loop_dm_i.txt: loop gain is below unity at 1000 Hz; see build/signoff/surfbaseband.sim.ota_loop/spec/ota_loop/fs_hot/post.log
+Runs that gave no figures: fs_hot: the post of bench ota_loop exited with 1: ota loop: build/signoff/surfbaseband.sim.ota_loop/spec/ota_loop/fs_hot/loop_dm_v.txt and loop_dm_i.txt: loop gain is below unity at 1000 Hz; see build/signoff/surfbaseband.sim.ota_loop/spec/ota_loop/fs_hot/post.log
 
 ## Misses
 
