@@ -5,7 +5,7 @@ import math
 import sys
 from pathlib import Path
 
-from surfbaseband.sizing import bias, budget, card, design, flicker, ota, switch, tia
+from surfbaseband.sizing import bias, budget, card, design, fingers, flicker, ota, switch, tia
 from surfbaseband.sizing.corners import ROOT
 
 COMMAND = "python3 -m surfbaseband.sizing.report"
@@ -113,6 +113,7 @@ def render(study, rows, locked, crossings):
                for role, e in d.bias.items() if role != "topology"]) + "\n")
     add(bias_text(study))
     add(topology_text(study, typical))
+    add(device_budget(d))
 
     add("## Corners\n")
     add("Each cell is the hand figure at that corner, marked where it misses its limit. The "
@@ -139,6 +140,37 @@ def render(study, rows, locked, crossings):
     add(noise_text(study, rows))
     add(model_text(study))
     return "\n".join(out)
+
+
+def device_budget(d):
+    """The fingers and res_xhigh_po units of every group against the device budget."""
+    text = ("## Device budget\n\n"
+            "Magic extracts every MOSFET finger as a device of its own, dummies included, and "
+            "each res_xhigh_po unit costs as much per transient point as six or seven fingers. "
+            "The block is therefore held to the limits below, counted by "
+            "surfbaseband.sizing.fingers from these sizes with every finger expanded. The switch "
+            "quads are counted from the switch_quad cell at the switch's sizes, dummies included, "
+            "and each matched row of the other groups adds a dummy at each end. Each amplifier "
+            "holds R_in and Rf of its own path, and the switch quads hold the four R_b. The VCM "
+            "reference, whose sizes the sizing does not give yet, is not counted.\n\n")
+
+    # print a sizing that cannot be counted as a miss, so that the rest of the report is written
+    try:
+        found = fingers.count(d)
+    except fingers.BudgetError as error:
+        return text + f"**Miss:** these sizes cannot be counted ({error}).\n"
+
+    total = found.pop("total")
+    rows = [[name, count.fingers, count.units] for name, count in found.items()]
+    marks = [f"**{value} miss**" if value > limit else value
+             for value, limit in ((total.fingers, fingers.FINGER_LIMIT),
+                                  (total.units, fingers.RESISTOR_LIMIT))]
+    rows += [["total", *marks], ["limit", fingers.FINGER_LIMIT, fingers.RESISTOR_LIMIT]]
+    missed = fingers.over(total)
+    verdict = (f"The block misses the budget with {' and '.join(missed)}." if missed
+               else "The block is within the budget.")
+    header = ["group", "MOSFET fingers", "res_xhigh_po units"]
+    return text + table(header, rows) + f"\n\n{verdict}\n"
 
 
 def causes(study, rows):

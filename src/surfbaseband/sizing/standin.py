@@ -16,6 +16,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from surfbaseband.sizing.fingers import INVERTER_N, INVERTER_P, TRIM_HOLD, TRIM_SWITCH
 from surfbaseband.tech import sky130 as tech
 
 DATA = Path(__file__).parent / "data"
@@ -55,11 +56,7 @@ BIAS_ROLES = {
 }
 KINDS = {"nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt", "res_xhigh_po", "cap_mim_m3_1"}
 
-# trim switches, their inverters and the VCM reference, which the sizing does not give yet
-TRIM_SWITCH = {"w": 4.0, "l": 0.15, "nf": 2}
-TRIM_HOLD = {"w": 1.0, "l": 0.15, "nf": 1}
-INVERTER_N = {"w": 1.0, "l": 0.15, "nf": 1}
-INVERTER_P = {"w": 2.0, "l": 0.35, "nf": 1}
+# VCM reference, which the sizing does not give yet
 VCM_STACK = {"w": 0.42, "l": 2.0, "nf": 1}
 
 # MiM card at tt: C = ca (w + dw) (l + dw)
