@@ -50,10 +50,6 @@ izn 0 rn dc 0 ac 0
 
 xdut vdd 0 vcm ibias inp inn outp outn rp rn ota
 
-* start the operating point near VCM, because gmin stepping alone can drive a resistor body's
-* expression out of range at the fast corners
-.nodeset v(outp)=0.45 v(outn)=0.45 v(rp)=0.45 v(rn)=0.45 v(inp)=0.45 v(inn)=0.45
-+ v(mp)=0.45 v(mn)=0.45
 
 .control
 set num_threads=1
@@ -61,16 +57,33 @@ op
 let tc = v(tcorner)
 set tc = "$&tc"
 
-* find the code nearest 0.99 MHz at 27 C; variables, because vectors stay with their plot
+* find the code nearest 0.99 MHz at 27 C
+* The trim resistors are altered in place rather than through a reset. The kit's res_xhigh_po body
+* falls in value at tens of volts, so the circuit has a spurious operating point with the inputs
+* near 40 V; an operating point whose output common mode lies 0.1 V from VCM stops the run.
 set best = 0
 set bestdev = 1e12
 set try = 0
+option temp=27
+op
+let cm_error = abs((v(outp) + v(outn)) / 2 - v(vcm))
+if cm_error > 0.1
+  echo "Error: spurious operating point, output common mode $&cm_error V from VCM"
+  quit
+end
 while $try < 8
-  alterparam code=$try
-  reset
-  option temp=27
-  alter vsp acmag=0.5
-  alter vsn acmag=0.5
+  let b0 = $try - 2 * floor($try / 2)
+  let b1 = floor($try / 2) - 2 * floor($try / 4)
+  let b2 = floor($try / 4)
+  let r0 = 1e-3 + (1 - b0) * 1e12
+  let r1 = 1e-3 + (1 - b1) * 1e12
+  let r2 = 1e-3 + (1 - b2) * 1e12
+  alter @rt0p[resistance] = $&r0
+  alter @rt0n[resistance] = $&r0
+  alter @rt1p[resistance] = $&r1
+  alter @rt1n[resistance] = $&r1
+  alter @rt2p[resistance] = $&r2
+  alter @rt2n[resistance] = $&r2
   ac dec 50 1e4 1e8
   let h = db(v(rp) - v(rn))
   meas ac g0 find h at=1e4
@@ -87,10 +100,28 @@ while $try < 8
 end
 echo "trim_code = $best"
 
+* hold the code
+let b0 = $best - 2 * floor($best / 2)
+let b1 = floor($best / 2) - 2 * floor($best / 4)
+let b2 = floor($best / 4)
+let r0 = 1e-3 + (1 - b0) * 1e12
+let r1 = 1e-3 + (1 - b1) * 1e12
+let r2 = 1e-3 + (1 - b2) * 1e12
+alter @rt0p[resistance] = $&r0
+alter @rt0n[resistance] = $&r0
+alter @rt1p[resistance] = $&r1
+alter @rt1n[resistance] = $&r1
+alter @rt2p[resistance] = $&r2
+alter @rt2n[resistance] = $&r2
+
 * closed loop at the corner's temperature
-alterparam code=$best
-reset
 option temp=$tc
+op
+let cm_error = abs((v(outp) + v(outn)) / 2 - v(vcm))
+if cm_error > 0.1
+  echo "Error: spurious operating point, output common mode $&cm_error V from VCM"
+  quit
+end
 ac dec 50 1e3 1e9
 wrdata closed.txt v(rp)-v(rn)
 

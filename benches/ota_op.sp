@@ -48,15 +48,17 @@ izn 0 rn dc 0 ac 0
 vamp vdd vddamp dc 0
 xdut vddamp 0 vcm ibias inp inn outp outn rp rn ota
 
-* start the operating point near VCM, because gmin stepping alone can drive a resistor body's
-* expression out of range at the fast corners
-.nodeset v(outp)=0.45 v(outn)=0.45 v(rp)=0.45 v(rn)=0.45 v(inp)=0.45 v(inn)=0.45
-+ v(mp)=0.45 v(mn)=0.45
 
 .control
 set num_threads=1
 set width=400
+* stop on the spurious operating point that the kit's res_xhigh_po bodies allow at tens of volts
 op
+let cm_error = abs((v(outp) + v(outn)) / 2 - v(vcm))
+if cm_error > 0.1
+  echo "Error: spurious operating point, output common mode $&cm_error V from VCM"
+  quit
+end
 show m : id vds vgs vdsat > devices.txt
 let cm_error = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
 let idd = 1e6 * i(vamp)

@@ -288,10 +288,8 @@ def sized():
     return sizing.size()
 
 
-# listed miss: the sizing's switch of 13 um at three fingers a unit puts each finger at 2.1667 um,
-# off the 5 nm grid, so the switch_quad cell cannot be built and counted
-@pytest.mark.xfail(strict=True, raises=BudgetError,
-                   reason="switch fingers of the current sizes lie off the 5 nm grid")
+# The sizing once chose a 13 um switch at three fingers a unit, 2.1667 um fingers off the 5 nm
+# grid; its switch now steps by two fingers a unit of 5 um.
 def test_current_sizes_can_be_counted(sized):
     found = count(sized)
     print({name: tuple(value) for name, value in found.items()})

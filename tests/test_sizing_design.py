@@ -132,9 +132,15 @@ def test_switch_is_the_least_width_within_its_share(study):
             shares.append(switch.ron(devices, c, width, vgs)[0] / d.resistors.r_in(c))
         return max(shares)
 
-    chosen, narrower = worst(d.switch_w), worst(d.switch_w - switch.WIDTH_STEP)
-    print(f"{d.switch_w} um: {chosen:.4f}, one step narrower {narrower:.4f}")
-    assert chosen <= switch.RON_SHARE < narrower
+    chosen = worst(d.switch_w)
+    print(f"{d.switch_w} um: {chosen:.4f}")
+    assert chosen <= switch.RON_SHARE
+    if d.switch_w > switch.WIDTH_STEP:
+        narrower = worst(d.switch_w - switch.WIDTH_STEP)
+        print(f"one step narrower: {narrower:.4f}")
+        assert switch.RON_SHARE < narrower
+    else:
+        print("the least step already meets the share")
 
 
 def test_gate_resistor_at_its_time_constant(study):

@@ -1,7 +1,7 @@
 # Hand budget of every corner
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from surfbaseband.sizing import bias, card, evaluate, network, ota, switch, tia
 from surfbaseband.sizing.corners import Limit
@@ -120,6 +120,44 @@ def startup(study, corner):
     path = (table_rows[0].time + max(node.time for node in table_rows[1:5])
             + table_rows[5].time)
     return table_rows, path
+
+
+class BudgetFigureError(ValueError):
+    pass
+
+
+# hand figures beside the amplifier benches: name, bench figure, unit, worst by hand
+BENCH_FIGURES = (
+    ("GBW", "ota_loop.dm_gbw_mhz", "MHz", min),
+    ("phase margin", "ota_loop.dm_pm_deg", "deg", min),
+    ("loop gain at 1 MHz", "ota_loop.dm_loop_1mhz", "", min),
+    ("least saturation margin", "ota_op.vds_margin_mv", "V", min),
+    ("amplifier current", "ota_op.supply_ua", "uA", max),
+)
+BENCH_SCALE = {"ota_op.vds_margin_mv": 1e-3}
+
+
+def bench_figures(study, corner):
+    """Hand figures of one amplifier at the bench's unit current, ratio 1, code held from 27 C."""
+    draft, devices = study.draft, study.devices
+    now = evaluate.state(draft, devices, corner, False)
+    vcm = evaluate.tracking_vcm(draft, devices, corner, 1.0, now.vgs_replica)
+    points = evaluate.amplifier_points(draft, devices, corner, 1.0, vcm)
+    now = replace(now, ratio=1.0, vcm=vcm, points=points)
+    code = evaluate.held_code(draft, devices, corner)[0]
+    loop = now.loop(code)
+    _, phase = guarded(network.crossover, loop, count=2)
+    margins = evaluate.headroom(now)
+    return {
+        "GBW": loop.gbw() / 1e6,
+        "phase margin": phase,
+        "loop gain at 1 MHz": abs(loop.loop_gain(LOOP_POINT)),
+        "least saturation margin": min(margins[name] for name in AMPLIFIER_MARGINS),
+        "amplifier current": draft.amplifier.current * 1e6,
+    }
+
+
+AMPLIFIER_MARGINS = ("pair tail", "pair drain", "CMFB tail", "output low", "output high")
 
 
 def worst(rows, name, key=min):

@@ -19,22 +19,25 @@ GM_ID_SOURCE = 14.0
 GM_ID_DIODE = 10.0
 GM_ID_CMFB = 15.0
 
-# Every PMOS current source is a copy of the IBIAS diode's finger, 20 um at L = 1 um, which
-# carries the unit current at 0.5 uA/um. The tail's drain sits only about 0.2 V below VDD, so the
-# sources run at this low density to keep their saturation voltage near 0.14 V.
+# Every PMOS current source runs at the IBIAS diode's density, 0.5 uA/um at L = 1 um, because the
+# tail's drain sits only about 0.2 V below VDD and the sources' saturation voltage must stay near
+# 0.14 V. The diode is one 20 um finger at the unit current; the tail and the second stage's sources
+# are 40 um fingers, which keeps the finger count, and so the extracted device count, low.
 SOURCE_FINGER = 20.0
+WIDE_FINGER = 40.0
 UNIT_CURRENT = 10e-6
-TAIL_FINGERS = 6
-OUT_FINGERS = 6
+TAIL_FINGERS = 3
+OUT_FINGERS = 3
 
 # Each CMFB pair's tail carries 0.4 of a unit. The CMFB steers only the loads' controlled part,
 # so its loop crosses over below the differential loop.
 CM_SHARE = 0.4
 
 # Input pair of 120 um a side at L = 1 um: 0.25 uA/um keeps VSG near 0.5 V at tt, and the area
-# holds the pair's 1/f noise below the white floor at the flicker row's corner.
-PAIR_FINGER = 20.0
-PAIR_FINGERS = 6
+# holds the pair's 1/f noise below the white floor at the flicker row's corner. Four fingers a
+# side keep the ABBA order.
+PAIR_FINGER = 30.0
+PAIR_FINGERS = 4
 
 # The fixed part of each first-stage load is two fingers of the NMOS diode's unit, biased from a
 # PMOS source whose drain is held at the tail's voltage by a replica of the pair, so that the fixed
@@ -42,11 +45,12 @@ PAIR_FINGERS = 6
 # replica runs at about twice the pair's density, which moves its VSG by about 15 mV.
 LOAD_FINGER = 10.0
 FIXED_LOAD_FINGERS = 2
-REPLICA_FINGERS = 2
+REPLICA_FINGERS = 1
+REPLICA_FINGER = 40.0
 CMFB_FINGER = 2.0  # CMFB pair, its diodes and the controlled loads, L = 0.5 um
 
-OUT_FINGER = 12.0  # second stage, 2 fingers a side at L = 0.5 um
-OUT_UNITS = 2
+OUT_FINGER = 24.0  # second stage, one finger a side at L = 0.5 um
+OUT_UNITS = 1
 
 # Miller capacitor of one MiM unit a side, and C_in at each input from large MiM units. The loop
 # crosses over where |T| = 1 with the feedback factor Cf/(Cf + C_in), so the large C_in sets the
@@ -147,8 +151,9 @@ def source_unit(current, fingers=None):
 def size_ota(unit_current=UNIT_CURRENT):
     """The amplifier's units, every current a ratio of the IBIAS pin's unit current."""
     scale = unit_current / UNIT_CURRENT
-    i_tail = TAIL_FINGERS * unit_current
-    i_out = OUT_FINGERS * unit_current
+    wide = WIDE_FINGER / SOURCE_FINGER
+    i_tail = TAIL_FINGERS * wide * unit_current
+    i_out = OUT_FINGERS * wide * unit_current
     i_cm = CM_SHARE * unit_current
     half = 0.5 * i_tail
 
@@ -160,17 +165,17 @@ def size_ota(unit_current=UNIT_CURRENT):
     cc_side = card.mim_side(CC)
     return Ota(
         bias=source_unit(unit_current, 1),
-        tail=source_unit(i_tail),
+        tail=source_unit(i_tail, TAIL_FINGERS),
         pair=Unit(PMOS, PAIR_FINGER, PAIR_LENGTH, 1, PAIR_FINGERS),
-        source=source_unit(i_out),
+        source=source_unit(i_out, OUT_FINGERS),
         out=Unit(NMOS, OUT_FINGER * scale, NMOS_LENGTH, 1, OUT_UNITS),
         cm_tail=source_unit(i_cm, 1),
         cm_pair=Unit(PMOS, CMFB_FINGER * scale, NMOS_LENGTH, 1, 1),
         cm_diode=Unit(NMOS, CMFB_FINGER * scale, NMOS_LENGTH, 1, 1),
         load_cm=Unit(NMOS, CMFB_FINGER * scale, NMOS_LENGTH, 1, 1),
         load_fixed=Unit(NMOS, LOAD_FINGER * scale, LOAD_LENGTH, 1, FIXED_LOAD_FINGERS),
-        fixed_source=source_unit(i_fixed, 2),
-        fixed_replica=Unit(PMOS, PAIR_FINGER, PAIR_LENGTH, 1, REPLICA_FINGERS),
+        fixed_source=source_unit(i_fixed, 1),
+        fixed_replica=Unit(PMOS, REPLICA_FINGER, PAIR_LENGTH, 1, REPLICA_FINGERS),
         fixed_diode=Unit(NMOS, LOAD_FINGER * scale, LOAD_LENGTH, 1, 1),
         cc_unit_w=cc_side, cc_units=1,
         i_bias=unit_current, i_tail=i_tail, i_out=i_out, i_cm=i_cm, i_fixed=i_fixed,

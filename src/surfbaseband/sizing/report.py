@@ -1,14 +1,17 @@
 # Sizing report
 
 import argparse
+import json
 import math
 import sys
 from pathlib import Path
 
-from surfbaseband.sizing import bias, budget, card, design, fingers, flicker, ota, switch, tia
+from surfbaseband.sizing import (bias, budget, card, design, evaluate, fingers, flicker, ota,
+                                  switch, tia)
 from surfbaseband.sizing.corners import ROOT
 
 COMMAND = "python3 -m surfbaseband.sizing.report"
+SIMULATED = Path(__file__).parent / "data" / "amplifier_sim.json"
 OUTPUT = ROOT / "doc" / "sizing.md"
 
 ROWS = ("trim code", "bandwidth at 27 C", "bandwidth, f(T) applied", "bandwidth, no f(T)",
@@ -125,15 +128,13 @@ def render(study, rows, locked, crossings):
     add(crossing_text())
     add(corner_table(rows, crossings, "figures") + "\n")
     add("### Headroom\n")
-    add(f"Each margin is in V and is positive where its inequality holds, with VCM = {d.vcm:.3f} V "
-        "at every corner. VCM was put at the centre of the window that the inequalities leave "
-        f"over every corner, from {notes['vcm_window'][0]:.3f} V up to "
-        f"{notes['vcm_window'][1]:.3f} V. A window whose lower end lies above its upper end "
-        "holds at no VCM.\n")
+    add("Each margin is in V and is positive where its inequality holds, with VCM following the "
+        "pair at each corner (the VCM row of the corner tables).\n")
     add(headroom_text())
     add(corner_table(rows, locked, "headroom") + "\n")
     add(corner_table(rows, crossings, "headroom") + "\n")
 
+    add(simulation_text(study))
     add(trim_text(study, rows))
     add(conv_text(study, rows))
     add(startup_text(study))
@@ -175,24 +176,23 @@ def device_budget(d):
 
 def causes(study, rows):
     """Why the headroom misses, from the spread of the devices that set the window."""
+    missed = [(name, figure) for name, row in rows.items() for figure in row["headroom"]
+              if not figure.met]
+    if not missed:
+        return ""
     pair = {name: row["state"].points["pair"].vgs for name, row in rows.items()}
     out = {name: row["state"].points["out"].vgs for name, row in rows.items()}
-    vg = {name: row["state"].vg for name, row in rows.items()}
-    low, high = study.draft.notes["vcm_window"]
-    if low <= high:
-        return ""
     least, most = min(pair, key=pair.get), max(pair, key=pair.get)
+    places = sorted({name for name, _ in missed})
     return ("### Why the headroom misses\n\n"
-            f"The PMOS pair's VSG runs from {pair[least]:.3f} V at {least} to {pair[most]:.3f} V "
-            f"at {most} at its own current, while the first stage's output sits at the second "
-            f"stage's VGS, {min(out.values()):.3f} to {max(out.values()):.3f} V, and VG runs from "
-            f"{min(vg.values()):.3f} to {max(vg.values()):.3f} V. The pair-drain inequality "
-            f"wants VCM of at least {low:.3f} V where the pair's VSG is least, and the pair-tail "
-            f"and VG inequalities want at most {high:.3f} V where it is greatest. No fixed VCM "
-            "holds both, so VCM sits at the centre and the misses are shared. A VCM source "
-            "that follows the pair's VSG, or a first stage whose output does not sit at the "
-            "second stage's VGS, would widen the window. Both belong to the bias and amplifier "
-            "steps that draw these circuits.\n")
+            "VCM follows the pair: it is the lower of VDD - VSG(pair) - "
+            f"{evaluate.TAIL_ROOM:g} V and the VG follower's level, so the pair's tail keeps its "
+            "room at every corner. The PMOS pair's VSG runs from "
+            f"{pair[least]:.3f} V at {least} to {pair[most]:.3f} V at {most}, while the first "
+            f"stage's output sits at the second stage's VGS, {min(out.values()):.3f} to "
+            f"{max(out.values()):.3f} V. Where the follower's level is the lower one and the "
+            "pair's VSG is small, the pair's drain loses its room. The misses fall at "
+            f"{', '.join(places)}.\n")
 
 
 def sizes(study):
@@ -217,16 +217,18 @@ def sizes(study):
                  f"{f.unit_cap() * d.cf_trim_units[0] * 1e15:.1f} fF", "binary, even counts"],
         ["C_m", f"one unit of {d.cm_w:g} um, {d.cm_f * 1e15:.1f} fF",
          f"costs {tia.CM_GAIN_COST} dB of conversion gain"],
-        ["C_in", f"pair gate plus {d.cin_extra_units} MiM units ({d.cin_extra_f * 1e15:.0f} fF)",
-         f"{tia.CIN_RATIO:g} Cf = {notes['c_in_target'] * 1e15:.0f} fF"],
-        ["Miller capacitor", f"{draft.amplifier.cc_units} units of {d.cf_unit_w:g} um, "
+        ["C_in", f"pair gate plus {d.cin_extra_units} MiM units of {d.cin_unit_w:g} um "
+                 f"({d.cin_extra_f * 1e12:.2f} pF)",
+         "the crossover, through Cf/(Cf + C_in) above the pole"],
+        ["Miller capacitor", f"{draft.amplifier.cc_units} unit of "
+                             f"{draft.amplifier.cc_unit_w:g} um, "
                              f"{draft.amplifier.cc() * 1e15:.0f} fF",
-         f"largest that keeps the hand pole within {ota.RATIO_TARGET}"],
+         f"phase margin of both loops at least {ota.PHASE_TARGET:g} deg in the loop bench"],
         ["R_b", f"1 unit of W = {d.rb_w:g} um, L = {d.rb_l:g} um, "
                 f"{card.xhigh_po(d.rb_w, d.rb_l, temp=27.0) / 1e3:.1f} kohm",
          f"R_b (2 pF + gate) at most {switch.GATE_TIME * 1e9:.0f} ns at every corner"],
         ["reference resistor", "the R_b unit", "one unit cell for both"],
-        ["VCM, VG at tt", f"{d.vcm:.3f} V, {d.vg:.3f} V", "headroom inequalities"],
+        ["VCM, VG at tt", f"{d.vcm:.3f} V, {d.vg:.3f} V", "VCM follows the pair"],
         ["current at tt", f"{d.i_total_tt * 1e6:.0f} uA, reference {d.i_ref_tt * 1e6:.2f} uA, "
                           f"each amplifier {draft.amplifier.current * 1e6:.0f} uA",
          f"{bias.SUPPLY_MARGIN:.0%} under 800 uA over the worst ratio"],
@@ -271,9 +273,10 @@ def topology_text(study, typical):
             f"{stage:.0f} at tt from the tables, a loop gain below 1 at DC, which would lose most "
             "of the gain row. A single stage with load compensation is therefore out, and the "
             "amplifier has two stages with Miller compensation. The second stage adds "
-            f"{second:.0f}. "
-            "The CMFB compares each output with VCM through its own PMOS pair, and the summed "
-            "currents set the first-stage loads, so no resistor senses the outputs.\n")
+            f"{second:.0f}. The CMFB compares each output with VCM through its own PMOS pair, "
+            "and the summed currents steer a small part of the first-stage loads. The loads' "
+            "fixed part follows the tail current through a replica of the pair. doc/amplifier.md "
+            "gives the circuit and its simulated figures.\n")
 
 
 def crossing_text():
@@ -296,6 +299,37 @@ def headroom_text():
             "| VCM buffer tail | VDD - VCM - VSG(buffer input) - Vdsat(buffer tail) |\n\n"
             "Vdsat is 2/(gm/ID), and swing is the conv bench's output amplitude on each side. VG "
             "is VCM plus the replica's VGS and the body effect of its source at VCM.\n")
+
+
+def simulation_text(study):
+    """Hand figures beside the amplifier benches' simulated ones, at the bench's own current."""
+    record = json.loads(SIMULATED.read_text())
+    simulated = record["figures"]
+    locked = [c for c in study.corners if c.locked]
+    hand = {c.name: budget.bench_figures(study, c) for c in locked}
+    out = ["## Hand against simulation\n",
+           "The amplifier benches hold IBIAS at the unit current at every corner, so the hand "
+           "figures here are taken at the bias ratio of 1, unlike the corner tables above. The "
+           f"simulated figures come from `{record['generator']}` ({record['run']}) on the "
+           "schematic. The error is the hand figure over the simulated one, less 1. For each "
+           "figure the table gives tt and the locked corner where the hand model is worst.\n"]
+    body = []
+    for name, key, unit, worst in budget.BENCH_FIGURES:
+        pick = worst([c.name for c in locked], key=lambda corner: hand[corner][name])
+        for corner in dict.fromkeys(("tt", pick)):
+            if corner not in simulated or key not in simulated[corner]:
+                raise budget.BudgetFigureError(f"{SIMULATED}: no {key} at {corner}; rerun "
+                                               f"{record['generator']}")
+            value = simulated[corner][key] * budget.BENCH_SCALE.get(key, 1.0)
+            error = hand[corner][name] / value - 1 if value else math.nan
+            body.append([name, unit, corner, number(hand[corner][name]), number(value),
+                         f"{error:+.0%}"])
+    out.append(table(["figure", "unit", "corner", "hand", "simulated", "error"], body) + "\n")
+    out.append("The hand loop takes each stage as one pole with the tables' gm and gds, and the "
+               "CMFB, the split load and the replica are outside it. Its saturation margin is the "
+               "least of the headroom inequalities, which take Vdsat as 2/(gm/ID), while the bench "
+               "reads VDS - VDSAT of every device from the card.\n")
+    return "\n".join(out)
 
 
 def trim_text(study, rows):
@@ -366,12 +400,9 @@ def noise_text(study, rows):
             "(gm_load/gm_pair)^2), with K from surfbaseband.sizing.flicker. The corner is A/B "
             "of S = B + A/f fitted from 1 kHz to 1 MHz with 1/S weights, as on the noise bench. "
             f"At tt the white floor is {noise['white'] * 1e9:.1f} nV/rtHz, of which the "
-            f"resistors give {math.sqrt(noise['resistors']) * 1e9:.1f} nV/rtHz. The pair was "
-            f"sized by its {study.draft.amplifier.reasons['pair']} rule: "
-            f"{study.draft.amplifier.reasons['pair_area_cap']:.0f} um2 for C_in against "
-            f"{study.draft.amplifier.reasons['pair_area_flicker']:.0f} um2 for a "
-            f"{study.draft.notes['flicker_target'] / 1e3:.0f} kHz corner, and the loads run at "
-            f"gm/ID = {study.draft.amplifier.reasons['load_gm_id']:.0f}.\n")
+            f"resistors give {math.sqrt(noise['resistors']) * 1e9:.1f} nV/rtHz. The pair has "
+            f"{study.draft.amplifier.reasons['pair_area']:.0f} um2 a side, and the loads run at "
+            f"gm/ID = {typical['state'].points['load'].gm_id:.0f}.\n")
 
 
 def model_text(study):

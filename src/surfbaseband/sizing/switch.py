@@ -9,8 +9,10 @@ from surfbaseband.tech import sky130 as tech
 
 KIND = "nfet_01v8_lvt"
 LENGTH = 0.15
-FINGER = 2.5  # finger width of the switch units, as in the switch_quad cells
-WIDTH_STEP = 2 * FINGER / 5  # total width in steps that keep every finger on the grid
+FINGER = 5.0  # finger width of the switch units; half the finger count, and so the extracted devices, of 2.5 um
+# Two fingers more in each of the two units at a step, because the router finds the quad's LO pins
+# on its tracks only for an even finger count (15 um at nf = 3 does not route).
+WIDTH_STEP = 4 * FINGER
 
 # The switch takes at most 2 % of R_in, which keeps its share of the gain under 0.2 dB.
 RON_SHARE = 0.02
@@ -109,7 +111,7 @@ def rf_loss(capacitance):
 
 def units(width):
     """Fingers per unit of the quad, which draws each switch as two units."""
-    return max(1, math.ceil(width / 2 / FINGER - 1e-9))
+    return max(2, 2 * math.ceil(width / 4 / FINGER - 1e-9))
 
 
 def size_switch(devices, corners, r_in_at, rep, ratios, greatest=200.0):
