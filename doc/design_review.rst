@@ -6,14 +6,13 @@ built on the SKY130 low-threshold devices at 1.2 V. The design review of the fir
 seven ways in which that plan would fail, and the architecture carries the fix for each. The
 table below keeps every finding with its fix and with what covers it in the project.
 
-At present only the primitive library is built. guard_ring, switch_quad (wired by the project's
+The primitive library is built and signed off: guard_ring, switch_quad (wired by the project's
 router), diff_pair and mirror in NMOS and PMOS, the interleaved res_xhigh_po arrays, the MiM arrays
 with the Cf trim set and the native device pass DRC, LVS and their characterisation rows in
-signoff. The res_xhigh_po rows confirm the hazard of finding 1 from the other side: the unit
-resistance matches the card's sheet and head terms within 0.01 % at every corner only once the
-body's temperature coefficient is left out, as ngspice does. No sizing code, block netlist,
-testbench of the block (ac, conv, noise, idd, startup or iip3) or temperature filter exists yet, so
-no finding about the block is covered by a test today. Each row names the step of the
+signoff. The baseband amplifier and one path's feedback network exist at schematic level, written
+from the sizing, and their benches judge the amplifier at the five corners on the schematic.
+The bias, the block netlist, the block's testbenches (ac, conv, noise, idd, startup, iip3) and the
+temperature filter do not exist yet. Each row names what covers it today or the step of the
 architecture's Order of work in which its cover is planned, and signoff/pending lists every part
 that is still missing.
 
@@ -48,8 +47,11 @@ Findings
      - The OTA load is kept light with a large Rf, a small Cf and a series R_in. The sizing code
        keeps the loop gain at the pole at 3 or more at every corner and Rf/R_in near 45. The
        noise of R_in is printed in the input_noise row.
-     - Not covered yet. Planned in step 4 (acceptance test of the hand bandwidth within 10 %,
-       sizing test of the loop gain) and step 8 (input_noise row).
+     - Partly covered on the schematic. The amplifier's ac bench (ota_ac) gives a closed-loop
+       bandwidth of 0.981 to 0.994 of 1/(2 pi Rf Cf) at the five corners with Rf/R_in = 35
+       (rows ota_bandwidth_ratio and ota_bandwidth_ratio_corners, ``make crossings``, commit
+       54024b9). The acceptance of the block's hand bandwidth (step 7) and the input_noise row
+       (step 7) are still to come.
    * - 3
      - A constant-gm reference on xhigh_po draws 1.6 to 2.6 times its tt current at the hot,
        low-R corners. Two OTAs of 300 uA at tt would then draw 0.96 to 1.56 mA against the
@@ -182,8 +184,10 @@ stands in signoff/pending as ``unbuilt:case:NAME``.
 Later reviews of the plan
 -------------------------
 
-The plan carries nine more findings (numbers 13 to 21 of its review), each with its fix. None of
-them is covered yet, because every one concerns a part of the block that is not built.
+The plan carries more findings (numbers 13 to 25 of its review), each with its fix. Those that
+concern the amplifier are now covered on the schematic by its benches (ota_op, ota_ac and
+ota_loop in signoff/surfbaseband.toml) and by ``make crossings``, which writes doc/amplifier.md.
+The others concern parts of the block that are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -210,7 +214,11 @@ them is covered yet, because every one concerns a part of the block that is not 
    * - 16
      - The single-pole 200 MHz OTA stand-in gave 0.875 MHz, 12.6 % below the hand pole.
      - high
-     - The hand-bandwidth acceptance test and the sizing report's loop gain (step 4).
+     - Covered on the schematic. The amplifier's ac bench compares the closed-loop -3 dB point
+       with 1/(2 pi Rf Cf) of the same network, measured in the deck, and gives 0.984 at tt
+       (row ota_bandwidth_ratio, limit 0.92 to 1.08). Its measurement is tested against the
+       hand pole of an ideal network within 1 % (tests/test_measure_ota.py). The hand loop of
+       the sizing report gives 0.874 MHz for the plan's stand-in, where 0.875 MHz was measured.
    * - 17
      - The kit's res_xhigh_po body has no thermal noise in .noise.
      - high
@@ -227,8 +235,44 @@ them is covered yet, because every one concerns a part of the block that is not 
      - A small input pair leaves the feedback factor near 0.9, so the loop crosses over near
        the full GBW.
      - high
-     - The sizing report's phase margin at ss_cold with the extracted load (step 5).
+     - Covered on the schematic, not yet with the extracted load. C_in is 8 pF of MiM at each
+       input, so the feedback factor above the pole is about 0.06, and the differential loop
+       crosses over at 22 to 35 MHz with 64.7 to 81.1 degrees at the five corners (row
+       ota_dm_phase_margin; tests/test_sizing_design.py checks the factor by hand). The
+       extracted load waits for the amplifier's layout (step 9).
    * - 21
      - A start-up short form held to 5 us lets a block that needs 5.2 us at 915 MHz pass.
      - medium
      - The startup_short row (written, pending) and ``make crosscheck`` (step 8).
+   * - 22
+     - With VCM = VDD - VSG(pair) - Vdsat(tail) - 0.1 V, VG exceeds VDD - 0.15 V at fs_hot, and
+       the follower allows VCM of at most 0.341 V while the pair's drain wants 0.448 V.
+     - high
+     - VCM is the lower of the pair's level and VDD - 0.15 V - VGS(switch replica). The
+       amplifier's benches set VCM so from replicas, and ``make crossings`` runs them at the
+       skewed corners. At the five corners every device keeps at least 76 mV of VDS - VDSAT
+       (row ota_saturation). At fs_hot and fs_cold the CMFB's reference devices still leave
+       saturation (-184 and -67 mV), listed as ``unbuilt:case:crossing_fs_hot`` and
+       ``unbuilt:case:crossing_fs_cold``; the bias block that sets VCM is step 6.
+   * - 23
+     - A loop gain of 10 at 1 MHz leaves the bandwidth 0.88 or 1.13 of 1/(2 pi Rf Cf), and about
+       16 at the -3 dB frequency is needed for the 10 % acceptance.
+     - high
+     - Covered on the schematic. The judged figure is the .ac ratio (0.984 at tt against 0.92 to
+       1.08, 0.981 to 0.994 over the corners against 0.9 to 1.1). The loop gain at the -3 dB
+       frequency is printed (stretch row ota_loop_f3db): 13.5 to 17.7 at the five corners, so
+       the design floor of 16 is missed at ss_cold and ss_hot (``unbuilt:case:loop_gain_floor``)
+       while the ratio holds.
+   * - 24
+     - The CI lines summed to 62 minutes, and a short form at the 20 ps step would cost as much
+       per microsecond as the 915 MHz form.
+     - medium
+     - doc/budget.md, written from the stand-in's measured rate with the short form at a 200 ps
+       step and KLU; the stand-in is re-timed on the new amplifier in this step.
+   * - 25
+     - The cost model's parts disagree: the fit through two timings gives 49 core-s/us for all
+       but the fingers, while the resistors alone should cost more.
+     - low
+     - The stand-in re-timed with the amplifier's own netlist and every finger expanded
+       (doc/budget.md); the block's own timing replaces it in step 8.
+
