@@ -1,0 +1,81 @@
+# Amplifier benches run straight in ngspice
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from surfbaseband.block import network, ota
+from surfbaseband.sizing import design
+
+ROOT = Path(__file__).resolve().parents[1]
+COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined")
+CORNERS = {"tt": ("tt", 1.2, 27, None), "ss_cold": ("ss", 1.14, -40, "high")}
+
+
+def header(corner):
+    """The kit's models at a corner, as signoff writes them."""
+    process, vdd, temp, rc = CORNERS[corner]
+    sheet = rc or "nom"
+    pair = f"res_{rc or 'typical'}__cap_{rc or 'typical'}"
+    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1",
+             ".param mismatch_factor=1",
+             f".include {COMBINED}/continuous/parameters_fet_{process}.spice",
+             f".include {COMBINED}/continuous/parameters_res_{sheet}.spice",
+             f".include {COMBINED}/continuous/parameters_cap_{sheet}.spice"]
+    lines += [f".include {COMBINED}/continuous/models_{kind}.spice"
+              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    lines += [f".include {COMBINED}/corners/{process}.spice",
+              f".include {COMBINED}/corners/{process}/specialized_cells.spice",
+              f".include {COMBINED}/rescap/{pair}.spice",
+              f".include {COMBINED}/rescap/{pair}__lin.spice",
+              f".temp {temp}", f".param vdd={vdd}"]
+    return "\n".join(lines)
+
+
+@pytest.fixture(scope="module")
+def cells():
+    print("sizing the block on the committed tables")
+    sizes = design.size()
+    return ota.netlist(sizes.ota) + network.netlist(sizes)
+
+
+def run(folder, corner, cells, deck, edit=None):
+    text = (ROOT / "benches" / deck).read_text()
+    title, body = text.split("\n", 1)
+    if edit:
+        body = edit(body)
+    (folder / "run.sp").write_text("\n".join([title, header(corner), cells, body]))
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    print(f"ngspice {deck} at {corner}")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                          text=True, timeout=600)
+    return done.stdout + done.stderr
+
+
+def figures(log):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", log, re.M)}
+
+
+def test_operating_point_at_ss_cold(tmp_path, cells):
+    log = run(tmp_path, "ss_cold", cells, "ota_op.sp")
+    found = figures(log)
+    print(found)
+    assert abs(found["out_cm_error_mv"]) < 20
+    assert (tmp_path / "devices.txt").is_file()
+
+
+def test_spurious_operating_point_stops_the_run(tmp_path, cells):
+    # Starting the solver at 0.45 V and skipping gmin stepping lands on the resistor bodies'
+    # spurious solution at ss_cold, with the inputs near 40 V.
+    def plant(body):
+        return body.replace("xdut vddamp 0 vcm", ".options gminsteps=0\n.nodeset v(outp)=0.45 "
+                            "v(outn)=0.45 v(rp)=0.45 v(rn)=0.45 v(inp)=0.45 v(inn)=0.45 "
+                            "v(mp)=0.45 v(mn)=0.45\nxdut vddamp 0 vcm")
+    log = run(tmp_path, "ss_cold", cells, "ota_op.sp", plant)
+    print(log[-600:])
+    assert "Error: spurious operating point" in log
+    assert not (tmp_path / "devices.txt").exists()
+    assert "out_cm_error_mv" not in figures(log)
