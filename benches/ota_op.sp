@@ -22,11 +22,14 @@ isw vdd gsw 5.3u
 xsw gsw gsw 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 nf=1
 bvcm vcm 0 v=min({vdd} - v(vsg) - 0.2, {vdd} - 0.15 - v(gsw) - 0.03)
 
-* differential EMF of 1 V through the source and switch resistance
+* differential EMF of 1 V through 1 F and the source and switch resistance; as in the block,
+* whose RF pins are AC-coupled, the inputs take their common mode from the outputs through Rf
 vsp sp vcm dc 0 ac 0.5
 vsn sn vcm dc 0 ac 0.5 180
-rsp sp mp {rsource}
-rsn sn mn {rsource}
+csp sp spc 1
+csn sn snc 1
+rsp spc mp {rsource}
+rsn snc mn {rsource}
 
 * feedback network and the held trim code
 xnet mp mn inp inn rp rn 0 t0p t1p t2p t0n t1n t2n tia_network
@@ -52,11 +55,13 @@ xdut vddamp 0 vcm ibias inp inn outp outn rp rn ota
 .control
 set num_threads=1
 set width=400
-* stop on the spurious operating point that the kit's res_xhigh_po bodies allow at tens of volts
+* stop on the spurious operating point that the kit's res_xhigh_po bodies allow at tens of volts,
+* with an input or output beyond either rail
 op
-let cm_error = abs((v(outp) + v(outn)) / 2 - v(vcm))
-if cm_error > 0.1
-  echo "Error: spurious operating point, output common mode $&cm_error V from VCM"
+let outside = (abs(v(inp) - v(vcm)) gt 1.5) + (abs(v(inn) - v(vcm)) gt 1.5)
+let outside = outside + (abs(v(outp) - v(vcm)) gt 1.5) + (abs(v(outn) - v(vcm)) gt 1.5)
+if outside gt 0
+  echo "Error: spurious operating point, an input or output more than 1.5 V from VCM"
   quit
 end
 show m : id vds vgs vdsat > devices.txt

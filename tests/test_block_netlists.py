@@ -50,7 +50,8 @@ def test_pair_and_load_terminals():
     assert ota.TERMINALS["in_p"] == ("x_p", "INP", "tail", "tail")
     assert ota.TERMINALS["out_p"][:2] == ("OUTP", "x_p")
     assert ota.TERMINALS["cm_sense_p"][1] == "SENSEP"
-    assert ota.TERMINALS["fixed_replica"][1] == "VCM"
+    assert ota.TERMINALS["fixed_replica_p"][1:3] == ("INP", "tr")
+    assert ota.TERMINALS["fixed_replica_n"][1:3] == ("INN", "tr")
 
 
 def test_missing_role_fails(sizes):
@@ -91,6 +92,15 @@ def test_network_units(sizes):
     assert len(capacitors) == 2 * per_side + 1
 
 
+def test_miller_capacitors_cross(sizes):
+    # the differential loop sees CC, the common-mode loop CC + 2 CX
+    assert ota.TERMINALS["cc_p"] == ("x_p", "OUTP") and ota.TERMINALS["cx_p"] == ("x_p", "OUTN")
+    same = sizes.ota["cc_p"]["w"]
+    cross = sizes.ota["cx_p"]["w"]
+    print(f"same-side unit {same} um, cross unit {cross} um")
+    assert same > cross
+
+
 def test_feedback_crosses_over(sizes):
     # OUTP feeds INN and OUTN feeds INP, through Rf and Cf
     text = network.netlist(sizes)
@@ -103,8 +113,9 @@ def test_feedback_crosses_over(sizes):
 
 def test_amplifier_current_against_hand():
     amplifier = sizing.size_ota()
-    hand = (1 + 6 + 2 * 6 + 2 * 0.4 + 1.3) * sizing.UNIT_CURRENT
+    # bias, tail, two second-stage sides, two CMFB tails, fixed-load source, two lifts
+    hand = (1 + 6 + 2 * 6 + 2 * 0.8 + 1.15 + 2 * 0.1) * sizing.UNIT_CURRENT
     print(f"{amplifier.current * 1e6:.1f} uA, hand {hand * 1e6:.1f} uA")
     assert amplifier.current == pytest.approx(hand, rel=1e-9)
     assert amplifier.i_fixed * sizing.FIXED_LOAD_FINGERS + amplifier.i_cm == pytest.approx(
-        0.5 * amplifier.i_tail)
+        0.5 * amplifier.i_tail + amplifier.i_lift)

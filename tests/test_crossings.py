@@ -69,3 +69,27 @@ def test_rows_of_the_amplifier_are_found():
     print(sorted(found))
     assert ("ota_loop", "dm_pm_deg") in found and ("ota_op", "vds_margin_mv") in found
     assert all(row["cell"] == "ota" for bound in found.values() for row in bound)
+
+
+MISMATCH = """\
+ota_op tt: vcm_v=0.42202, out_cm_error_mv=-10.651, supply_ua=217, vds_margin_mv=68.838, devices=40
+ota_op tt mismatch: vcm_v=0.40224..0.4409(sigma 0.00945), out_cm_error_mv=-92.756..68.11(sigma 29.2), supply_ua=205.4..227.83(sigma 5.1), vds_margin_mv=25.518..113.02(sigma 19.9), devices=40
+"""
+
+
+def test_mismatch_spread_is_read():
+    found = crossings.parse_mismatch(MISMATCH, "ota_op")
+    print(found)
+    assert found["out_cm_error_mv"] == (-92.756, 68.11, 29.2)
+    assert found["vds_margin_mv"][0] == 25.518
+
+
+def test_failed_samples_fail():
+    text = "ota_op tt mismatch: 1 of 40 runs failed: ngspice: Error: out of range\n"
+    with pytest.raises(crossings.CrossingError, match="runs failed"):
+        crossings.parse_mismatch(text, "ota_op")
+
+
+def test_missing_mismatch_line_fails():
+    with pytest.raises(crossings.CrossingError, match="no mismatch line"):
+        crossings.parse_mismatch(MISMATCH.splitlines()[0], "ota_op")

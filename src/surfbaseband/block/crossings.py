@@ -30,6 +30,10 @@ FIGURES = {
                  "dm_ugf_mhz", "dm_pm_deg", "cm_loop_dc", "cm_ugf_mhz", "cm_pm_deg"),
 }
 LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+): (?P<rest>.*)$")
+SPREAD = re.compile(r"(?P<name>\w+)=(?P<low>[-+0-9.eE]+)\.\.(?P<high>[-+0-9.eE]+)"
+                    r"\(sigma (?P<sigma>[-+0-9.eE]+)\)")
+SAMPLES = 40
+MISMATCH_FIGURES = ("out_cm_error_mv", "vds_margin_mv", "supply_ua")
 PAIR = re.compile(r"^(?P<name>\w+)=(?P<value>[-+0-9.eE]+)$")
 
 
@@ -71,6 +75,30 @@ def parse(text, bench):
     if not results:
         raise CrossingError(f"{bench}: signoff printed no result line")
     return results
+
+
+def parse_mismatch(text, bench, corner="tt"):
+    """Least, greatest and sigma of each figure over the samples, from signoff's mismatch line."""
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith(f"{bench} {corner} mismatch: "):
+            rest = line.split("mismatch: ", 1)[1]
+            if "runs failed" in rest:
+                raise CrossingError(f"{bench} mismatch: {rest[:300]}")
+            found = {match["name"]: tuple(float(match[key]) for key in ("low", "high", "sigma"))
+                     for match in SPREAD.finditer(rest)}
+            if not found:
+                raise CrossingError(f"{bench} mismatch: no figure in {rest[:200]!r}")
+            return found
+    raise CrossingError(f"{bench}: signoff printed no mismatch line")
+
+
+def run_mismatch(bench, config):
+    command = ["signoff", "sim", str(Path(config).relative_to(ROOT)), bench, "--schematic",
+               "--corner", "tt", "--samples", str(SAMPLES)]
+    print(" ".join(command), flush=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    return parse_mismatch(done.stdout, bench)
 
 
 def rows(config=CONFIG):
@@ -126,11 +154,11 @@ def run(bench, config):
     return parse(done.stdout, bench)
 
 
-def render(results, limits, stamp):
+def render(results, limits, stamp, spread=None):
     locked = [corner.name for corner in corner_list.locked()]
     crossings = [corner.name for corner in corner_list.CROSSINGS]
     names = locked + crossings
-    out = [DESIGN.format(cin=sizing.CIN * 1e12, cc=sizing.CC * 1e15)]
+    out = [DESIGN.format(cin=sizing.CIN * 1e12, cc=sizing.CC * 1e15, cx=sizing.CX * 1e15)]
     out.append("## Figures at every corner and crossing\n")
     out.append(f"Written by `{COMMAND}` ({stamp}) from `signoff sim` of each bench on the "
                "schematic. The five locked corners come first and the crossings follow. A miss "
@@ -163,6 +191,15 @@ def render(results, limits, stamp):
                   if result["failure"]]
         if failed:
             out.append("Runs that gave no figures: " + "; ".join(failed) + "\n")
+    if spread is not None:
+        out.append("## Mismatch\n")
+        out.append(f"ota_op on {SAMPLES} fixed-seed mismatch samples at tt (`signoff sim ... "
+                   f"--samples {SAMPLES}`, {stamp}).\n")
+        lines = ["| figure | least | greatest | sigma |", "|---|---|---|---|"]
+        for figure in MISMATCH_FIGURES:
+            low, high, sigma = spread[figure]
+            lines.append(f"| {figure} | {low:.4g} | {high:.4g} | {sigma:.3g} |")
+        out.append("\n".join(lines) + "\n")
     out.append("## Misses\n")
     if misses:
         out.append("\n".join(f"- {item[0]}.{item[1]} at {item[2]}: "
@@ -199,41 +236,47 @@ DESIGN = """# Baseband amplifier
 
 Each path of iq_mixer_tia has one fully differential two-stage amplifier (`ota`, written to
 build/spice/ota.spice by `make` from surfbaseband.sizing.ota). A PMOS input pair drives NMOS loads,
-and an NMOS common-source stage with PMOS current sources drives each output, with one MiM Miller
-capacitor of {cc:.0f} fF a side. Every PMOS current source is a copy of the IBIAS diode's 20 um
-finger. The first-stage load of each side has a fixed part and a part that the common-mode
-feedback (CMFB) steers. The CMFB is a differential-difference pair that compares each output with
-VCM and feeds its diode, which the steered loads copy.
+and an NMOS common-source stage with PMOS current sources drives each output. Every PMOS current
+source runs at the density of the IBIAS diode. The first-stage load of each side has a fixed part
+and a part that the common-mode feedback (CMFB) steers. The CMFB is a differential-difference pair
+that compares each output with VCM and feeds its diode, which the steered loads copy.
 
 | port | use |
 |---|---|
 | VDD, VSS | supply |
-| VCM | common-mode reference, also the gate of the fixed part's replica |
+| VCM | common-mode reference of the CMFB |
 | IBIAS | unit bias current, drawn out of the amplifier's PMOS diode |
 | INP, INN | inputs; OUTP - OUTN has the sign of INP - INN |
 | OUTP, OUTN | outputs |
 | SENSEP, SENSEN | CMFB inputs, joined to OUTP and OUTN in the block |
 
 The fixed part of each load copies a diode fed from a PMOS source whose drain sits at the tail's
-voltage, because a replica of the pair at VCM sits between them. The fixed part therefore follows
-the tail current, which at L = 1 um moves by several percent with the tail's drain voltage, and the
-CMFB corrects only the remainder. In the sizing runs of this amplifier (scratch decks with an
-ideal-element network, not kept), a fixed part fed from a plain PMOS source left the output common
-mode up to 70 mV from VCM at the locked corners.
+voltage, because a replica of the pair lies between them. The replica's two halves take their
+gates from INP and INN, so the fixed part follows the tail current over the corners and with the
+input common mode, and the CMFB corrects only the remainder. In the block the RF pins are
+AC-coupled, so the inputs take their common mode from the outputs through Rf. A small PMOS source
+into each first-stage output keeps the outputs from resting at VDD, a second stable state in which
+the pair, the replica and the fixed loads are all off.
 
-The loop gain at 1 MHz is set by R_in and Rf and needs a GBW near 500 MHz, while the crossover is
-set by the feedback factor above the pole, Cf/(Cf + C_in). C_in is therefore {cin:.0f} pF of MiM at
-each input. In the same sizing runs, C_in near twice Cf needed a Miller capacitor of 250 fF for 60
-degrees, which left a bandwidth of 0.88 of 1/(2 pi Rf Cf), outside the acceptance. The CMFB loop is not helped by C_in, so its pair runs at
-0.2 of a unit a device and steers only 0.13 of the load, which keeps its phase margin above 60
-degrees.
+Each first-stage output has a MiM capacitor of CC + CX ({cc:.0f} + {cx:.0f} fF) to its own output
+and one of CX to the other output. The differential loop sees CC, and the common-mode loop sees
+CC + 2 CX, so the CMFB steers about a quarter of the load and still crosses over below the output
+pole. The loop gain at 1 MHz is set by R_in and Rf and needs a GBW near 500 MHz, while the crossover
+is set by the feedback factor above the pole, Cf/(Cf + C_in). C_in is therefore {cin:.0f} pF of MiM
+at each input. In the sizing runs of this amplifier (scratch decks with an ideal-element network,
+not kept), C_in near twice Cf needed a Miller capacitor of 250 fF for 60 degrees, which left a
+bandwidth of 0.88 of 1/(2 pi Rf Cf), outside the acceptance.
 
-The benches put the amplifier inside one path's network (tia_network) with the source and switch
-resistance, 0.5 pF on each output, and the trim code found at 27 C. The testbench stands in for
-the bias block: IBIAS draws the unit current at every corner, and VCM is the lower of VDD - VSG of
-a pair replica - 0.2 V and VDD - 0.15 V - VGS of a switch replica - 30 mV. The loop is broken at each
-output by Tian's double injection, which keeps the operating point, and the differential and
-common-mode loops are driven through the same breaks.
+The benches put the amplifier inside one path's network (tia_network) with 1 F coupling and the
+source and switch resistance on each side, 0.5 pF on each output, and the trim code found at 27 C.
+The testbench stands in for the bias block: IBIAS draws the unit current at every corner, and VCM is
+the lower of VDD - VSG of a pair replica - 0.2 V and VDD - 0.15 V - VGS of a switch replica - 30 mV.
+The loop is broken at each output by Tian's double injection, which keeps the operating point, and
+the differential and common-mode loops are driven through the same breaks.
+
+The kit's res_xhigh_po body loses its resistance at tens of volts, so the network has a spurious
+operating point with the inputs near 40 V, on which gmin or source stepping can end. Every bench
+stops with an error where an input or output lies more than 1.5 V from VCM.
 """
 
 
@@ -245,7 +288,8 @@ def main(argv=None):
     try:
         config = scratch_config()
         results = {bench: run(bench, config) for bench in BENCHES}
-        text = render(results, rows(), stamp())
+        spread = run_mismatch("ota_op", config)
+        text = render(results, rows(), stamp(), spread)
     except (CrossingError, OSError, KeyError, ValueError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

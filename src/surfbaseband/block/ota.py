@@ -16,8 +16,11 @@ TERMINALS = {
     "load_fixed_p": ("x_p", "nb", "VSS", "VSS"),
     "load_fixed_n": ("x_n", "nb", "VSS", "VSS"),
     "fixed_source": ("tr", "IBIAS", "VDD", "VDD"),
-    "fixed_replica": ("nb", "VCM", "tr", "tr"),
+    "fixed_replica_p": ("nb", "INP", "tr", "tr"),
+    "fixed_replica_n": ("nb", "INN", "tr", "tr"),
     "fixed_diode": ("nb", "nb", "VSS", "VSS"),
+    "lift_p": ("x_p", "IBIAS", "VDD", "VDD"),
+    "lift_n": ("x_n", "IBIAS", "VDD", "VDD"),
     "out_p": ("OUTP", "x_p", "VSS", "VSS"),
     "out_n": ("OUTN", "x_n", "VSS", "VSS"),
     "src_p": ("OUTP", "IBIAS", "VDD", "VDD"),
@@ -32,6 +35,8 @@ TERMINALS = {
     "cm_diode_ref": ("cmr", "cmr", "VSS", "VSS"),
     "cc_p": ("x_p", "OUTP"),
     "cc_n": ("x_n", "OUTN"),
+    "cx_p": ("x_p", "OUTN"),
+    "cx_n": ("x_n", "OUTP"),
 }
 
 # Short instance names, because ngspice's `show` cuts a device's path at 21 characters and the
@@ -39,11 +44,12 @@ TERMINALS = {
 SHORT = {
     "bias": "bias", "tail": "tail", "in_p": "inp", "in_n": "inn",
     "load_cm_p": "ldcp", "load_cm_n": "ldcn", "load_fixed_p": "ldfp", "load_fixed_n": "ldfn",
-    "fixed_source": "fsrc", "fixed_replica": "frep", "fixed_diode": "fdio",
-    "out_p": "outp", "out_n": "outn", "src_p": "srcp", "src_n": "srcn",
+    "fixed_source": "fsrc", "fixed_replica_p": "frpp", "fixed_replica_n": "frpn",
+    "fixed_diode": "fdio",
+    "lift_p": "lifp", "lift_n": "lifn", "out_p": "outp", "out_n": "outn", "src_p": "srcp", "src_n": "srcn",
     "cm_tail_p": "cmtp", "cm_tail_n": "cmtn", "cm_sense_p": "cmsp", "cm_ref_p": "cmrp",
     "cm_sense_n": "cmsn", "cm_ref_n": "cmrn", "cm_diode_sense": "cmds", "cm_diode_ref": "cmdr",
-    "cc_p": "ccp", "cc_n": "ccn",
+    "cc_p": "ccp", "cc_n": "ccn", "cx_p": "cxp", "cx_n": "cxn",
 }
 
 

@@ -29,9 +29,7 @@ UNIT_CURRENT = 10e-6
 TAIL_FINGERS = 3
 OUT_FINGERS = 3
 
-# Each CMFB pair's tail carries 0.4 of a unit. The CMFB steers only the loads' controlled part,
-# so its loop crosses over below the differential loop.
-CM_SHARE = 0.4
+# Each CMFB pair's tail carries 0.8 of a unit, so the CMFB steers about a quarter of the load.
 
 # Input pair of 120 um a side at L = 1 um: 0.25 uA/um keeps VSG near 0.5 V at tt, and the area
 # holds the pair's 1/f noise below the white floor at the flicker row's corner. Four fingers a
@@ -42,20 +40,37 @@ PAIR_FINGERS = 4
 # The fixed part of each first-stage load is two fingers of the NMOS diode's unit, biased from a
 # PMOS source whose drain is held at the tail's voltage by a replica of the pair, so that the fixed
 # part follows the tail current at every corner and the CMFB corrects only what remains. The
-# replica runs at about twice the pair's density, which moves its VSG by about 15 mV.
+# replica's two halves take their gates from INP and INN, so its source also follows the input
+# common mode as the tail does; with the gates on VCM, a move of the input common mode moved the
+# output common mode by 0.77 of it in the same sense, a positive loop once the block's AC-coupled
+# inputs take their common mode from the outputs. The replica runs at about twice the pair's
+# density, which moves its VSG by about 15 mV.
 LOAD_FINGER = 10.0
 FIXED_LOAD_FINGERS = 2
 REPLICA_FINGERS = 1
-REPLICA_FINGER = 40.0
-CMFB_FINGER = 2.0  # CMFB pair, its diodes and the controlled loads, L = 0.5 um
+REPLICA_FINGER = 20.0  # a side
+CMFB_PAIR = (8.0, 1.0)  # w and l of each CMFB input, for its offset
+CMFB_DIODE = (2.0, 0.5)  # the CMFB's diodes and the steered loads
+
+# A small PMOS source into each first-stage output. With the inputs pulled to VDD the pair, the
+# replica and so the fixed loads are all off, and without it the first-stage outputs float low,
+# which holds the outputs at VDD through Rf: a second stable state that AC-coupled inputs allow.
+LIFT_SHARE = 0.1
+LIFT_UNIT = (4.0, 2.0)  # w and l; at 2 um wide and L = 1 um it carried 1.4 times its share
 
 OUT_FINGER = 24.0  # second stage, one finger a side at L = 0.5 um
 OUT_UNITS = 1
 
-# Miller capacitor of one MiM unit a side, and C_in at each input from large MiM units. The loop
-# crosses over where |T| = 1 with the feedback factor Cf/(Cf + C_in), so the large C_in sets the
-# crossover near 35 MHz while the loop gain at 1 MHz, set by R_in and Rf, is kept.
-CC = 95e-15
+CM_SHARE = 0.8
+
+# Miller compensation: CC + CX from each first-stage output to its own output and CX to the other
+# output. The differential loop sees CC, the common-mode loop CC + 2 CX, so the CMFB can steer
+# more of the load, which its accuracy under mismatch needs, and still cross over below the
+# output pole. C_in at each input comes from large MiM units. The loop crosses over where |T| = 1
+# with the feedback factor Cf/(Cf + C_in), so the large C_in sets the crossover near 30 MHz while
+# the loop gain at 1 MHz, set by R_in and Rf, is kept.
+CC = 115e-15
+CX = 70e-15
 CIN = 8e-12
 CIN_UNIT_SIDE = 20.0
 
@@ -84,13 +99,16 @@ class Ota:
     fixed_source: Unit
     fixed_replica: Unit
     fixed_diode: Unit
+    lift: Unit
     cc_unit_w: float
     cc_units: int
+    cx_unit_w: float
     i_bias: float
     i_tail: float
     i_out: float
     i_cm: float
     i_fixed: float
+    i_lift: float = 0.0
     reasons: dict = field(default_factory=dict)
 
     def cc(self, corner=None):
@@ -100,7 +118,8 @@ class Ota:
     @property
     def current(self):
         """Supply current of one amplifier at tt."""
-        return self.i_bias + self.i_tail + 2 * self.i_out + 2 * self.i_cm + self.i_fixed
+        return (self.i_bias + self.i_tail + 2 * self.i_out + 2 * self.i_cm + self.i_fixed
+                + 2 * self.i_lift)
 
     @property
     def load(self):
@@ -111,21 +130,24 @@ class Ota:
     def entries(self):
         """Every role of the netlist generator, with the matched row it is drawn in."""
         cc = Unit(MIM, self.cc_unit_w, self.cc_unit_w, 1, self.cc_units)
+        cx = Unit(MIM, self.cx_unit_w, self.cx_unit_w, 1, 1)
         roles = {
             "bias": (self.bias, "sources"), "tail": (self.tail, "sources"),
             "src_p": (self.source, "sources"), "src_n": (self.source, "sources"),
             "cm_tail_p": (self.cm_tail, "sources"), "cm_tail_n": (self.cm_tail, "sources"),
             "fixed_source": (self.fixed_source, "sources"),
             "in_p": (self.pair, "pair"), "in_n": (self.pair, "pair"),
-            "fixed_replica": (self.fixed_replica, None),
+            "fixed_replica_p": (self.fixed_replica, None),
+            "fixed_replica_n": (self.fixed_replica, None),
             "cm_sense_p": (self.cm_pair, "cmfb"), "cm_sense_n": (self.cm_pair, "cmfb"),
             "cm_ref_p": (self.cm_pair, "cmfb"), "cm_ref_n": (self.cm_pair, "cmfb"),
             "load_cm_p": (self.load_cm, "loads"), "load_cm_n": (self.load_cm, "loads"),
             "cm_diode_sense": (self.cm_diode, "loads"), "cm_diode_ref": (self.cm_diode, "loads"),
             "load_fixed_p": (self.load_fixed, "loads"), "load_fixed_n": (self.load_fixed, "loads"),
             "fixed_diode": (self.fixed_diode, "loads"),
+            "lift_p": (self.lift, "sources"), "lift_n": (self.lift, "sources"),
             "out_p": (self.out, "out"), "out_n": (self.out, "out"),
-            "cc_p": (cc, None), "cc_n": (cc, None),
+            "cc_p": (cc, None), "cc_n": (cc, None), "cx_p": (cx, None), "cx_n": (cx, None),
         }
         entries = {"topology": TOPOLOGY}
         for name, (unit, row) in roles.items():
@@ -155,14 +177,16 @@ def size_ota(unit_current=UNIT_CURRENT):
     i_tail = TAIL_FINGERS * wide * unit_current
     i_out = OUT_FINGERS * wide * unit_current
     i_cm = CM_SHARE * unit_current
+    i_lift = LIFT_SHARE * unit_current
     half = 0.5 * i_tail
 
-    # fixed part of the load: the half current less what the CMFB steers at balance
-    i_load_fixed = half - i_cm
+    # fixed part of the load: the half current and the lift less what the CMFB steers at balance
+    i_load_fixed = half + i_lift - i_cm
     i_fixed = i_load_fixed / FIXED_LOAD_FINGERS
     if scale <= 0:
         raise OtaError(f"the unit current must be positive, got {unit_current}")
-    cc_side = card.mim_side(CC)
+    cc_side = card.mim_side(CC + CX)
+    cx_side = card.mim_side(CX)
     return Ota(
         bias=source_unit(unit_current, 1),
         tail=source_unit(i_tail, TAIL_FINGERS),
@@ -170,15 +194,17 @@ def size_ota(unit_current=UNIT_CURRENT):
         source=source_unit(i_out, OUT_FINGERS),
         out=Unit(NMOS, OUT_FINGER * scale, NMOS_LENGTH, 1, OUT_UNITS),
         cm_tail=source_unit(i_cm, 1),
-        cm_pair=Unit(PMOS, CMFB_FINGER * scale, NMOS_LENGTH, 1, 1),
-        cm_diode=Unit(NMOS, CMFB_FINGER * scale, NMOS_LENGTH, 1, 1),
-        load_cm=Unit(NMOS, CMFB_FINGER * scale, NMOS_LENGTH, 1, 1),
+        cm_pair=Unit(PMOS, CMFB_PAIR[0] * scale, CMFB_PAIR[1], 1, 1),
+        cm_diode=Unit(NMOS, CMFB_DIODE[0] * scale, CMFB_DIODE[1], 1, 1),
+        load_cm=Unit(NMOS, CMFB_DIODE[0] * scale, CMFB_DIODE[1], 1, 1),
         load_fixed=Unit(NMOS, LOAD_FINGER * scale, LOAD_LENGTH, 1, FIXED_LOAD_FINGERS),
         fixed_source=source_unit(i_fixed, 1),
         fixed_replica=Unit(PMOS, REPLICA_FINGER, PAIR_LENGTH, 1, REPLICA_FINGERS),
         fixed_diode=Unit(NMOS, LOAD_FINGER * scale, LOAD_LENGTH, 1, 1),
-        cc_unit_w=cc_side, cc_units=1,
+        lift=Unit(PMOS, LIFT_UNIT[0], LIFT_UNIT[1], 1, 1),
+        cc_unit_w=cc_side, cc_units=1, cx_unit_w=cx_side,
         i_bias=unit_current, i_tail=i_tail, i_out=i_out, i_cm=i_cm, i_fixed=i_fixed,
+        i_lift=i_lift,
         reasons={"pair_area": PAIR_FINGER * PAIR_FINGERS * PAIR_LENGTH,
                  "cin": CIN, "cc": CC},
     )

@@ -2,7 +2,6 @@
 
 import argparse
 import datetime
-import importlib
 import json
 import math
 import os
@@ -13,10 +12,13 @@ import sys
 import textwrap
 import time
 from collections import Counter
-from dataclasses import dataclass, field
 from pathlib import Path
 
-from surfbaseband.sizing.fingers import INVERTER_N, INVERTER_P, TRIM_HOLD, TRIM_SWITCH
+from surfbaseband.block import network as network_block, ota as ota_block
+from surfbaseband.layout.cell import CellError
+from surfbaseband.sizing import design as sizing, fingers, ota as ota_sizing
+from surfbaseband.sizing.fingers import (INVERTER_N, INVERTER_P, ROW_DUMMIES, TRIM_HOLD,
+                                         TRIM_SWITCH)
 from surfbaseband.tech import sky130 as tech
 
 DATA = Path(__file__).parent / "data"
@@ -28,23 +30,18 @@ FIELDS = (
     "switch_w", "switch_l", "switch_nf",
     "r_in_w", "r_in_l", "r_in_units",
     "rf_w", "rf_l", "rf_units",
-    "cf_unit_w", "cf_fixed_units", "cf_trim_units", "cm_f", "cin_extra_f",
+    "cf_unit_w", "cf_fixed_units", "cf_trim_units", "cin_unit_w", "cin_extra_units", "cm_w",
     "rb_w", "rb_l", "rb_units",
-    "vcm", "vg", "ota", "bias", "i_total_tt",
+    "vcm", "ota", "bias", "i_total_tt",
 )
 
 PORTS = ["VDD", "VSS", "EN", "RFP", "RFN", "LOIP", "LOIN", "LOQP", "LOQN",
          "TRIM0", "TRIM1", "TRIM2", "BBIP", "BBIN", "BBQP", "BBQN"]
 SUPPLIES = {"VDD", "VSS"}
+PATHS = {"i": ("LOIP", "LOIN"), "q": ("LOQP", "LOQN")}
 
-# device roles of each topology that the stand-in knows how to wire
-OTA_ROLES = {
-    "two_stage_miller": (
-        "tail", "in_p", "in_n", "load_p", "load_n", "out_p", "out_n", "src_p", "src_n",
-        "cc_p", "cc_n", "cm_tail_p", "cm_tail_n", "cm_sense_p", "cm_sense_n", "cm_ref_p",
-        "cm_ref_n", "cm_diode_sense", "cm_diode_ref",
-    ),
-}
+# device roles that the stand-in checks before it hands the sizes to a generator
+OTA_ROLES = {ota_sizing.TOPOLOGY: tuple(ota_block.TERMINALS)}
 BIAS_COMMON = (
     "ref_pmos_diode", "ref_pmos_mirror", "ref_resistor", "start_native", "start_enable",
     "nmos_line_source", "nmos_line_diode", "vg_replica_source", "vg_replica", "vg_in", "vg_load",
@@ -55,13 +52,11 @@ BIAS_ROLES = {
     "constant_gm": BIAS_COMMON + ("ref_nmos_diode", "ref_nmos_degenerated"),
 }
 KINDS = {"nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt", "res_xhigh_po", "cap_mim_m3_1"}
+MOSFET_MODELS = {model: kind for kind, (model, _, _) in tech.MODELS.items()}
+RAIL = {"nfet_01v8_lvt": "VSS", "pfet_01v8_lvt": "VDD", "nfet_03v3_nvt": "VSS"}
 
 # VCM reference, which the sizing does not give yet
 VCM_STACK = {"w": 0.42, "l": 2.0, "nf": 1}
-
-# MiM card at tt: C = ca (w + dw) (l + dw)
-MIM_CA = 2.00e-15  # F per um2
-MIM_DW = 0.15  # um
 
 # diffusion beyond the gate, as extracted from switch_quad_w10
 DIFFUSION_END = 0.285
@@ -76,7 +71,7 @@ WIRE_PER_ROUTE = 5.0e-15  # a block-level route of about 50 um between primitive
 # testbench stimulus
 LO_HZ = 915e6
 SHORT_LO_HZ = 91.5e6
-LO_EDGE = 50e-12
+LO_SHARPNESS = 7.65  # tanh gain that gives 50 ps edges (10 to 90 %) at 915 MHz
 LO_COUPLING = 2e-12
 RF_HZ = 915.2e6
 RF_EMF = 1e-3
@@ -86,12 +81,19 @@ OUTPUT_LOAD = 0.5e-12
 VDD = 1.2
 TRIM_CODE = 3
 
+# operating point that every timed run must start from
+COMMON_MODE_LIMIT = 0.05  # V between each path's output common mode and VCM
+
 # timing runs
 FORMS = {
-    "conv": {"lo_hz": LO_HZ, "step": 40e-12, "stop": 0.5e-6},
-    "short": {"lo_hz": SHORT_LO_HZ, "step": 400e-12, "stop": 0.5e-6},
-    "setup": {"lo_hz": LO_HZ, "step": 40e-12, "stop": 5e-9},
+    "conv": {"lo_hz": LO_HZ, "step": 20e-12, "stop": 0.5e-6, "solver": "klu"},
+    "short": {"lo_hz": SHORT_LO_HZ, "step": 200e-12, "stop": 0.5e-6, "solver": "klu"},
+    "setup": {"lo_hz": LO_HZ, "step": 20e-12, "stop": 5e-9, "solver": "klu"},
+    "conv_sparse": {"lo_hz": LO_HZ, "step": 20e-12, "stop": 0.5e-6, "solver": "sparse"},
+    "setup_sparse": {"lo_hz": LO_HZ, "step": 20e-12, "stop": 5e-9, "solver": "sparse"},
 }
+SETUP_OF = {"conv": "setup", "short": "setup", "conv_sparse": "setup_sparse"}
+TIMED = ("setup", "conv", "short", "setup_sparse", "conv_sparse")
 RUN_MINUTES = 30
 LONG_RUN_MINUTES = 10
 SHORTENED_STOP = 0.2e-6
@@ -110,10 +112,11 @@ RUSAGE = {
     "analysis_s": "Transient analysis time",
     "elapsed_s": "Total elapsed time (seconds)",
 }
+LEVELS = ("idd", "vcm", "vg", "bb_cm_i", "bb_cm_q", "bb_cm_end")
 
-# where the sizes come from
-PLACEHOLDER = "plan placeholder"
+# sources of the stand-in and its sizes, whose state a timing record names
 SIZED = "surfbaseband.sizing.design.size()"
+SOURCE_PATHS = ("src/surfbaseband/sizing", "src/surfbaseband/block", "src/surfbaseband/tech")
 
 
 class StandinError(ValueError):
@@ -124,90 +127,8 @@ class RunTimeout(StandinError):
     pass
 
 
-def unit(kind, w, l, nf=1, count=1):
-    return {"kind": kind, "w": w, "l": l, "nf": nf, "count": count}
-
-
-@dataclass(frozen=True)
-class PlanPlaceholder:
-    """Sizes from the plan's figures, to be replaced by surfbaseband.sizing.design.size().
-
-    R_in and Rf are the resistors that the primitive library draws (9.93 and 400 kohm), because
-    the plan's 5 kohm R_in against Rf of 400 kohm would put Rf/R_in far above 35 to 45.
-    """
-    switch_w: float = 10.0
-    switch_l: float = 0.15
-    switch_nf: int = 2
-    r_in_w: float = 5.73
-    r_in_l: float = 14.0
-    r_in_units: int = 2
-    rf_w: float = 0.69
-    rf_l: float = 15.85
-    rf_units: int = 8
-    cf_unit_w: float = 2.6
-    cf_fixed_units: int = 20
-    cf_trim_units: tuple = (2, 4, 8)
-    cm_f: float = 200e-15
-    cin_extra_f: float = 150e-15
-    rb_w: float = 0.69
-    rb_l: float = 12.7
-    rb_units: int = 1
-    vcm: float = 0.25
-    vg: float = 0.85
-    ota: dict = field(default_factory=lambda: {
-        "topology": "two_stage_miller",
-        "tail": unit("pfet_01v8_lvt", 8.0, 1.0, 2, 4),
-        "in_p": unit("pfet_01v8_lvt", 25.0, 1.0, 5, 4),
-        "in_n": unit("pfet_01v8_lvt", 25.0, 1.0, 5, 4),
-        "load_p": unit("nfet_01v8_lvt", 2.0, 1.0, 1, 4),
-        "load_n": unit("nfet_01v8_lvt", 2.0, 1.0, 1, 4),
-        "out_p": unit("nfet_01v8_lvt", 10.0, 0.15, 4, 6),
-        "out_n": unit("nfet_01v8_lvt", 10.0, 0.15, 4, 6),
-        "src_p": unit("pfet_01v8_lvt", 8.0, 1.0, 2, 5),
-        "src_n": unit("pfet_01v8_lvt", 8.0, 1.0, 2, 5),
-        "cc_p": unit("cap_mim_m3_1", 2.6, 2.6, 1, 18),
-        "cc_n": unit("cap_mim_m3_1", 2.6, 2.6, 1, 18),
-        "cm_tail_p": unit("pfet_01v8_lvt", 4.0, 1.0, 1, 1),
-        "cm_tail_n": unit("pfet_01v8_lvt", 4.0, 1.0, 1, 1),
-        "cm_sense_p": unit("pfet_01v8_lvt", 4.0, 0.5, 1, 1),
-        "cm_sense_n": unit("pfet_01v8_lvt", 4.0, 0.5, 1, 1),
-        "cm_ref_p": unit("pfet_01v8_lvt", 4.0, 0.5, 1, 1),
-        "cm_ref_n": unit("pfet_01v8_lvt", 4.0, 0.5, 1, 1),
-        "cm_diode_sense": unit("nfet_01v8_lvt", 2.0, 1.0, 1, 1),
-        "cm_diode_ref": unit("nfet_01v8_lvt", 2.0, 1.0, 1, 1),
-    })
-    bias: dict = field(default_factory=lambda: {
-        "topology": "constant_gm",
-        "ref_pmos_diode": unit("pfet_01v8_lvt", 8.0, 1.0, 2, 1),
-        "ref_pmos_mirror": unit("pfet_01v8_lvt", 8.0, 1.0, 2, 1),
-        "ref_nmos_diode": unit("nfet_01v8_lvt", 4.0, 1.0, 1, 1),
-        "ref_nmos_degenerated": unit("nfet_01v8_lvt", 4.0, 1.0, 1, 4),
-        "ref_resistor": unit("res_xhigh_po", 2.85, 9.5, 1, 1),
-        "start_native": unit("nfet_03v3_nvt", 1.0, 0.5, 1, 1),
-        "start_enable": unit("nfet_01v8_lvt", 1.0, 0.15, 1, 1),
-        "nmos_line_source": unit("pfet_01v8_lvt", 8.0, 1.0, 2, 1),
-        "nmos_line_diode": unit("nfet_01v8_lvt", 4.0, 1.0, 1, 1),
-        "vg_replica_source": unit("pfet_01v8_lvt", 1.6, 1.0, 1, 1),
-        "vg_replica": unit("nfet_01v8_lvt", 2.0, 0.15, 1, 1),
-        "vg_in": unit("nfet_01v8_lvt", 4.0, 0.5, 1, 1),
-        "vg_load": unit("pfet_01v8_lvt", 4.0, 1.0, 1, 1),
-        "vg_tail": unit("nfet_01v8_lvt", 4.0, 1.0, 1, 1),
-        "vcm_in": unit("pfet_01v8_lvt", 8.0, 1.0, 2, 2),
-        "vcm_load": unit("nfet_01v8_lvt", 4.0, 1.0, 1, 2),
-        "vcm_tail": unit("pfet_01v8_lvt", 8.0, 1.0, 2, 2),
-    })
-    i_total_tt: float = 390e-6
-
-
 def sized_design():
-    """The sizing's Design where surfbaseband.sizing.design exists, else the plan's placeholder."""
-    try:
-        module = importlib.import_module("surfbaseband.sizing.design")
-    except ModuleNotFoundError as error:
-        if error.name != "surfbaseband.sizing.design":
-            raise
-        return PlanPlaceholder(), PLACEHOLDER
-    return module.size(), SIZED
+    return sizing.size(), SIZED
 
 
 def number(value):
@@ -219,7 +140,7 @@ def whole(value):
 
 
 def checked(design):
-    """Every field the stand-in reads, stopping on one that is missing or out of form."""
+    """Every field the stand-in and its generators read, stopping on one out of form."""
     missing = [name for name in FIELDS if not hasattr(design, name)]
     if missing:
         raise StandinError(f"design lacks {', '.join(missing)}")
@@ -227,14 +148,13 @@ def checked(design):
         if not whole(getattr(design, name)) or getattr(design, name) < 1:
             raise StandinError(f"design.{name} must be a whole number of at least 1, "
                                f"got {getattr(design, name)!r}")
-    for name in ("switch_w", "switch_l", "r_in_w", "r_in_l", "rf_w", "rf_l", "cf_unit_w", "rb_w",
-                 "rb_l", "vcm", "vg", "i_total_tt"):
+    if not whole(design.cin_extra_units) or design.cin_extra_units < 0:
+        raise StandinError(f"design.cin_extra_units must be a whole number of at least 0, "
+                           f"got {design.cin_extra_units!r}")
+    for name in ("switch_w", "switch_l", "r_in_w", "r_in_l", "rf_w", "rf_l", "cf_unit_w",
+                 "cin_unit_w", "cm_w", "rb_w", "rb_l", "vcm", "i_total_tt"):
         if not number(getattr(design, name)) or getattr(design, name) <= 0:
             raise StandinError(f"design.{name} must be a positive number, got "
-                               f"{getattr(design, name)!r}")
-    for name in ("cm_f", "cin_extra_f"):
-        if not number(getattr(design, name)) or getattr(design, name) < 0:
-            raise StandinError(f"design.{name} must be a capacitance of at least 0 F, got "
                                f"{getattr(design, name)!r}")
     trim = design.cf_trim_units
     if (not isinstance(trim, (tuple, list)) or len(trim) != 3
@@ -269,16 +189,20 @@ def devices_of(group, name, roles):
                 and entry["count"] >= 1 and number(entry["w"]) and entry["w"] > 0
                 and number(entry["l"]) and entry["l"] > 0):
             raise StandinError(f"design.{name}.{role}: sizes out of form, {entry!r}")
+        row = entry.get("row")
+        if row is not None and (not isinstance(row, str) or entry["kind"] not in RAIL):
+            raise StandinError(f"design.{name}.{role}: row {row!r} must name a row of MOSFETs")
     return devices
 
 
-def mim_unit_f(w):
-    return MIM_CA * (w + MIM_DW) ** 2
-
-
-def mim_count(capacitance, w):
-    """Units of side w nearest a capacitance, and none for none."""
-    return round(capacitance / mim_unit_f(w)) if capacitance > 0 else 0
+def rows_of(devices):
+    """Each matched row of a group with the kind, finger width and length of its first device."""
+    rows = {}
+    for entry in devices.values():
+        row = entry.get("row")
+        if row is not None and row not in rows:
+            rows[row] = (entry["kind"], entry["w"] / entry["nf"], entry["l"])
+    return rows
 
 
 def diffusion(w, nf):
@@ -295,7 +219,7 @@ def diffusion(w, nf):
 
 
 class Netlist:
-    """Device units of the block, each its own instance, with the nets they touch."""
+    """Devices of the block, every MOSFET finger its own instance, with the nets they touch."""
 
     def __init__(self):
         self.lines = []
@@ -313,16 +237,21 @@ class Netlist:
             self.groups.setdefault(net, set()).add(group)
 
     def mos(self, name, kind, drain, gate, source, body, w, l, nf, group):
+        """One unit of nf fingers, written as nf devices of one finger each as extraction gives
+        them, with the unit's diffusion shared out evenly."""
         model, least_w, least_l = tech.model(kind)
         if w / nf < least_w - 1e-9 or l < least_l - 1e-9:
             raise StandinError(f"{name}: {kind} has no model at w={w:g} l={l:g} nf={nf}")
         (ad, pd), (as_, ps) = diffusion(w, nf)
-        self.add(name, f"X{name} {drain} {gate} {source} {body} {model} w={w:g} l={l:g} nf={nf} "
-                 f"ad={ad:.4g} as={as_:.4g} pd={pd:.4g} ps={ps:.4g}", group,
-                 (drain, gate, source))
+        for finger in range(nf):
+            label = name if nf == 1 else f"{name}_f{finger}"
+            self.add(label, f"X{label} {drain} {gate} {source} {body} {model} w={w / nf:g} "
+                     f"l={l:g} nf=1 ad={ad / nf:.4g} as={as_ / nf:.4g} pd={pd / nf:.4g} "
+                     f"ps={ps / nf:.4g}", group, (drain, gate, source))
+            self.counts[kind] += 1
+            self.counts["mosfet"] += 1
         for net in (drain, gate, source):
             self.wire[net] += WIRE_PER_MOS_TERMINAL
-        self.counts["mosfet"] += 1
 
     def res(self, name, w, l, first, second, group):
         model = next((model for width, model in tech.XHIGH_PO_MODELS.items()
@@ -344,6 +273,10 @@ class Netlist:
                  (top, bottom))
         self.wire[top] += WIRE_PER_MIM_PLATE
         self.counts["cap_mim_m3_1"] += 1
+
+    def ideal(self, name, text, group, nets):
+        self.add(name, text, group, nets)
+        self.counts["ideal_sources"] += 1
 
     def string(self, stem, count, first, last, w, l, group):
         """count series res_xhigh_po units from first to last."""
@@ -368,6 +301,49 @@ class Netlist:
             else:
                 self.mos(name, kind, *nets, entry["w"], entry["l"], entry["nf"], group)
 
+    def dummies(self, rows, stem, group):
+        """One single-finger dummy at each end of every matched row, tied to its rail."""
+        for row, (kind, finger, l) in rows.items():
+            rail = RAIL[kind]
+            for index in range(ROW_DUMMIES):
+                self.mos(f"{stem}_dummy_{row}{index}", kind, rail, rail, rail, rail, finger, l,
+                         1, group)
+
+    def generated(self, text, subckt, stem, connections, group):
+        """A generator's .subckt written out flat: its ports on the given nets, its own nets and
+        instances under the stem."""
+        ports, devices = subckt_devices(text, subckt)
+        if sorted(ports) != sorted(connections):
+            raise StandinError(f"{subckt} has ports {ports}, the stand-in joins "
+                               f"{sorted(connections)}")
+
+        def net(name):
+            return connections.get(name, f"{stem}_{name}")
+
+        for name, nets, model, values in devices:
+            label = f"{stem}_{name[1:]}"
+            where = f"{subckt}/{name}"
+            if model in MOSFET_MODELS:
+                size = sizes(values, ("w", "l", "nf"), where)
+                if len(nets) != 4 or not whole(size["nf"]) or size["nf"] < 1:
+                    raise StandinError(f"{where}: a MOSFET needs four nets and whole fingers")
+                self.mos(label, MOSFET_MODELS[model], *map(net, nets), size["w"], size["l"],
+                         size["nf"], group)
+            elif model in tech.XHIGH_PO_MODELS.values():
+                width = next(w for w, name in tech.XHIGH_PO_MODELS.items() if name == model)
+                if len(nets) != 3 or net(nets[2]) != "VSS":
+                    raise StandinError(f"{where}: a res_xhigh_po needs two nets and its body "
+                                       "on VSS")
+                self.res(label, width, sizes(values, ("l",), where)["l"], net(nets[0]),
+                         net(nets[1]), group)
+            elif model == tech.MIM_MODEL:
+                size = sizes(values, ("w", "l"), where)
+                if len(nets) != 2:
+                    raise StandinError(f"{where}: a MiM unit needs two nets")
+                self.mim(label, size["w"], size["l"], *map(net, nets), group)
+            else:
+                raise StandinError(f"{where}: unknown model {model}")
+
     def wiring(self):
         """Estimated extracted capacitance, one grounded capacitor on every signal net."""
         lines = []
@@ -380,6 +356,45 @@ class Netlist:
             lines.append(f"Cw{len(lines)} {net} VSS {value:.4g}")
         self.counts["wiring_capacitors"] = len(lines)
         return lines
+
+
+def sizes(values, keys, where):
+    """Named sizes of a generated line as numbers, stopping on one missing or garbled."""
+    found = {}
+    for key in keys:
+        try:
+            value = float(values[key])
+        except KeyError:
+            raise StandinError(f"{where} lacks {key}=") from None
+        except ValueError:
+            raise StandinError(f"{where} has {key}={values[key]}") from None
+        if not math.isfinite(value) or value <= 0:
+            raise StandinError(f"{where} has {key}={values[key]}")
+        found[key] = int(value) if key == "nf" and value == int(value) else value
+    return found
+
+
+def subckt_devices(text, subckt):
+    """Ports and device lines (name, nets, model, sizes) of one .subckt in a generator's text."""
+    lines = [line.strip() for line in text.splitlines()]
+    heads = [index for index, line in enumerate(lines)
+             if line.lower().startswith(".subckt ") and line.split()[1] == subckt]
+    if len(heads) != 1:
+        raise StandinError(f"the generated text holds {len(heads)} .subckt {subckt}")
+    ports = lines[heads[0]].split()[2:]
+    devices = []
+    for line in lines[heads[0] + 1:]:
+        if line.lower().startswith(".ends"):
+            return ports, devices
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        models = [index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__")]
+        if not words[0].upper().startswith("X") or len(models) != 1:
+            raise StandinError(f"{subckt}: cannot read '{line}'")
+        values = dict(word.split("=", 1) for word in words[models[0] + 1:] if "=" in word)
+        devices.append((words[0], words[1:models[0]], words[models[0]], values))
+    raise StandinError(f".subckt {subckt} has no .ends")
 
 
 def switch_quad(netlist, design, path, lo_p, lo_n, out_p, out_n):
@@ -395,36 +410,6 @@ def switch_quad(netlist, design, path, lo_p, lo_n, out_p, out_n):
     for index in range(4):
         netlist.mos(f"sw{path}_dummy{index}", "nfet_01v8_lvt", "VSS", "VSS", "VSS", "VSS", half,
                     design.switch_l, design.switch_nf, group)
-
-
-def ota(netlist, devices, path, inp, inn, outp, outn):
-    """Two stages with Miller compensation and a differential-difference CMFB."""
-    stem = f"ota{path}"
-    group = f"ota_{path}"
-    node = {name: f"{stem}_{name}" for name in ("tail", "dp", "dn", "cmtp", "cmtn", "cms", "cmr")}
-    wiring = {
-        "tail": ("VDD", "PB", node["tail"], "VDD"),
-        "in_p": (node["dp"], inp, node["tail"], node["tail"]),
-        "in_n": (node["dn"], inn, node["tail"], node["tail"]),
-        "load_p": (node["dp"], node["cms"], "VSS", "VSS"),
-        "load_n": (node["dn"], node["cms"], "VSS", "VSS"),
-        "out_p": (outp, node["dp"], "VSS", "VSS"),
-        "out_n": (outn, node["dn"], "VSS", "VSS"),
-        "src_p": (outp, "PB", "VDD", "VDD"),
-        "src_n": (outn, "PB", "VDD", "VDD"),
-        "cc_p": (node["dp"], outp),
-        "cc_n": (node["dn"], outn),
-        "cm_tail_p": (node["cmtp"], "PB", "VDD", "VDD"),
-        "cm_tail_n": (node["cmtn"], "PB", "VDD", "VDD"),
-        "cm_sense_p": (node["cms"], outp, node["cmtp"], node["cmtp"]),
-        "cm_ref_p": (node["cmr"], "VCM", node["cmtp"], node["cmtp"]),
-        "cm_sense_n": (node["cms"], outn, node["cmtn"], node["cmtn"]),
-        "cm_ref_n": (node["cmr"], "VCM", node["cmtn"], node["cmtn"]),
-        "cm_diode_sense": (node["cms"], node["cms"], "VSS", "VSS"),
-        "cm_diode_ref": (node["cmr"], node["cmr"], "VSS", "VSS"),
-    }
-    for role in OTA_ROLES["two_stage_miller"]:
-        netlist.placed(role, devices[role], wiring[role], stem, group)
 
 
 def bias(netlist, devices, topology, switch_l, vcm):
@@ -471,6 +456,7 @@ def bias(netlist, devices, topology, switch_l, vcm):
     for role, nets in sides.items():
         for side, terminals in zip("ab", nets):
             netlist.placed(f"{role}_{side}", devices[role], terminals, "bias", "bias")
+    netlist.dummies(rows_of(devices), "bias", "bias")
 
     # VCM reference, VDD over n equal diodes with their wells on their sources
     stack = max(2, round(VDD / vcm))
@@ -478,41 +464,51 @@ def bias(netlist, devices, topology, switch_l, vcm):
     for step in range(stack):
         netlist.mos(f"bias_vcm_stack_u{step}", "pfet_01v8_lvt", levels[step + 1], levels[step + 1],
                     levels[step], levels[step], **VCM_STACK, group="bias")
+    netlist.counts["reference_stack"] = stack * VCM_STACK["nf"]
 
 
-def feedback(netlist, design, path, side, summing, output):
-    """Rf of series units and Cf with its trim bank, from one output back to its input."""
-    netlist.string(f"rf{path}{side}", design.rf_units, summing, output, design.rf_w, design.rf_l,
-                   "rf_array")
-    w = design.cf_unit_w
-    for index in range(design.cf_fixed_units):
-        netlist.mim(f"cf{path}{side}_u{index}", w, w, summing, output, "cf_array")
-    for bit, units in enumerate(design.cf_trim_units):
-        plate = f"t{bit}{path}{side}"
-        for index in range(units):
-            netlist.mim(f"cf{path}{side}_t{bit}u{index}", w, w, summing, plate, "cf_array")
-        netlist.mos(f"trim{path}{side}_s{bit}", "nfet_01v8_lvt", plate, f"TRIM{bit}", output, "VSS",
-                    **TRIM_SWITCH, group="trim")
-        netlist.mos(f"trim{path}{side}_h{bit}", "nfet_01v8_lvt", plate, f"TRIMB{bit}", "VCM",
-                    "VSS", **TRIM_HOLD, group="trim")
+def generator_text(make, *args):
+    """A generator's netlist, its own errors turned into the stand-in's."""
+    try:
+        return make(*args)
+    except (ota_block.NetlistError, network_block.NetworkError, CellError, tech.TechError,
+            AttributeError, KeyError, TypeError) as error:
+        raise StandinError(f"{make.__module__}: {error}") from None
 
 
 def amplifier(netlist, design, devices, path, mix_p, mix_n, out_p, out_n):
-    """R_in, C_m and C_in, the OTA, and both feedback networks of one path."""
-    inp, inn = f"SUM{path.upper()}P", f"SUM{path.upper()}N"
-    netlist.string(f"rin{path}p", design.r_in_units, mix_p, inp, design.r_in_w, design.r_in_l,
-                   "rin_array")
-    netlist.string(f"rin{path}n", design.r_in_units, mix_n, inn, design.r_in_w, design.r_in_l,
-                   "rin_array")
-    w = design.cf_unit_w
-    for index in range(mim_count(design.cm_f, w)):
-        netlist.mim(f"cm{path}_u{index}", w, w, mix_p, mix_n, "cm_array")
-    for summing in (inp, inn):
-        for index in range(mim_count(design.cin_extra_f, w)):
-            netlist.mim(f"cin{summing.lower()}_u{index}", w, w, summing, "VSS", "cin_array")
-    ota(netlist, devices, path, inp, inn, out_p, out_n)
-    feedback(netlist, design, path, "p", inn, out_p)
-    feedback(netlist, design, path, "n", inp, out_n)
+    """The generated amplifier and feedback network of one path, with its trim switches."""
+    stem = path.upper()
+    summing_p, summing_n = f"SUM{stem}P", f"SUM{stem}N"
+    ibias = f"IBIAS{stem}"
+    plates = {f"T{bit}{side}": f"T{bit}{stem}{side}" for bit in range(3) for side in "PN"}
+
+    # amplifier, CMFB sensing its own outputs
+    netlist.generated(generator_text(ota_block.netlist, design.ota), "ota", f"ota{path}",
+                      {"VDD": "VDD", "VSS": "VSS", "VCM": "VCM", "IBIAS": ibias,
+                       "INP": summing_p, "INN": summing_n, "OUTP": out_p, "OUTN": out_n,
+                       "SENSEP": out_p, "SENSEN": out_n}, f"ota_{path}")
+    netlist.dummies(rows_of(devices), f"ota{path}", f"ota_{path}")
+
+    # The bias that the stand-in keeps has no branch for the amplifiers' unit current, so an
+    # ideal sink draws it. The stand-in is for timing only and is never signed off.
+    netlist.ideal(f"I{ibias.lower()}", f"I{ibias.lower()} {ibias} VSS "
+                  f"{ota_sizing.UNIT_CURRENT:g}", "bias", (ibias,))
+
+    # feedback network
+    netlist.generated(generator_text(network_block.netlist, design), "tia_network", f"net{path}",
+                      {"MP": mix_p, "MN": mix_n, "INP": summing_p, "INN": summing_n,
+                       "OUTP": out_p, "OUTN": out_n, "VSS": "VSS", **plates}, f"network_{path}")
+
+    # trim banks on their own side's output when selected, else held at VCM
+    for side, output in (("P", out_p), ("N", out_n)):
+        for bit in range(3):
+            plate = plates[f"T{bit}{side}"]
+            name = f"trim{path}{side.lower()}"
+            netlist.mos(f"{name}_s{bit}", "nfet_01v8_lvt", plate, f"TRIM{bit}", output, "VSS",
+                        **TRIM_SWITCH, group="trim")
+            netlist.mos(f"{name}_h{bit}", "nfet_01v8_lvt", plate, f"TRIMB{bit}", "VCM", "VSS",
+                        **TRIM_HOLD, group="trim")
 
 
 def block_netlist(design):
@@ -523,15 +519,18 @@ def block_netlist(design):
     netlist = Netlist()
 
     # mixer, with R_b from every LO gate to VG
-    switch_quad(netlist, design, "i", "LOIP", "LOIN", "MIXIP", "MIXIN")
-    switch_quad(netlist, design, "q", "LOQP", "LOQN", "MIXQP", "MIXQN")
+    for path, (lo_p, lo_n) in PATHS.items():
+        switch_quad(netlist, design, path, lo_p, lo_n, f"MIX{path.upper()}P",
+                    f"MIX{path.upper()}N")
     for pin in ("LOIP", "LOIN", "LOQP", "LOQN"):
         netlist.string(f"rb{pin.lower()}", design.rb_units, pin, "VG", design.rb_w, design.rb_l,
                        "rb_array")
 
     # baseband amplifiers
-    amplifier(netlist, design, ota_devices, "i", "MIXIP", "MIXIN", "BBIP", "BBIN")
-    amplifier(netlist, design, ota_devices, "q", "MIXQP", "MIXQN", "BBQP", "BBQN")
+    for path in PATHS:
+        stem = path.upper()
+        amplifier(netlist, design, ota_devices, path, f"MIX{stem}P", f"MIX{stem}N",
+                  f"BB{stem}P", f"BB{stem}N")
 
     # trim inverters and bias
     for bit in range(3):
@@ -557,6 +556,13 @@ def library():
     return path
 
 
+def lo_source(pin, hz, delay):
+    """The smooth LO of the testbenches on one pin, VDD/2 (1 + tanh(k sin(w (t - t0))))."""
+    omega = 2 * math.pi * hz
+    return (f"b{pin} {pin}_drive 0 v={VDD / 2:g} * (1 + tanh({LO_SHARPNESS:g} * "
+            f"sin({omega:.10g} * (time - {delay:.6g}))))")
+
+
 def conv_deck(design, form, stop=None):
     """The conv stimulus around the stand-in, as a whole ngspice deck."""
     if form not in FORMS:
@@ -564,15 +570,17 @@ def conv_deck(design, form, stop=None):
     settings = FORMS[form]
     block, counts = block_netlist(design)
     period = 1.0 / settings["lo_hz"]
-    width = period / 2 - LO_EDGE
     stop = stop or settings["stop"]
     lo = {"loip": 0.0, "loqp": period / 4, "loin": period / 2, "loqn": 3 * period / 4}
     trim = [(TRIM_CODE >> bit) & 1 for bit in range(3)]
+    options = [".options klu"] if settings["solver"] == "klu" else []
     lines = [
-        f"iq_mixer_tia stand-in, {form} form, LO {settings['lo_hz'] / 1e6:g} MHz",
+        f"iq_mixer_tia stand-in, {form} form, LO {settings['lo_hz'] / 1e6:g} MHz, "
+        f"{settings['solver']} solver",
         f".lib {library()} tt",
         ".temp 27",
         f".param vdd={VDD}",
+        *options,
         "",
         block,
         "* supply, enable and trim code",
@@ -580,11 +588,10 @@ def conv_deck(design, form, stop=None):
         "ven en 0 {vdd}",
         *[f"vtrim{bit} trim{bit} 0 {'{vdd}' if level else 0}" for bit, level in enumerate(trim)],
         "",
-        "* LO, I leading Q by 90 degrees, AC-coupled",
+        "* smooth LO, I leading Q by 90 degrees, AC-coupled",
     ]
     for pin, delay in lo.items():
-        lines.append(f"v{pin} {pin}_drive 0 pulse(0 {{vdd}} {delay:.6g} {LO_EDGE:g} {LO_EDGE:g} "
-                     f"{width:.6g} {period:.6g})")
+        lines.append(lo_source(pin, settings["lo_hz"], delay))
         lines.append(f"c{pin} {pin}_drive {pin} {LO_COUPLING:g}")
     lines += [
         "",
@@ -608,13 +615,15 @@ def conv_deck(design, form, stop=None):
         "let idd = -i(vvdd)[0]",
         "let vcm = v(xdut.vcm)[0]",
         "let vg = v(xdut.vg)[0]",
-        "let bbcm = (v(bbip)[0] + v(bbin)[0] + v(bbqp)[0] + v(bbqn)[0]) / 4",
+        "let cmi = (v(bbip)[0] + v(bbin)[0]) / 2",
+        "let cmq = (v(bbqp)[0] + v(bbqn)[0]) / 2",
         "let last = length(time) - 1",
         "let bbend = (v(bbip)[last] + v(bbin)[last] + v(bbqp)[last] + v(bbqn)[last]) / 4",
         'echo "idd = $&idd"',
         'echo "vcm = $&vcm"',
         'echo "vg = $&vg"',
-        'echo "bb_cm = $&bbcm"',
+        'echo "bb_cm_i = $&cmi"',
+        'echo "bb_cm_q = $&cmq"',
         'echo "bb_cm_end = $&bbend"',
         ".endc",
         ".end",
@@ -633,8 +642,23 @@ def logged_number(text, pattern, label):
         raise StandinError(f"ngspice log has '{label} = {found[1]}'") from None
 
 
+def bias_misses(figures):
+    """How the operating point at the start of a run misses, as text, or nothing."""
+    missed = []
+    for path in ("i", "q"):
+        error = figures[f"bb_cm_{path}"] - figures["vcm"]
+        if not abs(error) <= COMMON_MODE_LIMIT:
+            missed.append(f"the {path.upper()} outputs' common mode sits {error * 1e3:+.0f} mV "
+                          f"from VCM ({figures['vcm']:.3f} V), beyond "
+                          f"{COMMON_MODE_LIMIT * 1e3:.0f} mV")
+    if not figures["vg"] < VDD:
+        missed.append(f"VG is {figures['vg']:.3f} V, not below VDD ({VDD} V)")
+    return missed
+
+
 def read_run(text):
-    """Timing and operating figures of one ngspice log; a failed or unparsed run stops."""
+    """Timing and operating figures of one ngspice log; a failed, unparsed or unbiased run
+    stops."""
     failures = [line.strip() for line in text.splitlines() if FAILURES.search(line)]
     if failures:
         raise StandinError(f"ngspice failed: {failures[0][:200]}")
@@ -642,10 +666,13 @@ def read_run(text):
     for key, label in RUSAGE.items():
         pattern = rf"^{re.escape(label)}\s*(?:\(seconds\))?\s*=\s*(\S+)"
         figures[key] = logged_number(text, pattern, label)
-    for key in ("idd", "vcm", "vg", "bb_cm", "bb_cm_end"):
+    for key in LEVELS:
         figures[key] = logged_number(text, rf"^{key} = (\S+)$", key)
     if figures["timepoints"] < 1:
         raise StandinError("ngspice ran no transient time point")
+    missed = bias_misses(figures)
+    if missed:
+        raise StandinError(f"the stand-in does not bias at tt: {'; '.join(missed)}")
     return figures
 
 
@@ -678,11 +705,12 @@ def run_deck(deck, folder, minutes=RUN_MINUTES):
 def time_form(design, form, folder, stop=None, minutes=RUN_MINUTES):
     stop = stop or FORMS[form]["stop"]
     deck, counts = conv_deck(design, form, stop)
-    print(f"standin: {form} form, {stop * 1e6:g} us", flush=True)
+    print(f"standin: {form} form, {stop * 1e6:g} us, {FORMS[form]['solver']} solver", flush=True)
     figures = run_deck(deck, Path(folder) / form, minutes)
     figures["stop_us"] = stop * 1e6
     figures["lo_mhz"] = FORMS[form]["lo_hz"] / 1e6
     figures["max_step_ps"] = FORMS[form]["step"] * 1e12
+    figures["solver"] = FORMS[form]["solver"]
     print(f"standin: {form} took {figures['wall_s']:.1f} s wall, {figures['cpu_s']:.1f} s CPU, "
           f"{figures['timepoints']:.0f} time points", flush=True)
     return figures, counts
@@ -694,6 +722,33 @@ def ngspice_version():
     return found[1] if found else "unknown"
 
 
+def source_state():
+    """The commit that the stand-in's sources are at, and whether they differ from it."""
+    def git(*args):
+        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
+
+    head = git("rev-parse", "--short", "HEAD")
+    if head.returncode != 0:
+        raise StandinError(f"git cannot name the commit: {head.stderr.strip()}")
+    changed = git("status", "--porcelain", "--", *SOURCE_PATHS)
+    return head.stdout.strip(), not changed.stdout.strip()
+
+
+def budget_counts(design, counts):
+    """Fingers and res_xhigh_po units that the device budget counts, which the stand-in must
+    hold beside its VCM reference stack."""
+    try:
+        total = fingers.count(design)["total"]
+    except fingers.BudgetError as error:
+        raise StandinError(f"the device budget cannot count the sizes: {error}") from None
+    held = (counts["mosfet"] - counts["reference_stack"], counts["res_xhigh_po"])
+    if held != tuple(total):
+        raise StandinError(f"the stand-in holds {held[0]} fingers and {held[1]} res_xhigh_po "
+                           f"units beside its VCM reference stack, the device budget counts "
+                           f"{total.fingers} and {total.units}")
+    return total
+
+
 def rate(run, setup):
     """Core-seconds per simulated microsecond beyond the fixed set-up of a run."""
     span = run["stop_us"] - setup["stop_us"]
@@ -703,30 +758,38 @@ def rate(run, setup):
 
 
 def measure(folder, command):
-    """Time the three forms and return the record that standin_cost.json keeps."""
+    """Time every form and return the record that standin_cost.json keeps."""
     design, source = sized_design()
-    print(f"standin: sizes from the {source}", flush=True)
+    commit, clean = source_state()
+    print(f"standin: sizes from {source} at commit {commit}"
+          f"{'' if clean else ' with uncommitted changes'}", flush=True)
+    _, counts = block_netlist(design)
+    total = budget_counts(design, counts)
+    print(f"standin: {counts['mosfet']} fingers, {counts['res_xhigh_po']} res_xhigh_po units, "
+          f"{counts['cap_mim_m3_1']} MiM units", flush=True)
     runs = {}
-    counts = None
-    for form in ("setup", "conv", "short"):
+    for form in TIMED:
         try:
             figures, counts = time_form(design, form, folder, minutes=LONG_RUN_MINUTES)
         except RunTimeout:
-            if form == "setup":
+            if form in SETUP_OF.values():
                 raise
             print(f"standin: {form} ran past {LONG_RUN_MINUTES} minutes, rerun at "
                   f"{SHORTENED_STOP * 1e6:g} us and scaled", flush=True)
             figures, counts = time_form(design, form, folder, SHORTENED_STOP)
             figures["shortened"] = True
         runs[form] = figures
-    for form in ("conv", "short"):
-        runs[form]["core_s_per_us"] = runs[form]["cpu_s"] / runs[form]["stop_us"]
-        runs[form]["marginal_core_s_per_us"] = rate(runs[form], runs["setup"])
-        runs[form]["points_per_ns"] = runs[form]["timepoints"] / (runs[form]["stop_us"] * 1e3)
+    for form, setup in SETUP_OF.items():
+        run = runs[form]
+        run["core_s_per_us"] = run["cpu_s"] / run["stop_us"]
+        run["marginal_core_s_per_us"] = rate(run, runs[setup])
+        run["points_per_ns"] = run["timepoints"] / (run["stop_us"] * 1e3)
     return {
         "design": source,
         "i_total_tt_ua": design.i_total_tt * 1e6,
         "command": command,
+        "commit": commit,
+        "clean": clean,
         "date": datetime.date.today().isoformat(),
         "ngspice": ngspice_version(),
         "corner": "tt",
@@ -734,6 +797,8 @@ def measure(folder, command):
         "cores": os.cpu_count(),
         "load_average": round(os.getloadavg()[0], 2),
         "block": counts,
+        "fingers": total.fingers,
+        "resistor_units": total.units,
         "runs": runs,
     }
 
@@ -742,24 +807,31 @@ def measure(folder, command):
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 CONV_US = 2.5
+SHORT_CONV_US = 2.0
 IIP3_US = 4.2
 STARTUP_US = 5.5
 REFERENCE_US = 2.0
+TRANSIENT_CORE_MIN = 66
 CI_MINUTES = 60
 CI_CORES = 2
-TRANSIENT_ALLOWANCE = 40
 DOC_WIDTH = 99
-COMMON_MODE_ERROR = 0.02  # V between the outputs and VCM that the budget text points out
-NUMBERS = {2: "two", 3: "three", 4: "four"}
-SOURCES = {PLACEHOLDER: "placeholder sizes of the plan", SIZED: "sizes of the sizing code"}
 
-# wall minutes on 2 cores that the architecture allows for the parts without a LO-running transient
+# minutes on 2 cores that the architecture allows for the parts without a LO-running transient
 ALLOWANCES = [
     ("build and pytest", 3),
     ("primitives (signoff/primitives.toml)", 4),
     ("DRC, LVS and extraction of the block", 6),
     ("static benches and 40 mismatch samples", 4),
     ("faults", 5),
+]
+DEVICE_KINDS = [
+    ("nfet_01v8_lvt", "nfet_01v8_lvt fingers"),
+    ("pfet_01v8_lvt", "pfet_01v8_lvt fingers"),
+    ("nfet_03v3_nvt", "nfet_03v3_nvt fingers"),
+    ("res_xhigh_po", "res_xhigh_po units"),
+    ("cap_mim_m3_1", "cap_mim_m3_1 units"),
+    ("ideal_sources", "ideal current sinks (IBIAS)"),
+    ("wiring_capacitors", "wiring capacitors"),
 ]
 
 
@@ -780,16 +852,26 @@ def transient_rows():
     ]
 
 
+def runs_of(row):
+    return len(row["corners"]) * row.get("runs_per_corner", 1)
+
+
+def setup_core_s(cost, row):
+    return runs_of(row) * cost["runs"]["setup"]["cpu_s"]
+
+
+def length_core_s(cost, row):
+    return len(row["corners"]) * row["us"] * cost["runs"][row["form"]]["marginal_core_s_per_us"]
+
+
 def row_core_min(cost, row):
     """Core-minutes of a bench: one set-up for each run, and its length at the form's rate."""
-    runs = len(row["corners"]) * row.get("runs_per_corner", 1)
-    setups = runs * cost["runs"]["setup"]["cpu_s"]
-    return (setups + len(row["corners"]) * row["us"]
-            * cost["runs"][row["form"]]["marginal_core_s_per_us"]) / 60
+    return (setup_core_s(cost, row) + length_core_s(cost, row)) / 60
 
 
 def budget(cost, rows=None):
-    """Core-minutes of every part of the CI run and the total against the hour on 2 cores."""
+    """Core-minutes of the LO-running transients against their limit, and of the whole CI run
+    on 2 cores."""
     for form in ("setup", "conv", "short"):
         if form not in cost.get("runs", {}):
             raise StandinError(f"cost record lacks the {form} run")
@@ -798,23 +880,10 @@ def budget(cost, rows=None):
     transient = sum(row["core_min"] for row in rows)
     others = [{"name": name, "core_min": minutes * CI_CORES, "wall_min": minutes}
               for name, minutes in ALLOWANCES]
-    total = transient + sum(row["core_min"] for row in others)
-    return {"transient": rows, "transient_core_min": transient, "others": others,
-            "total_core_min": total, "wall_min": total / CI_CORES,
-            "margin_min": CI_MINUTES - total / CI_CORES}
-
-
-def without_corner(corner):
-    def cut(rows):
-        return [dict(row, corners=[name for name in row["corners"] if name != corner])
-                if row["key"] == "conv" else row for row in rows]
-    return cut
-
-
-def without_bench(key):
-    def cut(rows):
-        return [row for row in rows if row["key"] != key]
-    return cut
+    wall = transient / CI_CORES + sum(row["wall_min"] for row in others)
+    return {"transient": rows, "transient_core_min": transient,
+            "transient_margin": TRANSIENT_CORE_MIN - transient, "others": others,
+            "wall_min": wall, "margin_min": CI_MINUTES - wall}
 
 
 def conv_length(us):
@@ -824,23 +893,30 @@ def conv_length(us):
     return cut
 
 
-CUTS = [
-    ("conv rows without ff_cold (the plan's first candidate)", without_corner("ff_cold")),
-    ("conv rows without ff_hot as well", without_corner("ff_hot")),
-    ("iip3 run outside CI by make crosscheck", without_bench("iip3")),
-    ("conv runs of 2.0 us, fitted from 0.8 us", conv_length(2.0)),
-]
-
-
 def cuts(cost):
-    """Each cut with its saving alone and the wall minutes on 2 cores after it and those above."""
-    whole = budget(cost)["wall_min"]
-    rows = transient_rows()
+    """The cuts of the architecture in order while the transients stay over their limit: each
+    with the core-minutes after it and those above it."""
     found = []
-    for name, cut in CUTS:
-        alone = whole - budget(cost, cut(transient_rows()))["wall_min"]
-        rows = cut(rows)
-        found.append((name, alone, budget(cost, rows)["wall_min"]))
+    rows = transient_rows()
+    total = budget(cost, rows)["transient_core_min"]
+    if total <= TRANSIENT_CORE_MIN:
+        return found
+
+    # a conv record of 2.0 us
+    rows = conv_length(SHORT_CONV_US)(rows)
+    total = budget(cost, rows)["transient_core_min"]
+    found.append({"name": f"conv records of {SHORT_CONV_US:.1f} us, fitted from 0.8 us",
+                  "core_min": total})
+    if total <= TRANSIENT_CORE_MIN:
+        return found
+
+    # Fewer fingers lower both forms' cost per time point alike; the factor is what the rates
+    # must fall to, because a rate at another finger count must be measured, not fitted.
+    setups = sum(setup_core_s(cost, row) for row in rows)
+    lengths = sum(length_core_s(cost, row) for row in rows)
+    factor = (TRANSIENT_CORE_MIN * 60 - setups) / lengths
+    found.append({"name": "fewer fingers", "core_min": TRANSIENT_CORE_MIN, "factor": factor,
+                  "conv_rate": factor * cost["runs"]["conv"]["marginal_core_s_per_us"]})
     return found
 
 
@@ -848,80 +924,117 @@ def fmt(value, digits=1):
     return f"{value:.{digits}f}"
 
 
+def offset(volts):
+    return f"{fmt(abs(volts) * 1e3, 0)} mV {'below' if volts < 0 else 'above'}"
+
+
+def run_name(cost):
+    state = "" if cost["clean"] else " with uncommitted changes to the stand-in's sources"
+    return f"`{cost['command']}` at commit {cost['commit']}{state} on {cost['date']}"
+
+
 def budget_text(cost):
     """doc/budget.md from the recorded timing."""
     plan = budget(cost)
     runs = cost["runs"]
     conv, short, setup = runs["conv"], runs["short"], runs["setup"]
+    sparse = runs["conv_sparse"]
     block = cost["block"]
-    margin = plan["margin_min"]
-    transient_wall = plan["transient_core_min"] / CI_CORES
-    verdict = (f"fits the hour with {fmt(margin)} minutes to spare" if margin >= 0
-               else f"exceeds the hour on 2 cores by {fmt(-margin)} minutes")
+    transient = plan["transient_core_min"]
+    margin = plan["transient_margin"]
+    verdict = (f"fit with {fmt(margin)} core-minutes to spare" if margin >= 0
+               else f"exceed it by {fmt(-margin)} core-minutes")
+    saving = 1 - conv["marginal_core_s_per_us"] / sparse["marginal_core_s_per_us"]
     lines = [
         "# CI budget",
         "",
-        "The CI run must end within 60 minutes on a machine of 2 cores. Its LO-running "
-        "transients take most of that time, so their cost is measured on a transistor-level "
-        "stand-in of the block, and every other part keeps the allowance given in the Repository "
-        "and CI section of the surfbaseband architecture. At the measured cost the CI run takes "
-        f"{fmt(plan['wall_min'])} minutes on 2 cores, so it {verdict}.",
+        f"The LO-running transients of the CI run must fit {TRANSIENT_CORE_MIN} core-minutes, "
+        f"which is {TRANSIENT_CORE_MIN // CI_CORES} minutes on the 2 cores of the CI machine. "
+        "Their cost is measured on a transistor-level stand-in of the block. At the measured "
+        f"rate they take {fmt(transient)} core-minutes ({fmt(transient / CI_CORES)} minutes on "
+        f"2 cores), so they {verdict}.",
         "",
-        "This file is generated from src/surfbaseband/sizing/data/standin_cost.json by "
-        "`python3 -m surfbaseband.sizing.standin budget`. You rerun the timing with `python3 -m "
-        "surfbaseband.sizing.standin time`, whose runs took "
-        f"{fmt(sum(run['wall_s'] for run in runs.values()) / 60)} minutes on one core for this "
-        "record.",
+        f"Every figure here comes from one timing run, {run_name(cost)}, whose runs took "
+        f"{fmt(sum(run['wall_s'] for run in runs.values()) / 60)} minutes on one core. This "
+        "file is generated from its record, src/surfbaseband/sizing/data/standin_cost.json, by "
+        "`python3 -m surfbaseband.sizing.standin budget`. You rerun both with `make standin`.",
         "",
         "## Stand-in",
         "",
-        f"The stand-in is built from the {SOURCES.get(cost['design'], cost['design'])}. "
-        "It holds every device unit of the "
-        f"block as its own instance: {block['mosfet']} MOSFET units (both switch quads with their "
-        f"dummies, both OTAs with their CMFB, the bias with its VG and VCM buffers, and the "
-        f"trim switches), {block['res_xhigh_po']} res_xhigh_po units and "
-        f"{block['cap_mim_m3_1']} MiM units. Each MOSFET unit carries the drain and source "
-        "areas that the extraction gives its fingers. The wiring is estimated as one grounded "
-        "capacitor on each of the "
+        "The stand-in is built from the sizes of surfbaseband.sizing.design.size(). The "
+        "amplifier and the feedback network of each path are written by the block's own "
+        "generators (surfbaseband.block.ota and surfbaseband.block.network) and placed flat, so "
+        "the stand-in's amplifiers are the block's. The switch quads with their dummies, R_b, "
+        "the trim switches and their inverters, and the bias with its VG and VCM buffers are the "
+        "stand-in's own. Every MOSFET finger is a device of its own, as Magic extraction will "
+        "give it, and every matched row of the amplifier has a single-finger dummy at each end.",
+        "",
+        "| device | count |",
+        "|---|---|",
+    ]
+    for key, label in DEVICE_KINDS:
+        lines.append(f"| {label} | {block.get(key, 0)} |")
+    lines += [
+        f"| MOSFET fingers in all | {block['mosfet']} |",
+        "",
+        f"The device budget counts {cost['fingers']} of these fingers and "
+        f"{cost['resistor_units']} res_xhigh_po units (surfbaseband.sizing.fingers). The "
+        f"remaining {block['reference_stack']} fingers are the diode stack that stands in for "
+        "the VCM reference, which the sizing does not give yet.",
+        "",
+        "The bias that the stand-in keeps has no branch for the amplifiers' unit current, so "
+        "each amplifier's IBIAS is drawn by an ideal sink of 10 uA. VCM and VG come from the "
+        "bias's own buffers. The stand-in is a timing model only and is never signed off.",
+        "",
+        "Each finger carries its share of the drain and source areas that the extraction gives "
+        "its unit. The wiring is estimated as one grounded capacitor on each of the "
         f"{block['nets']} signal nets, from the extraction of the primitives: 2 fF for each "
-        "MOSFET terminal, 1 fF for each resistor head and 0.4 fF for each MiM unit, and 5 fF "
-        "more on every net that runs between primitives. Coupling between nets is left out.",
+        "MOSFET unit's terminal, 1 fF for each resistor head and 0.4 fF for each MiM unit, and "
+        "5 fF more on every net that runs between primitives. Coupling between nets is left "
+        "out.",
+        "",
+        "## Timing",
         "",
         f"Every run uses one ngspice {cost['ngspice']} thread at tt and 27 C, with the stimulus "
-        "of the conv testbench. The LO is a square wave with 50 ps edges through 2 pF on each "
-        "pin, the RF tone is 915.2 MHz of 1 mV EMF through 2 x 50 ohm and 10 pF on each pin, and "
-        "each output carries 0.5 pF. The CPU time is that of the ngspice process.",
+        "of the conv testbench. Each LO pin is driven through 2 pF by the smooth LO, VDD/2 (1 + "
+        "tanh(7.65 sin(2 pi f (t - t0)))), the RF tone is 915.2 MHz of 1 mV EMF through 2 x 50 "
+        "ohm and 10 pF on each pin, and each output carries 0.5 pF. The trim code is 3. The "
+        "short form has the same stimulus with the LO at 91.5 MHz. The CPU time is that of the "
+        "ngspice process.",
         "",
-        "| run | LO | largest step | simulated | time points | wall | CPU | core-s per us |",
-        "|---|---|---|---|---|---|---|---|",
+        "| run | LO | largest step | solver | simulated | time points | wall | CPU | "
+        "core-s per us |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
-    for name, run in (("set-up", setup), ("conv", conv), ("start-up short form", short)):
-        per_us = "" if run is setup else fmt(run["core_s_per_us"])
-        lines.append(f"| {name} | {run['lo_mhz']:g} MHz | {run['max_step_ps']:g} ps | "
-                     f"{run['stop_us']:g} us | {run['timepoints']:.0f} | {fmt(run['wall_s'])} s | "
-                     f"{fmt(run['cpu_s'])} s | {per_us} |")
+    names = {"setup": "set-up", "conv": "conv", "short": "start-up short form",
+             "setup_sparse": "set-up", "conv_sparse": "conv"}
+    for form in TIMED:
+        run = runs[form]
+        per_us = fmt(run["core_s_per_us"]) if form in SETUP_OF else ""
+        solver = "KLU" if run["solver"] == "klu" else "Sparse"
+        lines.append(f"| {names[form]} | {run['lo_mhz']:g} MHz | {run['max_step_ps']:g} ps | "
+                     f"{solver} | {run['stop_us']:g} us | {run['timepoints']:.0f} | "
+                     f"{fmt(run['wall_s'])} s | {fmt(run['cpu_s'])} s | {per_us} |")
     lines += [
         "",
         "The set-up run of 5 ns gives what every run pays once, for reading the kit's models and "
         f"finding the operating point ({fmt(setup['cpu_s'])} core-seconds). Beyond it the conv "
         f"form costs {fmt(conv['marginal_core_s_per_us'])} core-seconds per simulated "
         f"microsecond at {fmt(conv['points_per_ns'])} time points per nanosecond, and the short "
-        f"form {fmt(short['marginal_core_s_per_us'])} at {fmt(short['points_per_ns'])}, "
-        f"{fmt(conv['marginal_core_s_per_us'] / short['marginal_core_s_per_us'])} times less. "
-        "Each run below is costed as one set-up and its length at its form's rate.",
+        f"form {fmt(short['marginal_core_s_per_us'])} at {fmt(short['points_per_ns'])}. "
+        f"Without `.options klu` the conv form costs {fmt(sparse['marginal_core_s_per_us'])} "
+        f"core-seconds per microsecond, so KLU takes {fmt(saving * 100, 0)} % off. Each run "
+        "below is costed as one set-up and its length at its form's rate with KLU.",
         "",
-        f"The stand-in drew {fmt(conv['idd'] * 1e6, 0)} uA at its operating point, against "
-        f"{fmt(cost['i_total_tt_ua'], 0)} uA in the sizes, with VCM at {fmt(conv['vcm'], 3)} V, "
-        f"VG at {fmt(conv['vg'], 3)} V and the outputs' common mode at "
-        f"{fmt(conv['bb_cm_end'], 3)} V at the end of the conv run. The timing was recorded on "
-        f"{cost['date']} on a machine of {cost['cores']} cores under a load average of "
-        f"{cost['load_average']}.",
+        f"At its operating point the stand-in drew {fmt(conv['idd'] * 1e6, 0)} uA, against "
+        f"{fmt(cost['i_total_tt_ua'], 0)} uA in the sizes, with VCM at {fmt(conv['vcm'], 3)} V "
+        f"and VG at {fmt(conv['vg'], 3)} V. The outputs' common mode sat "
+        f"{offset(conv['bb_cm_i'] - conv['vcm'])} VCM in the I path and "
+        f"{offset(conv['bb_cm_q'] - conv['vcm'])} it in the Q path. Every run stops where either "
+        f"is more than {COMMON_MODE_LIMIT * 1e3:.0f} mV from VCM or VG is not below VDD. The "
+        f"timing was recorded on a shared machine of {cost['cores']} cores under a load "
+        f"average of {cost['load_average']}.",
     ]
-    offset = conv["bb_cm_end"] - conv["vcm"]
-    if abs(offset) > COMMON_MODE_ERROR:
-        lines += ["", f"Note that the outputs sit {fmt(offset * 1e3, 0)} mV from VCM, so these "
-                  "sizes do not yet bias the stand-in as intended. The rate should be measured "
-                  "again once they do."]
     shortened = [name for name, run in runs.items() if run.get("shortened")]
     if shortened:
         lines += ["", f"The {', '.join(shortened)} run took more than 10 minutes at 0.5 us, so "
@@ -931,88 +1044,77 @@ def budget_text(cost):
         "## LO-running transients",
         "",
         "Each `_tempco` row has a command bench of its own and adds runs at the corners it "
-        "names. Each start-up row runs the short form (5.5 us) and its reference (2 us) at every "
-        "corner it names.",
+        f"names. Each start-up row runs the short form ({STARTUP_US:g} us) and its reference "
+        f"({REFERENCE_US:g} us) at every corner it names.",
         "",
         "| bench | form | corners | runs | simulated | core-minutes |",
         "|---|---|---|---|---|---|",
     ]
     for row in plan["transient"]:
-        runs_count = len(row["corners"]) * row.get("runs_per_corner", 1)
         simulated = len(row["corners"]) * row["us"]
         lines.append(f"| {row['name']} | {row['form']} | {', '.join(row['corners'])} | "
-                     f"{runs_count} | {simulated:g} us | {fmt(row['core_min'])} |")
+                     f"{runs_of(row)} | {simulated:g} us | {fmt(row['core_min'])} |")
     lines += [
-        f"| total | | | | | {fmt(plan['transient_core_min'])} |",
+        f"| total | | | | | {fmt(transient)} |",
+    ]
+    found = cuts(cost)
+    if found:
+        conv_cut, *rest = found
+        lines += [
+            "",
+            "## Cuts",
+            "",
+            "The architecture tries two cuts in order while the transients are over their "
+            "limit, and drops no corner of a locked row. The first is a conv record of "
+            f"{SHORT_CONV_US:.1f} us fitted from 0.8 us, which needs the fit-against-DFT test to "
+            "pass at that window first. It brings the transients to "
+            f"{fmt(conv_cut['core_min'])} core-minutes.",
+        ]
+        if rest:
+            fewer = rest[0]
+            lines += [
+                "",
+                "The second is fewer fingers. For the transients to fit after the first cut, "
+                "the cost of every time point must fall to "
+                f"{fmt(fewer['factor'] * 100, 0)} % of the measured one, which puts the conv "
+                f"form at {fmt(fewer['conv_rate'])} core-seconds per microsecond or less. The "
+                "rate at a lower finger count must be measured on a stand-in at that count.",
+            ]
+        else:
+            lines += ["", "The first cut is enough."]
+    lines += [
         "",
         "## Whole CI run",
         "",
-        "The transients spread over both cores, because signoff runs the corners of a bench side "
-        "by side. The other parts are the allowances of the architecture in minutes on 2 cores, "
-        "counted here with both cores busy.",
+        f"The CI run must end within {CI_MINUTES} minutes on 2 cores. The transients spread over "
+        "both cores, because signoff runs the corners of a bench side by side. The other parts "
+        "keep the allowances of the architecture.",
         "",
-        "| part | core-minutes | minutes on 2 cores |",
-        "|---|---|---|",
-        f"| LO-running transients | {fmt(plan['transient_core_min'])} | {fmt(transient_wall)} |",
+        "| part | minutes on 2 cores |",
+        "|---|---|",
+        f"| LO-running transients | {fmt(transient / CI_CORES)} |",
     ]
     for row in plan["others"]:
-        lines.append(f"| {row['name']} | {fmt(row['core_min'])} | {fmt(row['wall_min'])} |")
+        lines.append(f"| {row['name']} | {fmt(row['wall_min'])} |")
     lines += [
-        f"| total | {fmt(plan['total_core_min'])} | {fmt(plan['wall_min'])} |",
+        f"| total | {fmt(plan['wall_min'])} |",
         "",
-        f"The CI run {verdict}. The transients alone take {fmt(transient_wall)} minutes, "
-        f"against the {TRANSIENT_ALLOWANCE} minutes that the architecture allows them.",
-        "",
-        "## Cuts",
-        "",
-        "Each form below shortens the run by the saving shown, taken alone. The last column is "
-        "the total after that form and every form above it.",
-        "",
-        "| form | saving on 2 cores | total after it |",
-        "|---|---|---|",
-    ]
-    found = cuts(cost)
-    for name, saving, after in found:
-        lines.append(f"| {name} | {fmt(saving)} min | {fmt(after)} min |")
-    closing = next((index for index, (_, _, after) in enumerate(found) if after <= CI_MINUTES),
-                   None)
-    lines.append("")
-    if margin >= 0:
-        lines.append("No cut is needed at this cost.")
-    elif closing is None:
-        lines.append(f"The forms above do not close the gap together, and "
-                     f"{fmt(found[-1][2] - CI_MINUTES)} minutes remain over the hour after all "
-                     "of them.")
-    else:
-        count = ("the first form" if closing == 0
-                 else f"the first {NUMBERS[closing + 1]} forms together")
-        lines.append(f"The gap closes with {count}, at {fmt(found[closing][2])} minutes.")
-    lines += [
-        "",
-        "The first form holds only where the sizing report "
-        "shows no conv row at its worst at ff_cold, and the .ac, noise, idd and start-up benches "
-        "keep all five corners. Note that the locked rows gain and iq_mismatch name no corners, "
-        "and signoff lets a row name fewer corners only where the specification does, so both "
-        "conv forms need the specification's consent. The iip3 row is locked too. It is printed "
-        "and gates nothing, but signoff fails a row whose bench is missing, so it can leave CI "
-        "only as a listed item of signoff/pending. A conv run of 2.0 us keeps the fit window "
-        "from 0.8 us, and the fit-against-DFT test must pass at that window first.",
+        f"At the measured rate the CI run takes {fmt(plan['wall_min'])} minutes on 2 cores, "
+        + (f"{fmt(plan['margin_min'])} minutes inside the hour." if plan["margin_min"] >= 0
+           else f"{fmt(-plan['margin_min'])} minutes over the hour."),
         "",
         "## Limits of this estimate",
         "",
-        "The extracted block holds more nodes than the stand-in, because every finger is its own "
-        "device and the nets couple to each other. Its cost per microsecond will therefore lie "
-        "above the stand-in's. The time points per nanosecond are set by the LO edges and the "
-        "OTAs' fast internal nodes. The stand-in with ideal amplifiers of the Simulation cost "
-        "section of the surfbaseband architecture took about 38 per nanosecond, and the "
-        f"transistor-level OTAs raise that to {fmt(conv['points_per_ns'], 0)}. The cost of each "
-        "time point grows with the number of MOSFET units, so fewer and larger units lower the "
-        "rate as well. The closing note of each issue records the CI time, which replaces this "
+        "The extracted block adds the real wiring and the coupling between nets to what the "
+        "stand-in holds, and its bias block will replace the ideal IBIAS sinks and the diode "
+        "stack by devices of its own. Its cost per microsecond will therefore lie somewhat above "
+        "the stand-in's. The CPU time of a run on a shared machine also grows with the load "
+        "beside it. The closing note of each issue records the CI time, which replaces this "
         "estimate once the block is extracted.",
         "",
     ]
-    return "\n".join(line if line.startswith(("|", "#")) else textwrap.fill(line, DOC_WIDTH)
-                     for line in lines)
+    return "\n".join(line if line.startswith(("|", "#"))
+                     else textwrap.fill(line, DOC_WIDTH, break_on_hyphens=False) for line in lines)
 
 
 def load_cost(path=COST_FILE):
@@ -1023,22 +1125,34 @@ def load_cost(path=COST_FILE):
                            "time` first") from None
     except json.JSONDecodeError as error:
         raise StandinError(f"timing at {path} is garbled: {error}") from None
-    for form in ("setup", "conv", "short"):
+    if not isinstance(cost, dict):
+        raise StandinError(f"timing at {path} is garbled: not an object")
+    for form in TIMED:
         run = cost.get("runs", {}).get(form)
         if not isinstance(run, dict):
             raise StandinError(f"timing at {path} lacks the {form} run")
-        for key in ("cpu_s", "stop_us", "timepoints"):
+        for key in ("cpu_s", "wall_s", "stop_us", "timepoints", "lo_mhz", "max_step_ps"):
             if not number(run.get(key)):
                 raise StandinError(f"timing at {path}: {form} run lacks {key}")
-    for form in ("conv", "short"):
+    for form in SETUP_OF:
         for key in ("marginal_core_s_per_us", "core_s_per_us", "points_per_ns"):
             if not number(cost["runs"][form].get(key)):
                 raise StandinError(f"timing at {path}: {form} run lacks {key}")
-    for key in ("idd", "vcm", "vg", "bb_cm_end"):
+    for key in LEVELS:
         if not number(cost["runs"]["conv"].get(key)):
             raise StandinError(f"timing at {path}: conv run lacks {key}")
-    if not number(cost.get("i_total_tt_ua")):
-        raise StandinError(f"timing at {path} lacks i_total_tt_ua")
+    for key in ("i_total_tt_ua", "fingers", "resistor_units"):
+        if not number(cost.get(key)):
+            raise StandinError(f"timing at {path} lacks {key}")
+    for key in ("command", "commit", "date"):
+        if not isinstance(cost.get(key), str) or not cost[key]:
+            raise StandinError(f"timing at {path} lacks {key}")
+    if not isinstance(cost.get("clean"), bool):
+        raise StandinError(f"timing at {path} lacks clean")
+    block = cost.get("block")
+    if not isinstance(block, dict) or not all(whole(block.get(key)) for key in
+                                              ("mosfet", "res_xhigh_po", "cap_mim_m3_1", "nets")):
+        raise StandinError(f"timing at {path} lacks the device counts")
     return cost
 
 
@@ -1054,6 +1168,8 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     netlist = commands.add_parser("netlist", help="write the stand-in decks")
     netlist.add_argument("--out", default="build/standin")
+    operating = commands.add_parser("op", help="check that the stand-in biases at tt")
+    operating.add_argument("--out", default="build/standin")
     timing = commands.add_parser("time", help="time the stand-in and record the cost")
     timing.add_argument("--out", default="build/standin")
     timing.add_argument("--record", default=str(COST_FILE))
@@ -1064,7 +1180,7 @@ def main(argv=None):
     try:
         if args.command == "netlist":
             design, source = sized_design()
-            print(f"standin: sizes from the {source}", flush=True)
+            print(f"standin: sizes from {source}", flush=True)
             for form in FORMS:
                 deck, counts = conv_deck(design, form)
                 folder = Path(args.out, form)
@@ -1072,6 +1188,12 @@ def main(argv=None):
                 (folder / "standin.sp").write_text(deck)
                 print(f"standin: wrote {folder / 'standin.sp'}", flush=True)
             print(f"standin: {counts}", flush=True)
+        elif args.command == "op":
+            design, source = sized_design()
+            print(f"standin: sizes from {source}", flush=True)
+            figures, _ = time_form(design, "setup", Path(args.out, "op"))
+            print("standin: biased, " + ", ".join(f"{key} = {figures[key]:.4g}"
+                                                  for key in LEVELS), flush=True)
         elif args.command == "time":
             record = measure(args.out, "python3 -m surfbaseband.sizing.standin time")
             Path(args.record).parent.mkdir(parents=True, exist_ok=True)
