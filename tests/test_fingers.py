@@ -79,18 +79,13 @@ def spice_fingers(blocks, name):
     return total
 
 
-def without_rows(group):
-    return {role: ({key: value for key, value in entry.items() if key != "row"}
-                   if isinstance(entry, dict) else entry) for role, entry in group.items()}
-
-
 def standin_counts(design):
     """Fingers and res_xhigh_po units of the stand-in's netlist, grouped by instance name."""
     text, _ = standin.block_netlist(design)
     prefixes = {
         "switch quads": ("Xswi_", "Xswq_", "Xrb"),
-        "amplifier I": ("Xotai_", "Xrini", "Xrfi"),
-        "amplifier Q": ("Xotaq_", "Xrinq", "Xrfq"),
+        "amplifier I": ("Xotai_", "Xneti_"),
+        "amplifier Q": ("Xotaq_", "Xnetq_"),
         "bias": ("Xbias_",),
         "trim switches": ("Xtrim",),
     }
@@ -273,19 +268,24 @@ def test_switch_quad_that_cannot_be_built_fails():
 
 # the stand-in
 
-def test_counts_agree_with_the_stand_in():
-    design = standin.PlanPlaceholder()
+@pytest.fixture(scope="module")
+def sized():
+    print("sizing the block on the committed tables")
+    return sizing.size()
+
+
+def test_counts_agree_with_the_stand_in(sized):
+    # other counts, fingers and rows than the sizes', with the rows' end dummies drawn
+    design = with_ota(sized, tail=dict(sized.ota["tail"], count=4, nf=2),
+                      out_p=dict(sized.ota["out_p"], row="second"))
+    design = with_bias(design, "vg_in", nf=2, count=3)
+    design = with_bias(design, "ref_pmos_diode", row="mirror")
+    design = dataclasses.replace(design, rf_units=6, rb_units=2)
     found = count(design)
     expected = standin_counts(design)
     print(f"fingers {tuple(found['total'])}, stand-in {expected}")
     for name, value in expected.items():
         assert tuple(found[name]) == value, name
-
-
-@pytest.fixture(scope="module")
-def sized():
-    print("sizing the block on the committed tables")
-    return sizing.size()
 
 
 # The sizing once chose a 13 um switch at three fingers a unit, 2.1667 um fingers off the 5 nm
@@ -296,14 +296,9 @@ def test_current_sizes_can_be_counted(sized):
     assert found["total"].units == RESISTOR_LIMIT
 
 
-# listed miss: the stand-in wires only the two_stage_miller amplifier
-@pytest.mark.xfail(strict=True, raises=standin.StandinError,
-                   reason="the stand-in does not wire the amplifier topology of the current sizes")
 def test_current_sizes_agree_with_the_stand_in(sized):
-    # the stand-in draws no row dummies, so rows are left out on both sides
-    design = dataclasses.replace(sized, ota=without_rows(sized.ota), bias=without_rows(sized.bias))
-    expected = standin_counts(design)
-    found = count(design)
+    expected = standin_counts(sized)
+    found = count(sized)
     print({name: tuple(value) for name, value in found.items()})
     for name, value in expected.items():
         assert tuple(found[name]) == value, name
