@@ -304,9 +304,9 @@ def test_miller_capacitor_against_hand(study):
     # one MiM unit of the side that card.mim gives for the amplifier's Miller capacitor
     d = study.draft
     value = d.amplifier.cc()
-    side = d.amplifier.cc_unit_w
-    hand = 2.0e-15 * (side + 0.15) ** 2
-    print(f"Cc {value * 1e15:.1f} fF on a {side} um unit, hand {hand * 1e15:.1f} fF")
+    side, cross = d.amplifier.cc_unit_w, d.amplifier.cx_unit_w
+    hand = 2.0e-15 * ((side + 0.15) ** 2 - (cross + 0.15) ** 2)
+    print(f"Cc {value * 1e15:.1f} fF from {side} and {cross} um units, hand {hand * 1e15:.1f} fF")
     assert d.amplifier.cc_units == 1
     assert value == pytest.approx(ota.CC, rel=0.02)
     assert value == pytest.approx(hand, rel=0.05)

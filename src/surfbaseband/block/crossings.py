@@ -107,7 +107,7 @@ def rows(config=CONFIG):
         specification = tomllib.load(handle)
     found = {}
     for row in specification.get("spec", []):
-        if row.get("cell") != CELL:
+        if row.get("cell") != CELL or row.get("samples"):
             continue
         bench, figure = row["figure"].split(".")
         found.setdefault((bench, figure), []).append(row)

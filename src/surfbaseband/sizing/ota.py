@@ -112,8 +112,10 @@ class Ota:
     reasons: dict = field(default_factory=dict)
 
     def cc(self, corner=None):
-        return self.cc_units * card.mim(self.cc_unit_w, self.cc_unit_w,
-                                        corner.cap if corner else None)
+        """The Miller capacitance that the differential loop sees, own side less the cross one."""
+        cap = corner.cap if corner else None
+        return (self.cc_units * card.mim(self.cc_unit_w, self.cc_unit_w, cap)
+                - card.mim(self.cx_unit_w, self.cx_unit_w, cap))
 
     @property
     def current(self):

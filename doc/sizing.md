@@ -2,7 +2,7 @@
 
 This report is written by `python3 -m surfbaseband.sizing.report` (`make sizing`) from the gm/ID tables, the card figures in surfbaseband.sizing.card and the limits in signoff/surfbaseband.limits.toml and signoff/surfbaseband.toml. Do not edit it by hand. Every figure is a hand figure: the tables give the devices, and small models of the loop and of the switched mixer give the rest. Resistors carry the card's temperature coefficient f(T) at each corner's own sheet resistance unless a row says otherwise.
 
-The block has two switch quads on the shared RF node, two two-stage amplifiers with a PMOS input pair and a differential-difference CMFB, and a self-biased reference on one res_xhigh_po unit. Rf/R_in is 35.3, the block draws 501 uA at tt, and VCM is 0.431 V.
+The block has two switch quads on the shared RF node, two two-stage amplifiers with a PMOS input pair and a differential-difference CMFB, and a self-biased reference on one res_xhigh_po unit. Rf/R_in is 35.3, the block draws 518 uA at tt, and VCM is 0.431 V.
 
 ## Misses
 
@@ -12,12 +12,11 @@ The hand budget misses these rows. No limit has been eased.
 |---|---|---|
 | VG buffer output | at least 0 V | tt -0.004 V, ss_hot -0.014 V, ff_hot -0.041 V, fs_hot -0.024 V, ff_hot_low_vdd -0.028 V, ff_hot_high_rc -0.033 V |
 | pair tail | at least 0 V | sf_hot -0.031 V |
-| CMFB tail | at least 0 V | sf_hot -0.025 V |
-| bandwidth over 1/(2 pi Rf Cf) | 0.9 to 1.1  | fs_cold 1.147, fs_hot 1.302, ss_cold_low_rc 1.159 |
+| bandwidth over 1/(2 pi Rf Cf) | 0.9 to 1.1  | fs_cold 1.142, fs_hot 1.292, ss_cold_low_rc 1.155 |
 | gain | at least 24 dB | fs_cold 22.621 dB, fs_hot 19.324 dB |
 | pair drain | at least 0 V | fs_cold -0.016 V, fs_hot -0.211 V |
-| bandwidth at 27 C | 0.831544 to 1.2244 MHz | fs_hot 1.238 MHz |
-| bandwidth, f(T) applied | 0.7 to 1.4 MHz | fs_hot 1.501 MHz |
+| bandwidth at 27 C | 0.831544 to 1.2244 MHz | fs_hot 1.230 MHz |
+| bandwidth, f(T) applied | 0.7 to 1.4 MHz | fs_hot 1.489 MHz |
 | phase margin | at least 60 deg | fs_hot nan deg |
 
 ### Why the headroom misses
@@ -31,16 +30,16 @@ VCM follows the pair: it is the lower of VDD - VSG(pair) - 0.2 V and the VG foll
 | switch | W = 20 um, L = 0.15 um, 2 fingers per unit, two units | worst Ron 1.2% of R_in (at most 2%) |
 | VG replica | W = 5 um, L = 0.15 um, 10.59 uA | one switch finger where vgs = vth at tt |
 | R_in | 2 units of W = 5.73 um, L = 12.84 um, 9.12 kohm | the load rule |
-| Rf | 8 units of W = 1.41 um, L = 27.19 um, 321.7 kohm | Rf/R_in = 35.29 from the gain row |
+| Rf | 8 units of W = 1.41 um, L = 27.2 um, 321.8 kohm | Rf/R_in = 35.29 from the gain row |
 | Cf | 16 units of 3.29 um, 379 fF fixed | RC spread 1.94:1 at 27 C |
 | trim | 2 : 4 : 8 units, least step 47.3 fF | binary, even counts |
 | C_m | one unit of 5.34 um, 60.3 fF | costs 0.5 dB of conversion gain |
 | C_in | pair gate plus 10 MiM units of 20 um (8.12 pF) | the crossover, through Cf/(Cf + C_in) above the pole |
-| Miller capacitor | 1 unit of 6.74 um, 95 fF | phase margin of both loops at least 60 deg in the loop bench |
+| Miller capacitor | 1 unit of 9.47 um, 115 fF | phase margin of both loops at least 60 deg in the loop bench |
 | R_b | 1 unit of W = 0.69 um, L = 11.41 um, 35.8 kohm | R_b (2 pF + gate) at most 100 ns at every corner |
 | reference resistor | the R_b unit | one unit cell for both |
 | VCM, VG at tt | 0.431 V, 1.071 V | VCM follows the pair |
-| current at tt | 501 uA, reference 17.02 uA, each amplifier 211 uA | 5% under 800 uA over the worst ratio |
+| current at tt | 518 uA, reference 17.02 uA, each amplifier 220 uA | 5% under 800 uA over the worst ratio |
 | res_xhigh_po units | 45 | about 41 to 45 |
 
 ### Amplifier devices
@@ -53,16 +52,17 @@ Each amplifier holds these devices. w is the width of one instance of nf fingers
 | tail | pfet_01v8_lvt | 40.00 | 1.00 | 1 | 3 |
 | src_p | pfet_01v8_lvt | 40.00 | 1.00 | 1 | 3 |
 | src_n | pfet_01v8_lvt | 40.00 | 1.00 | 1 | 3 |
-| cm_tail_p | pfet_01v8_lvt | 8.00 | 1.00 | 1 | 1 |
-| cm_tail_n | pfet_01v8_lvt | 8.00 | 1.00 | 1 | 1 |
-| fixed_source | pfet_01v8_lvt | 26.00 | 1.00 | 1 | 1 |
+| cm_tail_p | pfet_01v8_lvt | 16.00 | 1.00 | 1 | 1 |
+| cm_tail_n | pfet_01v8_lvt | 16.00 | 1.00 | 1 | 1 |
+| fixed_source | pfet_01v8_lvt | 23.00 | 1.00 | 1 | 1 |
 | in_p | pfet_01v8_lvt | 30.00 | 1.00 | 1 | 4 |
 | in_n | pfet_01v8_lvt | 30.00 | 1.00 | 1 | 4 |
-| fixed_replica | pfet_01v8_lvt | 40.00 | 1.00 | 1 | 1 |
-| cm_sense_p | pfet_01v8_lvt | 2.00 | 0.50 | 1 | 1 |
-| cm_sense_n | pfet_01v8_lvt | 2.00 | 0.50 | 1 | 1 |
-| cm_ref_p | pfet_01v8_lvt | 2.00 | 0.50 | 1 | 1 |
-| cm_ref_n | pfet_01v8_lvt | 2.00 | 0.50 | 1 | 1 |
+| fixed_replica_p | pfet_01v8_lvt | 20.00 | 1.00 | 1 | 1 |
+| fixed_replica_n | pfet_01v8_lvt | 20.00 | 1.00 | 1 | 1 |
+| cm_sense_p | pfet_01v8_lvt | 8.00 | 1.00 | 1 | 1 |
+| cm_sense_n | pfet_01v8_lvt | 8.00 | 1.00 | 1 | 1 |
+| cm_ref_p | pfet_01v8_lvt | 8.00 | 1.00 | 1 | 1 |
+| cm_ref_n | pfet_01v8_lvt | 8.00 | 1.00 | 1 | 1 |
 | load_cm_p | nfet_01v8_lvt | 2.00 | 0.50 | 1 | 1 |
 | load_cm_n | nfet_01v8_lvt | 2.00 | 0.50 | 1 | 1 |
 | cm_diode_sense | nfet_01v8_lvt | 2.00 | 0.50 | 1 | 1 |
@@ -70,10 +70,14 @@ Each amplifier holds these devices. w is the width of one instance of nf fingers
 | load_fixed_p | nfet_01v8_lvt | 10.00 | 1.00 | 1 | 2 |
 | load_fixed_n | nfet_01v8_lvt | 10.00 | 1.00 | 1 | 2 |
 | fixed_diode | nfet_01v8_lvt | 10.00 | 1.00 | 1 | 1 |
+| lift_p | pfet_01v8_lvt | 4.00 | 2.00 | 1 | 1 |
+| lift_n | pfet_01v8_lvt | 4.00 | 2.00 | 1 | 1 |
 | out_p | nfet_01v8_lvt | 24.00 | 0.50 | 1 | 1 |
 | out_n | nfet_01v8_lvt | 24.00 | 0.50 | 1 | 1 |
-| cc_p | cap_mim_m3_1 | 6.74 | 6.74 | 1 | 1 |
-| cc_n | cap_mim_m3_1 | 6.74 | 6.74 | 1 | 1 |
+| cc_p | cap_mim_m3_1 | 9.47 | 9.47 | 1 | 1 |
+| cc_n | cap_mim_m3_1 | 9.47 | 9.47 | 1 | 1 |
+| cx_p | cap_mim_m3_1 | 5.77 | 5.77 | 1 | 1 |
+| cx_n | cap_mim_m3_1 | 5.77 | 5.77 | 1 | 1 |
 
 ### Bias devices
 
@@ -119,14 +123,14 @@ Magic extracts every MOSFET finger as a device of its own, dummies included, and
 | group | MOSFET fingers | res_xhigh_po units |
 |---|---|---|
 | switch quads | 48 | 4 |
-| amplifier I | 47 | 20 |
-| amplifier Q | 47 | 20 |
+| amplifier I | 50 | 20 |
+| amplifier Q | 50 | 20 |
 | bias | 157 | 1 |
 | trim switches | 42 | 0 |
-| total | **341 miss** | 45 |
+| total | **347 miss** | 45 |
 | limit | 240 | 45 |
 
-The block misses the budget with 341 MOSFET fingers against at most 240.
+The block misses the budget with 347 MOSFET fingers against at most 240.
 
 ## Corners
 
@@ -137,22 +141,22 @@ Each cell is the hand figure at that corner, marked where it misses its limit. T
 | figure | unit | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
 | VG | V | printed | 1.071 | 1.001 | 0.922 | 1.145 | 1.139 |
-| trim code |  | printed | 3 | 7 | 0 | 7 | 0 |
-| bandwidth at 27 C | MHz | 0.831544 to 1.2244 MHz | 0.947 | 0.983 | 0.960 | 0.973 | 0.953 |
-| bandwidth, f(T) applied | MHz | 0.7 to 1.4 MHz | 0.947 | 1.190 | 0.828 | 1.111 | 0.808 |
-| bandwidth, no f(T) | MHz | 0.7 to 1.4 MHz | 0.942 | 1.019 | 0.992 | 0.967 | 0.953 |
-| bandwidth over 1/(2 pi Rf Cf) |  | 0.9 to 1.1  | 0.992 | 1.045 | 1.028 | 0.993 | 0.988 |
-| GBW | MHz | printed | 676 | 895 | 595 | 824 | 526 |
-| phase margin | deg | at least 60 deg | 69.1 | 80.0 | 79.3 | 62.6 | 75.5 |
-| crossover | MHz | printed | 27 | 30 | 19 | 37 | 18 |
-| loop gain at 1 MHz |  | printed | 15.3 | 5.7 | 9.5 | 15.6 | 13.7 |
-| feedback above the pole |  | printed | 0.057 | 0.073 | 0.045 | 0.073 | 0.045 |
-| gain | dB | at least 24 dB | 25.608 | 24.505 | 24.994 | 25.679 | 25.524 |
+| trim code |  | printed | 2 | 7 | 0 | 7 | 0 |
+| bandwidth at 27 C | MHz | 0.831544 to 1.2244 MHz | 1.033 | 0.978 | 0.955 | 0.967 | 0.947 |
+| bandwidth, f(T) applied | MHz | 0.7 to 1.4 MHz | 1.033 | 1.182 | 0.824 | 1.103 | 0.804 |
+| bandwidth, no f(T) | MHz | 0.7 to 1.4 MHz | 1.028 | 1.012 | 0.988 | 0.960 | 0.949 |
+| bandwidth over 1/(2 pi Rf Cf) |  | 0.9 to 1.1  | 0.984 | 1.039 | 1.024 | 0.986 | 0.983 |
+| GBW | MHz | printed | 558 | 728 | 498 | 670 | 441 |
+| phase margin | deg | at least 60 deg | 75.2 | 82.5 | 82.0 | 67.5 | 78.7 |
+| crossover | MHz | printed | 22 | 27 | 17 | 33 | 16 |
+| loop gain at 1 MHz |  | printed | 13.2 | 5.6 | 8.9 | 14.2 | 12.0 |
+| feedback above the pole |  | printed | 0.052 | 0.073 | 0.045 | 0.073 | 0.045 |
+| gain | dB | at least 24 dB | 25.641 | 24.506 | 24.995 | 25.680 | 25.525 |
 | Q lead | deg | 85 to 95 deg | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 |
 | white noise | nV/rtHz | printed | 20.9 | 20.1 | 20.8 | 20.4 | 21.1 |
-| 1/f corner | kHz | at most 100 kHz | 18.8 | 29.6 | 14.7 | 26.6 | 14.7 |
+| 1/f corner | kHz | at most 100 kHz | 18.8 | 29.5 | 14.7 | 26.6 | 14.7 |
 | 3 sigma I/Q gain | dB | -0.3 to 0.3 dB | 0.119 | 0.118 | 0.119 | 0.118 | 0.119 |
-| supply current | uA | at most 800 uA | 501 | 705 | 394 | 638 | 360 |
+| supply current | uA | at most 800 uA | 518 | 729 | 407 | 660 | 372 |
 | Ron | ohm | printed | 63 | 84 | 54 | 69 | 45 |
 | bias ratio |  | printed | 1.000 | 1.408 | 0.786 | 1.274 | 0.720 |
 
@@ -164,21 +168,21 @@ The skewed devices run at 1.14 V, cold with high R and C and hot with low R and 
 |---|---|---|---|---|---|---|---|---|---|
 | VG | V | printed | 0.761 | 0.918 | 0.994 | 1.000 | 0.913 | 1.012 | 1.146 |
 | trim code |  | printed | 0 | 7 | 1 | 7 | 7 | 7 | 0 |
-| bandwidth at 27 C | MHz | 0.831544 to 1.2244 MHz | 0.959 | 1.004 | 0.967 | **1.238 miss** | 0.983 | 0.991 | 0.953 |
-| bandwidth, f(T) applied | MHz | 0.7 to 1.4 MHz | 0.830 | 1.117 | 0.809 | **1.501 miss** | 0.924 | 1.200 | 1.108 |
-| bandwidth, no f(T) | MHz | 0.7 to 1.4 MHz | 0.986 | 0.971 | 0.984 | 1.269 | 1.130 | 1.029 | 0.945 |
-| bandwidth over 1/(2 pi Rf Cf) |  | 0.9 to 1.1  | 1.022 | 0.997 | **1.147 miss** | **1.302 miss** | **1.159 miss** | 1.056 | 0.979 |
-| GBW | MHz | printed | 554 | 879 | 487 | 623 | 1027 | 771 | 490 |
-| phase margin | deg | at least 60 deg | 80.1 | 60.6 | 102.5 | **nan miss** | 70.8 | 86.5 | 77.9 |
-| crossover | MHz | printed | 17 | 39 | 10 | nan | 40 | 24 | 17 |
-| loop gain at 1 MHz |  | printed | 8.5 | 15.6 | 2.8 | 1.0 | 5.9 | 4.6 | 11.2 |
+| bandwidth at 27 C | MHz | 0.831544 to 1.2244 MHz | 0.953 | 0.997 | 0.961 | **1.230 miss** | 0.978 | 0.985 | 0.947 |
+| bandwidth, f(T) applied | MHz | 0.7 to 1.4 MHz | 0.826 | 1.109 | 0.805 | **1.489 miss** | 0.920 | 1.191 | 1.099 |
+| bandwidth, no f(T) | MHz | 0.7 to 1.4 MHz | 0.982 | 0.964 | 0.979 | 1.259 | 1.125 | 1.021 | 0.938 |
+| bandwidth over 1/(2 pi Rf Cf) |  | 0.9 to 1.1  | 1.018 | 0.990 | **1.142 miss** | **1.292 miss** | **1.155 miss** | 1.049 | 0.972 |
+| GBW | MHz | printed | 464 | 715 | 408 | 506 | 835 | 626 | 411 |
+| phase margin | deg | at least 60 deg | 82.8 | 65.5 | 103.3 | **nan miss** | 74.5 | 88.4 | 80.9 |
+| crossover | MHz | printed | 15 | 35 | 9 | nan | 35 | 21 | 14 |
+| loop gain at 1 MHz |  | printed | 8.0 | 14.4 | 2.8 | 1.0 | 5.9 | 4.5 | 9.9 |
 | feedback above the pole |  | printed | 0.045 | 0.073 | 0.050 | 0.072 | 0.073 | 0.072 | 0.044 |
-| gain | dB | at least 24 dB | 24.886 | 25.638 | **22.621 miss** | **19.324 miss** | 24.351 | 24.180 | 25.487 |
+| gain | dB | at least 24 dB | 24.886 | 25.639 | **22.621 miss** | **19.324 miss** | 24.352 | 24.180 | 25.488 |
 | Q lead | deg | 85 to 95 deg | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 |
 | white noise | nV/rtHz | printed | 21.0 | 20.1 | 21.4 | 22.3 | 17.9 | 20.8 | 23.3 |
 | 1/f corner | kHz | at most 100 kHz | 14.3 | 24.2 | 16.6 | 45.9 | 21.7 | 28.6 | 16.9 |
 | 3 sigma I/Q gain | dB | -0.3 to 0.3 dB | 0.119 | 0.118 | 0.119 | 0.118 | 0.119 | 0.118 | 0.119 |
-| supply current | uA | at most 800 uA | 354 | 626 | 400 | 717 | 558 | 638 | 461 |
+| supply current | uA | at most 800 uA | 366 | 647 | 414 | 741 | 577 | 660 | 477 |
 | Ron | ohm | printed | 51 | 80 | 51 | 79 | 53 | 75 | 70 |
 | bias ratio |  | printed | 0.706 | 1.250 | 0.799 | 1.432 | 1.114 | 1.274 | 0.921 |
 
@@ -205,8 +209,8 @@ Vdsat is 2/(gm/ID), and swing is the conv bench's output amplitude on each side.
 |---|---|---|---|---|---|---|---|
 | pair tail | V | at least 0 V | 0.058 | 0.027 | 0.053 | 0.121 | 0.063 |
 | pair drain | V | at least 0 V | 0.211 | 0.080 | 0.180 | 0.180 | 0.341 |
-| CMFB tail | V | at least 0 V | 0.057 | 0.019 | 0.054 | 0.107 | 0.075 |
-| output low | V | at least 0 V | 0.299 | 0.178 | 0.113 | 0.405 | 0.404 |
+| CMFB tail | V | at least 0 V | 0.115 | 0.089 | 0.098 | 0.179 | 0.120 |
+| output low | V | at least 0 V | 0.299 | 0.178 | 0.113 | 0.405 | 0.403 |
 | output high | V | at least 0 V | 0.582 | 0.577 | 0.769 | 0.473 | 0.599 |
 | switch off | V | at least 0 V | 0.627 | 0.542 | 0.611 | 0.644 | 0.703 |
 | VG buffer tail | V | at least 0 V | 0.251 | 0.067 | 0.107 | 0.301 | 0.389 |
@@ -218,9 +222,9 @@ Vdsat is 2/(gm/ID), and swing is the conv bench's output amplitude on each side.
 |---|---|---|---|---|---|---|---|---|---|
 | pair tail | V | at least 0 V | 0.065 | **-0.031 miss** | 0.205 | 0.214 | 0.032 | 0.110 | 0.154 |
 | pair drain | V | at least 0 V | 0.247 | 0.226 | **-0.016 miss** | **-0.211 miss** | 0.152 | 0.056 | 0.208 |
-| CMFB tail | V | at least 0 V | 0.063 | **-0.025 miss** | 0.224 | 0.236 | 0.035 | 0.107 | 0.148 |
+| CMFB tail | V | at least 0 V | 0.106 | 0.041 | 0.272 | 0.313 | 0.083 | 0.179 | 0.213 |
 | output low | V | at least 0 V | 0.067 | 0.207 | 0.169 | 0.166 | 0.080 | 0.285 | 0.436 |
-| output high | V | at least 0 V | 0.825 | 0.569 | 0.699 | 0.566 | 0.777 | 0.473 | 0.476 |
+| output high | V | at least 0 V | 0.825 | 0.569 | 0.699 | 0.566 | 0.777 | 0.473 | 0.475 |
 | switch off | V | at least 0 V | 0.627 | 0.563 | 0.625 | 0.560 | 0.597 | 0.584 | 0.662 |
 | VG buffer tail | V | at least 0 V | 0.021 | 0.084 | 0.169 | 0.057 | 0.049 | 0.168 | 0.370 |
 | VG buffer input | V | at least 0 V | 0.194 | 0.126 | 0.312 | 0.389 | 0.132 | 0.268 | 0.278 |
@@ -229,18 +233,18 @@ Vdsat is 2/(gm/ID), and swing is the conv bench's output amplitude on each side.
 
 ## Hand against simulation
 
-The amplifier benches hold IBIAS at the unit current at every corner, so the hand figures here are taken at the bias ratio of 1, unlike the corner tables above. The simulated figures come from `make crossings` (commit 54024b9 with changes, 2026-12-22) on the schematic. The error is the hand figure over the simulated one, less 1. For each figure the table gives tt and the locked corner where the hand model is worst.
+The amplifier benches hold IBIAS at the unit current at every corner, so the hand figures here are taken at the bias ratio of 1, unlike the corner tables above. The simulated figures come from `make crossings` (commit 95f0d00 with changes, 2026-12-22) on the schematic. The error is the hand figure over the simulated one, less 1. For each figure the table gives tt and the locked corner where the hand model is worst.
 
 | figure | unit | corner | hand | simulated | error |
 |---|---|---|---|---|---|
-| GBW | MHz | tt | 676.335 | 563.610 | +20% |
-| phase margin | deg | tt | 69.076 | 73.389 | -6% |
-| phase margin | deg | ff_hot | 62.138 | 64.747 | -4% |
-| loop gain at 1 MHz |  | tt | 15.378 | 16.211 | -5% |
-| loop gain at 1 MHz |  | ss_cold | 6.283 | 13.383 | -53% |
-| least saturation margin | V | tt | 0.057 | 0.097 | -41% |
-| least saturation margin | V | ff_cold | 0.029 | 0.076 | -62% |
-| amplifier current | uA | tt | 211.000 | 209.000 | +1% |
+| GBW | MHz | tt | 558.403 | 451.630 | +24% |
+| phase margin | deg | tt | 75.231 | 71.201 | +6% |
+| phase margin | deg | ff_hot | 67.083 | 61.051 | +10% |
+| loop gain at 1 MHz |  | tt | 13.175 | 13.074 | +1% |
+| loop gain at 1 MHz |  | ss_cold | 6.141 | 11.462 | -46% |
+| least saturation margin | V | tt | 0.057 | 0.069 | -17% |
+| least saturation margin | V | ff_cold | 0.029 | 0.052 | -45% |
+| amplifier current | uA | tt | 219.500 | 217.000 | +1% |
 
 The hand loop takes each stage as one pole with the tables' gm and gds, and the CMFB, the split load and the replica are outside it. Its saturation margin is the least of the headroom inequalities, which take Vdsat as 2/(gm/ID), while the bench reads VDS - VDSAT of every device from the card.
 
@@ -250,24 +254,24 @@ The held code is the one nearest 0.99 MHz at 27 C with the corner's process, sup
 
 | corner | code | 27 C (MHz) | no f(T) (MHz) | f(T) applied (MHz) |
 |---|---|---|---|---|
-| tt | 3 | 0.947 | 0.942 | 0.947 |
-| ss_hot | 7 | 0.983 | 1.019 | 1.190 |
-| ss_cold | 0 | 0.960 | 0.992 | 0.828 |
-| ff_hot | 7 | 0.973 | 0.967 | 1.111 |
-| ff_cold | 0 | 0.953 | 0.953 | 0.808 |
-| sf_cold | 0 | 0.959 | 0.986 | 0.830 |
-| sf_hot | 7 | 1.004 | 0.971 | 1.117 |
-| fs_cold | 1 | 0.967 | 0.984 | 0.809 |
-| fs_hot | 7 | 1.238 | 1.269 | 1.501 |
-| ss_cold_low_rc | 7 | 0.983 | 1.130 | 0.924 |
-| ff_hot_low_vdd | 7 | 0.991 | 1.029 | 1.200 |
-| ff_hot_high_rc | 0 | 0.953 | 0.945 | 1.108 |
+| tt | 2 | 1.033 | 1.028 | 1.033 |
+| ss_hot | 7 | 0.978 | 1.012 | 1.182 |
+| ss_cold | 0 | 0.955 | 0.988 | 0.824 |
+| ff_hot | 7 | 0.967 | 0.960 | 1.103 |
+| ff_cold | 0 | 0.947 | 0.949 | 0.804 |
+| sf_cold | 0 | 0.953 | 0.982 | 0.826 |
+| sf_hot | 7 | 0.997 | 0.964 | 1.109 |
+| fs_cold | 1 | 0.961 | 0.979 | 0.805 |
+| fs_hot | 7 | 1.230 | 1.259 | 1.489 |
+| ss_cold_low_rc | 7 | 0.978 | 1.125 | 0.920 |
+| ff_hot_low_vdd | 7 | 0.985 | 1.021 | 1.191 |
+| ff_hot_high_rc | 0 | 0.947 | 0.938 | 1.099 |
 
-The held code leaves 0.7 to 1.4 MHz at fs_hot (1.501 MHz).
+The held code leaves 0.7 to 1.4 MHz at fs_hot (1.489 MHz).
 
 ## Conv rows at ff_cold
 
-The least hand conversion gain of the locked corners is 24.50 dB at ss_hot. ff_cold gives 25.52 dB, place 3 of 5 from the least. The systematic I/Q difference is zero by hand at every corner, because both paths are the same circuit, and Q leads I by the figure in the corner table, so ff_cold is at its worst in no conv row.
+The least hand conversion gain of the locked corners is 24.51 dB at ss_hot. ff_cold gives 25.52 dB, place 3 of 5 from the least. The systematic I/Q difference is zero by hand at every corner, because both paths are the same circuit, and Q leads I by the figure in the corner table, so ff_cold is at its worst in no conv row.
 
 ## Start-up charge
 
@@ -277,25 +281,25 @@ Each node that must move at EN rising, with its capacitance, voltage step, curre
 
 | node | C (pF) | step (V) | current (uA) | R (kohm) | time (ns) |
 |---|---|---|---|---|---|
-| bias line (PMOS mirror gates) | 2.841 | 0.586 | 86.7 |  | 19 |
+| bias line (PMOS mirror gates) | 2.962 | 0.586 | 86.7 |  | 20 |
 | VG line through R_b | 8.183 | 1.071 | 50.0 | 9.0 | 513 |
 | VCM line and RF inputs | 54.821 | 0.431 | 50.0 |  | 473 |
-| amplifier outputs | 2.463 | 0.431 | 120.0 |  | 9 |
-| Miller nodes | 1.035 | 0.592 | 120.0 |  | 5 |
-| baseband pole | 0.521 | 0.000 |  | 320.1 | 768 |
+| amplifier outputs | 2.499 | 0.431 | 120.0 |  | 9 |
+| Miller nodes | 1.115 | 0.592 | 120.0 |  | 6 |
+| baseband pole | 0.473 | 0.000 |  | 320.2 | 698 |
 
-The path sums to 1.30 us against 4.76 us for the short form and 5 us for the row.
+The path sums to 1.23 us against 4.76 us for the short form and 5 us for the row.
 
 ### ss_cold
 
 | node | C (pF) | step (V) | current (uA) | R (kohm) | time (ns) |
 |---|---|---|---|---|---|
-| bias line (PMOS mirror gates) | 2.406 | 0.767 | 25.9 |  | 71 |
+| bias line (PMOS mirror gates) | 2.508 | 0.767 | 25.9 |  | 74 |
 | VG line through R_b | 8.180 | 0.922 | 50.0 | 12.2 | 611 |
 | VCM line and RF inputs | 58.849 | 0.226 | 50.0 |  | 266 |
-| amplifier outputs | 2.473 | 0.226 | 94.3 |  | 6 |
-| Miller nodes | 1.105 | 0.644 | 94.3 |  | 8 |
-| baseband pole | 0.446 | 0.000 |  | 436.9 | 897 |
+| amplifier outputs | 2.503 | 0.226 | 94.3 |  | 6 |
+| Miller nodes | 1.189 | 0.644 | 94.3 |  | 8 |
+| baseband pole | 0.446 | 0.000 |  | 437.0 | 897 |
 
 The path sums to 1.58 us against 4.76 us for the short form and 5 us for the row.
 
