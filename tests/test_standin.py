@@ -630,6 +630,12 @@ def test_setup_past_its_limit_fails(monkeypatch, sized, tmp_path, form):
         standin.measure(tmp_path, "test")
 
 
+def test_source_state_names_a_commit():
+    commit, clean = standin.source_state()
+    print(commit, clean)
+    assert re.fullmatch(r"[0-9a-f]{7,40}", commit) and isinstance(clean, bool)
+
+
 @pytest.mark.parametrize("stop", [0.005, 0.004])
 def test_rate_needs_a_longer_run(stop):
     with pytest.raises(StandinError, match="longer"):

@@ -116,7 +116,9 @@ LEVELS = ("idd", "vcm", "vg", "bb_cm_i", "bb_cm_q", "bb_cm_end")
 
 # sources of the stand-in and its sizes, whose state a timing record names
 SIZED = "surfbaseband.sizing.design.size()"
-SOURCE_PATHS = ("src/surfbaseband/sizing", "src/surfbaseband/block", "src/surfbaseband/tech")
+SOURCE_PATHS = ("src/surfbaseband/sizing", "src/surfbaseband/block", "src/surfbaseband/tech",
+                "src/surfbaseband/primitives", "signoff/surfbaseband.limits.toml",
+                ":(exclude)*.json")
 
 
 class StandinError(ValueError):
