@@ -276,3 +276,94 @@ The others concern parts of the block that are not built yet.
      - The stand-in re-timed with the amplifier's own netlist and every finger expanded
        (doc/budget.md); the block's own timing replaces it in step 8.
 
+
+Review of the amplifier at schematic level
+------------------------------------------
+
+One reviewer who had no part in the amplifier read the specification, the plan and the amplifier
+as first committed (commit 8bc2af7, C_in of 8 pF, a fixed load biased through a replica of the
+pair with its gates on VCM, one Miller capacitor a side, the source anchored to VCM through
+130 ohm), and ran its benches and variants of them in ngspice 45 at the worst corners. Each case
+below gives the reviewer's numbers, what was changed and what the benches show now. The figures of
+"Now" come from ``make crossings`` at commit 8695ec6 and from ``signoff sim
+signoff/surfbaseband.toml ota_op --schematic --samples 40``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Now
+   * - 26
+     - Under mismatch the output common mode spread with a sigma of 57 mV at tt (200 samples,
+       -184 to +149 mV), and 16 of 200 samples left less than 50 mV of VDS - VDSAT. The CMFB
+       steered 0.13 of the load with about 16 uS, and its 2/0.5 um inputs added 10.9 mV of
+       offset.
+     - high
+     - The CMFB's inputs are 4/1 um and its tails carry 0.8 of a unit, so it steers about a
+       quarter of the load. Cross-coupled Miller capacitors give the common-mode loop CC + 2 CX
+       against CC for the differential loop, which keeps the stronger CMFB stable.
+     - Improved, still missing. Sigma 29 mV over 40 samples at tt, least margin 25.5 mV with 6
+       of 40 below 50 mV; the sampled rows ota_output_cm_mismatch and ota_saturation_mismatch
+       are written and pending. The common-mode phase margin is 68.9 to 75.1 degrees.
+   * - 27
+     - With the block's AC-coupled RF pins the inputs take their common mode from the outputs,
+       and a 20 mV move of the input common mode moved the output common mode by 15.3 mV in the
+       same sense. A second stable state with the outputs at VDD existed at every corner, the
+       .op of a coupled bench found it at ss_cold, and 33 of 96 mismatch samples ended in it.
+     - high
+     - The replica's two halves take their gates from INP and INN, so the fixed load follows the
+       input common mode as the tail does. A PMOS source of 0.1 of a unit into each first-stage
+       output makes the state with the inputs at VDD unstable. The benches couple the source
+       through 1 F, as the block's RF pins are coupled.
+     - Covered on the schematic. The coupled benches reach the working state at the five corners
+       and the seven crossings, and none of 40 mismatch samples latches.
+   * - 28
+     - Start-up from EN with the inputs precharged to VCM took 19.2 us at tt and 44.1 us at
+       ss_cold to bring the output common mode within 1 %, against the 5 us row, because the
+       true input common mode is not VCM. A C_in of 0.8 pF shortened it to 11.1 us.
+     - high
+     - Not fixed in this step. The input common mode now follows the outputs without the
+       positive loop of case 27, which removes the slow drift the reviewer saw; the start-up
+       bench belongs to the bias (step 6) and must rerun this case.
+     - Open, listed as ``unbuilt:case:amplifier_startup``.
+   * - 29
+     - The benches hold IBIAS at the tt value, while the bias ratio runs from 0.71 to 1.43. At
+       ss_hot with a ratio of 1.408 the output common mode read -22.6 mV and the least margin
+       32.9 mV, at the CMFB's sense device.
+     - high
+     - The amplifier was rerun with IBIAS at 7.1 and 14.3 uA at the five corners (``signoff sim
+       ... ota_loop --at ibias=7.1u,14.3u``): the phase margins stay at 59.8 degrees or more.
+       The benches take the real ratio once the bias exists (step 6).
+     - Open for the saturation and common-mode rows at the ratios, listed as
+       ``unbuilt:case:amplifier_bias_ratio``.
+   * - 30
+     - The testbench's VCM model measures the switch replica with its source at 0 V, while VG
+       is VCM plus the replica's VGS with its source at VCM. With the body effect the switch's
+       bound falls by 28 to 41 mV, and the least margin at ss_hot to 40.5 mV.
+     - medium
+     - Not changed in the amplifier's benches, whose VCM stands in for the bias block. The bias
+       block sets VCM from a replica with its source at VCM (step 6).
+     - Open, listed as ``unbuilt:case:vcm_body_effect``.
+   * - 31
+     - Each amplifier had 64 fingers with its dummies, 128 of the block's 240.
+     - medium
+     - The current sources and the pair use 40 um and 30 um fingers: 50 fingers each with the
+       dummies of five rows.
+     - The block still counts 347 against 240, mostly the bias of the sizing study
+       (``unbuilt:case:device_budget``).
+   * - 32
+     - With 20 to 100 fF of wiring on the amplifier's nodes the least phase margin fell to 57.9
+       degrees (common mode, ff_hot).
+     - low
+     - The common-mode loop now has 68.9 degrees or more before wiring. The differential loop's
+       61.1 degrees at ff_hot is thin.
+     - Open until the extracted amplifier (step 9), listed as ``unbuilt:case:wiring_margin``.
+
+The reviewer also checked, and found holding: the flicker corner of 17.1 to 19.5 kHz and the white
+floor of 20.8 to 25.7 nV/rtHz with linear stand-ins for the resistor bodies at the five corners,
+C_in adding 1 % of noise at 500 kHz, and the Tian loop breaking, which is exact for this break
+and for the symmetric nominal circuit.
