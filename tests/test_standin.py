@@ -738,7 +738,7 @@ def test_budget_text_within_the_limit():
     print(text[:1500])
     assert "they fit with 23.5 core-minutes to spare" in text
     assert "at commit abc1234 on today" in text
-    assert "KLU takes 20 % off" in text
+    assert "costs 125.0 core-seconds per microsecond, 25 % more than with it" in text
     assert "| total | 43.2 |" in text
     assert "the CI run takes 43.2 minutes on 2 cores, 16.8 minutes inside the hour" in text
     assert "## Cuts" not in text
@@ -753,6 +753,13 @@ def test_budget_text_names_both_cuts():
     assert "conv form at 214.8 core-seconds per microsecond or less" in text
     # 106.5 core-minutes are 53.25 minutes on 2 cores, and the rest of CI 22 more
     assert "the CI run takes 75.2 minutes on 2 cores, 15.2 minutes over the hour" in text
+
+
+def test_budget_text_names_a_slower_klu():
+    cost = cost_record()
+    cost["runs"]["conv_sparse"]["marginal_core_s_per_us"] = 98.0
+    text = " ".join(standin.budget_text(cost).split())
+    assert "costs 98.0 core-seconds per microsecond, 2 % less than with it" in text
 
 
 def test_budget_text_names_uncommitted_sources():

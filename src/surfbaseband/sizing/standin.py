@@ -946,7 +946,7 @@ def budget_text(cost):
     margin = plan["transient_margin"]
     verdict = (f"fit with {fmt(margin)} core-minutes to spare" if margin >= 0
                else f"exceed it by {fmt(-margin)} core-minutes")
-    saving = 1 - conv["marginal_core_s_per_us"] / sparse["marginal_core_s_per_us"]
+    change = sparse["marginal_core_s_per_us"] / conv["marginal_core_s_per_us"] - 1
     lines = [
         "# CI budget",
         "",
@@ -956,7 +956,7 @@ def budget_text(cost):
         f"rate they take {fmt(transient)} core-minutes ({fmt(transient / CI_CORES)} minutes on "
         f"2 cores), so they {verdict}.",
         "",
-        f"Every figure here comes from one timing run, {run_name(cost)}, whose runs took "
+        f"Every measured figure here comes from one timing run, {run_name(cost)}, whose runs took "
         f"{fmt(sum(run['wall_s'] for run in runs.values()) / 60)} minutes on one core. This "
         "file is generated from its record, src/surfbaseband/sizing/data/standin_cost.json, by "
         "`python3 -m surfbaseband.sizing.standin budget`. You rerun both with `make standin`.",
@@ -1025,8 +1025,10 @@ def budget_text(cost):
         f"microsecond at {fmt(conv['points_per_ns'])} time points per nanosecond, and the short "
         f"form {fmt(short['marginal_core_s_per_us'])} at {fmt(short['points_per_ns'])}. "
         f"Without `.options klu` the conv form costs {fmt(sparse['marginal_core_s_per_us'])} "
-        f"core-seconds per microsecond, so KLU takes {fmt(saving * 100, 0)} % off. Each run "
-        "below is costed as one set-up and its length at its form's rate with KLU.",
+        f"core-seconds per microsecond, {fmt(abs(change) * 100, 0)} % "
+        f"{'more' if change >= 0 else 'less'} than with it, from one run of each on a shared "
+        "machine. Each run below is costed as one set-up and its length at its form's rate "
+        "with KLU.",
         "",
         f"At its operating point the stand-in drew {fmt(conv['idd'] * 1e6, 0)} uA, against "
         f"{fmt(cost['i_total_tt_ua'], 0)} uA in the sizes, with VCM at {fmt(conv['vcm'], 3)} V "
