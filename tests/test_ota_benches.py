@@ -68,14 +68,29 @@ def test_operating_point_at_ss_cold(tmp_path, cells):
 
 
 def test_spurious_operating_point_stops_the_run(tmp_path, cells):
-    # Starting the solver at 0.45 V and skipping gmin stepping lands on the resistor bodies'
-    # spurious solution at ss_cold, with the inputs near 40 V.
+    # The resistor bodies' spurious solution put the inputs near 40 V at ss_cold (found with an
+    # earlier amplifier, with the solver started at 0.45 V and gmin stepping skipped). The
+    # current amplifier no longer lands there, so a source holds one input at 40 V instead.
     def plant(body):
-        return body.replace("xdut vddamp 0 vcm", ".options gminsteps=0\n.nodeset v(outp)=0.45 "
-                            "v(outn)=0.45 v(rp)=0.45 v(rn)=0.45 v(inp)=0.45 v(inn)=0.45 "
-                            "v(mp)=0.45 v(mn)=0.45\nxdut vddamp 0 vcm")
+        return body.replace("xdut vddamp 0 vcm", "vforce inp 0 40\nxdut vddamp 0 vcm")
     log = run(tmp_path, "ss_cold", cells, "ota_op.sp", plant)
     print(log[-600:])
     assert "Error: spurious operating point" in log
     assert not (tmp_path / "devices.txt").exists()
     assert "out_cm_error_mv" not in figures(log)
+
+
+def test_operating_point_just_inside_passes(tmp_path, cells):
+    # an input held 1.4 V from VCM stays inside the guard's 1.5 V
+    def plant(body):
+        return body.replace("xdut vddamp 0 vcm", "vforce inp vcm 1.4\nxdut vddamp 0 vcm")
+    log = run(tmp_path, "tt", cells, "ota_op.sp", plant)
+    assert "Error: spurious operating point" not in log
+    assert "out_cm_error_mv" in figures(log)
+
+
+def test_operating_point_just_past_stops(tmp_path, cells):
+    def plant(body):
+        return body.replace("xdut vddamp 0 vcm", "vforce inp vcm 1.6\nxdut vddamp 0 vcm")
+    log = run(tmp_path, "tt", cells, "ota_op.sp", plant)
+    assert "Error: spurious operating point" in log
