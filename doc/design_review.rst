@@ -267,14 +267,19 @@ The others concern parts of the block that are not built yet.
      - The CI lines summed to 62 minutes, and a short form at the 20 ps step would cost as much
        per microsecond as the 915 MHz form.
      - medium
-     - doc/budget.md, written from the stand-in's measured rate with the short form at a 200 ps
-       step and KLU; the stand-in is re-timed on the new amplifier in this step.
+     - doc/budget.md, written from the stand-in re-timed on the generated amplifier with the
+       short form at a 200 ps step and KLU (``python3 -m surfbaseband.sizing.standin time`` at
+       commit e081b19): 209 core-s/us for conv and 17 for the short form, 84.0 core-minutes of
+       LO-running transients against 66, 73.5 after the first cut. Still over, listed as
+       ``unbuilt:case:ci_budget``.
    * - 25
      - The cost model's parts disagree: the fit through two timings gives 49 core-s/us for all
        but the fingers, while the resistors alone should cost more.
      - low
-     - The stand-in re-timed with the amplifier's own netlist and every finger expanded
-       (doc/budget.md); the block's own timing replaces it in step 8.
+     - The stand-in re-timed with the amplifier's own netlist and every finger expanded: 350
+       MOSFET fingers, 45 res_xhigh_po units and 170 MiM units at 209 core-s/us (doc/budget.md,
+       the same run). KLU gave no gain in that single run. The block's own timing replaces it in
+       step 8.
 
 
 Review of the amplifier at schematic level
