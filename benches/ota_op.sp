@@ -17,7 +17,7 @@ rtemp tcorner 0 1k
 
 * VCM from a pair replica and a switch replica
 irp vdd vsg {ipair}
-xrp 0 0 vsg vsg sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=6
+xrp 0 0 vsg vsg sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=4
 isw vdd gsw 5.3u
 xsw gsw gsw 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 nf=1
 bvcm vcm 0 v=min({vdd} - v(vsg) - 0.2, {vdd} - 0.15 - v(gsw) - 0.03)

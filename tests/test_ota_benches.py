@@ -11,7 +11,7 @@ from surfbaseband.block import network, ota
 from surfbaseband.sizing import design
 
 ROOT = Path(__file__).resolve().parents[1]
-COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined")
+COMBINED = Path(os.environ.get("PDK_ROOT", ""), "sky130A/libs.tech/combined")
 CORNERS = {"tt": ("tt", 1.2, 27, None), "ss_cold": ("ss", 1.14, -40, "high")}
 
 
@@ -37,6 +37,8 @@ def header(corner):
 
 @pytest.fixture(scope="module")
 def cells():
+    if not os.environ.get("PDK_ROOT") or not COMBINED.is_dir():
+        pytest.fail(f"the kit's models are missing: PDK_ROOT is {os.environ.get('PDK_ROOT')!r}")
     print("sizing the block on the committed tables")
     sizes = design.size()
     return ota.netlist(sizes.ota) + network.netlist(sizes)

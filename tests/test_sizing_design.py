@@ -236,28 +236,6 @@ def test_held_code_moves_with_the_card_factor(study, rows):
 # VCM
 
 
-def fake_margins(monkeypatch, draft, lowers, uppers):
-    """Margins of one lower and one upper bound per corner, linear in VCM."""
-    def headroom(now):
-        name = now.corner.name
-        return {"lower": draft.vcm - lowers[name], "upper": uppers[name] - draft.vcm}
-
-    monkeypatch.setattr(evaluate, "headroom", headroom)
-    monkeypatch.setattr(evaluate, "state", lambda draft_, devices, c: type(
-        "Now", (), {"corner": c})())
-
-
-@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
-def test_vcm_at_the_centre_in_both_orders(monkeypatch, order):
-    draft = design.Draft(typical=None, vcm=0.25)
-    corners_ = [Corner(name, "tt", 1.2, 27.0) for name in order]
-    fake_margins(monkeypatch, draft, {"a": 0.20, "b": 0.15}, {"a": 0.40, "b": 0.36})
-    vcm = design.choose_vcm(draft, None, corners_)
-    print(f"order {order}: VCM {vcm:.3f} V, window {draft.notes['vcm_window']}")
-    assert vcm == pytest.approx(0.28, abs=1e-9)
-    assert draft.notes["vcm_window"] == pytest.approx((0.20, 0.36))
-
-
 # the report
 
 

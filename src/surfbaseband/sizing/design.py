@@ -238,31 +238,6 @@ def buffer_units(devices, typical, current):
     }
 
 
-def choose_vcm(draft, devices, corners):
-    """VCM at the centre of the window that every headroom inequality leaves at every corner.
-
-    Each margin moves with VCM by +1, -1 or not at all, which a step of 10 mV shows.
-    """
-    lower, upper = -math.inf, math.inf
-    base = draft.vcm
-    for corner in corners:
-        margins = evaluate.headroom(evaluate.state(draft, devices, corner))
-        draft.vcm = base + 0.01
-        moved = evaluate.headroom(evaluate.state(draft, devices, corner))
-        draft.vcm = base
-        for name, margin in margins.items():
-            slope = (moved[name] - margin) / 0.01
-            if slope > 0.5:
-                lower = max(lower, base - margin)
-            elif slope < -0.5:
-                upper = min(upper, base + margin)
-    if not math.isfinite(lower) or not math.isfinite(upper):
-        raise SizingError("the headroom inequalities do not bound VCM on both sides")
-    middle = 0.5 * (lower + upper)
-    draft.notes["vcm_window"] = (lower, upper)
-    return round(middle / VCM_STEP) * VCM_STEP
-
-
 def mismatch_rest(draft, devices, typical):
     """Sigma of the switch and Cf parts, which the resistors' share leaves room for."""
     now = evaluate.state(draft, devices, typical)

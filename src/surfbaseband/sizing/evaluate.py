@@ -158,7 +158,7 @@ def amplifier_points(draft, devices, corner, ratio, vcm):
                                      corner, corner.vdd - vcm),
         "tail": devices.at_current(PMOS, SOURCE_LENGTH, ota.tail.width, ota.i_tail * ratio,
                                    corner, tail_vds),
-        "cm_pair": devices.at_current(PMOS, NMOS_LENGTH, ota.cm_pair.width,
+        "cm_pair": devices.at_current(PMOS, ota.cm_pair.l, ota.cm_pair.width,
                                       0.5 * ota.i_cm * ratio, corner, 0.3),
         "cm_tail": devices.at_current(PMOS, SOURCE_LENGTH, ota.cm_tail.width,
                                       ota.i_cm * ratio, corner, 0.3),
@@ -176,20 +176,6 @@ def held_code(draft, devices, corner, target=tia.POLE_TARGET):
     bands = {code: network.bandwidth(warm.loop(code)) for code in draft.feedback.codes}
     code = min(bands, key=lambda key: abs(bands[key] - target))
     return code, bands[code]
-
-
-def check_loop(draft, devices, corners, codes):
-    """Least hand bandwidth ratio and least phase margin over the corners, at given codes."""
-    ratios, phases = [], []
-    for corner in corners:
-        now = state(draft, devices, corner, True)
-        loop = now.loop(codes[corner.name])
-        try:
-            ratios.append(network.bandwidth(loop) / loop.pole())
-            phases.append(network.crossover(loop)[1])
-        except network.NetworkError:
-            return 0.0, 0.0
-    return min(ratios), min(phases)
 
 
 def conversion_gain(now, code):

@@ -29,8 +29,6 @@ UNIT_CURRENT = 10e-6
 TAIL_FINGERS = 3
 OUT_FINGERS = 3
 
-# Each CMFB pair's tail carries 0.8 of a unit, so the CMFB steers about a quarter of the load.
-
 # Input pair of 120 um a side at L = 1 um: 0.25 uA/um keeps VSG near 0.5 V at tt, and the area
 # holds the pair's 1/f noise below the white floor at the flicker row's corner. Four fingers a
 # side keep the ABBA order.
@@ -43,8 +41,8 @@ PAIR_FINGERS = 4
 # replica's two halves take their gates from INP and INN, so its source also follows the input
 # common mode as the tail does; with the gates on VCM, a move of the input common mode moved the
 # output common mode by 0.77 of it in the same sense, a positive loop once the block's AC-coupled
-# inputs take their common mode from the outputs. The replica runs at about twice the pair's
-# density, which moves its VSG by about 15 mV.
+# inputs take their common mode from the outputs. The replica runs at about 1.15 times the pair's
+# density.
 LOAD_FINGER = 10.0
 FIXED_LOAD_FINGERS = 2
 REPLICA_FINGERS = 1
@@ -61,6 +59,7 @@ LIFT_UNIT = (4.0, 2.0)  # w and l; at 2 um wide and L = 1 um it carried 1.4 time
 OUT_FINGER = 24.0  # second stage, one finger a side at L = 0.5 um
 OUT_UNITS = 1
 
+# Each CMFB pair's tail carries 0.8 of a unit, so the CMFB steers about a quarter of the load.
 CM_SHARE = 0.8
 
 # Miller compensation: CC + CX from each first-stage output to its own output and CX to the other
@@ -74,9 +73,7 @@ CX = 70e-15
 CIN = 8e-12
 CIN_UNIT_SIDE = 20.0
 
-RATIO_TARGET = 0.92  # bandwidth over 1/(2 pi Rf Cf) at tt, the project row's lower edge
 PHASE_TARGET = 60.0  # degrees
-LOOP_TARGET = 16.0  # loop gain at the -3 dB frequency, the design floor
 
 
 class OtaError(ValueError):
@@ -174,6 +171,8 @@ def source_unit(current, fingers=None):
 
 def size_ota(unit_current=UNIT_CURRENT):
     """The amplifier's units, every current a ratio of the IBIAS pin's unit current."""
+    if not unit_current > 0:
+        raise OtaError(f"the unit current must be positive, got {unit_current}")
     scale = unit_current / UNIT_CURRENT
     wide = WIDE_FINGER / SOURCE_FINGER
     i_tail = TAIL_FINGERS * wide * unit_current
@@ -185,8 +184,6 @@ def size_ota(unit_current=UNIT_CURRENT):
     # fixed part of the load: the half current and the lift less what the CMFB steers at balance
     i_load_fixed = half + i_lift - i_cm
     i_fixed = i_load_fixed / FIXED_LOAD_FINGERS
-    if scale <= 0:
-        raise OtaError(f"the unit current must be positive, got {unit_current}")
     cc_side = card.mim_side(CC + CX)
     cx_side = card.mim_side(CX)
     return Ota(
