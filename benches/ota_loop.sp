@@ -18,12 +18,14 @@ ib ibias 0 {ibias}
 btemp tcorner 0 v=temper
 rtemp tcorner 0 1k
 
-* VCM from a pair replica and a switch replica
+* VCM from a pair replica and a switch replica, the lower of the two levels through a smooth
+* minimum 5 mV wide. With a plain min() one mismatch sample's gmin stepping overflowed the kit's
+* resistor-body expression; with the smooth one no sample of 40 at tt did.
 irp vdd vsg {ipair}
 xrp 0 0 vsg vsg sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=4
 isw vdd gsw 5.3u
 xsw gsw gsw 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 nf=1
-bvcm vcm 0 v=min({vdd} - v(vsg) - 0.2, {vdd} - 0.15 - v(gsw) - 0.03)
+bvcm vcm 0 v=-5m * ln(exp(-({vdd} - v(vsg) - 0.2) / 5m) + exp(-({vdd} - 0.15 - v(gsw) - 0.03) / 5m))
 
 * differential EMF of 1 V through 1 F and the source and switch resistance; as in the block,
 * whose RF pins are AC-coupled, the inputs take their common mode from the outputs through Rf

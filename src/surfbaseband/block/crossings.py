@@ -270,7 +270,8 @@ bandwidth of 0.88 of 1/(2 pi Rf Cf), outside the acceptance.
 The benches put the amplifier inside one path's network (tia_network) with 1 F coupling and the
 source and switch resistance on each side, 0.5 pF on each output, and the trim code found at 27 C.
 The testbench stands in for the bias block: IBIAS draws the unit current at every corner, and VCM is
-the lower of VDD - VSG of a pair replica - 0.2 V and VDD - 0.15 V - VGS of a switch replica - 30 mV.
+the lower of VDD - VSG of a pair replica - 0.2 V and VDD - 0.15 V - VGS of a switch replica - 30 mV,
+taken through a smooth minimum 5 mV wide.
 The loop is broken at each output by Tian's double injection, which keeps the operating point, and
 the differential and common-mode loops are driven through the same breaks.
 
