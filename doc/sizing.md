@@ -11,12 +11,13 @@ The hand budget misses these rows. No limit has been eased.
 | figure | limit | corners and figures |
 |---|---|---|
 | VG buffer output | at least 0 V | tt -0.004 V, ss_hot -0.014 V, ff_hot -0.041 V, fs_hot -0.024 V, ff_hot_low_vdd -0.028 V, ff_hot_high_rc -0.033 V |
+| CMFB tail | at least 0 V | ss_hot -0.021 V, sf_hot -0.066 V |
 | pair tail | at least 0 V | sf_hot -0.031 V |
-| bandwidth over 1/(2 pi Rf Cf) | 0.9 to 1.1  | fs_cold 1.142, fs_hot 1.292, ss_cold_low_rc 1.155 |
+| bandwidth over 1/(2 pi Rf Cf) | 0.9 to 1.1  | fs_cold 1.142, fs_hot 1.291, ss_cold_low_rc 1.155 |
 | gain | at least 24 dB | fs_cold 22.621 dB, fs_hot 19.324 dB |
 | pair drain | at least 0 V | fs_cold -0.016 V, fs_hot -0.211 V |
-| bandwidth at 27 C | 0.831544 to 1.2244 MHz | fs_hot 1.230 MHz |
-| bandwidth, f(T) applied | 0.7 to 1.4 MHz | fs_hot 1.489 MHz |
+| bandwidth at 27 C | 0.831544 to 1.2244 MHz | fs_hot 1.228 MHz |
+| bandwidth, f(T) applied | 0.7 to 1.4 MHz | fs_hot 1.487 MHz |
 | phase margin | at least 60 deg | fs_hot nan deg |
 
 ### Why the headroom misses
@@ -142,14 +143,14 @@ Each cell is the hand figure at that corner, marked where it misses its limit. T
 |---|---|---|---|---|---|---|---|
 | VG | V | printed | 1.071 | 1.001 | 0.922 | 1.145 | 1.139 |
 | trim code |  | printed | 2 | 7 | 0 | 7 | 0 |
-| bandwidth at 27 C | MHz | 0.831544 to 1.2244 MHz | 1.033 | 0.978 | 0.955 | 0.967 | 0.947 |
-| bandwidth, f(T) applied | MHz | 0.7 to 1.4 MHz | 1.033 | 1.182 | 0.824 | 1.103 | 0.804 |
-| bandwidth, no f(T) | MHz | 0.7 to 1.4 MHz | 1.028 | 1.012 | 0.988 | 0.960 | 0.949 |
+| bandwidth at 27 C | MHz | 0.831544 to 1.2244 MHz | 1.033 | 0.977 | 0.954 | 0.967 | 0.947 |
+| bandwidth, f(T) applied | MHz | 0.7 to 1.4 MHz | 1.033 | 1.181 | 0.824 | 1.103 | 0.804 |
+| bandwidth, no f(T) | MHz | 0.7 to 1.4 MHz | 1.028 | 1.012 | 0.988 | 0.960 | 0.948 |
 | bandwidth over 1/(2 pi Rf Cf) |  | 0.9 to 1.1  | 0.984 | 1.039 | 1.024 | 0.986 | 0.983 |
 | GBW | MHz | printed | 558 | 728 | 498 | 670 | 441 |
-| phase margin | deg | at least 60 deg | 75.2 | 82.5 | 82.0 | 67.5 | 78.7 |
-| crossover | MHz | printed | 22 | 27 | 17 | 33 | 16 |
-| loop gain at 1 MHz |  | printed | 13.2 | 5.6 | 8.9 | 14.2 | 12.0 |
+| phase margin | deg | at least 60 deg | 75.1 | 82.5 | 81.9 | 67.3 | 78.5 |
+| crossover | MHz | printed | 22 | 27 | 16 | 33 | 16 |
+| loop gain at 1 MHz |  | printed | 13.1 | 5.6 | 8.9 | 14.2 | 12.0 |
 | feedback above the pole |  | printed | 0.052 | 0.073 | 0.045 | 0.073 | 0.045 |
 | gain | dB | at least 24 dB | 25.641 | 24.506 | 24.995 | 25.680 | 25.525 |
 | Q lead | deg | 85 to 95 deg | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 |
@@ -168,14 +169,14 @@ The skewed devices run at 1.14 V, cold with high R and C and hot with low R and 
 |---|---|---|---|---|---|---|---|---|---|
 | VG | V | printed | 0.761 | 0.918 | 0.994 | 1.000 | 0.913 | 1.012 | 1.146 |
 | trim code |  | printed | 0 | 7 | 1 | 7 | 7 | 7 | 0 |
-| bandwidth at 27 C | MHz | 0.831544 to 1.2244 MHz | 0.953 | 0.997 | 0.961 | **1.230 miss** | 0.978 | 0.985 | 0.947 |
-| bandwidth, f(T) applied | MHz | 0.7 to 1.4 MHz | 0.826 | 1.109 | 0.805 | **1.489 miss** | 0.920 | 1.191 | 1.099 |
-| bandwidth, no f(T) | MHz | 0.7 to 1.4 MHz | 0.982 | 0.964 | 0.979 | 1.259 | 1.125 | 1.021 | 0.938 |
-| bandwidth over 1/(2 pi Rf Cf) |  | 0.9 to 1.1  | 1.018 | 0.990 | **1.142 miss** | **1.292 miss** | **1.155 miss** | 1.049 | 0.972 |
+| bandwidth at 27 C | MHz | 0.831544 to 1.2244 MHz | 0.953 | 0.997 | 0.960 | **1.228 miss** | 0.977 | 0.985 | 0.947 |
+| bandwidth, f(T) applied | MHz | 0.7 to 1.4 MHz | 0.826 | 1.109 | 0.805 | **1.487 miss** | 0.920 | 1.190 | 1.099 |
+| bandwidth, no f(T) | MHz | 0.7 to 1.4 MHz | 0.982 | 0.964 | 0.979 | 1.257 | 1.125 | 1.021 | 0.938 |
+| bandwidth over 1/(2 pi Rf Cf) |  | 0.9 to 1.1  | 1.018 | 0.990 | **1.142 miss** | **1.291 miss** | **1.155 miss** | 1.048 | 0.972 |
 | GBW | MHz | printed | 464 | 715 | 408 | 506 | 835 | 626 | 411 |
-| phase margin | deg | at least 60 deg | 82.8 | 65.5 | 103.3 | **nan miss** | 74.5 | 88.4 | 80.9 |
-| crossover | MHz | printed | 15 | 35 | 9 | nan | 35 | 21 | 14 |
-| loop gain at 1 MHz |  | printed | 8.0 | 14.4 | 2.8 | 1.0 | 5.9 | 4.5 | 9.9 |
+| phase margin | deg | at least 60 deg | 82.7 | 65.4 | 103.3 | **nan miss** | 74.4 | 88.4 | 80.7 |
+| crossover | MHz | printed | 15 | 34 | 9 | nan | 35 | 21 | 14 |
+| loop gain at 1 MHz |  | printed | 8.0 | 14.3 | 2.8 | 1.0 | 5.9 | 4.5 | 9.9 |
 | feedback above the pole |  | printed | 0.045 | 0.073 | 0.050 | 0.072 | 0.073 | 0.072 | 0.044 |
 | gain | dB | at least 24 dB | 24.886 | 25.639 | **22.621 miss** | **19.324 miss** | 24.352 | 24.180 | 25.488 |
 | Q lead | deg | 85 to 95 deg | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 |
@@ -209,7 +210,7 @@ Vdsat is 2/(gm/ID), and swing is the conv bench's output amplitude on each side.
 |---|---|---|---|---|---|---|---|
 | pair tail | V | at least 0 V | 0.058 | 0.027 | 0.053 | 0.121 | 0.063 |
 | pair drain | V | at least 0 V | 0.211 | 0.080 | 0.180 | 0.180 | 0.341 |
-| CMFB tail | V | at least 0 V | 0.115 | 0.089 | 0.098 | 0.179 | 0.120 |
+| CMFB tail | V | at least 0 V | 0.010 | **-0.021 miss** | 0.021 | 0.048 | 0.024 |
 | output low | V | at least 0 V | 0.299 | 0.178 | 0.113 | 0.405 | 0.403 |
 | output high | V | at least 0 V | 0.582 | 0.577 | 0.769 | 0.473 | 0.599 |
 | switch off | V | at least 0 V | 0.627 | 0.542 | 0.611 | 0.644 | 0.703 |
@@ -222,7 +223,7 @@ Vdsat is 2/(gm/ID), and swing is the conv bench's output amplitude on each side.
 |---|---|---|---|---|---|---|---|---|---|
 | pair tail | V | at least 0 V | 0.065 | **-0.031 miss** | 0.205 | 0.214 | 0.032 | 0.110 | 0.154 |
 | pair drain | V | at least 0 V | 0.247 | 0.226 | **-0.016 miss** | **-0.211 miss** | 0.152 | 0.056 | 0.208 |
-| CMFB tail | V | at least 0 V | 0.106 | 0.041 | 0.272 | 0.313 | 0.083 | 0.179 | 0.213 |
+| CMFB tail | V | at least 0 V | 0.030 | **-0.066 miss** | 0.173 | 0.178 | 0.002 | 0.048 | 0.088 |
 | output low | V | at least 0 V | 0.067 | 0.207 | 0.169 | 0.166 | 0.080 | 0.285 | 0.436 |
 | output high | V | at least 0 V | 0.825 | 0.569 | 0.699 | 0.566 | 0.777 | 0.473 | 0.475 |
 | switch off | V | at least 0 V | 0.627 | 0.563 | 0.625 | 0.560 | 0.597 | 0.584 | 0.662 |
@@ -233,17 +234,17 @@ Vdsat is 2/(gm/ID), and swing is the conv bench's output amplitude on each side.
 
 ## Hand against simulation
 
-The amplifier benches hold IBIAS at the unit current at every corner, so the hand figures here are taken at the bias ratio of 1, unlike the corner tables above. The simulated figures come from `make crossings` (commit 95f0d00 with changes, 2026-12-22) on the schematic. The error is the hand figure over the simulated one, less 1. For each figure the table gives tt and the locked corner where the hand model is worst.
+The amplifier benches hold IBIAS at the unit current at every corner, so the hand figures here are taken at the bias ratio of 1, unlike the corner tables above. The simulated figures come from `make crossings` (commit 1acbc9e with changes, 2026-12-23) on the schematic. The error is the hand figure over the simulated one, less 1. For each figure the table gives tt and the locked corner where the hand model is worst.
 
 | figure | unit | corner | hand | simulated | error |
 |---|---|---|---|---|---|
 | GBW | MHz | tt | 558.403 | 451.630 | +24% |
-| phase margin | deg | tt | 75.231 | 71.201 | +6% |
-| phase margin | deg | ff_hot | 67.083 | 61.051 | +10% |
-| loop gain at 1 MHz |  | tt | 13.175 | 13.074 | +1% |
-| loop gain at 1 MHz |  | ss_cold | 6.141 | 11.462 | -46% |
-| least saturation margin | V | tt | 0.057 | 0.069 | -17% |
-| least saturation margin | V | ff_cold | 0.029 | 0.052 | -45% |
+| phase margin | deg | tt | 75.072 | 71.201 | +5% |
+| phase margin | deg | ff_hot | 66.920 | 61.051 | +10% |
+| loop gain at 1 MHz |  | tt | 13.155 | 13.074 | +1% |
+| loop gain at 1 MHz |  | ss_cold | 6.139 | 11.469 | -46% |
+| least saturation margin | V | tt | 0.010 | 0.069 | -85% |
+| least saturation margin | V | ff_cold | -0.007 | 0.054 | -113% |
 | amplifier current | uA | tt | 219.500 | 217.000 | +1% |
 
 The hand loop takes each stage as one pole with the tables' gm and gds, and the CMFB, the split load and the replica are outside it. Its saturation margin is the least of the headroom inequalities, which take Vdsat as 2/(gm/ID), while the bench reads VDS - VDSAT of every device from the card.
@@ -255,19 +256,19 @@ The held code is the one nearest 0.99 MHz at 27 C with the corner's process, sup
 | corner | code | 27 C (MHz) | no f(T) (MHz) | f(T) applied (MHz) |
 |---|---|---|---|---|
 | tt | 2 | 1.033 | 1.028 | 1.033 |
-| ss_hot | 7 | 0.978 | 1.012 | 1.182 |
-| ss_cold | 0 | 0.955 | 0.988 | 0.824 |
+| ss_hot | 7 | 0.977 | 1.012 | 1.181 |
+| ss_cold | 0 | 0.954 | 0.988 | 0.824 |
 | ff_hot | 7 | 0.967 | 0.960 | 1.103 |
-| ff_cold | 0 | 0.947 | 0.949 | 0.804 |
+| ff_cold | 0 | 0.947 | 0.948 | 0.804 |
 | sf_cold | 0 | 0.953 | 0.982 | 0.826 |
 | sf_hot | 7 | 0.997 | 0.964 | 1.109 |
-| fs_cold | 1 | 0.961 | 0.979 | 0.805 |
-| fs_hot | 7 | 1.230 | 1.259 | 1.489 |
-| ss_cold_low_rc | 7 | 0.978 | 1.125 | 0.920 |
-| ff_hot_low_vdd | 7 | 0.985 | 1.021 | 1.191 |
+| fs_cold | 1 | 0.960 | 0.979 | 0.805 |
+| fs_hot | 7 | 1.228 | 1.257 | 1.487 |
+| ss_cold_low_rc | 7 | 0.977 | 1.125 | 0.920 |
+| ff_hot_low_vdd | 7 | 0.985 | 1.021 | 1.190 |
 | ff_hot_high_rc | 0 | 0.947 | 0.938 | 1.099 |
 
-The held code leaves 0.7 to 1.4 MHz at fs_hot (1.489 MHz).
+The held code leaves 0.7 to 1.4 MHz at fs_hot (1.487 MHz).
 
 ## Conv rows at ff_cold
 
@@ -284,7 +285,7 @@ Each node that must move at EN rising, with its capacitance, voltage step, curre
 | bias line (PMOS mirror gates) | 2.962 | 0.586 | 86.7 |  | 20 |
 | VG line through R_b | 8.183 | 1.071 | 50.0 | 9.0 | 513 |
 | VCM line and RF inputs | 54.821 | 0.431 | 50.0 |  | 473 |
-| amplifier outputs | 2.499 | 0.431 | 120.0 |  | 9 |
+| amplifier outputs | 2.569 | 0.431 | 120.0 |  | 9 |
 | Miller nodes | 1.115 | 0.592 | 120.0 |  | 6 |
 | baseband pole | 0.473 | 0.000 |  | 320.2 | 698 |
 
@@ -297,7 +298,7 @@ The path sums to 1.23 us against 4.76 us for the short form and 5 us for the row
 | bias line (PMOS mirror gates) | 2.508 | 0.767 | 25.9 |  | 74 |
 | VG line through R_b | 8.180 | 0.922 | 50.0 | 12.2 | 611 |
 | VCM line and RF inputs | 58.849 | 0.226 | 50.0 |  | 266 |
-| amplifier outputs | 2.503 | 0.226 | 94.3 |  | 6 |
+| amplifier outputs | 2.563 | 0.226 | 94.3 |  | 6 |
 | Miller nodes | 1.189 | 0.644 | 94.3 |  | 8 |
 | baseband pole | 0.446 | 0.000 |  | 437.0 | 897 |
 
