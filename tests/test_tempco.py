@@ -1,8 +1,22 @@
 # Resistor temperature factor tests
 
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
-from surfbaseband.sizing.tempco import TempcoError, against_27, corner_sheet, factor
+from surfbaseband.measure import tempco_bench
+from surfbaseband.sizing.tempco import (TempcoError, against_27, corner_sheet, factor,
+                                        filter_netlist, scale_netlist)
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+UNIT = (CASES / "xhigh_po_unit.spice").read_text()
+KIT_FILES = {"low": ("low", "low"), "typical": ("nom", "typical"), "high": ("high", "high")}
 
 
 @pytest.mark.parametrize("temp, sheet, hand", [
@@ -55,3 +69,172 @@ def test_garbled_input_stops(temp, sheet):
 def test_unknown_corner_stops():
     with pytest.raises(TempcoError, match="medium"):
         corner_sheet("medium")
+
+
+# write the kit header as signoff does, at process tt
+def write_header(folder, res, temp):
+    kit = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A/libs.tech/combined")
+    if not kit.is_dir():
+        pytest.fail(f"kit {kit} is missing")
+    parameters, rescap = KIT_FILES[res]
+    files = ["continuous/parameters_fet_tt.spice", f"continuous/parameters_res_{parameters}.spice",
+             f"continuous/parameters_cap_{parameters}.spice"]
+    files += [f"continuous/models_{kind}.spice"
+              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += ["corners/tt.spice", "corners/tt/specialized_cells.spice",
+              f"rescap/res_{rescap}__cap_{rescap}.spice", f"rescap/res_{rescap}__cap_{rescap}__lin.spice"]
+    lines = [f"* tt, res {res}"]
+    lines += [f".param {name}={value}" for name, value in (
+        ("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1), ("process_mc_factor", 1),
+        ("mismatch_factor", 1))]
+    lines += [f".include {kit / name}" for name in files]
+    lines += [".option seed=1", f".temp {temp:g}", ".param vdd=1.2"]
+    path = folder / "header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def unit_resistance(folder, res, temp, netlist):
+    folder.mkdir()
+    header = write_header(folder, res, temp).read_text()
+    deck = tempco_bench.compose((CASES / "xhigh_po_unit.sp").read_text(), header, netlist)
+    figures = dict(tempco_bench.simulate(folder, deck))
+    print(f"{folder.name}: res {res}, {temp:g} C, unit {float(figures['unit_r']):.1f} ohm")
+    return float(figures["unit_r"])
+
+
+@pytest.mark.parametrize("res", ["low", "typical", "high"])
+@pytest.mark.parametrize("temp", [85.0, -40.0])
+def test_filtered_unit_follows_the_card(tmp_path, res, temp):
+    sheet = corner_sheet(None if res == "typical" else res)
+    plain = unit_resistance(tmp_path / "plain", res, temp, UNIT)
+    filtered = unit_resistance(tmp_path / "filtered", res, temp, filter_netlist(UNIT, temp, sheet))
+    card = factor(temp, sheet)
+    print(f"res {res} at {temp:g} C: simulated {filtered / plain:.5f}, card {card:.5f}")
+    assert 40e3 < plain < 100e3
+    assert filtered / plain == pytest.approx(card, rel=0.01)
+
+
+def test_forced_factor_reaches_the_body(tmp_path):
+    plain = unit_resistance(tmp_path / "plain", "typical", 27.0, UNIT)
+    scaled = unit_resistance(tmp_path / "scaled", "typical", 27.0, scale_netlist(UNIT, 1.2))
+    print(f"forced 1.2: simulated {scaled / plain:.5f}")
+    assert scaled / plain == pytest.approx(1.2, rel=0.01)
+
+
+@pytest.mark.parametrize("text, scale, says", [
+    (UNIT, 0.0, "not a positive"),
+    (UNIT, -0.9, "not a positive"),
+    (UNIT, math.nan, "not a positive"),
+    (UNIT, math.inf, "not a positive"),
+    (UNIT, True, "not a positive"),
+    ("Xr0 a b sub sky130_fd_pr__res_xhigh_po_0p69 mult=1\n", 0.9, "0 l="),
+    ("Xr0 a b sub sky130_fd_pr__res_xhigh_po_0p69 l=2 l=3\n", 0.9, "2 l="),
+    (".subckt x a b\nR1 a b 1k\n.ends\n", 0.9, "no res_xhigh_po"),
+    ("", 0.9, "no res_xhigh_po"),
+    ("Xr0 a b sub sky130_fd_pr__res_xhigh_po_0p69 l=2x0\n", 0.9, "l=2x0"),
+    ("Xr0 a b sub sky130_fd_pr__res_xhigh_po_0p69 l={len}\n", 0.9, "l={len}"),
+    ("Xr0 a b sub sky130_fd_pr__res_xhigh_po_0p69 l=-20\n", 0.9, "l=-20"),
+    ("Xr0 a b sub sky130_fd_pr__res_xhigh_po_0p69 l=0\n", 0.9, "l=0"),
+])
+def test_filter_limits_stop(text, scale, says):
+    with pytest.raises(TempcoError, match=re.escape(says)) as error:
+        scale_netlist(text, scale)
+    print(f"factor {scale!r}: {error.value}")
+
+
+def test_just_inside_the_limits():
+    # the smallest positive length and factor still go through
+    text = scale_netlist("Xr0 a b sub sky130_fd_pr__res_xhigh_po_0p69 l=1e-3\n", 1e-6)
+    print(text.strip())
+    assert text == "Xr0 a b sub sky130_fd_pr__res_xhigh_po_0p69 l=1e-09\n"
+
+
+def test_netlist_lines_kept_or_scaled():
+    original = (CASES / "tempco_filter.spice").read_text()
+    scaled = scale_netlist(original, 0.5)
+    changed = {before: after for before, after in zip(original.splitlines(keepends=True),
+                                                      scaled.splitlines(keepends=True))
+               if before != after}
+    for before, after in changed.items():
+        print(f"{before.rstrip()}  ->  {after.rstrip()}")
+    assert len(scaled.splitlines()) == len(original.splitlines())
+    assert changed == {
+        "Xrinp0 MP rinp1 VSS sky130_fd_pr__res_xhigh_po_5p73 l=12.84\n":
+            "Xrinp0 MP rinp1 VSS sky130_fd_pr__res_xhigh_po_5p73 l=6.42\n",
+        "Xrfp0 OUTN rfp1 VSS sky130_fd_pr__res_xhigh_po_1p41 l=27.2\n":
+            "Xrfp0 OUTN rfp1 VSS sky130_fd_pr__res_xhigh_po_1p41 l=13.6\n",
+        "XRFP1 rfp1 INP VSS SKY130_FD_PR__RES_XHIGH_PO_1P41 mult=1 L=27.2 m=1\n":
+            "XRFP1 rfp1 INP VSS SKY130_FD_PR__RES_XHIGH_PO_1P41 mult=1 L=13.6 m=1\n",
+        "+ l = 4.5u\n": "+ l = 2.25u\n",
+        "Xrt1 rfp1 INP VSS sky130_fd_pr__res_xhigh_po_2p85 l=1.5e1\tmult=1\n":
+            "Xrt1 rfp1 INP VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.5\tmult=1\n",
+    }
+
+
+def test_continuation_line_and_line_ends():
+    text = "Xr0 a b\r\n+ sub sky130_fd_pr__res_xhigh_po_0p69\r\n+ mult=1 l=20\r\nR1 a b l=20\r\n"
+    scaled = scale_netlist(text, 0.75)
+    print(repr(scaled))
+    assert scaled == "Xr0 a b\r\n+ sub sky130_fd_pr__res_xhigh_po_0p69\r\n+ mult=1 l=15\r\nR1 a b l=20\r\n"
+
+
+def test_code_follows_the_deck_params():
+    deck = ("title\n.param code=0\n+ ibias=10u\n.subckt a x\n.param inner=1\n.ends\nv1 a 0 1\n"
+            ".control\n.param late=1\n.endc\n.end\n")
+    text = tempco_bench.compose(deck, "* header", "* cells\n", code=5)
+    print(text)
+    assert text.splitlines()[:6] == ["title", "* header", "* cells", ".param code=0", "+ ibias=10u",
+                                     ".param code=5"]
+    assert tempco_bench.compose("title\nv1 a 0 1\n.end\n", "", "", code=2).splitlines()[3] == \
+        ".param code=2"
+
+
+# run the command module under a fake signoff environment
+def run_bench(tmp_path, deck="xhigh_po_unit.sp", drop=(), extra=(), **settings):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(UNIT)
+    env = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    env.update(PYTHONPATH=str(ROOT / "src"), SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="ss_hot",
+               SIGNOFF_TEMP="85", SIGNOFF_HEADER=str(write_header(tmp_path, "low", 85.0)),
+               SIGNOFF_NETLIST=str(netlist), SIGNOFF_PROCESS="tt", SIGNOFF_VDD="1.2", SIGNOFF_SEED="")
+    env.update(settings)
+    for name in drop:
+        env.pop(name)
+    command = [sys.executable, "-m", "surfbaseband.measure.tempco_bench", str(CASES / deck), *extra]
+    done = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
+    print(f"exit {done.returncode}\n{done.stdout}{done.stderr}")
+    return done
+
+
+def figures(output):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in output.splitlines() if " = " in line)}
+
+
+def test_bench_prints_figure_and_factor(tmp_path):
+    done = run_bench(tmp_path, extra=["--code", "5", "--post", "echo post_seen = 1; ls $SIGNOFF_DIR"])
+    assert done.returncode == 0
+    found = figures(done.stdout)
+    assert 40e3 < found["unit_r"] < 100e3
+    assert found["code_seen"] == 5
+    assert found["tempco_factor"] == pytest.approx(factor(85.0, 1700.0), abs=1e-6)
+    assert found["post_seen"] == 1
+    assert "tempco.log" in done.stdout
+    assert "l=17.4" in (tmp_path / "run" / "tempco.sp").read_text()
+
+
+@pytest.mark.parametrize("case, says", [
+    ({"drop": ["SIGNOFF_NETLIST"]}, "SIGNOFF_NETLIST not set"),
+    ({"SIGNOFF_NETLIST": "/nonexistent/cells.spice"}, "cannot read the netlist"),
+    ({"SIGNOFF_CORNER": "medium_warm"}, "medium_warm"),
+    ({"SIGNOFF_RES": "high"}, "SIGNOFF_RES"),
+    ({"deck": "xhigh_po_broken.sp"}, "xhigh_missing"),
+    ({"extra": ["--post", "exit 3"]}, "exited with 3"),
+])
+def test_bench_stops(tmp_path, case, says):
+    done = run_bench(tmp_path, **case)
+    assert done.returncode != 0
+    assert says in done.stderr
