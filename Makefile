@@ -64,9 +64,11 @@ standin:
 	$(PYTHON) -m surfbaseband.sizing.standin time
 	$(PYTHON) -m surfbaseband.sizing.standin budget
 
-# amplifier benches at every corner and crossing, outside CI; rewrites doc/amplifier.md
+# amplifier and bias benches at every corner and crossing, outside CI; rewrites doc/amplifier.md
+# and doc/bias.md
 crossings: build
 	$(PYTHON) -m surfbaseband.block.crossings
+	$(PYTHON) -m surfbaseband.block.bias_crossings
 
 clean:
 	rm -rf build

@@ -59,16 +59,25 @@ Findings
      - high
      - The sizing code computes the reference's corner ratio first and sets the tt total to
        800 uA divided by it (about 450 uA). The bias type is chosen for the smallest ratio.
-     - Not covered yet. Planned in step 4 (sizing test of the corner ratio, idd testbench),
-       step 6 (bias drawn) and step 8 (supply_current row at ff_hot).
+     - Covered on the schematic for the baseband cell. The reference is VGS over one
+       res_xhigh_po unit (hand ratio 0.74 to 1.37 over the corners and crossings, doc/bias.md).
+       The idd bench gives 415 to 567 uA at the five corners (row baseband_supply), and
+       idd_tempco, with the card's coefficient applied by the netlist filter, 665 uA at ss_hot
+       and 589 uA at ff_hot (row baseband_supply_tempco), from ``signoff sim ... idd`` and
+       ``idd_tempco`` at commit ac9b73a plus this step's bias. The block's own rows wait for its
+       netlist (step 7).
    * - 4
      - At 1.14 V and -40 C an NMOS input pair needs VCM of at least 0.62 V, which puts
        VG = VCM + VTH above VDD. A PMOS pair needs VCM of at most 0.32 V.
      - medium
      - A PMOS input pair with VCM between 0.2 and 0.3 V and VG near 0.85 V. The sizing code
        derives VCM from the headroom inequalities at ss_cold and at the skewed crossings.
-     - Not covered yet. Planned in step 4 (sizing test of the headroom, .op at ss_cold) and in
-       the crossing study that must pass before the corners are closed in step 8.
+     - Covered at the five corners. The bias sets VCM from 0.218 V (ss_cold) to 0.523 V
+       (ff_hot) and VG from 0.91 to 1.07 V, and every device of the bias and both amplifiers
+       keeps at least 52.7 mV of VDS - VDSAT (bench bias_op, rows bias_saturation and
+       bias_vg_room). The crossings sf_cold, sf_hot, fs_cold, fs_hot and ss_cold_low_rc miss
+       the margin (``make crossings``, doc/bias.md), listed as
+       ``unbuilt:case:headroom_window``.
    * - 5
      - At EN rising, VG must recharge four 10 pF LO coupling caps (38 pC) from a replica of a few
        microamps, which takes 7 to 16 us. The 2 x 100 pF RF coupling settles through Rf in 2 to
@@ -78,8 +87,11 @@ Findings
        by followers with a start-up boost of at least 50 uA for at most 1 us, or held by a
        sub-uA keeper in power-down. The mixer and TIA inputs are precharged to VCM. The sizing
        code keeps a start-up charge table for every node that must move.
-     - Not covered yet. Planned in step 6 (startup testbench, which prints when VG settles) and
-       step 8 (startup row at ss_cold).
+     - Partly covered. The bias has a one-shot boost that opens the tails of the VG and VCM
+       buffers after EN rises, and bias_start starts the baseband cell from five states. VCM
+       and VG settle, but the amplifiers' output common mode takes 2.5 to 11.3 us (row
+       bias_start, pending). The precharge of the inputs to VCM is not built, and the LO
+       coupling on VG comes with the block (step 7 and 8).
    * - 6
      - The static .ac and .noise testbenches see the source through the 100 pF coupling, a
        high-pass near 26 MHz, so no -3 dB point exists and the 1/f fit is set by the cap. With
@@ -131,11 +143,11 @@ stands in signoff/pending as ``unbuilt:case:NAME``.
        R_in included, by the card's f(T). The rows supply_current_tempco, startup_tempco,
        gain_tempco and bandwidth_tempco judge the filtered extracted netlist with the
        specification's limits, and the bias is sized from the filtered ratio.
-     - Partly built. The sizing study applies f(T) at each corner's sheet resistance to the
-       bias reference, and chooses a VGS/R reference for its ratio of 0.71 to 1.43 (constant gm
-       gives 0.59 to 1.59), with at most 760 uA by hand at fs_hot (doc/sizing.md, from
-       ``make sizing``). The four rows are written in signoff/surfbaseband.toml and pending, and
-       ``unbuilt:case:bias_tempco`` and the filter's benches stay listed until the bias is drawn.
+     - Partly covered. The filter (surfbaseband.sizing.tempco.filter_netlist) is tested on one
+       unit against the card's f(T) at 85 C and -40 C at 1700, 2000 and 2300 ohm/sq, and with f
+       forced to 1.2 (tests/test_tempco.py). idd_tempco runs the idd deck on the filtered
+       netlist of the baseband cell in CI at ss_hot and ff_hot (665 and 589 uA). The block's
+       tempco rows stay pending until its netlist exists.
    * - 9
      - Each bench searched its own trim code at its own temperature, but a die keeps one code.
        A die trimmed to 0.75 MHz at 27 C falls to 0.64 MHz at -40 C, and the bench at -40 C hid
@@ -253,7 +265,10 @@ The others concern parts of the block that are not built yet.
        skewed corners. At the five corners every device keeps at least 76 mV of VDS - VDSAT
        (row ota_saturation). At fs_hot and fs_cold the CMFB's reference devices still leave
        saturation (-184 and -67 mV), listed as ``unbuilt:case:crossing_fs_hot`` and
-       ``unbuilt:case:crossing_fs_cold``; the bias block that sets VCM is step 6.
+       ``unbuilt:case:crossing_fs_cold``. The bias now takes VCM as the lower of the two
+       replica levels through a buffer with two inputs, and bias_op holds every device to
+       52.7 mV or more at the five corners. At fs_hot the bias still leaves -141 mV
+       (``make crossings``, doc/bias.md).
    * - 23
      - A loop gain of 10 at 1 MHz leaves the bandwidth 0.88 or 1.13 of 1/(2 pi Rf Cf), and about
        16 at the -3 dB frequency is needed for the 10 % acceptance.
@@ -334,7 +349,8 @@ signoff/surfbaseband.toml ota_op --schematic --samples 40``.
      - Not fixed in this step. The input common mode now follows the outputs without the
        positive loop of case 27, which removes the slow drift the reviewer saw; the start-up
        bench belongs to the bias (step 6) and must rerun this case.
-     - Open, listed as ``unbuilt:case:amplifier_startup``.
+     - Open, listed as ``unbuilt:case:amplifier_startup``. With the bias, the output common
+       mode settles 2.5 us (ff_hot) to 9.6 us (ss_cold) after EN (bench bias_start).
    * - 29
      - The benches hold IBIAS at the tt value, while the bias ratio runs from 0.71 to 1.43. At
        ss_hot with a ratio of 1.408 the output common mode read -22.6 mV and the least margin
@@ -343,7 +359,9 @@ signoff/surfbaseband.toml ota_op --schematic --samples 40``.
      - The amplifier was rerun with IBIAS at 7.1 and 14.3 uA at the five corners (``signoff sim
        ... ota_loop --at ibias=7.1u,14.3u``): the phase margins stay at 59.8 degrees or more.
        The benches take the real ratio once the bias exists (step 6).
-     - Open for the saturation and common-mode rows at the ratios, listed as
+     - Covered at the five corners by bias_op, which runs both amplifiers from the bias
+       (tails 47.5 to 66.8 uA): least margin 59.9 mV and output common mode -11.5 mV at ss_hot.
+       The mismatch rows still use the unit IBIAS, listed as
        ``unbuilt:case:amplifier_bias_ratio``.
    * - 30
      - The testbench's VCM model measures the switch replica with its source at 0 V, while VG
@@ -352,7 +370,9 @@ signoff/surfbaseband.toml ota_op --schematic --samples 40``.
      - medium
      - Not changed in the amplifier's benches, whose VCM stands in for the bias block. The bias
        block sets VCM from a replica with its source at VCM (step 6).
-     - Open, listed as ``unbuilt:case:vcm_body_effect``.
+     - Covered. The bias's switch replicas sit with their source at the level they set and
+       their body at VSS, and bias_op reads VCM 0.378 V at tt against 0.422 V from the
+       amplifier benches' model.
    * - 31
      - Each amplifier had 64 fingers with its dummies, 128 of the block's 240.
      - medium

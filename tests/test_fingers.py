@@ -81,7 +81,7 @@ def spice_fingers(blocks, name):
 
 def standin_counts(design):
     """Fingers and res_xhigh_po units of the stand-in's netlist, grouped by instance name."""
-    text, _ = standin.block_netlist(design)
+    text, _ = standin.block_netlist(dataclasses.replace(design, standin_bias=design.bias))
     prefixes = {
         "switch quads": ("Xswi_", "Xswq_", "Xrb"),
         "amplifier I": ("Xotai_", "Xneti_"),
@@ -274,9 +274,14 @@ def sized():
     return sizing.size()
 
 
+def standin_form(design):
+    """The design with the stand-in's own bias, which the stand-in's timing still draws."""
+    return dataclasses.replace(design, bias=design.standin_bias)
+
+
 def test_counts_agree_with_the_stand_in(sized):
     # other counts, fingers and rows than the sizes', with the rows' end dummies drawn
-    design = with_ota(sized, tail=dict(sized.ota["tail"], count=4, nf=2),
+    design = with_ota(standin_form(sized), tail=dict(sized.ota["tail"], count=4, nf=2),
                       out_p=dict(sized.ota["out_p"], row="second"))
     design = with_bias(design, "vg_in", nf=2, count=3)
     design = with_bias(design, "ref_pmos_diode", row="mirror")
@@ -297,8 +302,8 @@ def test_current_sizes_can_be_counted(sized):
 
 
 def test_current_sizes_agree_with_the_stand_in(sized):
-    expected = standin_counts(sized)
-    found = count(sized)
+    expected = standin_counts(standin_form(sized))
+    found = count(standin_form(sized))
     print({name: tuple(value) for name, value in found.items()})
     for name, value in expected.items():
         assert tuple(found[name]) == value, name
@@ -377,3 +382,13 @@ def test_report_prints_sizes_it_cannot_count_as_a_miss():
     print(text)
     assert "**Miss:** these sizes cannot be counted (switch quad at w=13" in text
     assert "| total |" not in text
+
+
+def test_bias_netlist_agrees_with_the_count(sized):
+    from surfbaseband.block import bias as bias_block
+    text = bias_block.netlist(sized.reference_l)
+    fingers = sum(int(match) for match in re.findall(r"\bnf=(\d+)", text))
+    units = text.count("res_xhigh_po")
+    found = count(sized)["bias"]
+    print(f"bias netlist: {fingers} fingers, {units} units; count {tuple(found)}")
+    assert (fingers, units) == tuple(found)

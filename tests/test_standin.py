@@ -259,11 +259,11 @@ def test_vgs_over_r_reference(built):
 
 def test_constant_gm_reference(sized):
     # the diode's gate and drain sit on RA, the degenerated device's source on the resistor
-    devices = {key: value for key, value in sized.bias.items()
+    devices = {key: value for key, value in sized.standin_bias.items()
                if key not in ("ref_nmos_sense", "ref_nmos_follower")}
     devices.update(topology="constant_gm", ref_nmos_diode=unit("nfet_01v8_lvt", 2.0, 0.5),
                    ref_nmos_degenerated=unit("nfet_01v8_lvt", 2.0, 0.5, 1, 4))
-    text, _ = block_netlist(dataclasses.replace(sized, bias=devices))
+    text, _ = block_netlist(dataclasses.replace(sized, standin_bias=devices))
     diode = starting(text, "Xbias_ref_nmos_diode")
     degenerated = starting(text, "Xbias_ref_nmos_degenerated")
     print(diode[0][:5], degenerated[0][:5])
@@ -275,7 +275,7 @@ def test_constant_gm_reference(sized):
 def test_buffer_pairs_have_both_sides(sized, built):
     text, _ = built
     for role in ("vg_in", "vg_load", "vcm_in", "vcm_load"):
-        entry = sized.bias[role]
+        entry = sized.standin_bias[role]
         sides = starting(text, f"Xbias_{role}_")
         print(role, len(sides))
         assert len(sides) == 2 * entry["count"] * entry["nf"]
@@ -422,8 +422,8 @@ def unit(kind, w, l, nf=1, count=1, **extra):
     ("ota", "tail", unit("pfet_01v8_hvt", 4.0, 1.0), None, "kind"),
     ("ota", "tail", unit("pfet_01v8_lvt", 4.0, 1.0, 1, 0), None, "sizes"),
     ("ota", "cc_p", unit("cap_mim_m3_1", 3.0, 3.0, row="out"), None, "row"),
-    ("bias", "ref_resistor", None, None, "missing"),
-    ("bias", "ref_resistor", unit("res_xhigh_po", 3.0, 8.0), None, "no model"),
+    ("standin_bias", "ref_resistor", None, None, "missing"),
+    ("standin_bias", "ref_resistor", unit("res_xhigh_po", 3.0, 8.0), None, "no model"),
 ])
 def test_garbled_device_dict_fails(sized, field_name, role, entry, topology, words):
     group = edited(getattr(sized, field_name), role, entry, topology)
@@ -434,14 +434,14 @@ def test_garbled_device_dict_fails(sized, field_name, role, entry, topology, wor
 
 def test_device_group_that_is_no_dict_fails(sized):
     with pytest.raises(StandinError, match="dict"):
-        block_netlist(dataclasses.replace(sized, bias=[]))
+        block_netlist(dataclasses.replace(sized, standin_bias=[]))
 
 
 def test_nested_devices_form(sized, built):
     # the bias devices may also sit under "devices" beside the topology
-    nested = {"topology": sized.bias["topology"],
-              "devices": {key: value for key, value in sized.bias.items() if key != "topology"}}
-    assert block_netlist(dataclasses.replace(sized, bias=nested))[0] == built[0]
+    nested = {"topology": sized.standin_bias["topology"],
+              "devices": {key: value for key, value in sized.standin_bias.items() if key != "topology"}}
+    assert block_netlist(dataclasses.replace(sized, standin_bias=nested))[0] == built[0]
 
 
 # decks

@@ -4,17 +4,22 @@ import argparse
 import sys
 from pathlib import Path
 
-from surfbaseband.block import network, ota
+from surfbaseband.block import baseband, bias, network, ota
+from surfbaseband.sizing import biasnet
 from surfbaseband.sizing import design as sizing
 
 
 def build(out, log=print):
     folder = Path(out, "spice")
     folder.mkdir(parents=True, exist_ok=True)
-    sizes = sizing.size()
+    study = sizing.study()
+    sizes = study.design
+    typical = study.corners[0]
     texts = {
         "ota": ota.netlist(sizes.ota),
         "tia_network": network.netlist(sizes),
+        "bias": bias.netlist(biasnet.reference_length(study.devices, typical)),
+        "baseband": baseband.netlist(study.draft.codes[typical.name]),
     }
     for name, text in texts.items():
         (folder / f"{name}.spice").write_text(text)

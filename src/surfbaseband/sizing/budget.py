@@ -98,7 +98,7 @@ def startup(study, corner):
     rb = card.xhigh_po(draft.rb[0], draft.rb[1], corner.res, corner.temp)
     p = now.points
     pmos_gates = 2 * (p["tail"].cgg + 2 * p["source"].cgg + 2 * p["cm_tail"].cgg)
-    native = study.design.bias["start_native"]
+    native = study.design.bias["st_native"]
     table = devices.table("nfet_03v3_nvt", 0.5)
     inject = table.point(corner.process, corner.temp, 0.6, 0.0)["id_per_um"] * \
         native["w"] * native["count"]

@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass, field
 
-from surfbaseband.sizing import bias, card, corners as corner_list, evaluate, network, ota
+from surfbaseband.sizing import bias, biasnet, card, corners as corner_list, evaluate, network, ota
 from surfbaseband.sizing import switch, tia
 from surfbaseband.sizing.devices import Devices, Unit, unitize
 
@@ -79,6 +79,8 @@ class Design:
     replica_w: float = 0.0
     i_ref_tt: float = 0.0
     gain_ratio: float = 0.0
+    standin_bias: dict = field(default_factory=dict)
+    reference_l: float = 0.0
 
 
 @dataclass
@@ -289,6 +291,7 @@ def bias_entries(draft, devices, corners):
 
 def finish(draft, devices, corners):
     typical_state = evaluate.state(draft, devices, draft.typical)
+    reference_l = biasnet.reference_length(devices, draft.typical)
     feedback = draft.feedback
     return Design(
         switch_w=draft.switch_w, switch_l=draft.switch_l, switch_nf=switch.units(draft.switch_w),
@@ -299,7 +302,8 @@ def finish(draft, devices, corners):
         cin_extra_f=draft.cin_extra_units * card.mim(draft.cin_unit_w, draft.cin_unit_w),
         rb_w=draft.rb[0], rb_l=draft.rb[1], rb_units=1,
         vcm=draft.vcm, vg=round(typical_state.vg, 4),
-        ota=draft.amplifier.entries(), bias=bias_entries(draft, devices, corners),
+        ota=draft.amplifier.entries(), bias=biasnet.entries(reference_l),
+        standin_bias=bias_entries(draft, devices, corners), reference_l=reference_l,
         i_total_tt=draft.i_total_tt, cm_w=draft.cm_w, cin_extra_units=draft.cin_extra_units,
         cin_unit_w=draft.cin_unit_w,
         replica_w=draft.replica.w, i_ref_tt=draft.i_ref, gain_ratio=draft.gain_ratio,

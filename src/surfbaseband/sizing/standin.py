@@ -1,6 +1,7 @@
 # Transistor-level stand-in and simulation budget
 
 import argparse
+import dataclasses
 import datetime
 import json
 import math
@@ -517,7 +518,7 @@ def block_netlist(design):
     """The stand-in block as one .subckt, and the counts of what it holds."""
     checked(design)
     ota_devices = devices_of(design.ota, "ota", OTA_ROLES)
-    bias_devices = devices_of(design.bias, "bias", BIAS_ROLES)
+    bias_devices = devices_of(design.standin_bias, "bias", BIAS_ROLES)
     netlist = Netlist()
 
     # mixer, with R_b from every LO gate to VG
@@ -540,7 +541,8 @@ def block_netlist(design):
                     **INVERTER_N, group="trim")
         netlist.mos(f"trim_inv{bit}p", "pfet_01v8_lvt", f"TRIMB{bit}", f"TRIM{bit}", "VDD", "VDD",
                     **INVERTER_P, group="trim")
-    bias(netlist, bias_devices, design.bias.get("topology"), design.switch_l, design.vcm)
+    bias(netlist, bias_devices, design.standin_bias.get("topology"), design.switch_l,
+         design.vcm)
 
     wiring = netlist.wiring()
     lines = [f".subckt iq_mixer_tia {' '.join(PORTS)}", *netlist.lines,
@@ -740,7 +742,7 @@ def budget_counts(design, counts):
     """Fingers and res_xhigh_po units that the device budget counts, which the stand-in must
     hold beside its VCM reference stack."""
     try:
-        total = fingers.count(design)["total"]
+        total = fingers.count(dataclasses.replace(design, bias=design.standin_bias))["total"]
     except fingers.BudgetError as error:
         raise StandinError(f"the device budget cannot count the sizes: {error}") from None
     held = (counts["mosfet"] - counts["reference_stack"], counts["res_xhigh_po"])

@@ -18,9 +18,9 @@ make test     # pytest, then signoff on the primitives and on the block, then th
 The sizing study has targets of its own: `make tables` reruns the ngspice sweeps of the gm/ID
 tables, `make sizing` writes doc/sizing.md and doc/budget.md from the committed tables and
 timing, and `make standin` reruns the timing of the block's transistor-level stand-in (about four
-minutes of one core). `make crossings` runs the amplifier's benches at the five corners and the
-seven crossings outside CI and rewrites doc/amplifier.md and the simulated record that the sizing
-report sets beside its hand figures.
+minutes of one core). `make crossings` runs the amplifier's and the bias's benches at the five corners
+and the seven crossings outside CI and rewrites doc/amplifier.md, doc/bias.md and the simulated
+record that the sizing report sets beside its hand figures.
 
 Where the package or one of its imports (numpy, scipy, klayout, pytest) is missing from the Python
 in use, `make` installs them with `pip install -e '.[test]'` before it builds. That Python is
@@ -52,8 +52,8 @@ signoff/pending, which CI prints.
 | src/surfbaseband/layout | the Cell description and its GDS and SPICE writers |
 | src/surfbaseband/primitives | mos (with the native device), guard_ring, switch_quad, diff_pair, mirror, res_array, mim_array and the router's test cell |
 | src/surfbaseband/router | the grid router on met1 to met4 |
-| src/surfbaseband/block | the amplifier and feedback-network netlists written from the sizing, and the crossing study |
-| src/surfbaseband/measure | the amplifier benches' figures from their run files |
+| src/surfbaseband/block | the amplifier, feedback-network, bias and baseband netlists written from the sizing, and the crossing studies |
+| src/surfbaseband/measure | the amplifier and bias benches' figures from their run files, and the tempco command bench |
 | src/surfbaseband/checks | the centroid check |
 | src/surfbaseband/sizing | gm/ID tables, the resistor temperature factor, the sizing code, its report and the stand-in |
 | benches | ngspice testbenches |
@@ -76,12 +76,16 @@ signoff/pending, which CI prints.
 | mos_native_w2_l0p5, mos_native_w5_l0p5 | one nfet_03v3_nvt inside the thick-oxide mark, in a ptap ring |
 | ota | the baseband amplifier, schematic only (build/spice/ota.spice): two stages, PMOS input pair, split first-stage load, differential-difference CMFB |
 | tia_network | one path's R_in, Rf, Cf with its three trim banks, C_in and C_m, schematic only |
+| bias | reference, VCM and VG levels with their buffers, enable, native start and boost, schematic only (build/spice/bias.spice) |
+| baseband | the bias with both amplifiers and their networks at the held trim code, the bias benches' device under test, schematic only |
 
 The amplifier's ports are VDD, VSS, VCM, IBIAS (the unit bias current of 10 uA, drawn out of
 its PMOS diode), INP, INN, OUTP, OUTN and SENSEP, SENSEN (the CMFB inputs, joined to the outputs
 in the block). Its benches (ota_op, ota_ac and ota_loop in signoff/surfbaseband.toml) place it in
 tia_network with the source and switch resistance and 0.5 pF on each output. doc/amplifier.md
-describes it.
+describes it. doc/bias.md describes the bias and its benches (bias_op, idd, idd_tempco and
+bias_start), which run on the baseband cell. idd_tempco is a command bench that applies the card's
+res_xhigh_po temperature coefficient with a netlist filter before it runs the idd deck.
 
 The switch quad's ports are RFP, RFN, LOP, LON, BBP, BBN and VSS, labelled on met4 (VSS on the
 met1 ring). Switch A joins RFP to BBP and B joins RFN to BBN while LOP is high, and C joins RFP to
