@@ -73,7 +73,7 @@ VDS errors.
 
 ## Figures at every corner and crossing
 
-Written by `make crossings` (commit ac9b73a, 2026-12-23) from `signoff sim` of each bench on the schematic, beside the sizing's hand figures. The five locked corners come first and the crossings follow. A miss is marked in bold. Do not edit these tables by hand.
+Written by `make crossings` (commit e5fb2af, 2026-12-23) from `signoff sim` of each bench on the schematic, beside the sizing's hand figures. The five locked corners come first and the crossings follow. A miss is marked in bold. Do not edit these tables by hand.
 
 ### bias_op
 
