@@ -61,20 +61,19 @@ Findings
        800 uA divided by it (about 450 uA). The bias type is chosen for the smallest ratio.
      - Covered on the schematic for the baseband cell. The reference is VGS over one
        res_xhigh_po unit (hand ratio 0.74 to 1.37 over the corners and crossings, doc/bias.md).
-       The idd bench gives 415 to 567 uA at the five corners (row baseband_supply), and
-       idd_tempco, with the card's coefficient applied by the netlist filter, 665 uA at ss_hot
-       and 589 uA at ff_hot (row baseband_supply_tempco), from ``signoff sim ... idd`` and
-       ``idd_tempco`` at commit ac9b73a plus this step's bias. The block's own rows wait for its
-       netlist (step 7).
+       The idd bench gives 385 to 597 uA at the five corners (row baseband_supply), and
+       idd_tempco, with the card's coefficient applied by the netlist filter, 711 uA at ss_hot
+       and 557 uA at ff_hot (row baseband_supply_tempco), from ``signoff sim ... idd`` and
+       ``idd_tempco`` on the schematic. The block's own rows wait for its netlist (step 7).
    * - 4
      - At 1.14 V and -40 C an NMOS input pair needs VCM of at least 0.62 V, which puts
        VG = VCM + VTH above VDD. A PMOS pair needs VCM of at most 0.32 V.
      - medium
      - A PMOS input pair with VCM between 0.2 and 0.3 V and VG near 0.85 V. The sizing code
        derives VCM from the headroom inequalities at ss_cold and at the skewed crossings.
-     - Covered at the five corners. The bias sets VCM from 0.218 V (ss_cold) to 0.523 V
+     - Covered at the five corners. The bias sets VCM from 0.213 V (ss_cold) to 0.530 V
        (ff_hot) and VG from 0.91 to 1.07 V, and every device of the bias and both amplifiers
-       keeps at least 52.7 mV of VDS - VDSAT (bench bias_op, rows bias_saturation and
+       keeps at least 50.2 mV of VDS - VDSAT (bench bias_op, rows bias_saturation and
        bias_vg_room). The crossings sf_cold, sf_hot, fs_cold, fs_hot and ss_cold_low_rc miss
        the margin (``make crossings``, doc/bias.md), listed as
        ``unbuilt:case:headroom_window``.
@@ -87,11 +86,12 @@ Findings
        by followers with a start-up boost of at least 50 uA for at most 1 us, or held by a
        sub-uA keeper in power-down. The mixer and TIA inputs are precharged to VCM. The sizing
        code keeps a start-up charge table for every node that must move.
-     - Partly covered. The bias has a one-shot boost that opens the tails of the VG and VCM
-       buffers after EN rises, and bias_start starts the baseband cell from five states. VCM
-       and VG settle, but the amplifiers' output common mode takes 2.5 to 11.3 us (row
-       bias_start, pending). The precharge of the inputs to VCM is not built, and the LO
-       coupling on VG comes with the block (step 7 and 8).
+     - Covered for the baseband cell. A one shot after EN rises starts the reference through a
+       native device, opens the tails of the VG and VCM buffers (at least 70 uA at the five
+       corners, row bias_boost_vg and bias_boost_vcm, for at most 0.78 us, row
+       bias_boost_time) and holds the amplifiers' inputs at VCM. With VG loaded by four 33 kohm
+       and 2 pF branches, the slowest of five starts settles in 1.42 us at ss_cold (row
+       bias_start). The block's startup row with the LO running is step 8.
    * - 6
      - The static .ac and .noise testbenches see the source through the 100 pF coupling, a
        high-pass near 26 MHz, so no -3 dB point exists and the 1/f fit is set by the cap. With
@@ -267,7 +267,7 @@ The others concern parts of the block that are not built yet.
        saturation (-184 and -67 mV), listed as ``unbuilt:case:crossing_fs_hot`` and
        ``unbuilt:case:crossing_fs_cold``. The bias now takes VCM as the lower of the two
        replica levels through a buffer with two inputs, and bias_op holds every device to
-       52.7 mV or more at the five corners. At fs_hot the bias still leaves -141 mV
+       50.2 mV or more at the five corners. At fs_hot the bias still leaves -135 mV
        (``make crossings``, doc/bias.md).
    * - 23
      - A loop gain of 10 at 1 MHz leaves the bandwidth 0.88 or 1.13 of 1/(2 pi Rf Cf), and about
@@ -349,8 +349,9 @@ signoff/surfbaseband.toml ota_op --schematic --samples 40``.
      - Not fixed in this step. The input common mode now follows the outputs without the
        positive loop of case 27, which removes the slow drift the reviewer saw; the start-up
        bench belongs to the bias (step 6) and must rerun this case.
-     - Open, listed as ``unbuilt:case:amplifier_startup``. With the bias, the output common
-       mode settles 2.5 us (ff_hot) to 9.6 us (ss_cold) after EN (bench bias_start).
+     - Covered by bias_start. With the inputs held at VCM during the start-up one shot and at
+       VSS while EN is low, the output common mode of both amplifiers settles within 1.42 us
+       of EN at the five corners.
    * - 29
      - The benches hold IBIAS at the tt value, while the bias ratio runs from 0.71 to 1.43. At
        ss_hot with a ratio of 1.408 the output common mode read -22.6 mV and the least margin
@@ -378,7 +379,7 @@ signoff/surfbaseband.toml ota_op --schematic --samples 40``.
      - medium
      - The current sources and the pair use 40 um and 30 um fingers: 50 fingers each with the
        dummies of five rows.
-     - The block still counts 347 against 240, mostly the bias of the sizing study
+     - The block still counts 258 against 240, with a bias of 68 fingers
        (``unbuilt:case:device_budget``).
    * - 32
      - With 20 to 100 fF of wiring on the amplifier's nodes the least phase margin fell to 57.9
@@ -392,3 +393,90 @@ The reviewer also checked, and found holding: the flicker corner of 17.1 to 19.5
 floor of 20.8 to 25.7 nV/rtHz with linear stand-ins for the resistor bodies at the five corners,
 C_in adding 1 % of noise at 500 kHz, and the Tian loop breaking, which is exact for this break
 and for the symmetric nominal circuit.
+
+
+Review of the bias at schematic level
+-------------------------------------
+
+One reviewer who had no part in the bias read the requirements and the plan, ran its own decks on
+the committed bias (commit 371d99a) and on a later working copy, and reported eight findings. The
+bias was then changed as below, and every bench named in the last column was rerun on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - The boost stayed under 50 uA at every corner, and the one shot lasted up to 4.8 us after
+       EN at ss_cold, because it was timed from PB, which carries no current before the
+       reference runs, and the reference started slowly.
+     - high
+     - The reference now starts through a native device into D1 within about 50 ns, so the one
+       shot (18 um MiM from PB) ends 0.16 to 0.82 us after EN. The VG follower has a boost
+       output device and the VCM buffer a wider tail switch.
+     - Rows bias_boost_vg (72 uA at ss_hot), bias_boost_vcm (70 uA at ss_cold) and
+       bias_boost_time (0.78 us at ss_cold), bench bias_boost.
+   * - 34
+     - bias_start took 5.5 to 11.3 us. At ss_cold the native start pulled only 0.44 uA, and D1
+       charged its 3.6 pF at 0.12 V/us.
+     - high
+     - The native start drives D1 while the one shot runs, and the amplifiers' inputs are held
+       at VCM during the one shot and at VSS while EN is low.
+     - Row bias_start, 1.42 us at ss_cold for the slowest of five starts.
+   * - 35
+     - The reference loop had 29 degrees of phase margin at the cold corners, 19 degrees with
+       one 36 um MiM on D1.
+     - medium
+     - The sense device is 2.5/1 um instead of 10/1 um and the PG devices 5/0.5 um instead of
+       10/1 um, which move the poles at the resistor node and at PG above the crossover. The
+       break at the inverting device's gate now gives 64 to 73 degrees at the five corners and
+       the four skewed crossings.
+     - A loop break outside CI (doc/bias.md), listed as ``unbuilt:case:bias_stability``.
+   * - 36
+     - A zero-current state was reachable with EN high: holding D1 at a rail for 200 ns after
+       the one shot left the reference off, at ss_cold even in the later copy.
+     - medium
+     - A second native device from PG to the resistor node, gated by VSS and in series with an
+       LVT switch on EN, stays armed while EN is high.
+     - Row bias_restart (D1 held at VSS, 0.3 V and VDD for 200 ns; 1.6 % at ss_cold).
+   * - 37
+     - With the card's coefficient applied at ss_hot, the least VDS - VDSAT was 35.2 mV at an
+       amplifier's CMFB device, which the unfiltered bias_op hides.
+     - medium
+     - Not fixed. bias_op_tempco now runs bias_op on the filtered netlist at the four extreme
+       corners, and gives 24.1 mV at ss_hot with the current bias.
+     - Row bias_saturation_tempco, pending.
+   * - 38
+     - Under mismatch the output common mode spread -75 to +52 mV over 10 samples and the least
+       margin fell to 28.5 mV at ss_cold. The VCM buffer sat up to 38 mV below the lower level
+       where the two levels meet.
+     - medium
+     - The CMFB is the amplifier's, and is not changed here. Rows on 40 samples at tt now
+       judge the bias with its load.
+     - Rows bias_output_cm_mismatch (3 sigma -108 to +84 mV, pending),
+       bias_saturation_mismatch and bias_vg_room_mismatch (one sample voided, pending).
+   * - 39
+     - The off current was 1.1 uA at ff_hot, partly through the VCM boost switches, one of
+       which EN low turned on, and later through the start path.
+     - low
+     - The boosts are switched by the one shot's inverse, which is high while EN is low, and
+       the VCM boost keeps a second switch on EN. The start path's switches are NMOS on EN.
+     - Row baseband_powerdown (stretch), 1.20 uA at ff_hot, listed as
+       ``unbuilt:case:powerdown_leakage``.
+   * - 40
+     - A later working copy took the start row's figure from the plain start only, while the
+       row spoke of the worst of five.
+     - high
+     - settle_us is again the slowest of the five starts.
+     - Row bias_start, tests/test_measure_bias.py.
+
+The reviewer also checked, and found holding on the committed bias: the native start device's
+leakage after start (about 1 pA), EN low pulses of 2 to 200 ns, supply ramps of 1 to 100 us and
+dips to 0 V with EN high, a 50 mV supply step at three corners, the output impedance of VCM and VG
+(23 to 30 kohm at 1 kHz), and the supply current with the card's coefficient. These were not
+rerun on the changed bias.

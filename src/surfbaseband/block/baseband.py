@@ -1,7 +1,7 @@
 # Baseband netlist: bias, both amplifiers and their networks
 
 PORTS = ["VDD", "VSS", "EN", "VCM", "VG", "MIP", "MIN", "MQP", "MQN",
-         "BBIP", "BBIN", "BBQP", "BBQN"]
+         "BBIP", "BBIN", "BBQP", "BBQN", "PRE"]
 BITS = 3
 
 
@@ -17,7 +17,7 @@ def trim_nets(code, out_p, out_n):
 def netlist(code, name="baseband"):
     lines = [f"* {name}, written by surfbaseband.block.baseband at trim code {code}",
              f".subckt {name} {' '.join(PORTS)}",
-             "xb VDD VSS EN VCM VG IBI IBQ bias"]
+             "xb VDD VSS EN VCM VG IBI IBQ inip inin inqp inqn PRE bias"]
     for path, mix_p, mix_n, out_p, out_n in (("i", "MIP", "MIN", "BBIP", "BBIN"),
                                             ("q", "MQP", "MQN", "BBQP", "BBQN")):
         ib = "IBI" if path == "i" else "IBQ"

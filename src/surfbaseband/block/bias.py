@@ -4,7 +4,7 @@ from surfbaseband.block.ota import NetlistError, device_line
 from surfbaseband.primitives.res_array import xhigh_po_model
 from surfbaseband.sizing import biasnet
 
-PORTS = ["VDD", "VSS", "EN", "VCM", "VG", "IBI", "IBQ"]
+PORTS = ["VDD", "VSS", "EN", "VCM", "VG", "IBI", "IBQ", "PIP", "PIN", "PQP", "PQN", "PRE"]
 
 # Short instance names, because ngspice's `show` cuts a device's path at 21 characters. A name
 # that begins with sw, st or bo marks a switch, the start-up device or a boost device, which the
@@ -14,7 +14,7 @@ SHORT = {
     "ref_resistor": "rref", "ref_sense": "m1", "ref_invert": "m3", "ref_diode": "pd",
     "ref_load": "p1", "ref_feed": "p2", "ref_comp": "ccmp",
     "load_sink": "m4", "load_diode": "pbd",
-    "st_native": "stn", "sw_start_shot": "swsd", "sw_start_en": "swst",
+    "st_native": "stn", "sw_start_en": "swst", "st_keeper": "stk", "sw_keeper_en": "swsk",
     "sw_clamp_pg": "swpg", "sw_clamp_pb": "swpb", "sw_clamp_d1": "swd1", "sw_clamp_ibi": "swbi",
     "sw_clamp_ibq": "swbq", "sw_clamp_ny": "swny", "sw_clamp_vg": "swvg", "sw_clamp_vcm": "swvc",
     "sink_i": "ski", "sink_q": "skq",
@@ -27,8 +27,11 @@ SHORT = {
     "vg_tail": "vft", "vg_in_replica": "vfa", "vg_in_out": "vfb", "vg_load_diode": "vfl",
     "vg_load_out": "vfo",
     "bo_charge": "bodl", "sw_shot_reset": "swdr", "shot_cap": "cdl", "sw_shot_p": "swdp",
-    "sw_shot_n": "swdn", "sw_boost_vg": "swg1", "sw_boost_vg_en": "swg2",
-    "sw_boost_vcm": "swc1", "sw_boost_vcm_en": "swc2",
+    "sw_shot_n": "swdn", "sw_shot_off": "swdz", "sw_shot_bar_p": "swbp", "sw_shot_bar_n": "swbn", "sw_boost_vg": "swg1",
+    "sw_boost_vcm": "swc1", "sw_boost_vcm_en": "swc2", "bo_vg_out": "bovg",
+    "sw_boost_vg_out": "swbv",
+    "sw_pre_ip": "swpip", "sw_pre_in": "swpin", "sw_pre_qp": "swpqp", "sw_pre_qn": "swpqn",
+    "sw_off_ip": "swoip", "sw_off_in": "swoin", "sw_off_qp": "swoqp", "sw_off_qn": "swoqn",
 }
 
 

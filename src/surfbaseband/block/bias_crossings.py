@@ -12,13 +12,16 @@ from surfbaseband.sizing import biasnet, corners as corner_list, design
 ROOT = crossings.ROOT
 OUTPUT = ROOT / "doc" / "bias.md"
 MARKER = "## Figures at every corner and crossing"
-BENCHES = ("bias_op", "idd")
+BENCHES = ("bias_op", "idd", "bias_boost", "bias_start")
 FIGURES = {
-    "bias_op": ("vcm_v", "vg_v", "vg_room_v", "tail_i_ua", "out_cm_error_mv", "vds_margin_mv"),
+    "bias_op": ("vcm_v", "vg_v", "vg_room_v", "tail_i_ua", "out_cm_worst_mv", "vds_margin_mv"),
     "idd": ("on_ua", "off_ua"),
+    "bias_boost": ("boost_vg_ua", "boost_vcm_ua", "shot_us"),
+    "bias_start": ("settle_us",),
 }
-LIMITS = {"vds_margin_mv": (50, None), "vg_room_v": (0.15, None), "out_cm_error_mv": (-20, 20),
-          "on_ua": (None, 800), "off_ua": (None, 1)}
+LIMITS = {"vds_margin_mv": (50, None), "vg_room_v": (0.15, None), "out_cm_worst_mv": (-20, 20),
+          "on_ua": (None, 800), "off_ua": (None, 1), "boost_vg_ua": (50, None),
+          "boost_vcm_ua": (50, None), "shot_us": (None, 1), "settle_us": (None, 2)}
 HAND = ("i_ref_ua", "room_v", "level_pair_v", "level_switch_v", "vcm_v", "vg_v", "on_ua")
 
 

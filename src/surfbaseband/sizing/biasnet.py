@@ -15,10 +15,11 @@ MIM = "cap_mim_m3_1"
 # reference current at tt and the density of each line
 UNIT = 5e-6
 MIRROR_LENGTH = 1.0
-REFERENCE_DENSITY = 0.5   # uA/um of the reference's PMOS line PG
+REFERENCE_DENSITY = 1.0   # uA/um of the reference's PMOS line PG, at REFERENCE_LENGTH
+REFERENCE_LENGTH = 0.5    # short, to keep the PG pole well above the loop's crossover
 LOAD_DENSITY = 0.25       # uA/um of the PMOS line PB that feeds the levels and buffers
 NMOS_DENSITY = 1.25       # uA/um of the NMOS line D1, which also sinks IBIAS of each amplifier
-SENSE_WIDTH = 10.0        # the device whose VGS sits across the resistor
+SENSE_WIDTH = 2.5         # the device whose VGS sits across the resistor; narrow for a fast S node
 REFERENCE_W = 0.69
 LENGTH_STEP = 0.01
 
@@ -32,10 +33,11 @@ SWITCH_L = 0.15
 ROOM_DIODE_W = 2.5
 ROOM_FOLLOWER_W = 20.0
 
-# the reference loop's dominant pole; below about 3 pF it rings at ss_hot and sf_hot
-COMPENSATION_SIDE = 30.0
-COMPENSATION_UNITS = 2
-ONE_SHOT_SIDE = 16.0      # boost time: this MiM charged from PB at 2.5 uA
+# The reference loop's dominant pole. One unit of 24 um (1.2 pF) still rang after a kick at tt,
+# fs_hot and ss_cold; 36 um (2.6 pF) leaves about twice that.
+COMPENSATION_SIDE = 36.0
+COMPENSATION_UNITS = 1
+ONE_SHOT_SIDE = 18.0      # boost and precharge time: this MiM charged from PB at 2.5 uA
 
 AMPLIFIER_SINK = 10e-6    # each amplifier's IBIAS
 
@@ -97,9 +99,9 @@ def devices_of(length):
         "ref_resistor": Device(RESISTOR, REFERENCE_W, length, ("s", "VSS", "VSS")),
         "ref_sense": Device(NMOS, SENSE_WIDTH, MIRROR_LENGTH, ("d1", "s", "VSS", "VSS")),
         "ref_invert": Device(NMOS, line, MIRROR_LENGTH, ("pg", "d1", "VSS", "VSS")),
-        "ref_diode": Device(PMOS, ref, MIRROR_LENGTH, ("pg", "pg", "VDD", "VDD")),
-        "ref_load": Device(PMOS, ref, MIRROR_LENGTH, ("d1", "pg", "VDD", "VDD")),
-        "ref_feed": Device(PMOS, ref, MIRROR_LENGTH, ("s", "pg", "VDD", "VDD")),
+        "ref_diode": Device(PMOS, ref, REFERENCE_LENGTH, ("pg", "pg", "VDD", "VDD")),
+        "ref_load": Device(PMOS, ref, REFERENCE_LENGTH, ("d1", "pg", "VDD", "VDD")),
+        "ref_feed": Device(PMOS, ref, REFERENCE_LENGTH, ("s", "pg", "VDD", "VDD")),
         "ref_comp": Device(MIM, COMPENSATION_SIDE, COMPENSATION_SIDE, ("d1", "VSS"),
                            count=COMPENSATION_UNITS),
 
@@ -107,10 +109,12 @@ def devices_of(length):
         "load_sink": Device(NMOS, line, MIRROR_LENGTH, ("pb", "d1", "VSS", "VSS")),
         "load_diode": Device(PMOS, load, MIRROR_LENGTH, ("pb", "pb", "VDD", "VDD")),
 
-        # native start, cut by the one shot once the reference runs
-        "st_native": Device(NATIVE, 4.0, 0.5, ("pg", "VSS", "su", "VSS")),
-        "sw_start_shot": switch(NMOS, ("su", "dlb", "sx", "VSS"), 1.0),
-        "sw_start_en": switch(NMOS, ("sx", "EN", "s", "VSS"), 1.0),
+        # native start into D1 while the one shot runs, which the running reference ends,
+        # and a small native that pulls PG whenever the resistor node sits low with EN high
+        "st_native": Device(NATIVE, 1.0, 0.5, ("VDD", "PRE", "sx", "VSS")),
+        "sw_start_en": Device(NMOS, 1.0, 0.5, ("sx", "EN", "d1", "VSS")),
+        "st_keeper": Device(NATIVE, 4.0, 0.5, ("pg", "VSS", "kx", "VSS")),
+        "sw_keeper_en": Device(NMOS, 1.0, 0.5, ("kx", "EN", "s", "VSS")),
 
         # clamps to the off rails
         "sw_clamp_pg": switch(PMOS, ("pg", "EN", "VDD", "VDD")),
@@ -167,12 +171,28 @@ def devices_of(length):
                             ("dl", "pb", "VDD", "VDD")),
         "sw_shot_reset": switch(NMOS, ("dl", "enb", "VSS", "VSS")),
         "shot_cap": Device(MIM, ONE_SHOT_SIDE, ONE_SHOT_SIDE, ("dl", "VSS")),
-        "sw_shot_p": switch(PMOS, ("dlb", "dl", "VDD", "VDD"), 0.5),
-        "sw_shot_n": switch(NMOS, ("dlb", "dl", "VSS", "VSS"), 0.5),
-        "sw_boost_vg": Device(NMOS, 1.0, 0.5, ("vft", "dlb", "bg", "VSS")),
-        "sw_boost_vg_en": Device(NMOS, 1.0, 0.5, ("bg", "EN", "VSS", "VSS")),
-        "sw_boost_vcm": switch(PMOS, ("vt", "dl", "bc", "VDD")),
-        "sw_boost_vcm_en": switch(PMOS, ("bc", "enb", "VDD", "VDD")),
+        "sw_shot_p": switch(PMOS, ("PRE", "dl", "EN", "VDD"), 0.5),
+        "sw_shot_n": switch(NMOS, ("PRE", "dl", "VSS", "VSS"), 0.5),
+        "sw_shot_off": switch(NMOS, ("PRE", "enb", "VSS", "VSS")),
+        "sw_shot_bar_p": switch(PMOS, ("preb", "PRE", "VDD", "VDD"), 0.5),
+        "sw_shot_bar_n": switch(NMOS, ("preb", "PRE", "VSS", "VSS"), 0.5),
+        "sw_boost_vg": Device(NMOS, 1.0, 0.5, ("vft", "PRE", "VSS", "VSS")),
+        "sw_boost_vcm": switch(PMOS, ("vt", "preb", "bc", "VDD"), 8.0),
+        "sw_boost_vcm_en": switch(PMOS, ("bc", "enb", "VDD", "VDD"), 8.0),
+        "bo_vg_out": Device(PMOS, 20.0, MIRROR_LENGTH, ("bv", "ny", "VDD", "VDD"), count=2),
+        "sw_boost_vg_out": switch(PMOS, ("VG", "preb", "bv", "VDD"), 8.0),
+
+        # amplifier inputs held at VCM while the one shot runs
+        "sw_pre_ip": switch(NMOS, ("PIP", "PRE", "VCM", "VSS"), 1.0),
+        "sw_pre_in": switch(NMOS, ("PIN", "PRE", "VCM", "VSS"), 1.0),
+        "sw_pre_qp": switch(NMOS, ("PQP", "PRE", "VCM", "VSS"), 1.0),
+        "sw_pre_qn": switch(NMOS, ("PQN", "PRE", "VCM", "VSS"), 1.0),
+
+        # the same inputs at VSS while EN is low, so that the precharge only ever sources
+        "sw_off_ip": switch(NMOS, ("PIP", "enb", "VSS", "VSS")),
+        "sw_off_in": switch(NMOS, ("PIN", "enb", "VSS", "VSS")),
+        "sw_off_qp": switch(NMOS, ("PQP", "enb", "VSS", "VSS")),
+        "sw_off_qn": switch(NMOS, ("PQN", "enb", "VSS", "VSS")),
     }
     return roles
 

@@ -14,25 +14,26 @@ networks at the held trim code, so that the benches see the bias with its real l
 | VCM | common-mode level, the lower of the two replica levels |
 | VG | switch gate level, VCM plus the VGS of a switch replica |
 | IBI, IBQ | bias of the I and Q amplifiers, 10 uA sunk from each amplifier's IBIAS diode at tt |
+| PIP, PIN, PQP, PQN | the amplifiers' inputs, held at VCM during the start-up one shot and at VSS while EN is low |
+| PRE | the start-up one shot, high for 0.16 to 0.82 us after EN rises |
 
 ## Reference
 
-The reference holds the VGS of a sense device (nfet_01v8_lvt, 10/1 um) across one
-res_xhigh_po unit of 0.69 um width, which sets about 5 uA at tt. The sense device's drain drives
-an inverting device whose drain is the diode of the PMOS line PG, and PG feeds the resistor, so
-the loop closes with one PMOS diode and one VGS in each branch. A follower in place of the
-inverting device would stack the PMOS diode, the follower and the sense VGS, which needs about
-1.4 V at ss and -40 C. The loop's high-impedance node D1 carries 3.6 pF of MiM, because with
-less than about 3 pF the reference rang at ss_hot and sf_hot in transient runs. D1 is also the
-NMOS line that sinks each amplifier's IBIAS and every branch of the levels and buffers. A second
-PMOS line PB at 0.25 uA/um feeds the levels and buffers, which keeps their gate load off the
-reference's loop.
+The reference holds the VGS of a sense device (nfet_01v8_lvt, 2.5/1 um) across one res_xhigh_po
+unit of 0.69 um width, which sets about 5 uA at tt. The sense device's drain D1 drives an
+inverting device whose drain is the diode of the PMOS line PG, and PG feeds the resistor, so the
+loop closes with one PMOS diode and one VGS in each branch. A follower in place of the inverting
+device would stack the PMOS diode, the follower and the sense VGS, which needs about 1.4 V at ss
+and -40 C.
 
-The native nfet_03v3_nvt (4/0.5 um) pulls PG towards VSS while the resistor node is low, so
-every PMOS of the reference conducts the instant EN rises. Two LVT switches sit in series with
-it, one on EN and one on the boost one-shot, so that no path through it is left when EN is low
-and none after the start, where its leakage at ff_hot would otherwise steal a quarter of the
-reference current.
+D1 is the loop's dominant pole, with one 36 um MiM unit (2.6 pF). The node S at the resistor and
+the line PG give the next poles, so the sense device is narrow and the PG devices are short
+(5/0.5 um). With the loop broken at the inverting device's gate, the phase margin is 64 to 73
+degrees at the five corners and the four skewed crossings, crossing over near 20 MHz. With a
+10/1 um sense device and 10/1 um PG devices the same break gave 19 to 30 degrees, and the
+reference rang after a small kick. D1 is also the NMOS line that sinks each amplifier's IBIAS and
+every branch of the levels and buffers. A second PMOS line PB at 0.25 uA/um feeds the levels and
+buffers, which keeps their gate load off the reference's loop.
 
 ## VCM and VG
 
@@ -45,62 +46,91 @@ VG line by an NMOS-input follower whose PMOS output device keeps VDD - VG at the
 
 Where the pair's level is the lower one (ss_cold, sf_cold), the tail keeps the room of T. Where
 the switch's level is lower, VG ends about 0.2 V below VDD whatever the pair needs, which is the
-conflict of the fs crossings: there the pair's drain cannot be held in saturation.
+conflict of the fs crossings: there the pair's drain cannot be held in saturation. Near the
+point where the two levels meet, the buffer sits up to about 25 mV below both, because each of
+its two positive inputs then carries half the current.
 
 ## Enable and start-up
 
-EN low turns the PG and PB lines, both amplifiers' IBIAS and the follower's mirror to VDD, and D1,
-VG and VCM to VSS. A one-shot, a 0.52 pF MiM charged from PB, opens the tails of both buffers
-(at least 50 uA) once the reference runs and closes them when it reaches the threshold of its
-inverter. The bench bias_start starts the baseband cell from EN, and from VCM or VG held at VDD
-or VSS until just before EN rises. Every start reaches the same operating point, but the
-amplifiers' output common mode takes 2.5 to 11.3 us, because the network's C_in charges through
-Rf.
+EN low turns the PG and PB lines, both amplifiers' IBIAS and the follower's mirror to VDD, D1, VG
+and VCM to VSS, and the amplifiers' inputs to VSS. When EN rises, a one shot (PRE) starts: a
+MiM of 18 um is charged from PB and an inverter supplied from EN reads it. While PRE is high:
+
+- a native nfet_03v3_nvt (1/0.5 um), gated by PRE, drives D1 from VDD through an LVT switch on
+  EN, so the reference starts within about 50 ns;
+- the tails of the VCM buffer and the VG follower are opened wide (at least 70 uA at the five
+  corners);
+- the amplifiers' inputs are held at VCM, because their C_in otherwise charges through Rf for
+  microseconds.
+
+The one shot ends once PB has charged its capacitor, which needs a running reference, so the
+native is switched off by the running reference as the plan requires. A second, small native
+from PG to the resistor node, gated by VSS and in series with an LVT switch on EN, stays armed
+while EN is high. It conducts only while the resistor node sits near VSS, and it restarts the
+reference if D1 is pulled to a rail after the one shot has ended (bench bias_restart).
 
 ## Benches
 
 | bench | figures |
 |---|---|
 | bias_op | vcm_v, vg_v, vg_room_v, tail_i_ua, out_cm_error_mv (I and Q), vds_margin_mv with the device's name |
+| bias_op_tempco | bias_op on the netlist filtered for the card's res_xhigh_po coefficient, at the four extreme corners |
 | idd | on_ua, off_ua |
-| idd_tempco | on_ua on the netlist filtered for the card's res_xhigh_po coefficient, at ss_hot and ff_hot |
-| bias_start | settle_us and settle_CASE_us for the five starting states |
+| idd_tempco | on_ua on the filtered netlist, at ss_hot and ff_hot |
+| bias_boost | boost_vg_ua into 100 pF on VG, boost_vcm_ua of the VCM buffer's tail, shot_us |
+| bias_start | settle_us, the slowest of five starts: plain, and VCM or VG held at VDD or VSS until 0.19 us |
+| bias_restart | restart_error_pct after D1 is held at VSS, 0.3 V or VDD for 200 ns with EN high |
 
-The operating-point margin leaves out the switches, the native start device and the boost's
-devices, whose instance names begin with sw, st or bo. The hand figures below come from the gm/ID
-tables (surfbaseband.sizing.biasnet.hand). They leave out the buffers' offsets and the mirrors'
-VDS errors.
+In bias_start, VG carries the block's load (R_b of 33 kohm to each of four gates, whose LO pin the
+driver couples through 2 pF). The operating-point margin leaves out the switches, the native start
+devices and the boost devices, whose instance names begin with sw, st or bo. The hand figures
+below come from the gm/ID tables (surfbaseband.sizing.biasnet.hand). They leave out the buffers'
+offsets and the mirrors' VDS errors.
 
 ## Figures at every corner and crossing
 
-Written by `make crossings` (commit e5fb2af, 2026-12-23) from `signoff sim` of each bench on the schematic, beside the sizing's hand figures. The five locked corners come first and the crossings follow. A miss is marked in bold. Do not edit these tables by hand.
+Written by `make crossings` (commit 371d99a, 2026-12-23) from `signoff sim` of each bench on the schematic, beside the sizing's hand figures. The five locked corners come first and the crossings follow. A miss is marked in bold. Do not edit these tables by hand.
 
 ### bias_op
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| vcm_v | 0.3784 | 0.2864 | 0.2176 | 0.5228 | 0.464 | 0.1969 | 0.3362 | 0.2671 | 0.3146 | 0.1918 | 0.4136 | 0.5519 |
-| vg_v | 0.9936 | 0.9181 | 0.9145 | 1.044 | 1.068 | 0.7845 | 0.8558 | 0.9783 | 0.9456 | 0.8984 | 0.9274 | 1.057 |
-| vg_room_v | 0.2064 | 0.2219 | 0.2255 | 0.2164 | 0.1918 | 0.3555 | 0.2842 | 0.1617 | 0.1944 | 0.2416 | 0.2125 | 0.2032 |
-| tail_i_ua | 55.4 | 66.83 | 52.55 | 60.15 | 47.55 | 45.84 | 56.46 | 56.9 | 71.68 | 73.59 | 60.96 | 42.45 |
-| out_cm_error_mv | -7.55 | -11.53 | -12.74 | -4.339 | -4.766 | -16.04 | -18.45 | 1.148 | 3.963 | -14.33 | -4.538 | -4.269 |
-| vds_margin_mv | 81.98 | 59.9 | 52.71 | 79.74 | 79.39 | **41.72 miss** | **46.68 miss** | **1.305 miss** | **-141.3 miss** | **39.61 miss** | 74.64 | 81.82 |
+| vcm_v | 0.3798 | 0.2815 | 0.2126 | 0.5303 | 0.4692 | 0.192 | 0.3309 | 0.2687 | 0.319 | 0.1845 | 0.4178 | 0.5625 |
+| vg_v | 0.9945 | 0.9154 | 0.9114 | 1.057 | 1.071 | 0.7816 | 0.8527 | 0.9792 | 0.9653 | 0.8936 | 0.9385 | 1.073 |
+| vg_room_v | 0.2055 | 0.2245 | 0.2286 | 0.2034 | 0.189 | 0.3584 | 0.2873 | 0.1608 | 0.1747 | 0.2464 | 0.2015 | 0.1872 |
+| tail_i_ua | 54.46 | 70.28 | 56.27 | 55.33 | 43.91 | 49.09 | 59.38 | 55.52 | 68.21 | 80.34 | 58.26 | 36.95 |
+| out_cm_worst_mv | -7.519 | -11.79 | -13 | -4.3 | -4.643 | -16.28 | -18.71 | 1.105 | 3.582 | -14.86 | -4.472 | -4.309 |
+| vds_margin_mv | 81.96 | 52.27 | 50.2 | 79.94 | 79.55 | **39.6 miss** | **44.69 miss** | **3.713 miss** | **-134.8 miss** | **35.99 miss** | 74.69 | 82.82 |
 
 ### idd
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| on_ua | 474.7 | 567.2 | 474.1 | 501.8 | 415.5 | 422.8 | 489.1 | 484.6 | 594.7 | 659.5 | 509 | 354.4 |
-| off_ua | 0.005304 | 0.02078 | 0.0003227 | **1.108 miss** | 0.0006838 | 0.0003243 | 0.006891 | 0.004414 | **3.221 miss** | 5.514e-05 | **1.056 miss** | **1.108 miss** |
+| on_ua | 467.3 | 596.6 | 506.3 | 463.4 | 384.8 | 451.5 | 514.5 | 473.2 | 567.5 | 717.8 | 487.8 | 310.1 |
+| off_ua | 0.004571 | 0.02232 | 0.0003469 | **1.204 miss** | 0.0002559 | 0.0003481 | 0.007356 | 0.001556 | **3.691 miss** | 0.0003469 | **1.157 miss** | **1.204 miss** |
+
+### bias_boost
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| boost_vg_ua | 103.5 | 71.95 | 73.66 | 112.5 | 170.6 | **47.8 miss** | 52.05 | 143.3 | 101.2 | 72.81 | 81.26 | 123.1 |
+| boost_vcm_ua | 115.4 | 82.97 | 70.19 | 132.5 | 154.4 | 61.8 | 81.94 | 94.03 | 110.5 | 70.06 | 98.55 | 133.1 |
+| shot_us | 0.2596 | 0.2492 | 0.7766 | 0.1551 | 0.2825 | 0.3392 | 0.1663 | 0.8187 | 0.2714 | 0.5652 | 0.1843 | 0.2457 |
+
+### bias_start
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| settle_us | 1.061 | 1.168 | 1.42 | 1.359 | 0.8555 | **2.119 miss** | 1.815 | 1.408 | 0.8017 | 1.169 | 1.264 | 1.269 |
 
 ### Hand figures of the sizing
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| i_ref_ua | 5 | 5.853 | 4.918 | 5.252 | 4.498 | 4.417 | 5.139 | 4.998 | 5.965 | 6.825 | 5.252 | 3.717 |
-| room_v | 0.2163 | 0.2416 | 0.1779 | 0.2469 | 0.1846 | 0.1703 | 0.2289 | 0.1963 | 0.2641 | 0.192 | 0.2469 | 0.2272 |
-| level_pair_v | 0.4685 | 0.3876 | 0.2407 | 0.6802 | 0.53 | 0.2002 | 0.3573 | 0.4495 | 0.5896 | 0.2059 | 0.5602 | 0.7282 |
-| level_switch_v | 0.3549 | 0.2616 | 0.2555 | 0.4534 | 0.4465 | 0.3584 | 0.3699 | 0.2283 | 0.2299 | 0.2307 | 0.3452 | 0.4885 |
-| vcm_v | 0.3549 | 0.2616 | 0.2407 | 0.4534 | 0.4465 | 0.2002 | 0.3573 | 0.2283 | 0.2299 | 0.2059 | 0.3452 | 0.4885 |
-| vg_v | 0.9837 | 0.8984 | 0.9456 | 1.013 | 1.075 | 0.7934 | 0.8972 | 0.9436 | 0.8759 | 0.9202 | 0.8931 | 1.033 |
-| on_ua | 485.2 | 568 | 477.3 | 509.7 | 436.6 | 428.7 | 498.7 | 485.1 | 578.9 | 662.4 | 509.7 | 360.8 |
+| i_ref_ua | 5 | 6.018 | 4.738 | 5.471 | 4.366 | 4.298 | 5.376 | 4.806 | 6.111 | 6.627 | 5.471 | 3.843 |
+| room_v | 0.2163 | 0.2434 | 0.1766 | 0.2497 | 0.1834 | 0.1695 | 0.2312 | 0.1942 | 0.2658 | 0.1904 | 0.2497 | 0.2289 |
+| level_pair_v | 0.4685 | 0.3835 | 0.2442 | 0.674 | 0.533 | 0.2027 | 0.3513 | 0.4542 | 0.5856 | 0.2093 | 0.554 | 0.7239 |
+| level_switch_v | 0.3549 | 0.2585 | 0.258 | 0.4488 | 0.4487 | 0.3602 | 0.3653 | 0.2316 | 0.2271 | 0.2333 | 0.3406 | 0.4853 |
+| vcm_v | 0.3549 | 0.2585 | 0.2442 | 0.4488 | 0.4487 | 0.2027 | 0.3513 | 0.2316 | 0.2271 | 0.2093 | 0.3406 | 0.4853 |
+| vg_v | 0.9837 | 0.8966 | 0.9481 | 1.01 | 1.077 | 0.795 | 0.8932 | 0.9458 | 0.8742 | 0.9227 | 0.8903 | 1.031 |
+| on_ua | 485.3 | 584.1 | 459.8 | 530.9 | 423.7 | 417.1 | 521.8 | 466.4 | 593.1 | 643.2 | 530.9 | 372.9 |

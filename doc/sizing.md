@@ -86,18 +86,19 @@ Each amplifier holds these devices. w is the width of one instance of nf fingers
 |---|---|---|---|---|---|
 | sw_en_p | pfet_01v8_lvt | 1.00 | 0.35 | 1 | 1 |
 | sw_en_n | nfet_01v8_lvt | 0.50 | 0.15 | 1 | 1 |
-| ref_resistor | res_xhigh_po | 0.69 | 31.93 | 1 | 1 |
-| ref_sense | nfet_01v8_lvt | 10.00 | 1.00 | 1 | 1 |
+| ref_resistor | res_xhigh_po | 0.69 | 37.15 | 1 | 1 |
+| ref_sense | nfet_01v8_lvt | 2.50 | 1.00 | 1 | 1 |
 | ref_invert | nfet_01v8_lvt | 4.00 | 1.00 | 1 | 1 |
-| ref_diode | pfet_01v8_lvt | 10.00 | 1.00 | 1 | 1 |
-| ref_load | pfet_01v8_lvt | 10.00 | 1.00 | 1 | 1 |
-| ref_feed | pfet_01v8_lvt | 10.00 | 1.00 | 1 | 1 |
-| ref_comp | cap_mim_m3_1 | 30.00 | 30.00 | 1 | 2 |
+| ref_diode | pfet_01v8_lvt | 5.00 | 0.50 | 1 | 1 |
+| ref_load | pfet_01v8_lvt | 5.00 | 0.50 | 1 | 1 |
+| ref_feed | pfet_01v8_lvt | 5.00 | 0.50 | 1 | 1 |
+| ref_comp | cap_mim_m3_1 | 36.00 | 36.00 | 1 | 1 |
 | load_sink | nfet_01v8_lvt | 4.00 | 1.00 | 1 | 1 |
 | load_diode | pfet_01v8_lvt | 20.00 | 1.00 | 1 | 1 |
-| st_native | nfet_03v3_nvt | 4.00 | 0.50 | 1 | 1 |
-| sw_start_shot | nfet_01v8_lvt | 1.00 | 0.15 | 1 | 1 |
-| sw_start_en | nfet_01v8_lvt | 1.00 | 0.15 | 1 | 1 |
+| st_native | nfet_03v3_nvt | 1.00 | 0.50 | 1 | 1 |
+| sw_start_en | nfet_01v8_lvt | 1.00 | 0.50 | 1 | 1 |
+| st_keeper | nfet_03v3_nvt | 4.00 | 0.50 | 1 | 1 |
+| sw_keeper_en | nfet_01v8_lvt | 1.00 | 0.50 | 1 | 1 |
 | sw_clamp_pg | pfet_01v8_lvt | 1.00 | 0.35 | 1 | 1 |
 | sw_clamp_pb | pfet_01v8_lvt | 1.00 | 0.35 | 1 | 1 |
 | sw_clamp_d1 | nfet_01v8_lvt | 0.50 | 0.15 | 1 | 1 |
@@ -132,13 +133,25 @@ Each amplifier holds these devices. w is the width of one instance of nf fingers
 | vg_load_out | pfet_01v8_lvt | 10.00 | 1.00 | 1 | 1 |
 | bo_charge | pfet_01v8_lvt | 10.00 | 1.00 | 1 | 1 |
 | sw_shot_reset | nfet_01v8_lvt | 0.50 | 0.15 | 1 | 1 |
-| shot_cap | cap_mim_m3_1 | 16.00 | 16.00 | 1 | 1 |
+| shot_cap | cap_mim_m3_1 | 18.00 | 18.00 | 1 | 1 |
 | sw_shot_p | pfet_01v8_lvt | 0.50 | 0.35 | 1 | 1 |
 | sw_shot_n | nfet_01v8_lvt | 0.50 | 0.15 | 1 | 1 |
+| sw_shot_off | nfet_01v8_lvt | 0.50 | 0.15 | 1 | 1 |
+| sw_shot_bar_p | pfet_01v8_lvt | 0.50 | 0.35 | 1 | 1 |
+| sw_shot_bar_n | nfet_01v8_lvt | 0.50 | 0.15 | 1 | 1 |
 | sw_boost_vg | nfet_01v8_lvt | 1.00 | 0.50 | 1 | 1 |
-| sw_boost_vg_en | nfet_01v8_lvt | 1.00 | 0.50 | 1 | 1 |
-| sw_boost_vcm | pfet_01v8_lvt | 1.00 | 0.35 | 1 | 1 |
-| sw_boost_vcm_en | pfet_01v8_lvt | 1.00 | 0.35 | 1 | 1 |
+| sw_boost_vcm | pfet_01v8_lvt | 8.00 | 0.35 | 1 | 1 |
+| sw_boost_vcm_en | pfet_01v8_lvt | 8.00 | 0.35 | 1 | 1 |
+| bo_vg_out | pfet_01v8_lvt | 20.00 | 1.00 | 1 | 2 |
+| sw_boost_vg_out | pfet_01v8_lvt | 8.00 | 0.35 | 1 | 1 |
+| sw_pre_ip | nfet_01v8_lvt | 1.00 | 0.15 | 1 | 1 |
+| sw_pre_in | nfet_01v8_lvt | 1.00 | 0.15 | 1 | 1 |
+| sw_pre_qp | nfet_01v8_lvt | 1.00 | 0.15 | 1 | 1 |
+| sw_pre_qn | nfet_01v8_lvt | 1.00 | 0.15 | 1 | 1 |
+| sw_off_ip | nfet_01v8_lvt | 0.50 | 0.15 | 1 | 1 |
+| sw_off_in | nfet_01v8_lvt | 0.50 | 0.15 | 1 | 1 |
+| sw_off_qp | nfet_01v8_lvt | 0.50 | 0.15 | 1 | 1 |
+| sw_off_qn | nfet_01v8_lvt | 0.50 | 0.15 | 1 | 1 |
 
 ### Bias reference
 
@@ -164,12 +177,12 @@ Magic extracts every MOSFET finger as a device of its own, dummies included, and
 | switch quads | 48 | 4 |
 | amplifier I | 50 | 20 |
 | amplifier Q | 50 | 20 |
-| bias | 54 | 1 |
+| bias | 68 | 1 |
 | trim switches | 42 | 0 |
-| total | **244 miss** | 45 |
+| total | **258 miss** | 45 |
 | limit | 240 | 45 |
 
-The block misses the budget with 244 MOSFET fingers against at most 240.
+The block misses the budget with 258 MOSFET fingers against at most 240.
 
 ## Corners
 
@@ -320,27 +333,27 @@ Each node that must move at EN rising, with its capacitance, voltage step, curre
 
 | node | C (pF) | step (V) | current (uA) | R (kohm) | time (ns) |
 |---|---|---|---|---|---|
-| bias line (PMOS mirror gates) | 2.962 | 0.586 | 51.3 |  | 34 |
+| bias line (PMOS mirror gates) | 2.962 | 0.586 | 12.8 |  | 135 |
 | VG line through R_b | 8.183 | 1.071 | 50.0 | 9.0 | 513 |
 | VCM line and RF inputs | 54.821 | 0.431 | 50.0 |  | 473 |
 | amplifier outputs | 2.569 | 0.431 | 120.0 |  | 9 |
 | Miller nodes | 1.115 | 0.592 | 120.0 |  | 6 |
 | baseband pole | 0.473 | 0.000 |  | 320.2 | 698 |
 
-The path sums to 1.24 us against 4.76 us for the short form and 5 us for the row.
+The path sums to 1.35 us against 4.76 us for the short form and 5 us for the row.
 
 ### ss_cold
 
 | node | C (pF) | step (V) | current (uA) | R (kohm) | time (ns) |
 |---|---|---|---|---|---|
-| bias line (PMOS mirror gates) | 2.508 | 0.767 | 15.3 |  | 126 |
+| bias line (PMOS mirror gates) | 2.508 | 0.767 | 3.8 |  | 502 |
 | VG line through R_b | 8.180 | 0.922 | 50.0 | 12.2 | 611 |
 | VCM line and RF inputs | 58.849 | 0.226 | 50.0 |  | 266 |
 | amplifier outputs | 2.563 | 0.226 | 94.3 |  | 6 |
 | Miller nodes | 1.189 | 0.644 | 94.3 |  | 8 |
 | baseband pole | 0.446 | 0.000 |  | 437.0 | 897 |
 
-The path sums to 1.63 us against 4.76 us for the short form and 5 us for the row.
+The path sums to 2.01 us against 4.76 us for the short form and 5 us for the row.
 
 ## Noise
 
