@@ -1,7 +1,10 @@
 bias start-up
-* EN rises at 0.2 us with no LO and no RF, and VG carries the block's R_b and LO coupling. The reference values come from an operating point with
-* EN high. Besides the plain start, VCM or VG is held at VDD or at VSS through a switch until
-* 0.19 us, so that every start must reach the same operating point.
+* EN rises at 0.2 us with no LO and no RF, and VG carries the block's R_b and LO coupling.
+* Besides the plain start, VCM or VG is held at VDD or at VSS through a switch until 0.19 us, so
+* that every start must reach the same operating point. The reference values come from a separate
+* run of 40 us, read at its end, which is 16 time constants of the slowest node (C_in through Rf)
+* past the start. A plain .op with EN high is not used, because it can land on the zero-current
+* state or on a spurious point of the res_xhigh_po bodies (at sf_cold it gave VCM = 0).
 
 .param force_vcm=0 vcm_high=0 force_vg=0 vg_high=0
 .param en_at=0.2u en_edge=10n
@@ -37,12 +40,6 @@ vlvg lvg 0 {vg_high * vdd}
 vcvg cvg 0 pwl(0 {force_vg} 0.19u {force_vg} 0.191u 0)
 svg vg lvg cvg 0 hold
 
-* Skip the plain Newton start of the operating point and start the amplifiers' inputs and
-* outputs near VCM: from a cold guess the res_xhigh_po bodies can reach voltages where the kit's
-* body expression overflows, or an input can settle near 20 V on the bodies' spurious point.
-.option noopiter
-.nodeset v(xdut.inip)=0.35 v(xdut.inin)=0.35 v(xdut.inqp)=0.35 v(xdut.inqn)=0.35
-.nodeset v(bbip)=0.35 v(bbin)=0.35 v(bbqp)=0.35 v(bbqn)=0.35
 
 .control
 set num_threads=1
@@ -50,10 +47,23 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=7
 
-* reference, EN high from the start
-op
-let cmi = (v(bbip) + v(bbin)) / 2
-let cmq = (v(bbqp) + v(bbqn)) / 2
+* reference, the settled end of a long plain start
+tran 5n 40u 0 50n
+let cm_i = (v(bbip) + v(bbin)) / 2
+let cm_q = (v(bbqp) + v(bbqn)) / 2
+meas tran vcm_end find v(vcm) at=40u
+meas tran vg_end find v(vg) at=40u
+meas tran cmi_end find cm_i at=40u
+meas tran cmq_end find cm_q at=40u
+set reference_vcm = $&vcm_end
+set reference_vg = $&vg_end
+set reference_cmi = $&cmi_end
+set reference_cmq = $&cmq_end
+setplot new
+let vcm = $reference_vcm
+let vg = $reference_vg
+let cmi = $reference_cmi
+let cmq = $reference_cmq
 let en_s = 0.2e-6 + 0.5 * 10e-9
 print vcm vg cmi cmq en_s > reference.txt
 

@@ -3,7 +3,7 @@ supply current, enable high and low
 * the leakage of every device with each bias line at its off rail.
 
 vsup vdd 0 {vdd}
-ven en 0 {vdd}
+ven en 0 pwl(0 0 0.2u 0 0.21u {vdd})
 xdut vdd 0 en vcm vg mip min mqp mqn bbip bbin bbqp bbqn pre baseband
 cmip mip 0 1f
 cmin min 0 1f
@@ -14,21 +14,16 @@ cbin bbin 0 0.5p
 cbqp bbqp 0 0.5p
 cbqn bbqn 0 0.5p
 
-* Skip the plain Newton start of the operating point and start the amplifiers' inputs and
-* outputs near VCM: from a cold guess the res_xhigh_po bodies can reach voltages where the kit's
-* body expression overflows, or an input can settle near 20 V on the bodies' spurious point.
-.option noopiter
-.nodeset v(xdut.inip)=0.35 v(xdut.inin)=0.35 v(xdut.inqp)=0.35 v(xdut.inqn)=0.35
-.nodeset v(bbip)=0.35 v(bbin)=0.35 v(bbqp)=0.35 v(bbqn)=0.35
+* on_ua is read at the end of a power-up from EN low, as in bias_op, because a plain .op with EN
+* high can land on a spurious point of the res_xhigh_po bodies. With EN low every line is clamped,
+* and the plain .op is unique; it takes EN at its value at time 0.
 
 .control
 set num_threads=1
-op
-let on_ua = -1e6 * i(vsup)
-let on_vcm = v(vcm)
-echo "on_ua = $&on_ua"
-echo "on_vcm_v = $&on_vcm"
-alter ven dc = 0
+tran 5n 10u 0 20n
+let supply = -1e6 * i(vsup)
+meas tran on_ua find supply at=10u
+meas tran on_vcm_v find v(vcm) at=10u
 op
 let off_ua = -1e6 * i(vsup)
 echo "off_ua = $&off_ua"

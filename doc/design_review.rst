@@ -73,7 +73,7 @@ Findings
        derives VCM from the headroom inequalities at ss_cold and at the skewed crossings.
      - Covered at the five corners. The bias sets VCM from 0.213 V (ss_cold) to 0.530 V
        (ff_hot) and VG from 0.91 to 1.07 V, and every device of the bias and both amplifiers
-       keeps at least 50.2 mV of VDS - VDSAT (bench bias_op, rows bias_saturation and
+       keeps at least 50.3 mV of VDS - VDSAT (bench bias_op, rows bias_saturation and
        bias_vg_room). The crossings sf_cold, sf_hot, fs_cold, fs_hot and ss_cold_low_rc miss
        the margin (``make crossings``, doc/bias.md), listed as
        ``unbuilt:case:headroom_window``.
@@ -90,7 +90,7 @@ Findings
        native device, opens the tails of the VG and VCM buffers (at least 70 uA at the five
        corners, row bias_boost_vg and bias_boost_vcm, for at most 0.78 us, row
        bias_boost_time) and holds the amplifiers' inputs at VCM. With VG loaded by four 33 kohm
-       and 2 pF branches, the slowest of five starts settles in 1.42 us at ss_cold (row
+       and 2 pF branches, the slowest of five starts settles in 1.65 us at ss_cold (row
        bias_start). The block's startup row with the LO running is step 8.
    * - 6
      - The static .ac and .noise testbenches see the source through the 100 pF coupling, a
@@ -267,7 +267,7 @@ The others concern parts of the block that are not built yet.
        saturation (-184 and -67 mV), listed as ``unbuilt:case:crossing_fs_hot`` and
        ``unbuilt:case:crossing_fs_cold``. The bias now takes VCM as the lower of the two
        replica levels through a buffer with two inputs, and bias_op holds every device to
-       50.2 mV or more at the five corners. At fs_hot the bias still leaves -135 mV
+       50.3 mV or more at the five corners. At fs_hot the bias still leaves -100 mV
        (``make crossings``, doc/bias.md).
    * - 23
      - A loop gain of 10 at 1 MHz leaves the bandwidth 0.88 or 1.13 of 1/(2 pi Rf Cf), and about
@@ -350,7 +350,7 @@ signoff/surfbaseband.toml ota_op --schematic --samples 40``.
        positive loop of case 27, which removes the slow drift the reviewer saw; the start-up
        bench belongs to the bias (step 6) and must rerun this case.
      - Covered by bias_start. With the inputs held at VCM during the start-up one shot and at
-       VSS while EN is low, the output common mode of both amplifiers settles within 1.42 us
+       VSS while EN is low, the output common mode of both amplifiers settles within 1.65 us
        of EN at the five corners.
    * - 29
      - The benches hold IBIAS at the tt value, while the bias ratio runs from 0.71 to 1.43. At
@@ -427,7 +427,7 @@ bias was then changed as below, and every bench named in the last column was rer
      - high
      - The native start drives D1 while the one shot runs, and the amplifiers' inputs are held
        at VCM during the one shot and at VSS while EN is low.
-     - Row bias_start, 1.42 us at ss_cold for the slowest of five starts.
+     - Row bias_start, 1.65 us at ss_cold for the slowest of five starts.
    * - 35
      - The reference loop had 29 degrees of phase margin at the cold corners, 19 degrees with
        one 36 um MiM on D1.
@@ -448,9 +448,11 @@ bias was then changed as below, and every bench named in the last column was rer
      - With the card's coefficient applied at ss_hot, the least VDS - VDSAT was 35.2 mV at an
        amplifier's CMFB device, which the unfiltered bias_op hides.
      - medium
-     - Not fixed. bias_op_tempco now runs bias_op on the filtered netlist at the four extreme
-       corners, and gives 24.1 mV at ss_hot with the current bias.
-     - Row bias_saturation_tempco, pending.
+     - bias_op_tempco runs bias_op on the filtered netlist at the four extreme corners. It gave
+       24.1 mV at ss_hot until the amplifier's CMFB diodes and steered loads were widened from
+       2/0.5 um to 4/0.5 um, which lowers the sense pair's drain; it now gives 50.0 mV, with no
+       margin to spare.
+     - Row bias_saturation_tempco (met on the schematic, 50.0 mV at ss_hot).
    * - 38
      - Under mismatch the output common mode spread -75 to +52 mV over 10 samples and the least
        margin fell to 28.5 mV at ss_cold. The VCM buffer sat up to 38 mV below the lower level
@@ -458,8 +460,10 @@ bias was then changed as below, and every bench named in the last column was rer
      - medium
      - The CMFB is the amplifier's, and is not changed here. Rows on 40 samples at tt now
        judge the bias with its load.
-     - Rows bias_output_cm_mismatch (3 sigma -108 to +84 mV, pending),
-       bias_saturation_mismatch and bias_vg_room_mismatch (one sample voided, pending).
+     - Rows bias_output_cm_mismatch (3 sigma -98 to +81 mV, pending), bias_saturation_mismatch
+       (least 61.2 mV) and bias_vg_room_mismatch (least 0.169 V), on 40 samples whose enabled
+       state is read at the end of a power-up, because a plain .op voided one to eleven samples
+       on the resistor bodies' spurious point.
    * - 39
      - The off current was 1.1 uA at ff_hot, partly through the VCM boost switches, one of
        which EN low turned on, and later through the start path.

@@ -48,7 +48,7 @@ FIXED_LOAD_FINGERS = 2
 REPLICA_FINGERS = 1
 REPLICA_FINGER = 20.0  # a side
 CMFB_PAIR = (8.0, 1.0)  # w and l of each CMFB input, for its offset
-CMFB_DIODE = (2.0, 0.5)  # the CMFB's diodes and the steered loads
+CMFB_DIODE = (4.0, 0.5)  # the CMFB's diodes and the steered loads
 
 # A small PMOS source into each first-stage output. With the inputs pulled to VDD the pair, the
 # replica and so the fixed loads are all off, and without it the first-stage outputs float low,

@@ -83,9 +83,10 @@ The amplifier's ports are VDD, VSS, VCM, IBIAS (the unit bias current of 10 uA, 
 its PMOS diode), INP, INN, OUTP, OUTN and SENSEP, SENSEN (the CMFB inputs, joined to the outputs
 in the block). Its benches (ota_op, ota_ac and ota_loop in signoff/surfbaseband.toml) place it in
 tia_network with the source and switch resistance and 0.5 pF on each output. doc/amplifier.md
-describes it. doc/bias.md describes the bias and its benches (bias_op, idd, idd_tempco and
-bias_start), which run on the baseband cell. idd_tempco is a command bench that applies the card's
-res_xhigh_po temperature coefficient with a netlist filter before it runs the idd deck.
+describes it. doc/bias.md describes the bias and its benches (bias_op, bias_op_tempco, idd,
+idd_tempco, bias_boost, bias_start and bias_restart), which run on the baseband cell. The _tempco
+benches are command benches that apply the card's res_xhigh_po temperature coefficient with a
+netlist filter (surfbaseband.measure.tempco_bench) before they run their deck.
 
 The switch quad's ports are RFP, RFN, LOP, LON, BBP, BBN and VSS, labelled on met4 (VSS on the
 met1 ring). Switch A joins RFP to BBP and B joins RFN to BBN while LOP is high, and C joins RFP to

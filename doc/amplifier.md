@@ -47,71 +47,71 @@ stops with an error where an input or output lies more than 1.5 V from VCM.
 
 ## Figures at every corner and crossing
 
-Written by `make crossings` (commit 35f68e9, 2026-12-23) from `signoff sim` of each bench on the schematic. The five locked corners come first and the crossings follow. A miss is marked in bold. Do not edit these tables by hand.
+Written by `make crossings` (commit a16578e with changes, 2026-12-23) from `signoff sim` of each bench on the schematic. The five locked corners come first and the crossings follow. A miss is marked in bold. Do not edit these tables by hand.
 
 ### ota_op
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | vcm_v | printed | 0.422 | 0.3487 | 0.2115 | 0.5837 | 0.4912 | 0.1579 | 0.3722 | 0.2565 | 0.3458 | 0.2115 | 0.4637 | 0.5837 |
-| out_cm_error_mv | -20 to 20 mV | -10.65 | -13.77 | -11.89 | -6.737 | -8.023 | -12.47 | **-23.74 miss** | 1.562 | 1.415 | -11.89 | -6.551 | -6.737 |
-| vds_margin_mv | at least 50 mV | 68.84 | 76.31 | 59.78 | 108.2 | 53.57 | 62.31 | **21.24 miss** | **-9.215 miss** | **-105.8 miss** | 59.78 | 104.9 | 108.2 |
-| supply_ua | printed (stretch) | 217 | 219 | 211.7 | 223.3 | 213.4 | 211 | 213.9 | 222.9 | 230.6 | 211.7 | 223.2 | 223.3 |
+| out_cm_error_mv | -20 to 20 mV | -8.842 | -11.4 | -10.25 | -4.738 | -6.571 | -10.97 | **-21.59 miss** | 3.325 | 5.306 | -10.25 | -4.34 | -4.738 |
+| vds_margin_mv | at least 50 mV | 68.88 | 76.83 | 59.89 | 108.3 | 53.48 | 63.87 | **21.07 miss** | **10.99 miss** | **-74.58 miss** | 59.89 | 105.6 | 108.3 |
+| supply_ua | printed (stretch) | 216.9 | 218.9 | 211.6 | 223.2 | 213.3 | 210.9 | 213.8 | 222.9 | 230.6 | 211.6 | 223.1 | 223.2 |
 
 ### ota_ac
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | trim_code | printed | 2 | 7 | 0 | 7 | 0 | 0 | 7 | 1 | 7 | 7 | 7 | 0 |
-| gain_db | printed | 30.51 | 30.29 | 30.36 | 30.51 | 30.59 | 30.16 | 30.45 | 28.62 | 24.08 | 30.31 | 30.34 | 30.56 |
-| bw_mhz | printed | 1.032 | 0.9669 | 0.9689 | 0.9557 | 0.9609 | 0.975 | 0.9584 | 0.9218 | 1.266 | 0.9752 | 0.9638 | 0.9558 |
-| bw_ratio | 0.92 to 1.08 at tt; 0.9 to 1.1 (stretch) | 0.9761 | 0.9852 | 0.9895 | 0.9736 | 0.9811 | 0.9957 | 0.9765 | 1.061 | **1.29 miss** | 0.9938 | 0.982 | 0.9757 |
+| gain_db | printed | 30.51 | 30.3 | 30.36 | 30.51 | 30.59 | 30.16 | 30.44 | 28.68 | 24.36 | 30.31 | 30.34 | 30.56 |
+| bw_mhz | printed | 1.033 | 0.9672 | 0.9694 | 0.9563 | 0.9614 | 0.9755 | 0.959 | 0.92 | 1.254 | 0.9758 | 0.9642 | 0.9562 |
+| bw_ratio | 0.92 to 1.08 at tt; 0.9 to 1.1 (stretch) | 0.9763 | 0.9851 | 0.9897 | 0.9738 | 0.9813 | 0.9958 | 0.9767 | 1.058 | **1.277 miss** | 0.9941 | 0.982 | 0.9758 |
 
 ### ota_loop
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| dm_gain_dc | printed | 1056 | 655.3 | 650.8 | 1161 | 1297 | 447.8 | 936.5 | 133.4 | run failed | 651.5 | 727.3 | 1159 |
-| dm_gbw_mhz | printed | 451.6 | 460.7 | 439.4 | 476.7 | 460.8 | 400.4 | 460.4 | 329.8 | run failed | 554 | 462.2 | 372.8 |
-| dm_loop_dc | printed | 26.49 | 16.21 | 17.14 | 28.02 | 33.11 | 12.02 | 23.2 | 3.416 | run failed | 16.9 | 17.71 | 28.89 |
-| dm_loop_1mhz | printed | 13.07 | 12.22 | 11.47 | 14.6 | 13.65 | 9.6 | 13.8 | 3.927 | run failed | 14.36 | 12.5 | 11.07 |
-| dm_loop_f3db | at least 16 (stretch) | **12.84 miss** | **12.34 miss** | **11.64 miss** | **14.91 miss** | **14.01 miss** | **9.681 miss** | **14.05 miss** | **3.898 miss** | run failed | **14.44 miss** | **12.66 miss** | **11.41 miss** |
-| dm_ugf_mhz | printed | 20.23 | 25.49 | 17.54 | 26.76 | 18.31 | 16.46 | 26.13 | 12.22 | run failed | 32.26 | 25.46 | 14.65 |
-| dm_pm_deg | at least 60 deg | 71.2 | 63.93 | 77.27 | 61.05 | 74.9 | 80.04 | 61.79 | 93.86 | run failed | 63.5 | 64.24 | 75.13 |
-| cm_loop_dc | printed | 271 | 223.3 | 194.2 | 269.4 | 298.1 | 125 | 234.8 | 142.3 | run failed | 190.7 | 235.3 | 279.1 |
-| cm_ugf_mhz | printed | 24.63 | 24.61 | 24.79 | 25.01 | 25.13 | 24.03 | 26 | 17.84 | run failed | 31.17 | 24.14 | 19.84 |
-| cm_pm_deg | at least 60 deg | 72.53 | 68.94 | 75.11 | 69.11 | 74.73 | 76.13 | 68 | 76.94 | run failed | 69.64 | 69.39 | 74.7 |
+| dm_gain_dc | printed | 1036 | 656.1 | 644.4 | 1140 | 1263 | 446.1 | 921.5 | 137.9 | run failed | 645 | 726.3 | 1138 |
+| dm_gbw_mhz | printed | 451.1 | 460.7 | 439.3 | 476.2 | 460.1 | 401.4 | 459.7 | 333.9 | run failed | 553.9 | 462.1 | 372.4 |
+| dm_loop_dc | printed | 25.97 | 16.21 | 16.95 | 27.49 | 32.23 | 11.96 | 22.8 | 3.531 | run failed | 16.72 | 17.68 | 28.35 |
+| dm_loop_1mhz | printed | 13 | 12.21 | 11.41 | 14.51 | 13.56 | 9.583 | 13.71 | 4.044 | run failed | 14.28 | 12.48 | 11.02 |
+| dm_loop_f3db | at least 16 (stretch) | **12.76 miss** | **12.33 miss** | **11.58 miss** | **14.82 miss** | **13.92 miss** | **9.662 miss** | **13.96 miss** | **4.015 miss** | run failed | **14.35 miss** | **12.64 miss** | **11.36 miss** |
+| dm_ugf_mhz | printed | 20.18 | 25.47 | 17.51 | 26.69 | 18.26 | 16.47 | 26.06 | 12.41 | run failed | 32.21 | 25.44 | 14.61 |
+| dm_pm_deg | at least 60 deg | 71.29 | 63.92 | 77.31 | 61.15 | 75 | 80.01 | 61.89 | 93.28 | run failed | 63.55 | 64.23 | 75.2 |
+| cm_loop_dc | printed | 259.1 | 218.7 | 186.8 | 259.1 | 283.2 | 121 | 226 | 163.1 | run failed | 183.4 | 230.9 | 268.4 |
+| cm_ugf_mhz | printed | 24.88 | 25.27 | 25.12 | 25.27 | 25.29 | 24.29 | 26.22 | 21.23 | run failed | 31.55 | 24.78 | 20.07 |
+| cm_pm_deg | at least 60 deg | 71.48 | 67.55 | 74.12 | 67.93 | 73.8 | 75.18 | 66.77 | 74.64 | run failed | 68.39 | 68.01 | 73.77 |
 
 Runs that gave no figures: fs_hot: the post of bench ota_loop exited with 1: ota loop: build/signoff/surfbaseband.sim.ota_loop/spec/ota_loop/fs_hot/loop_dm_v.txt and loop_dm_i.txt: loop gain is below unity at 1000 Hz; see build/signoff/surfbaseband.sim.ota_loop/spec/ota_loop/fs_hot/post.log
 
 ## Mismatch
 
-ota_op on 40 fixed-seed mismatch samples at tt (`signoff sim ... --samples 40`, commit 35f68e9, 2026-12-23).
+ota_op on 40 fixed-seed mismatch samples at tt (`signoff sim ... --samples 40`, commit a16578e with changes, 2026-12-23).
 
 | figure | least | greatest | sigma |
 |---|---|---|---|
-| out_cm_error_mv | -92.76 | 68.11 | 29.2 |
-| vds_margin_mv | 25.53 | 113 | 19.9 |
-| supply_ua | 205.4 | 227.8 | 5.1 |
+| out_cm_error_mv | -86.23 | 65.2 | 27.4 |
+| vds_margin_mv | 26.38 | 110.1 | 19.2 |
+| supply_ua | 205.5 | 227.5 | 5.04 |
 
 ## Misses
 
-- ota_op.out_cm_error_mv at sf_hot: -23.74
-- ota_op.vds_margin_mv at sf_hot: 21.24
-- ota_op.vds_margin_mv at fs_cold: -9.215
-- ota_op.vds_margin_mv at fs_hot: -105.8
-- ota_ac.bw_ratio at fs_hot: 1.29 (stretch)
-- ota_loop.dm_loop_f3db at tt: 12.84 (stretch)
-- ota_loop.dm_loop_f3db at ss_hot: 12.34 (stretch)
-- ota_loop.dm_loop_f3db at ss_cold: 11.64 (stretch)
-- ota_loop.dm_loop_f3db at ff_hot: 14.91 (stretch)
-- ota_loop.dm_loop_f3db at ff_cold: 14.01 (stretch)
-- ota_loop.dm_loop_f3db at sf_cold: 9.681 (stretch)
-- ota_loop.dm_loop_f3db at sf_hot: 14.05 (stretch)
-- ota_loop.dm_loop_f3db at fs_cold: 3.898 (stretch)
+- ota_op.out_cm_error_mv at sf_hot: -21.59
+- ota_op.vds_margin_mv at sf_hot: 21.07
+- ota_op.vds_margin_mv at fs_cold: 10.99
+- ota_op.vds_margin_mv at fs_hot: -74.58
+- ota_ac.bw_ratio at fs_hot: 1.277 (stretch)
+- ota_loop.dm_loop_f3db at tt: 12.76 (stretch)
+- ota_loop.dm_loop_f3db at ss_hot: 12.33 (stretch)
+- ota_loop.dm_loop_f3db at ss_cold: 11.58 (stretch)
+- ota_loop.dm_loop_f3db at ff_hot: 14.82 (stretch)
+- ota_loop.dm_loop_f3db at ff_cold: 13.92 (stretch)
+- ota_loop.dm_loop_f3db at sf_cold: 9.662 (stretch)
+- ota_loop.dm_loop_f3db at sf_hot: 13.96 (stretch)
+- ota_loop.dm_loop_f3db at fs_cold: 4.015 (stretch)
 - ota_loop.dm_loop_f3db at fs_hot: run failed
-- ota_loop.dm_loop_f3db at ss_cold_low_rc: 14.44 (stretch)
-- ota_loop.dm_loop_f3db at ff_hot_low_vdd: 12.66 (stretch)
-- ota_loop.dm_loop_f3db at ff_hot_high_rc: 11.41 (stretch)
+- ota_loop.dm_loop_f3db at ss_cold_low_rc: 14.35 (stretch)
+- ota_loop.dm_loop_f3db at ff_hot_low_vdd: 12.64 (stretch)
+- ota_loop.dm_loop_f3db at ff_hot_high_rc: 11.36 (stretch)
 - ota_loop.dm_pm_deg at fs_hot: run failed
 - ota_loop.cm_pm_deg at fs_hot: run failed

@@ -81,6 +81,19 @@ reference if D1 is pulled to a rail after the one shot has ended (bench bias_res
 | bias_start | settle_us, the slowest of five starts: plain, and VCM or VG held at VDD or VSS until 0.19 us |
 | bias_restart | restart_error_pct after D1 is held at VSS, 0.3 V or VDD for 200 ns with EN high |
 
+bias_op and idd read the enabled state at the end of a 10 us power-up from EN low, not from a
+plain .op. From a cold guess the .op can land on a spurious point of the res_xhigh_po bodies (an
+amplifier input near 20 V) or overflow the bodies' expression, and which corner or mismatch
+sample does so changed with small edits of the netlist. With EN low every line is clamped and the
+state is unique, so the power-up always starts from the right point. At tt the output common mode
+read this way is -5.9 mV at 10 us and at 40 us, and the .op gave -7.5 mV. bias_start takes its
+reference values from a separate 40 us power-up for the same reason: at sf_cold a .op with EN high
+gave the zero-current state.
+
+The CMFB's diodes and steered loads of the amplifier are 4/0.5 um (2/0.5 um before this step),
+which lowers the sense pair's drain and keeps 50 mV of margin at ss_hot with the card's
+coefficient (row bias_saturation_tempco).
+
 In bias_start, VG carries the block's load (R_b of 33 kohm to each of four gates, whose LO pin the
 driver couples through 2 pF). The operating-point margin leaves out the switches, the native start
 devices and the boost devices, whose instance names begin with sw, st or bo. The hand figures
@@ -89,39 +102,39 @@ offsets and the mirrors' VDS errors.
 
 ## Figures at every corner and crossing
 
-Written by `make crossings` (commit 371d99a, 2026-12-23) from `signoff sim` of each bench on the schematic, beside the sizing's hand figures. The five locked corners come first and the crossings follow. A miss is marked in bold. Do not edit these tables by hand.
+Written by `make crossings` (commit a16578e, 2026-12-23) from `signoff sim` of each bench on the schematic, beside the sizing's hand figures. The five locked corners come first and the crossings follow. A miss is marked in bold. Do not edit these tables by hand.
 
 ### bias_op
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| vcm_v | 0.3798 | 0.2815 | 0.2126 | 0.5303 | 0.4692 | 0.192 | 0.3309 | 0.2687 | 0.319 | 0.1845 | 0.4178 | 0.5625 |
-| vg_v | 0.9945 | 0.9154 | 0.9114 | 1.057 | 1.071 | 0.7816 | 0.8527 | 0.9792 | 0.9653 | 0.8936 | 0.9385 | 1.073 |
-| vg_room_v | 0.2055 | 0.2245 | 0.2286 | 0.2034 | 0.189 | 0.3584 | 0.2873 | 0.1608 | 0.1747 | 0.2464 | 0.2015 | 0.1872 |
-| tail_i_ua | 54.46 | 70.28 | 56.27 | 55.33 | 43.91 | 49.09 | 59.38 | 55.52 | 68.21 | 80.34 | 58.26 | 36.95 |
-| out_cm_worst_mv | -7.519 | -11.79 | -13 | -4.3 | -4.643 | -16.28 | -18.71 | 1.105 | 3.582 | -14.86 | -4.472 | -4.309 |
-| vds_margin_mv | 81.96 | 52.27 | 50.2 | 79.94 | 79.55 | **39.6 miss** | **44.69 miss** | **3.713 miss** | **-134.8 miss** | **35.99 miss** | 74.69 | 82.82 |
+| vcm_v | 0.3798 | 0.2815 | 0.2127 | 0.5303 | 0.4692 | 0.192 | 0.3309 | 0.2687 | 0.319 | 0.1845 | 0.4178 | 0.5625 |
+| vg_v | 0.9945 | 0.9155 | 0.9115 | 1.057 | 1.071 | 0.7816 | 0.8527 | 0.9792 | 0.9653 | 0.8936 | 0.9385 | 1.073 |
+| vg_room_v | 0.2055 | 0.2245 | 0.2285 | 0.2034 | 0.1889 | 0.3584 | 0.2873 | 0.1608 | 0.1747 | 0.2464 | 0.2015 | 0.1872 |
+| tail_i_ua | 54.5 | 70.23 | 56.37 | 55.34 | 44.08 | 49.19 | 59.36 | 55.46 | 68.19 | 80.25 | 58.25 | 37.07 |
+| out_cm_worst_mv | -5.901 | -8.684 | -11.58 | -2.438 | -3.756 | -15.03 | -16.63 | 2.912 | 7.829 | -12.8 | -2.26 | -3.077 |
+| vds_margin_mv | 81.96 | 75.36 | 50.34 | 79.94 | 79.55 | **39.62 miss** | **44.71 miss** | **25.51 miss** | **-100.2 miss** | **36.25 miss** | 74.69 | 82.82 |
 
 ### idd
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| on_ua | 467.3 | 596.6 | 506.3 | 463.4 | 384.8 | 451.5 | 514.5 | 473.2 | 567.5 | 717.8 | 487.8 | 310.1 |
-| off_ua | 0.004571 | 0.02232 | 0.0003469 | **1.204 miss** | 0.0002559 | 0.0003481 | 0.007356 | 0.001556 | **3.691 miss** | 0.0003469 | **1.157 miss** | **1.204 miss** |
+| on_ua | 468 | 595.1 | 506.4 | 462.9 | 385.6 | 452.5 | 513.8 | 472.3 | 568.1 | 717.3 | 487.1 | 310.2 |
+| off_ua | 0.004575 | 0.02234 | 5.933e-05 | **1.205 miss** | 0.000256 | 5.943e-05 | 0.007358 | 0.001557 | **3.692 miss** | 5.933e-05 | **1.158 miss** | **1.205 miss** |
 
 ### bias_boost
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| boost_vg_ua | 103.5 | 71.95 | 73.66 | 112.5 | 170.6 | **47.8 miss** | 52.05 | 143.3 | 101.2 | 72.81 | 81.26 | 123.1 |
-| boost_vcm_ua | 115.4 | 82.97 | 70.19 | 132.5 | 154.4 | 61.8 | 81.94 | 94.03 | 110.5 | 70.06 | 98.55 | 133.1 |
-| shot_us | 0.2596 | 0.2492 | 0.7766 | 0.1551 | 0.2825 | 0.3392 | 0.1663 | 0.8187 | 0.2714 | 0.5652 | 0.1843 | 0.2457 |
+| boost_vg_ua | 103.6 | 72.07 | 73.71 | 113 | 170.6 | **47.84 miss** | 51.87 | 143.3 | 101.4 | 72.86 | 81.44 | 123.2 |
+| boost_vcm_ua | 115.4 | 82.97 | 70.19 | 132.6 | 154.4 | 61.8 | 81.94 | 94.03 | 110.4 | 70.06 | 98.55 | 133.1 |
+| shot_us | 0.2597 | 0.2492 | 0.7766 | 0.155 | 0.2825 | 0.3392 | 0.1663 | 0.8187 | 0.2714 | 0.5652 | 0.1843 | 0.2457 |
 
 ### bias_start
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| settle_us | 1.061 | 1.168 | 1.42 | 1.359 | 0.8555 | **2.119 miss** | 1.815 | 1.408 | 0.8017 | 1.169 | 1.264 | 1.269 |
+| settle_us | 1.06 | 1.155 | 1.65 | 1.375 | 0.881 | **2.195 miss** | 1.83 | 1.408 | 0.8017 | 1.189 | 1.264 | 1.283 |
 
 ### Hand figures of the sizing
 

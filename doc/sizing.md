@@ -13,11 +13,11 @@ The hand budget misses these rows. No limit has been eased.
 | VG buffer output | at least 0 V | tt -0.004 V, ss_hot -0.014 V, ff_hot -0.041 V, fs_hot -0.024 V, ff_hot_low_vdd -0.028 V, ff_hot_high_rc -0.033 V |
 | CMFB tail | at least 0 V | ss_hot -0.021 V, sf_hot -0.066 V |
 | pair tail | at least 0 V | sf_hot -0.031 V |
-| bandwidth over 1/(2 pi Rf Cf) | 0.9 to 1.1  | fs_cold 1.142, fs_hot 1.291, ss_cold_low_rc 1.155 |
-| gain | at least 24 dB | fs_cold 22.621 dB, fs_hot 19.324 dB |
+| bandwidth over 1/(2 pi Rf Cf) | 0.9 to 1.1  | fs_cold 1.142, fs_hot 1.291, ss_cold_low_rc 1.156 |
+| gain | at least 24 dB | fs_cold 22.620 dB, fs_hot 19.323 dB |
 | pair drain | at least 0 V | fs_cold -0.016 V, fs_hot -0.211 V |
-| bandwidth at 27 C | 0.831544 to 1.2244 MHz | fs_hot 1.228 MHz |
-| bandwidth, f(T) applied | 0.7 to 1.4 MHz | fs_hot 1.487 MHz |
+| bandwidth at 27 C | 0.831544 to 1.2244 MHz | fs_hot 1.229 MHz |
+| bandwidth, f(T) applied | 0.7 to 1.4 MHz | fs_hot 1.488 MHz |
 | phase margin | at least 60 deg | fs_hot nan deg |
 
 ### Why the headroom misses
@@ -30,8 +30,8 @@ VCM follows the pair: it is the lower of VDD - VSG(pair) - 0.2 V and the VG foll
 |---|---|---|
 | switch | W = 20 um, L = 0.15 um, 2 fingers per unit, two units | worst Ron 1.2% of R_in (at most 2%) |
 | VG replica | W = 5 um, L = 0.15 um, 10.59 uA | one switch finger where vgs = vth at tt |
-| R_in | 2 units of W = 5.73 um, L = 12.84 um, 9.12 kohm | the load rule |
-| Rf | 8 units of W = 1.41 um, L = 27.2 um, 321.8 kohm | Rf/R_in = 35.29 from the gain row |
+| R_in | 2 units of W = 5.73 um, L = 12.83 um, 9.11 kohm | the load rule |
+| Rf | 8 units of W = 1.41 um, L = 27.19 um, 321.7 kohm | Rf/R_in = 35.31 from the gain row |
 | Cf | 16 units of 3.29 um, 379 fF fixed | RC spread 1.94:1 at 27 C |
 | trim | 2 : 4 : 8 units, least step 47.3 fF | binary, even counts |
 | C_m | one unit of 5.34 um, 60.3 fF | costs 0.5 dB of conversion gain |
@@ -64,10 +64,10 @@ Each amplifier holds these devices. w is the width of one instance of nf fingers
 | cm_sense_n | pfet_01v8_lvt | 8.00 | 1.00 | 1 | 1 |
 | cm_ref_p | pfet_01v8_lvt | 8.00 | 1.00 | 1 | 1 |
 | cm_ref_n | pfet_01v8_lvt | 8.00 | 1.00 | 1 | 1 |
-| load_cm_p | nfet_01v8_lvt | 2.00 | 0.50 | 1 | 1 |
-| load_cm_n | nfet_01v8_lvt | 2.00 | 0.50 | 1 | 1 |
-| cm_diode_sense | nfet_01v8_lvt | 2.00 | 0.50 | 1 | 1 |
-| cm_diode_ref | nfet_01v8_lvt | 2.00 | 0.50 | 1 | 1 |
+| load_cm_p | nfet_01v8_lvt | 4.00 | 0.50 | 1 | 1 |
+| load_cm_n | nfet_01v8_lvt | 4.00 | 0.50 | 1 | 1 |
+| cm_diode_sense | nfet_01v8_lvt | 4.00 | 0.50 | 1 | 1 |
+| cm_diode_ref | nfet_01v8_lvt | 4.00 | 0.50 | 1 | 1 |
 | load_fixed_p | nfet_01v8_lvt | 10.00 | 1.00 | 1 | 2 |
 | load_fixed_n | nfet_01v8_lvt | 10.00 | 1.00 | 1 | 2 |
 | fixed_diode | nfet_01v8_lvt | 10.00 | 1.00 | 1 | 1 |
@@ -194,19 +194,19 @@ Each cell is the hand figure at that corner, marked where it misses its limit. T
 |---|---|---|---|---|---|---|---|
 | VG | V | printed | 1.071 | 1.001 | 0.922 | 1.145 | 1.139 |
 | trim code |  | printed | 2 | 7 | 0 | 7 | 0 |
-| bandwidth at 27 C | MHz | 0.831544 to 1.2244 MHz | 1.033 | 0.977 | 0.954 | 0.967 | 0.947 |
-| bandwidth, f(T) applied | MHz | 0.7 to 1.4 MHz | 1.033 | 1.181 | 0.824 | 1.103 | 0.804 |
-| bandwidth, no f(T) | MHz | 0.7 to 1.4 MHz | 1.028 | 1.012 | 0.988 | 0.960 | 0.948 |
+| bandwidth at 27 C | MHz | 0.831544 to 1.2244 MHz | 1.033 | 0.978 | 0.955 | 0.967 | 0.948 |
+| bandwidth, f(T) applied | MHz | 0.7 to 1.4 MHz | 1.033 | 1.182 | 0.825 | 1.104 | 0.804 |
+| bandwidth, no f(T) | MHz | 0.7 to 1.4 MHz | 1.028 | 1.012 | 0.989 | 0.960 | 0.949 |
 | bandwidth over 1/(2 pi Rf Cf) |  | 0.9 to 1.1  | 0.984 | 1.039 | 1.024 | 0.986 | 0.983 |
 | GBW | MHz | printed | 558 | 728 | 498 | 670 | 441 |
 | phase margin | deg | at least 60 deg | 75.1 | 82.5 | 81.9 | 67.3 | 78.5 |
 | crossover | MHz | printed | 22 | 27 | 16 | 33 | 16 |
-| loop gain at 1 MHz |  | printed | 13.1 | 5.6 | 8.9 | 14.2 | 12.0 |
+| loop gain at 1 MHz |  | printed | 13.1 | 5.6 | 8.9 | 14.1 | 12.0 |
 | feedback above the pole |  | printed | 0.052 | 0.073 | 0.045 | 0.073 | 0.045 |
-| gain | dB | at least 24 dB | 25.641 | 24.506 | 24.995 | 25.680 | 25.525 |
+| gain | dB | at least 24 dB | 25.641 | 24.505 | 24.992 | 25.681 | 25.525 |
 | Q lead | deg | 85 to 95 deg | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 |
-| white noise | nV/rtHz | printed | 20.9 | 20.1 | 20.8 | 20.4 | 21.1 |
-| 1/f corner | kHz | at most 100 kHz | 18.8 | 29.5 | 14.7 | 26.6 | 14.7 |
+| white noise | nV/rtHz | printed | 20.9 | 20.2 | 20.8 | 20.5 | 21.2 |
+| 1/f corner | kHz | at most 100 kHz | 17.6 | 26.7 | 14.1 | 23.8 | 14.0 |
 | 3 sigma I/Q gain | dB | -0.3 to 0.3 dB | 0.119 | 0.118 | 0.119 | 0.118 | 0.119 |
 | supply current | uA | at most 800 uA | 518 | 729 | 407 | 660 | 372 |
 | Ron | ohm | printed | 63 | 84 | 54 | 69 | 45 |
@@ -220,19 +220,19 @@ The skewed devices run at 1.14 V, cold with high R and C and hot with low R and 
 |---|---|---|---|---|---|---|---|---|---|
 | VG | V | printed | 0.761 | 0.918 | 0.994 | 1.000 | 0.913 | 1.012 | 1.146 |
 | trim code |  | printed | 0 | 7 | 1 | 7 | 7 | 7 | 0 |
-| bandwidth at 27 C | MHz | 0.831544 to 1.2244 MHz | 0.953 | 0.997 | 0.960 | **1.228 miss** | 0.977 | 0.985 | 0.947 |
-| bandwidth, f(T) applied | MHz | 0.7 to 1.4 MHz | 0.826 | 1.109 | 0.805 | **1.487 miss** | 0.920 | 1.190 | 1.099 |
-| bandwidth, no f(T) | MHz | 0.7 to 1.4 MHz | 0.982 | 0.964 | 0.979 | 1.257 | 1.125 | 1.021 | 0.938 |
-| bandwidth over 1/(2 pi Rf Cf) |  | 0.9 to 1.1  | 1.018 | 0.990 | **1.142 miss** | **1.291 miss** | **1.155 miss** | 1.048 | 0.972 |
+| bandwidth at 27 C | MHz | 0.831544 to 1.2244 MHz | 0.954 | 0.998 | 0.960 | **1.229 miss** | 0.978 | 0.985 | 0.948 |
+| bandwidth, f(T) applied | MHz | 0.7 to 1.4 MHz | 0.827 | 1.109 | 0.805 | **1.488 miss** | 0.921 | 1.191 | 1.100 |
+| bandwidth, no f(T) | MHz | 0.7 to 1.4 MHz | 0.982 | 0.965 | 0.980 | 1.258 | 1.126 | 1.022 | 0.938 |
+| bandwidth over 1/(2 pi Rf Cf) |  | 0.9 to 1.1  | 1.018 | 0.990 | **1.142 miss** | **1.291 miss** | **1.156 miss** | 1.048 | 0.972 |
 | GBW | MHz | printed | 464 | 715 | 408 | 506 | 835 | 626 | 411 |
-| phase margin | deg | at least 60 deg | 82.7 | 65.4 | 103.3 | **nan miss** | 74.4 | 88.4 | 80.7 |
+| phase margin | deg | at least 60 deg | 82.8 | 65.3 | 103.3 | **nan miss** | 74.4 | 88.4 | 80.7 |
 | crossover | MHz | printed | 15 | 34 | 9 | nan | 35 | 21 | 14 |
-| loop gain at 1 MHz |  | printed | 8.0 | 14.3 | 2.8 | 1.0 | 5.9 | 4.5 | 9.9 |
+| loop gain at 1 MHz |  | printed | 7.9 | 14.3 | 2.8 | 1.0 | 5.8 | 4.5 | 9.9 |
 | feedback above the pole |  | printed | 0.045 | 0.073 | 0.050 | 0.072 | 0.073 | 0.072 | 0.044 |
-| gain | dB | at least 24 dB | 24.886 | 25.639 | **22.621 miss** | **19.324 miss** | 24.352 | 24.180 | 25.488 |
+| gain | dB | at least 24 dB | 24.881 | 25.640 | **22.620 miss** | **19.323 miss** | 24.347 | 24.180 | 25.489 |
 | Q lead | deg | 85 to 95 deg | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 |
-| white noise | nV/rtHz | printed | 21.0 | 20.1 | 21.4 | 22.3 | 17.9 | 20.8 | 23.3 |
-| 1/f corner | kHz | at most 100 kHz | 14.3 | 24.2 | 16.6 | 45.9 | 21.7 | 28.6 | 16.9 |
+| white noise | nV/rtHz | printed | 21.0 | 20.2 | 21.5 | 22.4 | 17.9 | 20.8 | 23.4 |
+| 1/f corner | kHz | at most 100 kHz | 13.7 | 21.8 | 15.7 | 40.9 | 20.3 | 25.5 | 15.9 |
 | 3 sigma I/Q gain | dB | -0.3 to 0.3 dB | 0.119 | 0.118 | 0.119 | 0.118 | 0.119 | 0.118 | 0.119 |
 | supply current | uA | at most 800 uA | 366 | 647 | 414 | 741 | 577 | 660 | 477 |
 | Ron | ohm | printed | 51 | 80 | 51 | 79 | 53 | 75 | 70 |
@@ -285,18 +285,18 @@ Vdsat is 2/(gm/ID), and swing is the conv bench's output amplitude on each side.
 
 ## Hand against simulation
 
-The amplifier benches hold IBIAS at the unit current at every corner, so the hand figures here are taken at the bias ratio of 1, unlike the corner tables above. The simulated figures come from `make crossings` (commit 35f68e9 with changes, 2026-12-23) on the schematic. The error is the hand figure over the simulated one, less 1. For each figure the table gives tt and the locked corner where the hand model is worst.
+The amplifier benches hold IBIAS at the unit current at every corner, so the hand figures here are taken at the bias ratio of 1, unlike the corner tables above. The simulated figures come from `make crossings` (commit a16578e with changes, 2026-12-23) on the schematic. The error is the hand figure over the simulated one, less 1. For each figure the table gives tt and the locked corner where the hand model is worst.
 
 | figure | unit | corner | hand | simulated | error |
 |---|---|---|---|---|---|
-| GBW | MHz | tt | 558.403 | 451.630 | +24% |
-| phase margin | deg | tt | 75.072 | 71.201 | +5% |
-| phase margin | deg | ff_hot | 66.920 | 61.051 | +10% |
-| loop gain at 1 MHz |  | tt | 13.155 | 13.074 | +1% |
-| loop gain at 1 MHz |  | ss_cold | 6.139 | 11.469 | -46% |
+| GBW | MHz | tt | 558.403 | 451.060 | +24% |
+| phase margin | deg | tt | 75.055 | 71.288 | +5% |
+| phase margin | deg | ff_hot | 66.885 | 61.148 | +9% |
+| loop gain at 1 MHz |  | tt | 13.106 | 12.996 | +1% |
+| loop gain at 1 MHz |  | ss_cold | 6.103 | 11.415 | -47% |
 | least saturation margin | V | tt | 0.010 | 0.069 | -85% |
-| least saturation margin | V | ff_cold | -0.007 | 0.054 | -113% |
-| amplifier current | uA | tt | 219.500 | 217.000 | +1% |
+| least saturation margin | V | ff_cold | -0.007 | 0.053 | -113% |
+| amplifier current | uA | tt | 219.500 | 216.900 | +1% |
 
 The hand loop takes each stage as one pole with the tables' gm and gds, and the CMFB, the split load and the replica are outside it. Its saturation margin is the least of the headroom inequalities, which take Vdsat as 2/(gm/ID), while the bench reads VDS - VDSAT of every device from the card.
 
@@ -307,23 +307,23 @@ The held code is the one nearest 0.99 MHz at 27 C with the corner's process, sup
 | corner | code | 27 C (MHz) | no f(T) (MHz) | f(T) applied (MHz) |
 |---|---|---|---|---|
 | tt | 2 | 1.033 | 1.028 | 1.033 |
-| ss_hot | 7 | 0.977 | 1.012 | 1.181 |
-| ss_cold | 0 | 0.954 | 0.988 | 0.824 |
-| ff_hot | 7 | 0.967 | 0.960 | 1.103 |
-| ff_cold | 0 | 0.947 | 0.948 | 0.804 |
-| sf_cold | 0 | 0.953 | 0.982 | 0.826 |
-| sf_hot | 7 | 0.997 | 0.964 | 1.109 |
-| fs_cold | 1 | 0.960 | 0.979 | 0.805 |
-| fs_hot | 7 | 1.228 | 1.257 | 1.487 |
-| ss_cold_low_rc | 7 | 0.977 | 1.125 | 0.920 |
-| ff_hot_low_vdd | 7 | 0.985 | 1.021 | 1.190 |
-| ff_hot_high_rc | 0 | 0.947 | 0.938 | 1.099 |
+| ss_hot | 7 | 0.978 | 1.012 | 1.182 |
+| ss_cold | 0 | 0.955 | 0.989 | 0.825 |
+| ff_hot | 7 | 0.967 | 0.960 | 1.104 |
+| ff_cold | 0 | 0.948 | 0.949 | 0.804 |
+| sf_cold | 0 | 0.954 | 0.982 | 0.827 |
+| sf_hot | 7 | 0.998 | 0.965 | 1.109 |
+| fs_cold | 1 | 0.960 | 0.980 | 0.805 |
+| fs_hot | 7 | 1.229 | 1.258 | 1.488 |
+| ss_cold_low_rc | 7 | 0.978 | 1.126 | 0.921 |
+| ff_hot_low_vdd | 7 | 0.985 | 1.022 | 1.191 |
+| ff_hot_high_rc | 0 | 0.948 | 0.938 | 1.100 |
 
-The held code leaves 0.7 to 1.4 MHz at fs_hot (1.487 MHz).
+The held code leaves 0.7 to 1.4 MHz at fs_hot (1.488 MHz).
 
 ## Conv rows at ff_cold
 
-The least hand conversion gain of the locked corners is 24.51 dB at ss_hot. ff_cold gives 25.52 dB, place 3 of 5 from the least. The systematic I/Q difference is zero by hand at every corner, because both paths are the same circuit, and Q leads I by the figure in the corner table, so ff_cold is at its worst in no conv row.
+The least hand conversion gain of the locked corners is 24.51 dB at ss_hot. ff_cold gives 25.53 dB, place 3 of 5 from the least. The systematic I/Q difference is zero by hand at every corner, because both paths are the same circuit, and Q leads I by the figure in the corner table, so ff_cold is at its worst in no conv row.
 
 ## Start-up charge
 
@@ -335,10 +335,10 @@ Each node that must move at EN rising, with its capacitance, voltage step, curre
 |---|---|---|---|---|---|
 | bias line (PMOS mirror gates) | 2.962 | 0.586 | 12.8 |  | 135 |
 | VG line through R_b | 8.183 | 1.071 | 50.0 | 9.0 | 513 |
-| VCM line and RF inputs | 54.821 | 0.431 | 50.0 |  | 473 |
+| VCM line and RF inputs | 54.820 | 0.431 | 50.0 |  | 473 |
 | amplifier outputs | 2.569 | 0.431 | 120.0 |  | 9 |
-| Miller nodes | 1.115 | 0.592 | 120.0 |  | 6 |
-| baseband pole | 0.473 | 0.000 |  | 320.2 | 698 |
+| Miller nodes | 1.121 | 0.592 | 120.0 |  | 6 |
+| baseband pole | 0.473 | 0.000 |  | 320.1 | 698 |
 
 The path sums to 1.35 us against 4.76 us for the short form and 5 us for the row.
 
@@ -350,8 +350,8 @@ The path sums to 1.35 us against 4.76 us for the short form and 5 us for the row
 | VG line through R_b | 8.180 | 0.922 | 50.0 | 12.2 | 611 |
 | VCM line and RF inputs | 58.849 | 0.226 | 50.0 |  | 266 |
 | amplifier outputs | 2.563 | 0.226 | 94.3 |  | 6 |
-| Miller nodes | 1.189 | 0.644 | 94.3 |  | 8 |
-| baseband pole | 0.446 | 0.000 |  | 437.0 | 897 |
+| Miller nodes | 1.195 | 0.644 | 94.3 |  | 8 |
+| baseband pole | 0.446 | 0.000 |  | 436.9 | 897 |
 
 The path sums to 2.01 us against 4.76 us for the short form and 5 us for the row.
 
