@@ -47,7 +47,7 @@ stops with an error where an input or output lies more than 1.5 V from VCM.
 
 ## Figures at every corner and crossing
 
-Written by `make crossings` (commit a16578e with changes, 2026-12-23) from `signoff sim` of each bench on the schematic. The five locked corners come first and the crossings follow. A miss is marked in bold. Do not edit these tables by hand.
+Written by `make crossings` (commit 59141cd with changes, 2026-12-23) from `signoff sim` of each bench on the schematic. The five locked corners come first and the crossings follow. A miss is marked in bold. Do not edit these tables by hand.
 
 ### ota_op
 
@@ -86,7 +86,7 @@ Runs that gave no figures: fs_hot: the post of bench ota_loop exited with 1: ota
 
 ## Mismatch
 
-ota_op on 40 fixed-seed mismatch samples at tt (`signoff sim ... --samples 40`, commit a16578e with changes, 2026-12-23).
+ota_op on 40 fixed-seed mismatch samples at tt (`signoff sim ... --samples 40`, commit 59141cd with changes, 2026-12-23).
 
 | figure | least | greatest | sigma |
 |---|---|---|---|
