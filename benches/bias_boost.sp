@@ -16,13 +16,6 @@ cbin bbin 0 0.5p
 cbqp bbqp 0 0.5p
 cbqn bbqn 0 0.5p
 
-* Skip the plain Newton start of the operating point and start the amplifiers' inputs and
-* outputs near VCM: from a cold guess the res_xhigh_po bodies can reach voltages where the kit's
-* body expression overflows, or an input can settle near 20 V on the bodies' spurious point.
-.option noopiter
-.nodeset v(xdut.inip)=0.35 v(xdut.inin)=0.35 v(xdut.inqp)=0.35 v(xdut.inqn)=0.35
-.nodeset v(bbip)=0.35 v(bbin)=0.35 v(bbqp)=0.35 v(bbqn)=0.35
-
 .control
 set num_threads=1
 save all @m.xdut.xb.xswbv.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xb.xvfo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xb.xswc1.msky130_fd_pr__pfet_01v8_lvt[id]

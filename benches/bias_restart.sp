@@ -22,13 +22,6 @@ vlevel held 0 {level}
 vclose close 0 pwl(0 0 3u 0 3.001u 1 3.2u 1 3.201u 0)
 skill xdut.xb.d1 held close 0 hold
 
-* Skip the plain Newton start of the operating point and start the amplifiers' inputs and
-* outputs near VCM: from a cold guess the res_xhigh_po bodies can reach voltages where the kit's
-* body expression overflows, or an input can settle near 20 V on the bodies' spurious point.
-.option noopiter
-.nodeset v(xdut.inip)=0.35 v(xdut.inin)=0.35 v(xdut.inqp)=0.35 v(xdut.inqn)=0.35
-.nodeset v(bbip)=0.35 v(bbin)=0.35 v(bbqp)=0.35 v(bbqn)=0.35
-
 .control
 set num_threads=1
 let worst = 0

@@ -1,13 +1,12 @@
 # Bias bench figures
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from surfbaseband.measure.ota import MeasureError, number, read_devices, read_lines, report
+from surfbaseband.measure.ota import (MeasureError, command_line, read_assignments,
+                                      read_devices, read_lines, number)
 
 DUT_PREFIX = "m.xdut."
 # switches, start-up and boost devices are not meant to be saturated
@@ -40,22 +39,9 @@ def measure_op(folder):
 
 def read_reference(path):
     """Operating point values and the enable time, as the deck printed them."""
-    values = {}
-    for line_number, line in enumerate(read_lines(path), 1):
-        words = line.split()
-        if len(words) != 3 or words[1] != "=":
-            raise MeasureError(f"{path}:{line_number}: expected 'name = value', got {line.strip()!r}")
-        name = words[0]
-        if name not in REFERENCE_NAMES:
-            raise MeasureError(f"{path}:{line_number}: unknown name {name}")
-        if name in values:
-            raise MeasureError(f"{path}:{line_number}: {name} given twice")
-        values[name] = number(words[2], path, line_number)
-
-    for name in REFERENCE_NAMES:
-        if name not in values:
-            raise MeasureError(f"{path}: no {name} line")
-        if name in SIGNALS and values[name] == 0:
+    values = read_assignments(path, REFERENCE_NAMES)
+    for name in SIGNALS:
+        if values[name] == 0:
             raise MeasureError(f"{path}: {name} is zero, so it has no 1 % band")
     return values
 
@@ -134,25 +120,7 @@ MEASURES = {"op": measure_op, "start": measure_start}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="surfbaseband.measure.bias",
-                                     description="Figures of the bias benches from the files they write.")
-    parser.add_argument("bench", choices=sorted(MEASURES))
-    parser.add_argument("--dir", help="the bench's run folder (default $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-
-    folder = args.dir or os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise MeasureError("no run folder, give --dir or set SIGNOFF_DIR")
-        if not Path(folder).is_dir():
-            raise MeasureError(f"{folder}: no such folder")
-        lines = report(*MEASURES[args.bench](folder))
-    except MeasureError as error:
-        print(f"bias {args.bench}: {error}", file=sys.stderr)
-        return 1
-    for line in lines:
-        print(line)
-    return 0
+    return command_line("bias", MEASURES, argv)
 
 
 if __name__ == "__main__":

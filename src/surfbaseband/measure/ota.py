@@ -77,26 +77,32 @@ def read_wrdata(path, vectors):
     return freq, values
 
 
-def read_network(path):
-    """The feedback resistor and capacitor of one side, as the deck printed them."""
+def read_assignments(path, names):
+    """Values of a file of 'name = value' lines, each of names exactly once."""
     values = {}
     for line_number, line in enumerate(read_lines(path), 1):
         words = line.split()
         if len(words) != 3 or words[1] != "=":
             raise MeasureError(f"{path}:{line_number}: expected 'name = value', got {line.strip()!r}")
         name = words[0]
-        if name not in NETWORK_NAMES:
+        if name not in names:
             raise MeasureError(f"{path}:{line_number}: unknown name {name}")
         if name in values:
             raise MeasureError(f"{path}:{line_number}: {name} given twice")
-        value = number(words[2], path, line_number)
-        if value <= 0:
-            raise MeasureError(f"{path}:{line_number}: {name} = {value:g} is not positive")
-        values[name] = value
+        values[name] = number(words[2], path, line_number)
 
-    for name in NETWORK_NAMES:
+    for name in names:
         if name not in values:
             raise MeasureError(f"{path}: no {name} line")
+    return values
+
+
+def read_network(path):
+    """The feedback resistor and capacitor of one side, as the deck printed them."""
+    values = read_assignments(path, NETWORK_NAMES)
+    for name, value in values.items():
+        if value <= 0:
+            raise MeasureError(f"{path}: {name} = {value:g} is not positive")
     return values
 
 
@@ -338,10 +344,11 @@ def report(figures, notes):
     return lines + notes
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="surfbaseband.measure.ota",
-                                     description="Figures of the amplifier benches from the files they write.")
-    parser.add_argument("bench", choices=sorted(MEASURES))
+def command_line(name, measures, argv=None):
+    """Print the figures of one bench's run folder, or fail with a message on stderr."""
+    parser = argparse.ArgumentParser(prog=f"surfbaseband.measure.{name}",
+                                     description=f"Figures of the {name} benches from the files they write.")
+    parser.add_argument("bench", choices=sorted(measures))
     parser.add_argument("--dir", help="the bench's run folder (default $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
 
@@ -351,13 +358,17 @@ def main(argv=None):
             raise MeasureError("no run folder, give --dir or set SIGNOFF_DIR")
         if not Path(folder).is_dir():
             raise MeasureError(f"{folder}: no such folder")
-        lines = report(*MEASURES[args.bench](folder))
+        lines = report(*measures[args.bench](folder))
     except MeasureError as error:
-        print(f"ota {args.bench}: {error}", file=sys.stderr)
+        print(f"{name} {args.bench}: {error}", file=sys.stderr)
         return 1
     for line in lines:
         print(line)
     return 0
+
+
+def main(argv=None):
+    return command_line("ota", MEASURES, argv)
 
 
 if __name__ == "__main__":

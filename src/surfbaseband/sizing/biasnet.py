@@ -110,7 +110,7 @@ def devices_of(length):
         "load_diode": Device(PMOS, load, MIRROR_LENGTH, ("pb", "pb", "VDD", "VDD")),
 
         # native start into D1 while the one shot runs, which the running reference ends,
-        # and a small native that pulls PG whenever the resistor node sits low with EN high
+        # and a keeper native that pulls PG whenever the resistor node sits low with EN high
         "st_native": Device(NATIVE, 1.0, 0.5, ("VDD", "PRE", "sx", "VSS")),
         "sw_start_en": Device(NMOS, 1.0, 0.5, ("sx", "EN", "d1", "VSS")),
         "st_keeper": Device(NATIVE, 4.0, 0.5, ("pg", "VSS", "kx", "VSS")),
@@ -181,19 +181,14 @@ def devices_of(length):
         "sw_boost_vcm_en": switch(PMOS, ("bc", "enb", "VDD", "VDD"), 8.0),
         "bo_vg_out": Device(PMOS, 20.0, MIRROR_LENGTH, ("bv", "ny", "VDD", "VDD"), count=2),
         "sw_boost_vg_out": switch(PMOS, ("VG", "preb", "bv", "VDD"), 8.0),
-
-        # amplifier inputs held at VCM while the one shot runs
-        "sw_pre_ip": switch(NMOS, ("PIP", "PRE", "VCM", "VSS"), 1.0),
-        "sw_pre_in": switch(NMOS, ("PIN", "PRE", "VCM", "VSS"), 1.0),
-        "sw_pre_qp": switch(NMOS, ("PQP", "PRE", "VCM", "VSS"), 1.0),
-        "sw_pre_qn": switch(NMOS, ("PQN", "PRE", "VCM", "VSS"), 1.0),
-
-        # the same inputs at VSS while EN is low, so that the precharge only ever sources
-        "sw_off_ip": switch(NMOS, ("PIP", "enb", "VSS", "VSS")),
-        "sw_off_in": switch(NMOS, ("PIN", "enb", "VSS", "VSS")),
-        "sw_off_qp": switch(NMOS, ("PQP", "enb", "VSS", "VSS")),
-        "sw_off_qn": switch(NMOS, ("PQN", "enb", "VSS", "VSS")),
     }
+
+    # amplifier inputs held at VCM while the one shot runs, and at VSS while EN is low, so that
+    # the precharge only ever sources
+    for side in ("ip", "in", "qp", "qn"):
+        pin = "P" + side.upper()
+        roles[f"sw_pre_{side}"] = switch(NMOS, (pin, "PRE", "VCM", "VSS"), 1.0)
+        roles[f"sw_off_{side}"] = switch(NMOS, (pin, "enb", "VSS", "VSS"))
     return roles
 
 
