@@ -145,12 +145,12 @@ Each amplifier holds these devices. w is the width of one instance of nf fingers
 | bo_vg_out | pfet_01v8_lvt | 20.00 | 1.00 | 1 | 2 |
 | sw_boost_vg_out | pfet_01v8_lvt | 8.00 | 0.35 | 1 | 1 |
 | sw_pre_ip | nfet_01v8_lvt | 1.00 | 0.15 | 1 | 1 |
-| sw_pre_in | nfet_01v8_lvt | 1.00 | 0.15 | 1 | 1 |
-| sw_pre_qp | nfet_01v8_lvt | 1.00 | 0.15 | 1 | 1 |
-| sw_pre_qn | nfet_01v8_lvt | 1.00 | 0.15 | 1 | 1 |
 | sw_off_ip | nfet_01v8_lvt | 0.50 | 0.15 | 1 | 1 |
+| sw_pre_in | nfet_01v8_lvt | 1.00 | 0.15 | 1 | 1 |
 | sw_off_in | nfet_01v8_lvt | 0.50 | 0.15 | 1 | 1 |
+| sw_pre_qp | nfet_01v8_lvt | 1.00 | 0.15 | 1 | 1 |
 | sw_off_qp | nfet_01v8_lvt | 0.50 | 0.15 | 1 | 1 |
+| sw_pre_qn | nfet_01v8_lvt | 1.00 | 0.15 | 1 | 1 |
 | sw_off_qn | nfet_01v8_lvt | 0.50 | 0.15 | 1 | 1 |
 
 ### Bias reference
