@@ -4,7 +4,15 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all build lock test pytest pending clean check-centroid tables sizing standin crossings
+# Where $(PYTHON) refuses to install packages (an externally managed interpreter, PEP 668), deps
+# makes a virtual environment in .venv and installs into it. Every recipe then runs with .venv/bin
+# first on PATH, so that the `python3` of signoff's post scripts is the same interpreter. Both are
+# decided when the recipe runs, because deps may make the environment in the same make run.
+VENV := $(CURDIR)/.venv
+WITH_VENV = PATH="$$([ -x $(VENV)/bin/python ] && echo $(VENV)/bin:)$$PATH"
+PY = $(WITH_VENV) $$([ -x $(VENV)/bin/python ] && echo $(VENV)/bin/python || echo $(PYTHON))
+
+.PHONY: all build lock test pytest pending clean check-centroid tables sizing standin crossings cm-study
 
 all: build
 
@@ -19,28 +27,33 @@ IMPORT_CHECK = import sys, importlib, importlib.metadata; \
 
 .PHONY: deps
 deps:
-	@$(PYTHON) -c '$(IMPORT_CHECK)' || { \
+	@$(PY) -c '$(IMPORT_CHECK)' || { \
 		echo "installing the package and its imports with pip"; \
-		PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON) -m pip install --quiet -e '.[test]' && \
-		$(PYTHON) -c '$(IMPORT_CHECK)'; }
+		export PIP_DISABLE_PIP_VERSION_CHECK=1; \
+		if [ -x $(VENV)/bin/python ]; then \
+			$(VENV)/bin/python -m pip install --quiet -e '.[test]'; \
+		elif ! $(PYTHON) -m pip install --quiet -e '.[test]'; then \
+			echo "$(PYTHON) refuses the install; making a virtual environment in .venv"; \
+			$(PYTHON) -m venv $(VENV) && $(VENV)/bin/python -m pip install --quiet -e '.[test]'; \
+		fi && $(PY) -c '$(IMPORT_CHECK)'; }
 
 build: deps
-	$(PYTHON) -m surfbaseband.build --out build
-	$(PYTHON) -m surfbaseband.block.build --out build
+	$(PY) -m surfbaseband.build --out build
+	$(PY) -m surfbaseband.block.build --out build
 
 # copy the locked specification in; the copies are committed
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 test: deps build
-	$(PYTHON) -m pytest -v
-	$(PYTHON) -m surfbaseband.checks.centroid
-	$(SIGNOFF) run signoff/primitives.toml
-	$(SIGNOFF) run signoff/surfbaseband.toml
+	$(PY) -m pytest -v
+	$(PY) -m surfbaseband.checks.centroid
+	$(WITH_VENV) $(SIGNOFF) run signoff/primitives.toml
+	$(WITH_VENV) $(SIGNOFF) run signoff/surfbaseband.toml
 	@$(MAKE) --no-print-directory pending
 
 pytest:
-	$(PYTHON) -m pytest -v
+	$(PY) -m pytest -v
 
 pending:
 	@echo "open items (signoff/pending):"
@@ -48,27 +61,32 @@ pending:
 
 # rebuild first, so that a changed primitive is judged and not its old GDS
 check-centroid: build
-	$(PYTHON) -m surfbaseband.checks.centroid
+	$(PY) -m surfbaseband.checks.centroid
 
 # rerun every ngspice sweep of the gm/ID tables and rewrite the committed CSV files
 tables:
-	$(PYTHON) -m surfbaseband.sizing.tables
+	$(PY) -m surfbaseband.sizing.tables
 
 # write doc/sizing.md and doc/budget.md from the committed tables and timing
 sizing:
-	$(PYTHON) -m surfbaseband.sizing.report
-	$(PYTHON) -m surfbaseband.sizing.standin budget
+	$(PY) -m surfbaseband.sizing.report
+	$(PY) -m surfbaseband.sizing.standin budget
 
 # rerun the stand-in's timing, about four minutes of one core
 standin:
-	$(PYTHON) -m surfbaseband.sizing.standin time
-	$(PYTHON) -m surfbaseband.sizing.standin budget
+	$(PY) -m surfbaseband.sizing.standin time
+	$(PY) -m surfbaseband.sizing.standin budget
 
 # amplifier and bias benches at every corner and crossing, outside CI; rewrites doc/amplifier.md
 # and doc/bias.md
 crossings: build
-	$(PYTHON) -m surfbaseband.block.crossings
-	$(PYTHON) -m surfbaseband.block.bias_crossings
+	$(PY) -m surfbaseband.block.crossings
+	$(PY) -m surfbaseband.block.bias_crossings
+
+# the attempts at a common-mode feedback that holds under mismatch, outside CI; rewrites
+# doc/cm_study.md
+cm-study: build
+	$(PY) -m surfbaseband.sizing.cm_study
 
 clean:
 	rm -rf build

@@ -36,8 +36,8 @@ Findings
      - A binary Cf trim on TRIM0 to TRIM2, with the code found per die at test and kept over
        temperature. The sizing code centres the pole over the R and C corners. A study outside
        CI scales Rf by the card's coefficient and reports the band silicon would show.
-     - Not covered yet. Planned in step 4 (sizing test of the RC spread, ac testbench on the
-       schematic) and step 8 (bandwidth row at the five corners on the extracted netlist). The
+     - Not covered yet. Planned in step 7 (sizing test of the RC spread, ac testbench on the
+       schematic) and step 11 (bandwidth row at the five corners on the extracted netlist). The
        temperature study has no step of its own yet.
    * - 2
      - With Rf = 10 kohm straight on the mixer the noise gain is about 83. Holding a 1 MHz pole
@@ -100,7 +100,7 @@ Findings
      - The ac and noise testbenches couple the source through 1 F ideal caps. On-gates sit at
        v(VG) + VDD/2 and off-gates at v(VG) - VDD/2, read from a first .op. The bandwidth
        measurement refuses a response whose 10 kHz and 30 kHz gains differ by more than 0.1 dB.
-     - Not covered yet. Planned in step 4 (measurement tests, and static gain at 10 kHz against
+     - Not covered yet. Planned in step 7 (measurement tests, and static gain at 10 kHz against
        the hand value within 1 dB).
    * - 7
      - CI must end within 60 minutes. The first plan allowed 100 minutes on 2 cores, and at
@@ -112,7 +112,7 @@ Findings
        rf_unit_half_width is caught at tt, and the top-level layout is split over several issues.
      - Partly covered. .ci/run runs pytest and both signoff configurations and prints the
        elapsed time, and the closing note of each issue gives the CI time and signoff's seconds
-       per check. The conv budget is first measured in step 4.
+       per check. The conv budget is first measured in step 8.
 
 Second review of the plan
 -------------------------
@@ -169,7 +169,7 @@ stands in signoff/pending as ``unbuilt:case:NAME``.
      - BBxP - BBxN has the sign of RFP - RFN while LOxP is high. The project row iq_phase
        requires Q to lead I by 85 to 95 degrees for a tone 200 kHz above the LO, at every
        corner.
-     - Not built yet (conv bench, step 4). The row iq_phase is written and pending, and
+     - Not built yet (conv bench, step 8). The row iq_phase is written and pending, and
        ``unbuilt:case:q_sign`` (a test with the Q outputs swapped) is listed.
    * - 11
      - The start-up final value was the mean from 6.0 to 6.5 us. A tail that is 4 % off at
@@ -179,7 +179,7 @@ stands in signoff/pending as ``unbuilt:case:NAME``.
        the 1 % crossing lies 5 ln 4 = 6.9 us after 5.2 us.
      - The final values come from a reference run with EN high from the start and the same
        stimuli and trim code. Both runs are averaged over one LO period at each point.
-     - Not built yet (startup bench, step 6); ``unbuilt:case:startup_final`` (a test on a
+     - Not built yet (startup bench, step 8); ``unbuilt:case:startup_final`` (a test on a
        synthetic slow tail) is listed.
    * - 12
      - The mismatch row was said to need 40 samples at each of five corners, 200 conv runs and
@@ -191,7 +191,7 @@ stands in signoff/pending as ``unbuilt:case:NAME``.
      - The locked row now uses the static two-state .ac at 200 kHz (mismatch.iq_gain_db), and
        the conv transient judges the systematic mismatch at every corner.
      - Already handled by the locked specification. The mismatch bench is not built yet
-       (step 4) and is listed as ``unbuilt:bench:mismatch``.
+       (step 7) and is listed as ``unbuilt:bench:mismatch``.
 
 Later reviews of the plan
 -------------------------
@@ -213,16 +213,16 @@ The others concern parts of the block that are not built yet.
      - A conv transient on a transistor-level stand-in costs about 234 s per simulated us, so 40
        conv samples cannot fit the hour.
      - high
-     - Stand-in timing in the sizing step (step 4), ``make crosscheck`` (step 8).
+     - Stand-in timing in the sizing step (step 4), ``make crosscheck`` (step 13).
    * - 14
      - A ``_tempco`` bench that searches its trim code on the netlist filtered for the corner's
        temperature hides the drift.
      - medium
-     - A test that forces f = 1.2 and expects the same code and 1/1.2 of the bandwidth (step 4).
+     - A test that forces f = 1.2 and expects the same code and 1/1.2 of the bandwidth (step 7).
    * - 15
      - The temperature factors used 2000 ohm/sq at corners that use 2300 or 1700 ohm/sq.
      - low
-     - Filter tests at 1700, 2000 and 2300 ohm/sq (step 4).
+     - Filter tests at 1700, 2000 and 2300 ohm/sq (step 6, tests/test_tempco.py).
    * - 16
      - The single-pole 200 MHz OTA stand-in gave 0.875 MHz, 12.6 % below the hand pole.
      - high
@@ -234,11 +234,11 @@ The others concern parts of the block that are not built yet.
    * - 17
      - The kit's res_xhigh_po body has no thermal noise in .noise.
      - high
-     - A test expecting 12.9 nV/rtHz within 2 % from one 10 kohm unit (step 4).
+     - A test expecting 12.9 nV/rtHz within 2 % from one 10 kohm unit (step 7).
    * - 18
      - One short R_in unit gives about 0.8 dB of 3 sigma I/Q gain difference.
      - high
-     - The sizing test of the mismatch budget (step 4) and the iq_mismatch_3sigma row (step 9).
+     - The sizing test of the mismatch budget (step 4) and the iq_mismatch_3sigma row (step 7).
    * - 19
      - The CI budget undercounted the transients.
      - high
@@ -255,7 +255,7 @@ The others concern parts of the block that are not built yet.
    * - 21
      - A start-up short form held to 5 us lets a block that needs 5.2 us at 915 MHz pass.
      - medium
-     - The startup_short row (written, pending) and ``make crosscheck`` (step 8).
+     - The startup_short row (written, pending; step 8) and ``make crosscheck`` (step 13).
    * - 22
      - With VCM = VDD - VSG(pair) - Vdsat(tail) - 0.1 V, VG exceeds VDD - 0.15 V at fs_hot, and
        the follower allows VCM of at most 0.341 V while the pair's drain wants 0.448 V.
@@ -484,3 +484,42 @@ leakage after start (about 1 pA), EN low pulses of 2 to 200 ns, supply ramps of 
 dips to 0 V with EN high, a 50 mV supply step at three corners, the output impedance of VCM and VG
 (23 to 30 kohm at 1 kHz), and the supply current with the card's coefficient. These were not
 rerun on the changed bias.
+
+The amplifier's common mode under mismatch
+-------------------------------------------
+
+This case came from the amplifier's own mismatch rows, not from a reviewer. No design change
+reached the block, so no review of a changed architecture was held; the attempts below stay in
+doc/cm_study.md, where `make cm-study` reruns them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 41
+     - Over 40 fixed-seed samples at tt the output common mode spans mean - 3 sigma -94.1 mV
+       against 20 mV (sigma 27.4 mV), the least VDS - VDSAT falls to 26.4 mV in 6 samples, and
+       the baseband cell spreads -98 to +81 mV at 3 sigma. By hand (doc/amplifier.md) the fixed
+       load's path and the CMFB diode give 1.2 uA of common current error, against a G of
+       45 uS from the output common mode into the steered load: 27.0 mV of sigma.
+     - high
+     - Not found in this amplifier. A CMFB that sets the whole load and takes its diode current
+       as I_S - k I_R (so that the CMFB tails' errors cancel) gives 2.2 to 5.0 mV of sigma, but a
+       G of 200 uS or more, which takes the common-mode loop beyond the output pole. A lag that
+       keeps the high G at DC needs about 3 Mohm at 0.5 pF for 60 degrees; the NMOS triode that
+       stood in for it moved the margin from 18 to 78 degrees over the corners and left the
+       output common mode at 20 mV after 5 us at ss_cold, and a larger CX loads the differential
+       loop to 47.9 degrees. Even the ideal 10 Mohm lag, shorted while PRE is high, gave 67 to 72
+       degrees but a start of 2.1 to 5.7 us against 2 us. The routes left are a CMFB on the
+       second stage with the first stage's common mode set locally, or a lag resistor that holds
+       over the corners with a precharge from the settled bias; either changes the amplifier's
+       architecture and needs its own review.
+     - Rows ota_output_cm_mismatch, ota_saturation_mismatch and bias_output_cm_mismatch,
+       pending with their out_of_reach records; the hand model's test
+       (tests/test_ota_benches.py::test_planted_current_moves_the_common_mode_by_di_over_2g,
+       11.75 mV against 11.07 mV by hand for 1 uA) and tests/test_cm_mismatch.py.

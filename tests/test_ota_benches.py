@@ -96,3 +96,21 @@ def test_operating_point_just_past_stops(tmp_path, cells):
         return body.replace("xdut vddamp 0 vcm", "vforce inp vcm 1.6\nxdut vddamp 0 vcm")
     log = run(tmp_path, "tt", cells, "ota_op.sp", plant)
     assert "Error: spurious operating point" in log
+
+
+def test_planted_current_moves_the_common_mode_by_di_over_2g(tmp_path, cells):
+    # 1 uA drawn out of the first-stage output x_p must move the output common mode up by
+    # dI / (2 G): half of it is common to both outputs, and the CMFB takes it up by steering less
+    # load. 25 % catches a factor of 2 in G, and the sign a CMFB that steers the wrong way.
+    from surfbaseband.sizing import cm_mismatch
+    expected = cm_mismatch.hand().shift(1e-6)
+    (tmp_path / "base").mkdir()
+    (tmp_path / "plant").mkdir()
+    base = figures(run(tmp_path / "base", "tt", cells, "ota_op.sp"))["out_cm_error_mv"]
+    planted = cells.replace(".ends ota", "iplant x_p VSS 1u\n.ends ota", 1)
+    assert planted != cells
+    moved = figures(run(tmp_path / "plant", "tt", planted, "ota_op.sp"))["out_cm_error_mv"]
+    shift = (moved - base) * 1e-3
+    print(f"shift {shift * 1e3:.2f} mV, dI / 2G {expected * 1e3:.2f} mV")
+    assert shift > 0
+    assert abs(shift / expected - 1) < 0.25

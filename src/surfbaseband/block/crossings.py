@@ -10,6 +10,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from surfbaseband.sizing import cm_mismatch
 from surfbaseband.sizing import corners as corner_list
 from surfbaseband.sizing import ota as sizing
 
@@ -154,7 +155,7 @@ def run(bench, config):
     return parse(done.stdout, bench)
 
 
-def render(results, limits, stamp, spread=None):
+def render(results, limits, stamp, spread=None, hand=None):
     locked = [corner.name for corner in corner_list.locked()]
     crossings = [corner.name for corner in corner_list.CROSSINGS]
     names = locked + crossings
@@ -200,6 +201,8 @@ def render(results, limits, stamp, spread=None):
             low, high, sigma = spread[figure]
             lines.append(f"| {figure} | {low:.4g} | {high:.4g} | {sigma:.3g} |")
         out.append("\n".join(lines) + "\n")
+    if hand is not None:
+        out.append(hand_section(hand, spread))
     out.append("## Misses\n")
     if misses:
         out.append("\n".join(f"- {item[0]}.{item[1]} at {item[2]}: "
@@ -209,6 +212,33 @@ def render(results, limits, stamp, spread=None):
     else:
         out.append("None.\n")
     return "\n".join(out)
+
+
+def hand_section(hand, spread=None):
+    """The output common mode under mismatch by hand, beside the simulated sigma."""
+    simulated = (f"{spread['out_cm_error_mv'][2]:.3g} mV over the {SAMPLES} samples above"
+                 if spread else "not run")
+    return "\n".join([
+        "## Output common mode under mismatch, by hand\n",
+        "A current error dI common to both first-stage outputs moves the output common mode by "
+        "dV = dI / G, where G is the transconductance from the output common mode into the "
+        "steered load of one side: the gm of one CMFB input times the steered load over the "
+        "CMFB diode. Each device's threshold has the kit's sigma, sw_mm_vth0 / sqrt(w l), and "
+        "gives gm sigma; the coefficient of its role says how much reaches the common part of "
+        "the outputs. The CMFB inputs' own offsets add in volts. gm comes from the sizing's gm/ID "
+        "tables at the sizing's currents, at tt and 27 C (surfbaseband.sizing.cm_mismatch). A "
+        "test draws 1 uA out of one first-stage output in a copy of the ota_op bench and checks "
+        "the shift against dI / 2G within 25 % "
+        "(tests/test_ota_benches.py::test_planted_current_moves_the_common_mode_by_di_over_2g).\n",
+        cm_mismatch.table(hand) + "\n",
+        f"G = {hand.g * 1e6:.1f} uS, dI = {hand.current_sigma * 1e9:.0f} nA (sigma), "
+        f"CMFB offset {hand.offset_sigma * 1e3:.2f} mV; output common mode sigma "
+        f"{hand.sigma * 1e3:.1f} mV by hand against {simulated}.\n",
+        "The fixed load's path (its source, its diode and the fixed-load fingers) and the CMFB "
+        "diode give most of it, and each is divided by a G of only about 45 uS. The attempts to "
+        "raise G or remove the fixed path, and why none of them is in the block, are in "
+        "doc/cm_study.md and in the rows' out_of_reach records.\n",
+    ])
 
 
 def record(results, made, path=RECORD):
@@ -290,7 +320,7 @@ def main(argv=None):
         config = scratch_config()
         results = {bench: run(bench, config) for bench in BENCHES}
         spread = run_mismatch("ota_op", config)
-        text = render(results, rows(), stamp(), spread)
+        text = render(results, rows(), stamp(), spread, cm_mismatch.hand())
     except (CrossingError, OSError, KeyError, ValueError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

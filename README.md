@@ -20,11 +20,18 @@ tables, `make sizing` writes doc/sizing.md and doc/budget.md from the committed 
 timing, and `make standin` reruns the timing of the block's transistor-level stand-in (about four
 minutes of one core). `make crossings` runs the amplifier's and the bias's benches at the five corners
 and the seven crossings outside CI and rewrites doc/amplifier.md, doc/bias.md and the simulated
-record that the sizing report sets beside its hand figures.
+record that the sizing report sets beside its hand figures. `make cm-study` runs the attempts at a
+common-mode feedback that holds under mismatch (ota_op with 40 samples, ota_loop and bias_start on
+each attempt's amplifier, some minutes on all cores) and rewrites doc/cm_study.md.
 
 Where the package or one of its imports (numpy, scipy, klayout, pytest) is missing from the Python
 in use, `make` installs them with `pip install -e '.[test]'` before it builds. That Python is
-python3 unless you set `PYTHON`, for example `make PYTHON=venv/bin/python`.
+python3 unless you set `PYTHON`, for example `make PYTHON=venv/bin/python`. Where that interpreter
+refuses to install packages (an externally managed python3, PEP 668, as on current Debian and
+Ubuntu), `make` makes a virtual environment in .venv inside the checkout and installs into it;
+`make test` and .ci/run then run with .venv/bin first on PATH, so that signoff's post scripts use
+the same interpreter. On Debian the venv module is the package python3-venv, which .ci/run
+installs where it is missing.
 
 `make lock` copies the locked specification in from the shared folder, and the copies are
 committed.

@@ -47,7 +47,7 @@ stops with an error where an input or output lies more than 1.5 V from VCM.
 
 ## Figures at every corner and crossing
 
-Written by `make crossings` (commit 59141cd with changes, 2026-12-23) from `signoff sim` of each bench on the schematic. The five locked corners come first and the crossings follow. A miss is marked in bold. Do not edit these tables by hand.
+Written by `make crossings` (commit dbced85 with changes, 2026-12-23) from `signoff sim` of each bench on the schematic. The five locked corners come first and the crossings follow. A miss is marked in bold. Do not edit these tables by hand.
 
 ### ota_op
 
@@ -86,13 +86,34 @@ Runs that gave no figures: fs_hot: the post of bench ota_loop exited with 1: ota
 
 ## Mismatch
 
-ota_op on 40 fixed-seed mismatch samples at tt (`signoff sim ... --samples 40`, commit 59141cd with changes, 2026-12-23).
+ota_op on 40 fixed-seed mismatch samples at tt (`signoff sim ... --samples 40`, commit dbced85 with changes, 2026-12-23).
 
 | figure | least | greatest | sigma |
 |---|---|---|---|
 | out_cm_error_mv | -86.23 | 65.2 | 27.4 |
 | vds_margin_mv | 26.38 | 110.1 | 19.2 |
 | supply_ua | 205.5 | 227.5 | 5.04 |
+
+## Output common mode under mismatch, by hand
+
+A current error dI common to both first-stage outputs moves the output common mode by dV = dI / G, where G is the transconductance from the output common mode into the steered load of one side: the gm of one CMFB input times the steered load over the CMFB diode. Each device's threshold has the kit's sigma, sw_mm_vth0 / sqrt(w l), and gives gm sigma; the coefficient of its role says how much reaches the common part of the outputs. The CMFB inputs' own offsets add in volts. gm comes from the sizing's gm/ID tables at the sizing's currents, at tt and 27 C (surfbaseband.sizing.cm_mismatch). A test draws 1 uA out of one first-stage output in a copy of the ota_op bench and checks the shift against dI / 2G within 25 % (tests/test_ota_benches.py::test_planted_current_moves_the_common_mode_by_di_over_2g).
+
+| role | sigma of VTH, mV | gm, uS | common current, nA | output CM, mV |
+|---|---|---|---|---|
+| tail | 1.72 | 222.3 | 331 | 7.34 |
+| fixed_source | 2.27 | 129.9 | 590 | 13.06 |
+| fixed_diode | 1.73 | 190.0 | 656 | 14.51 |
+| load_fixed | 1.73 | 190.0 | 328 | 7.26 |
+| fixed_replica | 2.44 | 2.3 | 8 | 0.17 |
+| load_cm | 3.86 | 138.4 | 377 | 8.35 |
+| cm_diode | 3.86 | 138.4 | 534 | 11.81 |
+| cm_tail | 2.72 | 88.9 | 171 | 3.79 |
+| lift | 3.85 | 11.3 | 31 | 0.68 |
+| cm_pair | 3.85 | 45.2 |  | 3.85 |
+
+G = 45.2 uS, dI = 1205 nA (sigma), CMFB offset 3.85 mV; output common mode sigma 27.0 mV by hand against 27.4 mV over the 40 samples above.
+
+The fixed load's path (its source, its diode and the fixed-load fingers) and the CMFB diode give most of it, and each is divided by a G of only about 45 uS. The attempts to raise G or remove the fixed path, and why none of them is in the block, are in doc/cm_study.md and in the rows' out_of_reach records.
 
 ## Misses
 
