@@ -102,7 +102,7 @@ offsets and the mirrors' VDS errors.
 
 ## Figures at every corner and crossing
 
-Written by `make crossings` (commit 59141cd, 2026-12-23) from `signoff sim` of each bench on the schematic, beside the sizing's hand figures. The five locked corners come first and the crossings follow. A miss is marked in bold. Do not edit these tables by hand.
+Written by `make crossings` (commit 361c1cf, 2026-12-23) from `signoff sim` of each bench on the schematic, beside the sizing's hand figures. The five locked corners come first and the crossings follow. A miss is marked in bold. Do not edit these tables by hand.
 
 ### bias_op
 
@@ -134,7 +134,7 @@ Written by `make crossings` (commit 59141cd, 2026-12-23) from `signoff sim` of e
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| settle_us | 1.06 | 1.155 | 1.65 | 1.375 | 0.881 | **2.195 miss** | 1.83 | 1.408 | 0.8017 | 1.189 | 1.264 | 1.283 |
+| settle_us | 1.06 | 1.155 | 1.65 | 1.375 | 0.8809 | **2.195 miss** | 1.83 | 1.408 | 0.8017 | 1.189 | 1.264 | 1.283 |
 
 ### Hand figures of the sizing
 

@@ -285,7 +285,7 @@ Vdsat is 2/(gm/ID), and swing is the conv bench's output amplitude on each side.
 
 ## Hand against simulation
 
-The amplifier benches hold IBIAS at the unit current at every corner, so the hand figures here are taken at the bias ratio of 1, unlike the corner tables above. The simulated figures come from `make crossings` (commit 59141cd with changes, 2026-12-23) on the schematic. The error is the hand figure over the simulated one, less 1. For each figure the table gives tt and the locked corner where the hand model is worst.
+The amplifier benches hold IBIAS at the unit current at every corner, so the hand figures here are taken at the bias ratio of 1, unlike the corner tables above. The simulated figures come from `make crossings` (commit dbced85 with changes, 2026-12-23) on the schematic. The error is the hand figure over the simulated one, less 1. For each figure the table gives tt and the locked corner where the hand model is worst.
 
 | figure | unit | corner | hand | simulated | error |
 |---|---|---|---|---|---|
