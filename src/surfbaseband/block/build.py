@@ -4,9 +4,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from surfbaseband.block import baseband, bias, network, ota
+from surfbaseband.block import baseband, bias, network, ota, top
 from surfbaseband.sizing import biasnet
 from surfbaseband.sizing import design as sizing
+from surfbaseband.sizing import fingers
 
 
 def build(out, log=print):
@@ -21,9 +22,16 @@ def build(out, log=print):
         "bias": bias.netlist(biasnet.reference_length(study.devices, typical)),
         "baseband": baseband.netlist(study.draft.codes[typical.name]),
     }
+    texts[top.NAME] = top.netlist(sizes)
     for name, text in texts.items():
         (folder / f"{name}.spice").write_text(text)
         log(f"built {name} (schematic)", flush=True)
+    counts = top.expand([texts[name] for name in (top.NAME, "bias", "ota", "tia_network")])
+    dummies = top.row_dummies(sizes)
+    log(f"{top.NAME}: {counts['fingers']} MOSFET fingers in the netlist and {dummies} row dummies "
+        f"that the layout adds, {counts['fingers'] + dummies} against {fingers.FINGER_LIMIT}; "
+        f"{counts['resistors']} res_xhigh_po units against {fingers.RESISTOR_LIMIT}; "
+        f"{counts['mims']} MiM units", flush=True)
     return sizes
 
 
