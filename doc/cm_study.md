@@ -1,6 +1,6 @@
 # Common-mode feedback under mismatch: attempts
 
-Written by `make cm-study` (commit dbced85 with changes, 2026-12-23) from `signoff sim` of each attempt's amplifier in a folder of its own under build/cm_study. Do not edit by hand. The netlists come from surfbaseband.sizing.cm_study; the block still carries the amplifier of surfbaseband.sizing.ota, whose figures are in doc/amplifier.md. ota_op's vds_margin_mv takes the least over every device, and so includes the lag device of the attempts that have one, which works in triode at VDS = 0 as a resistor.
+Written by `make cm-study` (commit 1722286, 2026-12-23) from `signoff sim` of each attempt's amplifier in a folder of its own under build/cm_study. Do not edit by hand. The netlists come from surfbaseband.sizing.cm_study; the block still carries the amplifier of surfbaseband.sizing.ota, whose figures are in doc/amplifier.md. ota_op's vds_margin_mv takes the least over every device, and so includes the triode lag device and the precharge switch of the attempts that have one, which sit at VDS = 0 and carry no current; the least over the other devices is not printed here.
 
 ## lag_long_mirrors
 
