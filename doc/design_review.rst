@@ -59,12 +59,13 @@ Findings
      - high
      - The sizing code computes the reference's corner ratio first and sets the tt total to
        800 uA divided by it (about 450 uA). The bias type is chosen for the smallest ratio.
-     - Covered on the schematic for the baseband cell. The reference is VGS over one
-       res_xhigh_po unit (hand ratio 0.74 to 1.37 over the corners and crossings, doc/bias.md).
-       The idd bench gives 385 to 597 uA at the five corners (row baseband_supply), and
-       idd_tempco, with the card's coefficient applied by the netlist filter, 711 uA at ss_hot
-       and 557 uA at ff_hot (row baseband_supply_tempco), from ``signoff sim ... idd`` and
-       ``idd_tempco`` on the schematic. The block's own rows wait for its netlist (step 7).
+     - Covered on the schematic. The reference is VGS over one res_xhigh_po unit (hand ratio
+       0.74 to 1.37 over the corners and crossings, doc/bias.md). The idd bench on
+       iq_mixer_tia gives 386 to 597 uA at the five corners (row supply_current, 596.7 uA at
+       ss_hot), and idd_tempco, with the card's coefficient applied by the netlist filter,
+       711.1 uA at ss_hot and 558.9 uA at ff_hot (row supply_current_tempco), from ``signoff
+       sim ... idd`` and ``idd_tempco`` on the schematic; the baseband cell's idd_baseband gives
+       595.1 uA at ss_hot. The layout's rows wait for step 10.
    * - 4
      - At 1.14 V and -40 C an NMOS input pair needs VCM of at least 0.62 V, which puts
        VG = VCM + VTH above VDD. A PMOS pair needs VCM of at most 0.32 V.
@@ -146,8 +147,10 @@ stands in signoff/pending as ``unbuilt:case:NAME``.
      - Partly covered. The filter (surfbaseband.sizing.tempco.filter_netlist) is tested on one
        unit against the card's f(T) at 85 C and -40 C at 1700, 2000 and 2300 ohm/sq, and with f
        forced to 1.2 (tests/test_tempco.py). idd_tempco runs the idd deck on the filtered
-       netlist of the baseband cell in CI at ss_hot and ff_hot (665 and 589 uA). The block's
-       tempco rows stay pending until its netlist exists.
+       netlist of iq_mixer_tia in CI at ss_hot and ff_hot (711.1 and 558.9 uA, row
+       supply_current_tempco, met on the schematic), and bias_op_tempco the bias_op deck on the
+       filtered baseband cell. The bandwidth, gain and start-up tempco rows wait for their
+       benches (steps 7 and 8).
    * - 9
      - Each bench searched its own trim code at its own temperature, but a die keeps one code.
        A die trimmed to 0.75 MHz at 27 C falls to 0.64 MHz at -40 C, and the bench at -40 C hid

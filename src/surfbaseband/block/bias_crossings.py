@@ -12,10 +12,10 @@ from surfbaseband.sizing import biasnet, corners as corner_list, design
 ROOT = crossings.ROOT
 OUTPUT = ROOT / "doc" / "bias.md"
 MARKER = "## Figures at every corner and crossing"
-BENCHES = ("bias_op", "idd", "bias_boost", "bias_start")
+BENCHES = ("bias_op", "idd_baseband", "bias_boost", "bias_start")
 FIGURES = {
     "bias_op": ("vcm_v", "vg_v", "vg_room_v", "tail_i_ua", "out_cm_worst_mv", "vds_margin_mv"),
-    "idd": ("on_ua", "off_ua"),
+    "idd_baseband": ("on_ua", "off_ua"),
     "bias_boost": ("boost_vg_ua", "boost_vcm_ua", "shot_us"),
     "bias_start": ("settle_us",),
 }
