@@ -518,7 +518,10 @@ doc/cm_study.md, where `make cm-study` reruns them.
        stood in for it moved the margin from 18 to 78 degrees over the corners and left the
        output common mode at 20 mV after 5 us at ss_cold, and a larger CX loads the differential
        loop to 47.9 degrees. Even the ideal 10 Mohm lag, shorted while PRE is high, gave 67 to 72
-       degrees but a start of 2.1 to 5.7 us against 2 us. The routes left are a CMFB on the
+       degrees but a start of 2.1 to 5.7 us against 2 us; an ideal 3 Mohm lag gave 61.6 to
+       66.3 degrees and a start of 1.0 to 2.18 us (ss_cold), and 1 Mohm a start within 1.34 us
+       but 46.5 to 52.6 degrees, so even an ideal resistor leaves no value that meets both at
+       every corner, before a real one's spread over the corners. The routes left are a CMFB on the
        second stage with the first stage's common mode set locally, or a lag resistor that holds
        over the corners with a precharge from the settled bias; either changes the amplifier's
        architecture and needs its own review.

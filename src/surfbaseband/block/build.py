@@ -1,6 +1,8 @@
 # Netlists of the block's circuits
 
 import argparse
+import json
+import math
 import sys
 from pathlib import Path
 
@@ -32,7 +34,21 @@ def build(out, log=print):
         f"that the layout adds, {counts['fingers'] + dummies} against {fingers.FINGER_LIMIT}; "
         f"{counts['resistors']} res_xhigh_po units against {fingers.RESISTOR_LIMIT}; "
         f"{counts['mims']} MiM units", flush=True)
+    (folder / f"{top.NAME}_poles.json").write_text(poles(study) + "\n")
+    log(f"built {top.NAME}_poles.json (1/(2 pi Rf Cf) at every corner and code)", flush=True)
     return sizes
+
+
+def poles(study):
+    """The hand pole of every corner and code, without the resistor's temperature coefficient,
+    which ngspice drops, for the ac bench's acceptance of the hand bandwidth."""
+    draft = study.draft
+    table = {corner.name: {str(code): 1 / (2 * math.pi * draft.resistors.rf(corner, False)
+                                           * draft.feedback.cf(code, corner))
+                           for code in draft.feedback.codes}
+             for corner in study.corners}
+    return json.dumps({"generator": "surfbaseband.block.build (make)", "poles_hz": table},
+                      indent=1, sort_keys=True)
 
 
 def main(argv=None):

@@ -60,6 +60,14 @@ ATTEMPTS = {
               "NMOS switch while PRE is high",
         ict=8, ws=20, ls=1, k=0.5, wr=10, lr=2, ld=1, rho=0.8, kf=0.5, slow=2, ideal=1e7,
         pre=(1, 0.15), cc=115, cx=70),
+    "lag_ideal_3meg_precharge": dict(
+        about="study only: the same with an ideal 3 Mohm lag",
+        ict=8, ws=20, ls=1, k=0.5, wr=10, lr=2, ld=1, rho=0.8, kf=0.5, slow=2, ideal=3e6,
+        pre=(1, 0.15), cc=115, cx=70),
+    "lag_ideal_1meg_precharge": dict(
+        about="study only: the same with an ideal 1 Mohm lag",
+        ict=8, ws=20, ls=1, k=0.5, wr=10, lr=2, ld=1, rho=0.8, kf=0.5, slow=2, ideal=1e6,
+        pre=(1, 0.15), cc=115, cx=70),
 }
 BENCHES = ("ota_op", "ota_loop", "bias_start")
 FIGURES = {"ota_op": ("out_cm_error_mv", "vds_margin_mv"),

@@ -1,0 +1,106 @@
+block bandwidth with the trim search
+* iq_mixer_tia in its static state: each quad's on-gates at v(VG) + VDD/2 and its off-gates at
+* v(VG) - VDD/2, read from a first .op, so that LOIP and LOQP are high and both paths see the RF
+* input. The differential EMF of 1 V reaches the RF pins through 1 F and 50 ohm on each side, in
+* place of the driver's 10 pF, so that the static response reaches down to 10 kHz; each output
+* carries 0.5 pF. The code nearest 0.99 MHz at 27 C, with the corner's process, R and C, is held
+* at the corner's temperature, where the response of each path is written for the post script.
+
+vsup vdd 0 {vdd}
+ven en 0 {vdd}
+btemp tcorner 0 v=temper
+rtemp tcorner 0 1k
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vloip loip 0 0.9
+vloin loin 0 0.9
+vloqp loqp 0 0.9
+vloqn loqn 0 0.9
+vsp sp 0 dc 0 ac 0.5
+vsn sn 0 dc 0 ac 0.5 180
+csp sp spc 1
+csn sn snc 1
+rsp spc rfp 50
+rsn snc rfn 50
+xdut vdd 0 en rfp rfn loip loin loqp loqn trim0 trim1 trim2 bbip bbin bbqp bbqn iq_mixer_tia
+cbip bbip 0 0.5p
+cbin bbin 0 0.5p
+cbqp bbqp 0 0.5p
+cbqn bbqn 0 0.5p
+
+.control
+set num_threads=1
+op
+let tc = v(tcorner)
+set tc = "$&tc"
+let supply = v(vdd)
+set vsupply = "$&supply"
+
+* the LO levels from the first operating point
+let vg = v(xdut.vg)
+let high = vg + supply / 2
+let low = vg - supply / 2
+alter vloip dc = $&high
+alter vloqp dc = $&high
+alter vloin dc = $&low
+alter vloqn dc = $&low
+
+* the code nearest 0.99 MHz at 27 C, from the I path
+* An operating point with an output more than 1.5 V from VCM, beyond either rail, is the kit's
+* resistor bodies' spurious point and stops the run.
+set best = 0
+set bestdev = 1e12
+set try = 0
+option temp=27
+op
+let outside = (abs(v(bbip) - v(xdut.vcm)) gt 1.5) + (abs(v(bbin) - v(xdut.vcm)) gt 1.5)
+let outside = outside + (abs(v(bbqp) - v(xdut.vcm)) gt 1.5) + (abs(v(bbqn) - v(xdut.vcm)) gt 1.5)
+if outside gt 0
+  echo "Error: spurious operating point, an output more than 1.5 V from VCM"
+  quit
+end
+while $try < 8
+  let t0 = $vsupply * ($try - 2 * floor($try / 2))
+  let t1 = $vsupply * (floor($try / 2) - 2 * floor($try / 4))
+  let t2 = $vsupply * floor($try / 4)
+  alter vtrim0 dc = $&t0
+  alter vtrim1 dc = $&t1
+  alter vtrim2 dc = $&t2
+  ac dec 50 1e4 1e8
+  let h = db(v(bbip) - v(bbin))
+  meas ac g0 find h at=1e4
+  let target = g0 - 3.0103
+  meas ac f3 when h=$&target fall=1
+  let dev = abs(f3 - 0.99e6)
+  let least = $bestdev
+  if dev < least
+    set bestdev = "$&dev"
+    set best = $try
+  end
+  let next = $try + 1
+  set try = "$&next"
+end
+echo "trim_code = $best"
+echo "trim_code = $best" > code.txt
+
+* hold the code at the corner's temperature
+let t0 = $vsupply * ($best - 2 * floor($best / 2))
+let t1 = $vsupply * (floor($best / 2) - 2 * floor($best / 4))
+let t2 = $vsupply * floor($best / 4)
+alter vtrim0 dc = $&t0
+alter vtrim1 dc = $&t1
+alter vtrim2 dc = $&t2
+option temp=$tc
+op
+let outside = (abs(v(bbip) - v(xdut.vcm)) gt 1.5) + (abs(v(bbin) - v(xdut.vcm)) gt 1.5)
+let outside = outside + (abs(v(bbqp) - v(xdut.vcm)) gt 1.5) + (abs(v(bbqn) - v(xdut.vcm)) gt 1.5)
+if outside gt 0
+  echo "Error: spurious operating point, an output more than 1.5 V from VCM"
+  quit
+end
+ac dec 50 1e3 1e9
+wrdata closed_i.txt v(bbip)-v(bbin)
+wrdata closed_q.txt v(bbqp)-v(bbqn)
+.endc
+.end

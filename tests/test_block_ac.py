@@ -1,0 +1,138 @@
+# The block's ac bench: its post script on made-up responses, and one run at tt
+
+import json
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from surfbaseband.measure import block
+from surfbaseband.measure.ota import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(Path(__file__).parent))
+
+
+def write_wrdata(path, freq, response):
+    rows = [f"{f:.9e} {v.real:.9e} {v.imag:.9e}" for f, v in zip(freq, response)]
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+def single_pole(freq, pole_hz, gain=30.0):
+    return gain / (1 + 1j * freq / pole_hz)
+
+
+def run_folder(tmp_path, pole_i=1.0e6, pole_q=1.0e6, code="2", response=single_pole):
+    freq = np.logspace(3, 9, 301)
+    write_wrdata(tmp_path / "closed_i.txt", freq, response(freq, pole_i))
+    write_wrdata(tmp_path / "closed_q.txt", freq, response(freq, pole_q))
+    if code is not None:
+        (tmp_path / "code.txt").write_text(f"trim_code = {code}\n")
+    poles = tmp_path / "poles.json"
+    poles.write_text(json.dumps({"poles_hz": {"tt": {str(c): 1.0e6 for c in range(8)}}}))
+    return poles
+
+
+def figures(tmp_path, poles, corner="tt"):
+    found, _ = block.measure_ac(tmp_path, poles=poles, corner=corner)
+    return found
+
+
+def test_single_pole_gives_its_corner_and_ratio(tmp_path):
+    poles = run_folder(tmp_path, pole_i=1.1e6, pole_q=0.9e6)
+    found = dict(figures(tmp_path, poles))
+    assert found["bw_i_mhz"] == pytest.approx(1.1, rel=2e-3)
+    assert found["bw_q_mhz"] == pytest.approx(0.9, rel=2e-3)
+    assert found["bw_ratio_i"] == pytest.approx(1.1, rel=2e-3)
+    assert found["trim_code"] == 2
+
+
+def test_both_paths_are_printed_as_bw_mhz_in_both_orders(tmp_path):
+    # the row judges every value printed under bw_mhz, so the narrower path must be among them
+    for pole_i, pole_q in ((1.2e6, 0.8e6), (0.8e6, 1.2e6)):
+        poles = run_folder(tmp_path, pole_i=pole_i, pole_q=pole_q)
+        values = sorted(value for name, value in figures(tmp_path, poles) if name == "bw_mhz")
+        assert values == pytest.approx([0.8, 1.2], rel=2e-3)
+
+
+def test_response_not_flat_at_30_khz_fails(tmp_path):
+    # a pole at 175 kHz gives 30 kHz about 0.112 dB below 10 kHz, just past the 0.1 dB limit
+    poles = run_folder(tmp_path, pole_i=175e3)
+    with pytest.raises(MeasureError, match="differs"):
+        figures(tmp_path, poles)
+
+
+def test_response_just_inside_flatness_passes(tmp_path):
+    # a pole at 200 kHz gives 30 kHz about 0.09 dB below 10 kHz, inside the 0.1 dB limit
+    poles = run_folder(tmp_path, pole_i=200e3)
+    assert dict(figures(tmp_path, poles))["bw_i_mhz"] == pytest.approx(0.2, rel=5e-3)
+
+
+def test_no_3db_point_in_the_sweep_fails(tmp_path):
+    poles = run_folder(tmp_path, pole_i=5e9)
+    with pytest.raises(MeasureError, match="no -3 dB point"):
+        figures(tmp_path, poles)
+
+
+def test_missing_code_fails(tmp_path):
+    poles = run_folder(tmp_path, code=None)
+    with pytest.raises(MeasureError):
+        figures(tmp_path, poles)
+
+
+def test_code_outside_the_bank_fails(tmp_path):
+    poles = run_folder(tmp_path, code="8")
+    with pytest.raises(MeasureError, match="not one of"):
+        figures(tmp_path, poles)
+
+
+def test_garbled_response_fails(tmp_path):
+    poles = run_folder(tmp_path)
+    (tmp_path / "closed_q.txt").write_text("1e3 0.1\n")
+    with pytest.raises(MeasureError):
+        figures(tmp_path, poles)
+
+
+def test_corner_without_hand_pole_fails(tmp_path):
+    poles = run_folder(tmp_path)
+    with pytest.raises(MeasureError, match="no hand pole"):
+        figures(tmp_path, poles, corner="nokit_corner")
+
+
+def test_missing_pole_record_fails(tmp_path):
+    run_folder(tmp_path)
+    with pytest.raises(MeasureError, match="run make first"):
+        figures(tmp_path, tmp_path / "absent.json")
+
+
+def test_block_ac_at_tt_keeps_the_sizing_code_and_the_hand_pole(tmp_path):
+    # The deck's search at 27 C and the sizing's held code (its loop model) must pick the same
+    # code, and the .ac bandwidth must lie within 10 % of the sizing's 1/(2 pi Rf Cf): the
+    # acceptance of the hand bandwidth.
+    from test_ota_benches import COMBINED, header
+    from surfbaseband.block import bias, build, network, ota, top
+    from surfbaseband.sizing import biasnet, design
+    if not os.environ.get("PDK_ROOT") or not COMBINED.is_dir():
+        pytest.fail(f"the kit's models are missing: PDK_ROOT is {os.environ.get('PDK_ROOT')!r}")
+    print("sizing the block")
+    study = design.study()
+    sizes = study.design
+    cells = [top.netlist(sizes), ota.netlist(sizes.ota), network.netlist(sizes),
+             bias.netlist(biasnet.reference_length(study.devices, study.corners[0]))]
+    title, body = (ROOT / "benches" / "ac.sp").read_text().split("\n", 1)
+    (tmp_path / "run.sp").write_text("\n".join([title, header("tt"), *cells, body]))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    poles = tmp_path / "poles.json"
+    poles.write_text(build.poles(study))
+    print("ngspice ac.sp at tt")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=600)
+    assert "trim_code" in done.stdout, done.stdout[-800:] + done.stderr[-800:]
+    found = dict(figures(tmp_path, poles))
+    print(found)
+    assert found["trim_code"] == study.draft.codes["tt"]
+    assert abs(found["bw_ratio_i"] - 1) < 0.10 and abs(found["bw_ratio_q"] - 1) < 0.10

@@ -1,6 +1,6 @@
 # Common-mode feedback under mismatch: attempts
 
-Written by `make cm-study` (commit 1722286, 2026-12-23) from `signoff sim` of each attempt's amplifier in a folder of its own under build/cm_study. Do not edit by hand. The netlists come from surfbaseband.sizing.cm_study; the block still carries the amplifier of surfbaseband.sizing.ota, whose figures are in doc/amplifier.md. ota_op's vds_margin_mv takes the least over every device, and so includes the triode lag device and the precharge switch of the attempts that have one, which sit at VDS = 0 and carry no current; the least over the other devices is not printed here.
+Written by `make cm-study` (commit 15045ab with changes, 2026-12-23) from `signoff sim` of each attempt's amplifier in a folder of its own under build/cm_study. Do not edit by hand. The netlists come from surfbaseband.sizing.cm_study; the block still carries the amplifier of surfbaseband.sizing.ota, whose figures are in doc/amplifier.md. ota_op's vds_margin_mv takes the least over every device, and so includes the triode lag device and the precharge switch of the attempts that have one, which sit at VDS = 0 and carry no current; the least over the other devices is not printed here.
 
 ## lag_long_mirrors
 
@@ -93,3 +93,45 @@ ota_op over 40 samples at tt: output common mode from -11.33 to 7.953 mV, sigma 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
 | bias_start.settle_us | 2.588 | 2.137 | 5.66 | 3.032 | 3.754 |
+
+## lag_ideal_3meg_precharge
+
+study only: the same with an ideal 3 Mohm lag.
+
+ota_op over 40 samples at tt: output common mode from -11.33 to 7.957 mV, sigma 3.84 mV; least VDS - VDSAT -46.7 mV.
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| ota_op.out_cm_error_mv | 0.2858 | -1.288 | 4.387 | -3.236 | 2.653 |
+| ota_op.vds_margin_mv | -46.66 | -57.39 | -36.89 | -54.6 | -34.92 |
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| ota_loop.dm_pm_deg | 70.97 | 63.13 | 76.69 | 60.79 | 74.83 |
+| ota_loop.cm_ugf_mhz | 16.66 | 16.58 | 16.33 | 17.46 | 17.28 |
+| ota_loop.cm_pm_deg | 64.31 | 61.58 | 66.25 | 62.09 | 66.35 |
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| bias_start.settle_us | 0.9985 | 1.117 | 2.184 | 1.328 | 1.324 |
+
+## lag_ideal_1meg_precharge
+
+study only: the same with an ideal 1 Mohm lag.
+
+ota_op over 40 samples at tt: output common mode from -11.32 to 7.957 mV, sigma 3.84 mV; least VDS - VDSAT -46.7 mV.
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| ota_op.out_cm_error_mv | 0.2868 | -1.287 | 4.388 | -3.235 | 2.654 |
+| ota_op.vds_margin_mv | -46.66 | -57.39 | -36.89 | -54.6 | -34.92 |
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| ota_loop.dm_pm_deg | 70.97 | 63.13 | 76.69 | 60.79 | 74.83 |
+| ota_loop.cm_ugf_mhz | 17.67 | 17.63 | 17.48 | 18.33 | 18.23 |
+| ota_loop.cm_pm_deg | 49.81 | 46.52 | 50.89 | 48.48 | 52.59 |
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| bias_start.settle_us | 1.033 | 1.125 | 1.236 | 1.343 | 0.8427 |
