@@ -5,6 +5,12 @@ block bandwidth with the trim search
 * place of the driver's 10 pF, so that the static response reaches down to 10 kHz; each output
 * carries 0.5 pF. The code nearest 0.99 MHz at 27 C, with the corner's process, R and C, is held
 * at the corner's temperature, where the response of each path is written for the post script.
+* A code of 0 to 7 handed over as .param code skips the search and is held as it is: the ac_tempco
+* bench finds the code on the netlist at 27 C and holds it on the netlist filtered for the corner.
+
+.param code=-1
+bheld held 0 v={code}
+rheld held 0 1k
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
@@ -52,6 +58,11 @@ alter vloqn dc = $&low
 set best = 0
 set bestdev = 1e12
 set try = 0
+let given = v(held)
+if given ge 0
+  set best = "$&given"
+  set try = 8
+end
 option temp=27
 op
 let outside = (abs(v(bbip) - v(xdut.vcm)) gt 1.5) + (abs(v(bbin) - v(xdut.vcm)) gt 1.5)

@@ -160,10 +160,12 @@ stands in signoff/pending as ``unbuilt:case:NAME``.
      - The code is the one whose bandwidth lies nearest 0.99 MHz at 27 C with the corner's
        process, R and C, found by an .ac search at 27 C and kept at the corner's temperature. The
        code must give 0.83 to 1.22 MHz at 27 C.
-     - Partly built. The sizing study holds each corner's 27 C code: every code lands at 0.89
-       to 1.16 MHz at 27 C, and with f(T) the held code gives 0.75 to 1.39 MHz, so by hand no
-       corner leaves 0.7 to 1.4 MHz (doc/sizing.md). The trim search of the benches is not built,
-       and ``unbuilt:case:trim_per_die`` stays listed.
+     - Covered on the schematic. The ac bench searches the code at 27 C with the corner's
+       process, R and C and holds it at the corner's temperature: 0.956 to 1.034 MHz at the five
+       corners, codes 2, 7, 0, 7 and 0 (row bandwidth). ac_tempco finds the code on the netlist
+       filtered for 27 C and holds it on the netlist filtered for the corner: 0.813 MHz at
+       ff_cold to 1.193 MHz at ss_hot with the same codes (row bandwidth_tempco, in CI). The
+       sizing study's hand figures stay in doc/sizing.md.
    * - 10
      - No row checks the sign of Q against I, so a swapped LO or output pair inverts the
        spectrum while every magnitude row and LVS pass.
@@ -221,7 +223,10 @@ The others concern parts of the block that are not built yet.
      - A ``_tempco`` bench that searches its trim code on the netlist filtered for the corner's
        temperature hides the drift.
      - medium
-     - A test that forces f = 1.2 and expects the same code and 1/1.2 of the bandwidth (step 7).
+     - A test that forces f = 1.2 and expects the same code and 1/1.2 of the bandwidth:
+       tests/test_block_ac.py::test_trim_code_is_kept_per_die_and_the_bandwidth_falls_with_the_resistors
+       (code 2 kept at tt, 0.8630 against 1.0343 MHz, a ratio of 0.834 against 1/1.2 = 0.833),
+       and the ac_tempco bench, which never searches on the filtered netlist.
    * - 15
      - The temperature factors used 2000 ohm/sq at corners that use 2300 or 1700 ohm/sq.
      - low

@@ -136,3 +136,37 @@ def test_block_ac_at_tt_keeps_the_sizing_code_and_the_hand_pole(tmp_path):
     print(found)
     assert found["trim_code"] == study.draft.codes["tt"]
     assert abs(found["bw_ratio_i"] - 1) < 0.10 and abs(found["bw_ratio_q"] - 1) < 0.10
+
+
+def test_trim_code_is_kept_per_die_and_the_bandwidth_falls_with_the_resistors(tmp_path):
+    # The case trim_per_die: the code found at 27 C is held on a netlist whose res_xhigh_po
+    # lengths are forced to 1.2 times, so the code stays and the bandwidth falls by 1/1.2. The
+    # bias resistor scales too, so the amplifiers run at 1/1.2 of their current; 3 % allows for
+    # that and for Ron and C_m.
+    from test_ota_benches import COMBINED, header
+    from surfbaseband.block import bias, build, network, ota, top
+    from surfbaseband.measure import tempco_bench
+    from surfbaseband.sizing import biasnet, design, tempco
+    if not os.environ.get("PDK_ROOT") or not COMBINED.is_dir():
+        pytest.fail(f"the kit's models are missing: PDK_ROOT is {os.environ.get('PDK_ROOT')!r}")
+    study = design.study()
+    sizes = study.design
+    netlist = "\n".join([top.netlist(sizes), ota.netlist(sizes.ota), network.netlist(sizes),
+                         bias.netlist(biasnet.reference_length(study.devices, study.corners[0]))])
+    deck = (ROOT / "benches" / "ac.sp").read_text()
+    poles = tmp_path / "poles.json"
+    poles.write_text(build.poles(study))
+    found = {}
+    for name, scale, code in (("search", 1.0, None), ("held", 1.2, "search")):
+        folder = tmp_path / name
+        folder.mkdir()
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+        held = found["search"]["trim_code"] if code else None
+        text = tempco_bench.compose(deck, header("tt"), tempco.scale_netlist(netlist, scale), held)
+        print(f"ngspice ac.sp at tt, res_xhigh_po lengths times {scale}, code {held}")
+        tempco_bench.simulate(folder, text)
+        found[name] = dict(figures(folder, poles))
+    print(found)
+    assert found["held"]["trim_code"] == found["search"]["trim_code"]
+    ratio = found["held"]["bw_i_mhz"] / found["search"]["bw_i_mhz"]
+    assert ratio == pytest.approx(1 / 1.2, rel=0.03)

@@ -238,3 +238,30 @@ def test_bench_stops(tmp_path, case, says):
     done = run_bench(tmp_path, **case)
     assert done.returncode != 0
     assert says in done.stderr
+
+
+@pytest.mark.parametrize("figures", [[], [("trim_code", "2"), ("trim_code", "3")],
+                                     [("trim_code", "8")], [("trim_code", "2.5")],
+                                     [("trim_code", "two")]])
+def test_search_without_one_whole_code_fails(figures):
+    from surfbaseband.measure import tempco_bench
+    with pytest.raises(tempco_bench.BenchError):
+        tempco_bench.searched_code(figures, "search")
+
+
+def test_search_gives_its_code():
+    from surfbaseband.measure import tempco_bench
+    assert tempco_bench.searched_code([("g0", "30"), ("trim_code", "7.000000e+00")], "search") == 7
+
+
+def test_code_and_search_together_fail(tmp_path, monkeypatch):
+    from surfbaseband.measure import tempco_bench
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", str(tmp_path / "h")),
+                        ("SIGNOFF_NETLIST", str(tmp_path / "n")), ("SIGNOFF_CORNER", "tt"),
+                        ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(name, value)
+    (tmp_path / "h").write_text("* header\n")
+    (tmp_path / "n").write_text("* netlist\n")
+    (tmp_path / "d.sp").write_text("title\n.end\n")
+    with pytest.raises(tempco_bench.BenchError, match="not both"):
+        tempco_bench.run(str(tmp_path / "d.sp"), code=2, search=True)

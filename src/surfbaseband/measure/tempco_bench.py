@@ -109,7 +109,21 @@ def post(command, folder):
         raise BenchError(f"post {command!r} exited with {done.returncode}: {done.stderr[-1000:]}")
 
 
-def run(deck, code=None, command=None):
+def searched_code(figures, folder):
+    """The one trim code that a search run printed."""
+    codes = [value for name, value in figures if name == "trim_code"]
+    if len(codes) != 1:
+        raise BenchError(f"the search in {folder} printed {len(codes)} trim codes, expected one")
+    try:
+        code = float(codes[0])
+    except ValueError:
+        raise BenchError(f"the search in {folder} printed trim code {codes[0]!r}") from None
+    if code != int(code) or not 0 <= code < 8:
+        raise BenchError(f"the search in {folder} gave trim code {codes[0]}, not one of 0 to 7")
+    return int(code)
+
+
+def run(deck, code=None, command=None, search=False):
     settings = environment()
     folder = Path(settings["SIGNOFF_DIR"])
     if not folder.is_dir():
@@ -119,11 +133,26 @@ def run(deck, code=None, command=None):
     except ValueError as error:
         raise BenchError(f"SIGNOFF_TEMP {settings['SIGNOFF_TEMP']!r} is not a number") from error
     corner = corner_of(settings["SIGNOFF_CORNER"])
+    original = read(settings["SIGNOFF_NETLIST"], "netlist")
+    header = read(settings["SIGNOFF_HEADER"], "header")
+    text = read(deck, "deck")
+
+    # the die's code: the deck's own search at 27 C on the netlist filtered for 27 C
+    if search:
+        if code is not None:
+            raise BenchError("give either --code or --search, not both")
+        warm = tempco.factor(27.0, corner.sheet)
+        searching = folder / "search"
+        searching.mkdir(exist_ok=True)
+        found = simulate(searching, compose(text, header, tempco.scale_netlist(original, warm)))
+        code = searched_code(found, searching)
+        print(f"trim code {code} found at 27 C (res_xhigh_po lengths times {warm:.6f})",
+              flush=True)
 
     # filter the netlist and build the deck
     scale = tempco.factor(temp, corner.sheet)
-    netlist = tempco.scale_netlist(read(settings["SIGNOFF_NETLIST"], "netlist"), scale)
-    text = compose(read(deck, "deck"), read(settings["SIGNOFF_HEADER"], "header"), netlist, code)
+    netlist = tempco.scale_netlist(original, scale)
+    text = compose(text, header, netlist, code)
     print(f"{corner.name} at {temp:g} C, {corner.sheet:g} ohm/sq: res_xhigh_po lengths "
           f"times {scale:.6f}", flush=True)
 
@@ -140,9 +169,12 @@ def main(argv=None):
     parser.add_argument("deck", help="ngspice deck with a title line, a .control block and .end")
     parser.add_argument("--code", type=int, help="trim code handed over as .param code")
     parser.add_argument("--post", help="command run after ngspice, in the project root")
+    parser.add_argument("--search", action="store_true",
+                        help="find the trim code with the deck's own search on the netlist "
+                             "filtered for 27 C, and hold it on the netlist filtered for the corner")
     args = parser.parse_args(argv)
     try:
-        run(args.deck, args.code, args.post)
+        run(args.deck, args.code, args.post, args.search)
     except (BenchError, tempco.TempcoError, corners.CornerError) as error:
         sys.exit(f"tempco_bench: {error}")
 
