@@ -12,6 +12,17 @@ block bandwidth with the trim search
 bheld held 0 v={code}
 rheld held 0 1k
 
+* Every operating point goes straight to gmin stepping, and every node has 1 Tohm to ground. In
+* mismatch samples a Newton start from the last solution, after the trim pins changed, landed
+* on the resistor bodies' spurious point (an output at -0.87 V) or a dead state, and the first
+* iteration overflowed the kit's resistor-body expression; the 1 Tohm shunts, which give the
+* bodies' inner nodes a path, removed the spurious points in the samples tried.
+.option noopiter rshunt=1e12
+* The reference's nodes start from their enabled levels at tt, away from its zero-current state,
+* which a mismatch sample's operating point also reached without them. The names are the bias
+* netlist's (surfbaseband.block.bias): D1, the PG line and the PB line.
+.nodeset v(xdut.xb.d1)=0.55 v(xdut.xb.pg)=0.68 v(xdut.xb.pb)=0.67 v(xdut.vcm)=0.4 v(xdut.vg)=1.0
+
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 btemp tcorner 0 v=temper
@@ -78,9 +89,21 @@ while $try < 8
   alter vtrim0 dc = $&t0
   alter vtrim1 dc = $&t1
   alter vtrim2 dc = $&t2
+  op
+  let beyond = (v(bbip) lt -0.1) + (v(bbin) lt -0.1) + (v(bbqp) lt -0.1) + (v(bbqn) lt -0.1)
+  let beyond = beyond + (v(bbip) gt $vsupply + 0.1) + (v(bbin) gt $vsupply + 0.1)
+  let beyond = beyond + (v(bbqp) gt $vsupply + 0.1) + (v(bbqn) gt $vsupply + 0.1)
+  if beyond gt 0
+    echo "Error: spurious operating point at code $try, an output beyond a rail"
+    quit
+  end
   ac dec 50 1e4 1e8
   let h = db(v(bbip) - v(bbin))
   meas ac g0 find h at=1e4
+  if g0 lt 20
+    echo "Error: dead operating point at code $try, the I path's gain $&g0 dB at 10 kHz"
+    quit
+  end
   let target = g0 - 3.0103
   meas ac f3 when h=$&target fall=1
   let dev = abs(f3 - 0.99e6)

@@ -170,3 +170,13 @@ def test_trim_code_is_kept_per_die_and_the_bandwidth_falls_with_the_resistors(tm
     assert found["held"]["trim_code"] == found["search"]["trim_code"]
     ratio = found["held"]["bw_i_mhz"] / found["search"]["bw_i_mhz"]
     assert ratio == pytest.approx(1 / 1.2, rel=0.03)
+
+
+def test_mismatch_bench_holds_the_sizing_code_at_tt():
+    # the mismatch deck skips the search and holds .param code, which must be the code that the
+    # sizing, and the ac bench's search (the test above), find at tt
+    import re as regex
+    from surfbaseband.sizing import design
+    deck = (ROOT / "benches" / "mismatch.sp").read_text()
+    held = [int(value) for value in regex.findall(r"^\.param code=(\d+)$", deck, regex.M)]
+    assert held == [design.study().draft.codes["tt"]]
