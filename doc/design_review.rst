@@ -36,9 +36,11 @@ Findings
      - A binary Cf trim on TRIM0 to TRIM2, with the code found per die at test and kept over
        temperature. The sizing code centres the pole over the R and C corners. A study outside
        CI scales Rf by the card's coefficient and reports the band silicon would show.
-     - Not covered yet. Planned in step 7 (sizing test of the RC spread, ac testbench on the
-       schematic) and step 11 (bandwidth row at the five corners on the extracted netlist). The
-       temperature study has no step of its own yet.
+     - Covered on the schematic; the extracted netlist follows in step 11. The ac bench finds
+       the code at 27 C and gives 0.956 to 1.034 MHz at the five corners (row bandwidth), and
+       ac_tempco, on the netlist filtered by the card's coefficient with the 27 C code held, 0.813
+       MHz at ff_cold to 1.193 MHz at ss_hot against 0.7 to 1.4 MHz (row bandwidth_tempco), from
+       ``signoff sim ... ac`` and ``ac_tempco`` and in CI.
    * - 2
      - With Rf = 10 kohm straight on the mixer the noise gain is about 83. Holding a 1 MHz pole
        within 10 % then needs about 0.6 GHz of GBW into 16 pF, and at 300 uA the pole lands at
@@ -101,8 +103,13 @@ Findings
      - The ac and noise testbenches couple the source through 1 F ideal caps. On-gates sit at
        v(VG) + VDD/2 and off-gates at v(VG) - VDD/2, read from a first .op. The bandwidth
        measurement refuses a response whose 10 kHz and 30 kHz gains differ by more than 0.1 dB.
-     - Not covered yet. Planned in step 7 (measurement tests, and static gain at 10 kHz against
-       the hand value within 1 dB).
+     - Covered. benches/ac.sp, benches/noise.sp and benches/mismatch.sp couple the source
+       through 1 F and set the LO pins at v(VG) +- VDD/2 from a first .op; the post refuses a
+       response whose 10 and 30 kHz gains differ by more than 0.1 dB (tests/test_block_ac.py,
+       0.112 dB just past and 0.086 dB just inside) and one with no -3 dB point in the sweep.
+       The static gain at 10 kHz is 30.43 dB at tt against 30.85 dB by hand, Rf / (R_in + Ron +
+       50 ohm) from the sizing (the same test, within 1 dB); the acceptance of the hand pole
+       gives 0.990 at tt (rows hand_bandwidth and hand_bandwidth_q).
    * - 7
      - CI must end within 60 minutes. The first plan allowed 100 minutes on 2 cores, and at
        120 s per conv run the transients alone came to 137 core-minutes.
@@ -195,8 +202,9 @@ stands in signoff/pending as ``unbuilt:case:NAME``.
        take far more than the hour.
      - The locked row now uses the static two-state .ac at 200 kHz (mismatch.iq_gain_db), and
        the conv transient judges the systematic mismatch at every corner.
-     - Already handled by the locked specification. The mismatch bench is not built yet
-       (step 7) and is listed as ``unbuilt:bench:mismatch``.
+     - Covered on the schematic. benches/mismatch.sp runs the two static states at 200 kHz on
+       40 fixed-seed samples at tt only: mean and 3 sigma -0.152 to +0.146 dB (sigma 0.049 dB;
+       row iq_mismatch_3sigma), about 20 s on all cores in ``signoff sim ... mismatch``.
 
 Later reviews of the plan
 -------------------------
@@ -242,11 +250,15 @@ The others concern parts of the block that are not built yet.
    * - 17
      - The kit's res_xhigh_po body has no thermal noise in .noise.
      - high
-     - A test expecting 12.9 nV/rtHz within 2 % from one 10 kohm unit (step 7).
+     - tests/test_noise_bench.py: one 10 kohm unit (9998 ohm by the kit at tt) gives
+       12.874 nV/rtHz after the replacement, against 1.746 nV/rtHz for the kit's own unit;
+       the noise bench (flicker_corner 16.9 to 22.9 kHz at the five corners, in CI) replaces
+       every res_xhigh_po instance so.
    * - 18
      - One short R_in unit gives about 0.8 dB of 3 sigma I/Q gain difference.
      - high
-     - The sizing test of the mismatch budget (step 4) and the iq_mismatch_3sigma row (step 7).
+     - The sizing test of the mismatch budget (step 4; 0.119 dB at 3 sigma by hand) and the
+       iq_mismatch_3sigma row on the schematic (mean and 3 sigma -0.152 to +0.146 dB).
    * - 19
      - The CI budget undercounted the transients.
      - high

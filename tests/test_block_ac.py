@@ -136,6 +136,14 @@ def test_block_ac_at_tt_keeps_the_sizing_code_and_the_hand_pole(tmp_path):
     print(found)
     assert found["trim_code"] == study.draft.codes["tt"]
     assert abs(found["bw_ratio_i"] - 1) < 0.10 and abs(found["bw_ratio_q"] - 1) < 0.10
+    # the static gain at 10 kHz against the hand figure Rf / (R_in + Ron + 50 ohm) of the sizing
+    # at tt without f(T), within 1 dB: the loop gain and C_m take a few tenths of a dB
+    from surfbaseband.sizing import evaluate
+    tt = next(corner for corner in study.corners if corner.name == "tt")
+    now = evaluate.state(study.draft, study.devices, tt, False)
+    hand_db = 20 * math.log10(now.rf / (now.r_in + now.ron + 50.0))
+    print(f"static gain {found['gain_i_db']:.2f} dB, by hand {hand_db:.2f} dB")
+    assert abs(found["gain_i_db"] - hand_db) < 1.0
 
 
 def test_trim_code_is_kept_per_die_and_the_bandwidth_falls_with_the_resistors(tmp_path):
