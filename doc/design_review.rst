@@ -399,8 +399,9 @@ signoff/surfbaseband.toml ota_op --schematic --samples 40``.
      - medium
      - The current sources and the pair use 40 um and 30 um fingers: 50 fingers each with the
        dummies of five rows.
-     - The block still counts 258 against 240, with a bias of 68 fingers
-       (``unbuilt:case:device_budget``).
+     - The block counts 246 against 240 since the trim switches became one finger each (258
+       before), with a bias of 68 fingers; the count of the expanded block netlist plus the
+       rows' dummies equals the sizing's (tests/test_block_top.py, ``unbuilt:case:device_budget``).
    * - 32
      - With 20 to 100 fF of wiring on the amplifier's nodes the least phase margin fell to 57.9
        degrees (common mode, ff_hot).

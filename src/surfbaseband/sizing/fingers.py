@@ -13,7 +13,9 @@ FINGER_LIMIT = 240  # MOSFET fingers, dummies included
 RESISTOR_LIMIT = 45  # res_xhigh_po units
 
 # trim switches and their inverters, which the sizing does not give yet
-TRIM_SWITCH = {"w": 4.0, "l": 0.15, "nf": 2}
+# The select switch is one finger of 2/0.15 um: about 1 kohm by hand with its gate at VDD, in
+# series with a bank of at most 0.2 pF, a pole above 500 MHz.
+TRIM_SWITCH = {"w": 2.0, "l": 0.15, "nf": 1}
 TRIM_HOLD = {"w": 1.0, "l": 0.15, "nf": 1}
 INVERTER_N = {"w": 1.0, "l": 0.15, "nf": 1}
 INVERTER_P = {"w": 2.0, "l": 0.35, "nf": 1}

@@ -178,11 +178,11 @@ Magic extracts every MOSFET finger as a device of its own, dummies included, and
 | amplifier I | 50 | 20 |
 | amplifier Q | 50 | 20 |
 | bias | 68 | 1 |
-| trim switches | 42 | 0 |
-| total | **258 miss** | 45 |
+| trim switches | 30 | 0 |
+| total | **246 miss** | 45 |
 | limit | 240 | 45 |
 
-The block misses the budget with 258 MOSFET fingers against at most 240.
+The block misses the budget with 246 MOSFET fingers against at most 240.
 
 ## Corners
 
