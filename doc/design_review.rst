@@ -65,7 +65,7 @@ Findings
        0.74 to 1.37 over the corners and crossings, doc/bias.md). The idd bench on
        iq_mixer_tia gives 386 to 597 uA at the five corners (row supply_current, 596.7 uA at
        ss_hot), and idd_tempco, with the card's coefficient applied by the netlist filter,
-       711.1 uA at ss_hot and 558.9 uA at ff_hot (row supply_current_tempco), from ``signoff
+       709.9 uA at ss_hot and 559.0 uA at ff_hot (row supply_current_tempco), from ``signoff
        sim ... idd`` and ``idd_tempco`` on the schematic; the baseband cell's idd_baseband gives
        595.1 uA at ss_hot. The layout's rows wait for step 10.
    * - 4
@@ -154,7 +154,7 @@ stands in signoff/pending as ``unbuilt:case:NAME``.
      - Partly covered. The filter (surfbaseband.sizing.tempco.filter_netlist) is tested on one
        unit against the card's f(T) at 85 C and -40 C at 1700, 2000 and 2300 ohm/sq, and with f
        forced to 1.2 (tests/test_tempco.py). idd_tempco runs the idd deck on the filtered
-       netlist of iq_mixer_tia in CI at ss_hot and ff_hot (711.1 and 558.9 uA, row
+       netlist of iq_mixer_tia in CI at ss_hot and ff_hot (709.9 and 559.0 uA, row
        supply_current_tempco, met on the schematic), and bias_op_tempco the bias_op deck on the
        filtered baseband cell. The bandwidth, gain and start-up tempco rows wait for their
        benches (steps 7 and 8).

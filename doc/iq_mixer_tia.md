@@ -6,8 +6,9 @@ with 3-dB NF and 30-KHz 1/f Noise Corner* (section III.B for the mixer, section 
 baseband amplifier). The RF input feeds two double-balanced switch quads, one on the I phase of
 the LO and one on the Q phase. Each quad drives its own fully differential amplifier with Rf and
 Cf in feedback, which sets a pole near 1 MHz. A bias block with an enable input supplies every
-current and the levels VCM and VG. The block is not drawn yet; this guide states what it must do,
-and the primitives it will be built from are signed off in the primitive library.
+current and the levels VCM and VG. The block is not drawn yet. Its schematic netlist (build/spice/iq_mixer_tia.spice, written by `make`
+from the sizing) carries the static benches below; this guide states what the block must do, and
+the primitives it will be built from are signed off in the primitive library.
 
 ## Pins
 
@@ -56,3 +57,31 @@ Start-up is timed from EN rising to both baseband outputs within 1 % of their fi
 final values come from a reference run with the same stimuli and trim code in which EN is high
 from the start. They are never taken from the tail of the start-up run itself, because a slow
 tail would then hide inside its own final value.
+
+## Static figures on the schematic
+
+From `signoff sim signoff/surfbaseband.toml BENCH --schematic` at commit 923fd8d, at the five
+locked corners (the mismatch row on 40 fixed-seed samples at tt). The layout does not exist yet, so
+signoff holds each row on the schematic only (ROW/schematic) and every row stays in
+signoff/pending until the block is drawn.
+
+| row | bench | figure at its worst corner | limit |
+|---|---|---|---|
+| bandwidth | ac | 0.955 MHz at ff_hot (0.955 to 1.034 MHz; codes 2, 7, 0, 7, 0) | 0.7 to 1.4 MHz |
+| bandwidth_tempco | ac_tempco | 0.813 MHz at ff_cold (0.813 to 1.192 MHz, the 27 C code held) | 0.7 to 1.4 MHz |
+| hand_bandwidth | ac | 0.989 at tt (0.980 to 1.032 at the five corners) | 0.9 to 1.1 |
+| flicker_corner | noise | 22.9 kHz at ss_hot (16.9 to 22.9 kHz) | at most 100 kHz (30 kHz stretch) |
+| input_noise | noise | 24.2 nV/rtHz at tt (20.8 to 26.4) | printed |
+| supply_current | idd | 596.7 uA at ss_hot | at most 800 uA |
+| supply_current_tempco | idd_tempco | 709.9 uA at ss_hot | at most 800 uA |
+| powerdown_current | idd | 1.71 uA at ff_hot, a miss of the stretch row | 1 uA, printed |
+| iq_mismatch_3sigma | mismatch | -0.152 to +0.146 dB (sigma 0.050 dB) | -0.3 to 0.3 dB |
+| iq_mismatch_tt | mismatch | 0.000 dB | -0.3 to 0.3 dB |
+
+The static benches hold the switches in one state (the on-gates at v(VG) + VDD/2), couple the
+source through 1 F, go straight to gmin stepping with 1 Tohm from every node to ground and the
+reference's nodes set, and stop on an operating point with an output beyond a rail: the kit's
+res_xhigh_po bodies allow spurious operating points, which mismatch samples reached without these
+measures. The noise bench replaces every res_xhigh_po instance by a linear resistor of the kit's
+value at the corner, because the kit's body has no thermal noise in ngspice. The LO-running rows
+(gain, iq_mismatch, iq_phase, startup and their _tempco forms) come with the next step.
