@@ -12,7 +12,7 @@ VENV := $(CURDIR)/.venv
 WITH_VENV = PATH="$$([ -x $(VENV)/bin/python ] && echo $(VENV)/bin:)$$PATH"
 PY = $(WITH_VENV) $$([ -x $(VENV)/bin/python ] && echo $(VENV)/bin/python || echo $(PYTHON))
 
-.PHONY: all build lock test pytest pending clean check-centroid tables sizing standin crossings cm-study
+.PHONY: all build lock test pytest pending clean check-centroid tables sizing standin crossings cm-study cost
 
 all: build
 
@@ -87,6 +87,14 @@ crossings: build
 # doc/cm_study.md
 cm-study: build
 	$(PY) -m surfbaseband.sizing.cm_study
+
+# the LO-running benches on the schematic, outside CI: their measured cost into
+# src/surfbaseband/sizing/data/block_cost.json and doc/budget.md
+cost: build
+	for bench in conv conv_tempco startup startup_tempco; do \
+		$(WITH_VENV) $(SIGNOFF) sim signoff/surfbaseband.toml $$bench --schematic || exit 1; done
+	$(PY) -m surfbaseband.sizing.block_cost collect
+	$(PY) -m surfbaseband.sizing.standin budget
 
 clean:
 	rm -rf build

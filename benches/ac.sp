@@ -40,6 +40,11 @@ csp sp spc 1
 csn sn snc 1
 rsp spc rfp 50
 rsn snc rfn 50
+* 10 Mohm from each RF pin to VCM gives the RF net a DC level, which the operating point needs
+* since the amplifier inputs have no switch to VCM
+bvref vref 0 v=v(xdut.vcm)
+rdcp rfp vref 10meg
+rdcn rfn vref 10meg
 xdut vdd 0 en rfp rfn loip loin loqp loqn trim0 trim1 trim2 bbip bbin bbqp bbqn iq_mixer_tia
 cbip bbip 0 0.5p
 cbin bbin 0 0.5p
@@ -89,19 +94,39 @@ while $try < 8
   alter vtrim0 dc = $&t0
   alter vtrim1 dc = $&t1
   alter vtrim2 dc = $&t2
-  op
-  let beyond = (v(bbip) lt -0.1) + (v(bbin) lt -0.1) + (v(bbqp) lt -0.1) + (v(bbqn) lt -0.1)
-  let beyond = beyond + (v(bbip) gt $vsupply + 0.1) + (v(bbin) gt $vsupply + 0.1)
-  let beyond = beyond + (v(bbqp) gt $vsupply + 0.1) + (v(bbqn) gt $vsupply + 0.1)
-  if beyond gt 0
-    echo "Error: spurious operating point at code $try, an output beyond a rail"
-    quit
+  * an operating point inside the rails and a live path; where either fails, the same point
+  * again with gmin at 1e-10 and then at 1e-13 S, the fixed list of the mismatch bench
+  set tries = 0
+  set sane = 0
+  while $tries < 3
+    if $tries = 1
+      option gmin=1e-10
+    end
+    if $tries = 2
+      option gmin=1e-13
+    end
+    op
+    let beyond = (v(bbip) lt -0.1) + (v(bbin) lt -0.1) + (v(bbqp) lt -0.1) + (v(bbqn) lt -0.1)
+    let beyond = beyond + (v(bbip) gt $vsupply + 0.1) + (v(bbin) gt $vsupply + 0.1)
+    let beyond = beyond + (v(bbqp) gt $vsupply + 0.1) + (v(bbqn) gt $vsupply + 0.1)
+    if beyond = 0
+      ac dec 50 1e4 1e8
+      let h = db(v(bbip) - v(bbin))
+      meas ac g0 find h at=1e4
+      if g0 ge 20
+        set sane = 1
+        set tries = 3
+      end
+    end
+    if $sane = 0
+      echo "code $try: spurious or dead operating point at try $tries"
+      let nexttry = $tries + 1
+      set tries = "$&nexttry"
+    end
   end
-  ac dec 50 1e4 1e8
-  let h = db(v(bbip) - v(bbin))
-  meas ac g0 find h at=1e4
-  if g0 lt 20
-    echo "Error: dead operating point at code $try, the I path's gain $&g0 dB at 10 kHz"
+  option gmin=1e-12
+  if $sane = 0
+    echo "Error: spurious or dead operating point at code $try at every gmin tried"
     quit
   end
   let target = g0 - 3.0103

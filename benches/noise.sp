@@ -28,6 +28,11 @@ csp sp spc 1
 csn sn snc 1
 rsp spc rfp 50
 rsn snc rfn 50
+* 10 Mohm from each RF pin to VCM gives the RF net a DC level, which the operating point needs
+* since the amplifier inputs have no switch to VCM
+bvref vref 0 v=v(xdut.vcm)
+rdcp rfp vref 10meg
+rdcn rfn vref 10meg
 xdut vdd 0 en rfp rfn loip loin loqp loqn trim0 trim1 trim2 bbip bbin bbqp bbqn iq_mixer_tia
 cbip bbip 0 0.5p
 cbin bbin 0 0.5p

@@ -547,3 +547,87 @@ doc/cm_study.md, where `make cm-study` reruns them.
        pending with their out_of_reach records; the hand model's test
        (tests/test_ota_benches.py::test_planted_current_moves_the_common_mode_by_di_over_2g,
        11.75 mV against 11.07 mV by hand for 1 uA) and tests/test_cm_mismatch.py.
+
+Review of a start-up precharge plan
+-----------------------------------
+
+The start-up bench showed that the block does not settle within 5.5 us at tt, ss_hot and ff_hot.
+The amplifiers' inputs are held at VCM while the one shot runs, and they must then drift to the
+output common mode, which settles 6 to 9 mV below VCM, through Rf into C_in and the RF coupling
+(about 5.8 us). A plan replaced the four VCM hold switches by four switches that join each input
+to the output its Rf comes from while PRE is high. One reviewer who had no part in it read the
+requirements and the plan, built the change on copies of the netlists and ran the benches at the
+corners. It reported the three faults below, so the plan was not taken and the block keeps the
+VCM hold. The start-up row stays missed and is listed as ``unbuilt:case:startup_drift``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 42
+     - The plan still missed at ss_hot (5.07 us against 4.76) and left 0.04 us at ff_hot; with
+       the outputs held at VDD until EN it did not settle at ff_hot. Without the hold's load,
+       VCM overshot to 0.8 V (tt) and 0.98 V (ff_hot) while PRE was high and stepped after it,
+       so the inputs were left 33 to 125 mV from the output common mode.
+     - high
+     - Not taken. A precharge must last until the bias has settled, and VCM must keep a load
+       while it starts.
+     - The reviewer's runs of startup.sp on the changed netlists; ``unbuilt:case:startup_drift``.
+   * - 43
+     - With the inputs joined to the outputs, each amplifier runs in unity feedback through the
+       switches' Ron into C_in: its differential margin fell to 0.75 deg at ff_cold (3.0 to 14.5
+       deg elsewhere), and a 5 uA kick rang at 37 to 50 MHz for longer than PRE lasts.
+     - high
+     - Not taken. Any precharge path must keep the loop's high-frequency feedback capacitive.
+     - ota_loop.sp with the switches closed at the five corners (the reviewer's runs).
+   * - 44
+     - The differential outputs still moved at 5.5 us at the hot corners (out_q about 1 % off
+       from 4 us on), the same drift as case 42.
+     - medium
+     - As case 42.
+     - The same runs.
+
+The reviewer also found holding: the other corners of the plan (tt 1.46 us, ss_cold 1.64 us,
+ff_cold 0.79 us), restarts after EN pulses of 100 to 300 ns, bias_start within 2 us at the five
+corners, the off current unchanged to five digits, the normal loop margins within 0.01 deg with
+the switches open, and a charge injection of 0.1 mV when PRE falls.
+
+Findings of the plan covered by the LO-running benches
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 94
+
+   * - #
+     - Covered by
+   * - 5
+     - benches/startup.sp (2 pF on each LO pin, 10 pF on each RF pin) on the schematic: 4.80 us
+       at ss_cold and 3.30 us at ff_cold, but no settling within 5.5 us at tt, ss_hot and ff_hot
+       (``unbuilt:case:startup_drift``); bias_start 1.65 us at ss_cold on the baseband cell.
+   * - 7
+     - The CI time in this step's closing note, with every LO-running bench in CI, and the
+       block's measured cost in doc/budget.md (``make cost``).
+   * - 10
+     - Row iq_phase on conv at the five corners (90.00 to 90.08 deg), and
+       tests/test_conv_block.py, which swaps BBQP and BBQN in a copy of the netlist: 89.97 deg
+       becomes -90.03 deg, outside 85 to 95.
+   * - 11
+     - tests/test_measure_startup.py::test_final_value_comes_from_the_reference: a tail flat
+       within 0.3 % over its last microsecond but 2 % short of the reference's final value fails;
+       benches/startup.sp takes its final values from a 2 us reference run with EN high.
+   * - 13
+     - The block's own conv rate, 172 core-s per simulated us at tt (doc/budget.md).
+   * - 19
+     - doc/budget.md's section on the block's measured cost, and the CI time of the closing note.
+   * - 21
+     - Row startup_short (4.76 us) on the short form; ``make crosscheck`` against the 915 MHz
+       form is step 13.
+   * - 24
+     - The short form at a 200 ps step costs 16 core-s per simulated us on the block
+       (doc/budget.md).

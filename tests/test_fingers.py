@@ -50,7 +50,7 @@ AMPLIFIER = (5 * 10, 2 * (2 + 8))
 # vg_in counts on both sides of its pair
 BIAS = (4 * 5 + 1 + 2 * 2, 1)
 # three bank and three hold switches on four sides, three inverters
-TRIM = (4 * 3 * (2 + 1) + 3 * 2, 0)
+TRIM = (4 * 3 * (1 + 1) + 3 * 2, 0)
 
 
 def with_bias(design, role, **changes):
@@ -117,7 +117,7 @@ def test_small_design_by_hand():
     assert found["amplifier I"] == found["amplifier Q"] == AMPLIFIER
     assert found["bias"] == BIAS
     assert found["trim switches"] == TRIM
-    assert found["total"] == (48 + 100 + 25 + 42, 4 + 40 + 1)
+    assert found["total"] == (48 + 100 + 25 + 30, 4 + 40 + 1)
 
 
 def test_resistor_units_follow_the_sizes():
@@ -151,7 +151,7 @@ def test_devices_under_their_own_key():
 def test_trim_follows_the_bits():
     found = count(dataclasses.replace(SMALL, cf_trim_units=(2, 4, 8, 16)))
     print(f"four trim bits: {tuple(found['trim switches'])}")
-    assert found["trim switches"] == (4 * 4 * 3 + 4 * 2, 0)
+    assert found["trim switches"] == (4 * 4 * 2 + 4 * 2, 0)
 
 
 # limits
@@ -174,7 +174,7 @@ def test_one_finger_over_fails():
     with pytest.raises(BudgetError, match=r"241 MOSFET fingers against at most 240") as caught:
         check(design)
     print(caught.value)
-    assert "bias 51 fingers" in str(caught.value)
+    assert "bias 63 fingers" in str(caught.value)
     assert "res_xhigh_po units against" not in str(caught.value)
 
 
@@ -368,7 +368,7 @@ def test_report_within_the_budget():
     text = report.device_budget(SMALL)
     print(text)
     assert "| switch quads | 48 | 4 |" in text
-    assert "| total | 215 | 45 |" in text
+    assert "| total | 203 | 45 |" in text
     assert "miss" not in text
     assert "within the budget" in text
 

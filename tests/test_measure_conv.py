@@ -113,3 +113,21 @@ def test_garbled_record_fails(tmp_path, text, words):
 def test_missing_record_fails(tmp_path):
     with pytest.raises(MeasureError):
         conv.measure_conv(tmp_path)
+
+
+def test_transient_time_is_read_from_rusage(tmp_path):
+    from surfbaseband.measure import ota
+    log = tmp_path / "tempco.log"
+    log.write_text("Total elapsed time (seconds) = 12.3\nTransient analysis time = 441.5\n")
+    assert ota.transient_seconds(log) == pytest.approx(441.5)
+
+
+@pytest.mark.parametrize("text", ["Total elapsed time (seconds) = 12.3\n",
+                                  "Transient analysis time = soon\n",
+                                  "Transient analysis time = 1 = 2\n"])
+def test_missing_or_garbled_transient_time_fails(tmp_path, text):
+    from surfbaseband.measure import ota
+    log = tmp_path / "tempco.log"
+    log.write_text(text)
+    with pytest.raises(MeasureError):
+        ota.transient_seconds(log)

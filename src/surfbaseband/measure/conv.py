@@ -7,6 +7,7 @@
 # second method is a one-bin DFT over exactly one IF period from DFT_START.
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -24,7 +25,8 @@ GRID = 1e-9  # s
 # a fit over less than FIT_LEAST_SPAN is refused.
 FIT_LEAST_SPAN = 1.0e-6
 RECORD = "conv.txt"  # time, I output, time, Q output (wrdata of two real vectors)
-POLE = "pole.txt"  # tau_s = the closed loop's time constant from the bench's own .ac
+POLE = "pole.txt"  # tau_s, written by the ideal-switch deck
+CODE = "code.txt"  # trim_code, written by the block's conv deck
 
 
 def read_record(path):
@@ -102,9 +104,28 @@ def figures(time, out_i, out_q, tau, emf=EMF):
             ("iq_gain_db", gain_i - gain_q), ("q_lead_deg", lead)]
 
 
-def measure_conv(folder):
+def block_tau(folder, poles=None, corner=None):
+    """The decaying term's time constant: 1/(2 pi) over the sizing's pole at the held code, which
+    lies within 3.3 % of the ac bench's -3 dB point at the five corners (row
+    hand_bandwidth_corners)."""
+    from surfbaseband.measure import block
+    corner = corner or os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise MeasureError("SIGNOFF_CORNER is not set")
+    code = ota.read_assignments(Path(folder) / CODE, ("trim_code",))["trim_code"]
+    if code != int(code) or not 0 <= code < 8:
+        raise MeasureError(f"{folder}/{CODE}: trim code {code:g} is not one of 0 to 7")
+    pole = block.read_poles(poles or block.POLES, corner, int(code))
+    return 1.0 / (2 * math.pi * pole)
+
+
+LOG = "tempco.log"  # ngspice's output, where the command bench writes it
+
+
+def measure_conv(folder, poles=None, corner=None):
     time, out_i, out_q = read_record(Path(folder) / RECORD)
-    return figures(time, out_i, out_q, read_tau(Path(folder) / POLE)), []
+    found = figures(time, out_i, out_q, block_tau(folder, poles, corner))
+    return found + [("tran_cpu_s", ota.transient_seconds(Path(folder) / LOG))], []
 
 
 def measure_ideal(folder):

@@ -335,6 +335,23 @@ def open_loop(path):
 MEASURES = {"op": measure_op, "ac": measure_ac, "loop": measure_loop}
 
 
+def transient_seconds(path):
+    """The transient analysis time, in seconds of one core, of ngspice's last `rusage all`,
+    which counts every transient of the session."""
+    total = 0.0
+    found = 0
+    for line_number, line in enumerate(read_lines(path), 1):
+        if line.strip().startswith("Transient analysis time"):
+            words = line.split("=")
+            if len(words) != 2:
+                raise MeasureError(f"{path}:{line_number}: unparsed line {line.strip()!r}")
+            total = number(words[1].strip(), path, line_number)
+            found += 1
+    if not found:
+        raise MeasureError(f"{path}: no 'Transient analysis time' line from rusage")
+    return total
+
+
 def report(figures, notes):
     lines = []
     for name, value in figures:

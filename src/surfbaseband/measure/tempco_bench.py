@@ -123,7 +123,7 @@ def searched_code(figures, folder):
     return int(code)
 
 
-def run(deck, code=None, command=None, search=False):
+def run(deck, code=None, command=None, search=False, search_deck=None, plain=False):
     settings = environment()
     folder = Path(settings["SIGNOFF_DIR"])
     if not folder.is_dir():
@@ -137,20 +137,21 @@ def run(deck, code=None, command=None, search=False):
     header = read(settings["SIGNOFF_HEADER"], "header")
     text = read(deck, "deck")
 
-    # the die's code: the deck's own search at 27 C on the netlist filtered for 27 C
+    # the die's code: the search deck's own search at 27 C on the netlist filtered for 27 C
     if search:
         if code is not None:
             raise BenchError("give either --code or --search, not both")
-        warm = tempco.factor(27.0, corner.sheet)
+        warm = 1.0 if plain else tempco.factor(27.0, corner.sheet)
         searching = folder / "search"
         searching.mkdir(exist_ok=True)
-        found = simulate(searching, compose(text, header, tempco.scale_netlist(original, warm)))
+        finder = read(search_deck, "search deck") if search_deck else text
+        found = simulate(searching, compose(finder, header, tempco.scale_netlist(original, warm)))
         code = searched_code(found, searching)
         print(f"trim code {code} found at 27 C (res_xhigh_po lengths times {warm:.6f})",
               flush=True)
 
-    # filter the netlist and build the deck
-    scale = tempco.factor(temp, corner.sheet)
+    # filter the netlist, unless plain, and build the deck
+    scale = 1.0 if plain else tempco.factor(temp, corner.sheet)
     netlist = tempco.scale_netlist(original, scale)
     text = compose(text, header, netlist, code)
     print(f"{corner.name} at {temp:g} C, {corner.sheet:g} ohm/sq: res_xhigh_po lengths "
@@ -159,7 +160,8 @@ def run(deck, code=None, command=None, search=False):
     # simulate, then hand over to the post script
     for name, value in simulate(folder, text):
         print(f"{name} = {value}")
-    print(f"tempco_factor = {scale:.6f}", flush=True)
+    if not plain:
+        print(f"tempco_factor = {scale:.6f}", flush=True)
     if command:
         post(command, folder)
 
@@ -172,9 +174,13 @@ def main(argv=None):
     parser.add_argument("--search", action="store_true",
                         help="find the trim code with the deck's own search on the netlist "
                              "filtered for 27 C, and hold it on the netlist filtered for the corner")
+    parser.add_argument("--search-deck", help="the deck whose search gives the code, when it is "
+                                              "not the deck itself")
+    parser.add_argument("--plain", action="store_true",
+                        help="leave the netlist unfiltered, for a bench that needs only the search")
     args = parser.parse_args(argv)
     try:
-        run(args.deck, args.code, args.post, args.search)
+        run(args.deck, args.code, args.post, args.search, args.search_deck, args.plain)
     except (BenchError, tempco.TempcoError, corners.CornerError) as error:
         sys.exit(f"tempco_bench: {error}")
 

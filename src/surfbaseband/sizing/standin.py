@@ -18,6 +18,7 @@ from pathlib import Path
 from surfbaseband.block import network as network_block, ota as ota_block
 from surfbaseband.layout.cell import CellError
 from surfbaseband.sizing import design as sizing, fingers, ota as ota_sizing
+from surfbaseband.sizing import block_cost
 from surfbaseband.sizing.fingers import (INVERTER_N, INVERTER_P, ROW_DUMMIES, TRIM_HOLD,
                                          TRIM_SWITCH)
 from surfbaseband.tech import sky130 as tech
@@ -937,6 +938,53 @@ def run_name(cost):
     return f"`{cost['command']}` at commit {cost['commit']}{state} on {cost['date']}"
 
 
+def block_lines(record):
+    """The block's own measured cost, from src/surfbaseband/sizing/data/block_cost.json."""
+    rates = block_cost.rates(record)
+    total = block_cost.ci_core_minutes(record)
+    lines = [
+        "## The block's measured cost",
+        "",
+        f"Measured on the schematic of iq_mixer_tia itself ({record['run']}, `make cost`): each "
+        "corner's run of each LO-running bench with `signoff sim`, its transient time read from "
+        "ngspice's rusage, on a machine whose other cores ran other work. The rate is the mean "
+        "over the corners. The record is src/surfbaseband/sizing/data/block_cost.json.",
+        "",
+        "| bench | corners measured | mean core-s per run | core-s per simulated us | "
+        "corners in CI | core-min in CI |",
+        "|---|---|---|---|---|---|",
+    ]
+    for bench, by_corner in record["runs"].items():
+        mean = sum(by_corner.values()) / len(by_corner)
+        lines.append(f"| {bench} | {len(by_corner)} | {fmt(mean)} | {fmt(rates[bench])} | "
+                     f"{block_cost.CI_CORNERS[bench]} | "
+                     f"{fmt(block_cost.CI_CORNERS[bench] * mean / 60)} |")
+    lines += [
+        f"| total | | | | | {fmt(total)} |",
+        "",
+        f"The LO-running benches take {fmt(total)} core-minutes against {TRANSIENT_CORE_MIN}, "
+        f"{fmt(total / CI_CORES)} minutes on 2 cores"
+        + (", so no cut is needed." if total <= TRANSIENT_CORE_MIN else
+           ", over the limit, so the cuts above are to be tried in order."),
+    ]
+    found = record.get("convergence")
+    if found:
+        coarse, fine = found["figures"]["20 ps"], found["figures"]["10 ps"]
+        lines += [
+            "",
+            "### Convergence run",
+            "",
+            f"conv at tt at the 20 ps and at the 10 ps largest step ({found['run']}): gain "
+            f"{coarse['gain_i_db']:.4f} and {fine['gain_i_db']:.4f} dB (I), "
+            f"{coarse['gain_q_db']:.4f} and {fine['gain_q_db']:.4f} dB (Q), Q leading I by "
+            f"{coarse['q_lead_deg']:.3f} and {fine['q_lead_deg']:.3f} degrees. They differ by "
+            f"{found['gain_db']:.4f} dB and {found['phase_deg']:.3f} degrees against "
+            f"{block_cost.CONVERGENCE_DB} dB and {block_cost.CONVERGENCE_DEG} degrees, so the "
+            + ("20 ps step holds." if found["agree"] else "20 ps step does not hold."),
+        ]
+    return lines + [""]
+
+
 def budget_text(cost):
     """doc/budget.md from the recorded timing."""
     plan = budget(cost)
@@ -1119,6 +1167,7 @@ def budget_text(cost):
         "estimate once the block is extracted.",
         "",
     ]
+    lines += block_lines(block_cost.load())
     return "\n".join(line if line.startswith(("|", "#"))
                      else textwrap.fill(line, DOC_WIDTH, break_on_hyphens=False) for line in lines)
 

@@ -22,7 +22,9 @@ minutes of one core). `make crossings` runs the amplifier's and the bias's bench
 and the seven crossings outside CI and rewrites doc/amplifier.md, doc/bias.md and the simulated
 record that the sizing report sets beside its hand figures. `make cm-study` runs the attempts at a
 common-mode feedback that holds under mismatch (ota_op with 40 samples, ota_loop and bias_start on
-each attempt's amplifier, some minutes on all cores) and rewrites doc/cm_study.md.
+each attempt's amplifier, some minutes on all cores) and rewrites doc/cm_study.md. `make cost` runs
+the LO-running benches (conv, conv_tempco, startup, startup_tempco) with `signoff sim`, records each
+run's transient time and rewrites the block's section of doc/budget.md.
 
 Where the package or one of its imports (numpy, scipy, klayout, pytest) is missing from the Python
 in use, `make` installs them with `pip install -e '.[test]'` before it builds. That Python is

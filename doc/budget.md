@@ -122,3 +122,28 @@ and its bias block will replace the ideal IBIAS sinks and the diode stack by dev
 Its cost per microsecond will therefore lie somewhat above the stand-in's. The CPU time of a run on
 a shared machine also grows with the load beside it. The closing note of each issue records the CI
 time, which replaces this estimate once the block is extracted.
+
+## The block's measured cost
+
+Measured on the schematic of iq_mixer_tia itself (commit 6a893a4 with changes, 2026-12-23, `make
+cost`): each corner's run of each LO-running bench with `signoff sim`, its transient time read from
+ngspice's rusage, on a machine whose other cores ran other work. The rate is the mean over the
+corners. The record is src/surfbaseband/sizing/data/block_cost.json.
+
+| bench | corners measured | mean core-s per run | core-s per simulated us | corners in CI | core-min in CI |
+|---|---|---|---|---|---|
+| conv | 5 | 650.0 | 260.0 | 5 | 54.2 |
+| conv_tempco | 1 | 421.5 | 168.6 | 1 | 7.0 |
+| startup | 5 | 125.1 | 16.7 | 5 | 10.4 |
+| startup_tempco | 2 | 114.8 | 15.3 | 2 | 3.8 |
+| total | | | | | 75.4 |
+
+The LO-running benches take 75.4 core-minutes against 66, 37.7 minutes on 2 cores, over the limit,
+so the cuts above are to be tried in order.
+
+### Convergence run
+
+conv at tt at the 20 ps and at the 10 ps largest step (commit 6a893a4 with changes, 2026-12-23):
+gain 25.7776 and 25.7856 dB (I), 25.7735 and 25.7845 dB (Q), Q leading I by 90.006 and 89.999
+degrees. They differ by 0.0110 dB and 0.007 degrees against 0.01 dB and 0.2 degrees, so the 20 ps
+step does not hold.
