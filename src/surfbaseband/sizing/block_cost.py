@@ -31,11 +31,15 @@ class CostError(ValueError):
     pass
 
 
-def collect(sim=SIM):
-    """CPU seconds of every corner's run of every LO-running bench, from signoff sim's folders."""
+def collect(sim=SIM, run=False):
+    """CPU seconds of every corner's run of every LO-running bench, from the folders of signoff
+    sim, or of signoff run (a CI run's build/signoff) where run is set."""
     runs = {}
     for bench in SIMULATED_US:
-        folder = Path(sim) / f"surfbaseband.sim.{bench}" / "spec" / bench
+        if run:
+            folder = Path(sim) / "surfbaseband" / "spec" / bench
+        else:
+            folder = Path(sim) / f"surfbaseband.sim.{bench}" / "spec" / bench
         if not folder.is_dir():
             raise CostError(f"{folder}: no runs of {bench}; run `signoff sim ... {bench}` first")
         found = {}
@@ -106,12 +110,19 @@ def main(argv=None):
     parser.add_argument("what", choices=("collect", "convergence"))
     parser.add_argument("--coarse", help="run folder of conv at tt with the 20 ps step")
     parser.add_argument("--fine", help="run folder of conv at tt with the 10 ps step")
+    parser.add_argument("--from-run", help="build/signoff of a `signoff run`, such as a CI run's, "
+                                           "in place of this checkout's `signoff sim` folders")
+    parser.add_argument("--stamp", help="the run's own description, with --from-run")
     args = parser.parse_args(argv)
     try:
         record = json.loads(RECORD.read_text()) if RECORD.exists() else {}
         if args.what == "collect":
-            record["runs"] = collect()
-            record["run"] = crossings.stamp()
+            if args.from_run:
+                record["runs"] = collect(args.from_run, run=True)
+                record["run"] = args.stamp or f"signoff run in {args.from_run}"
+            else:
+                record["runs"] = collect()
+                record["run"] = crossings.stamp()
         else:
             if not (args.coarse and args.fine):
                 raise CostError("give --coarse and --fine")

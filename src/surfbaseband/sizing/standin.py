@@ -945,10 +945,10 @@ def block_lines(record):
     lines = [
         "## The block's measured cost",
         "",
-        f"Measured on the schematic of iq_mixer_tia itself ({record['run']}, `make cost`): each "
-        "corner's run of each LO-running bench with `signoff sim`, its transient time read from "
-        "ngspice's rusage, on a machine whose other cores ran other work. The rate is the mean "
-        "over the corners. The record is src/surfbaseband/sizing/data/block_cost.json.",
+        f"Measured on the schematic of iq_mixer_tia itself in {record['run']}: each corner's run "
+        "of each LO-running bench, its transient time read from ngspice's rusage. The rate is "
+        "the mean over the corners. `make cost` reruns the benches with `signoff sim` and "
+        "rewrites the record, src/surfbaseband/sizing/data/block_cost.json.",
         "",
         "| bench | corners measured | mean core-s per run | core-s per simulated us | "
         "corners in CI | core-min in CI |",

@@ -125,25 +125,25 @@ time, which replaces this estimate once the block is extracted.
 
 ## The block's measured cost
 
-Measured on the schematic of iq_mixer_tia itself (commit 6a893a4 with changes, 2026-12-23, `make
-cost`): each corner's run of each LO-running bench with `signoff sim`, its transient time read from
-ngspice's rusage, on a machine whose other cores ran other work. The rate is the mean over the
-corners. The record is src/surfbaseband/sizing/data/block_cost.json.
+Measured on the schematic of iq_mixer_tia itself in the CI run of commit 119f6d0 on a clean clone,
+2 cores (taskset 0,1), 2615 s in all: each corner's run of each LO-running bench, its transient
+time read from ngspice's rusage. The rate is the mean over the corners. `make cost` reruns the
+benches with `signoff sim` and rewrites the record, src/surfbaseband/sizing/data/block_cost.json.
 
 | bench | corners measured | mean core-s per run | core-s per simulated us | corners in CI | core-min in CI |
 |---|---|---|---|---|---|
-| conv | 5 | 650.0 | 260.0 | 5 | 54.2 |
-| conv_tempco | 1 | 421.5 | 168.6 | 1 | 7.0 |
-| startup | 5 | 125.1 | 16.7 | 5 | 10.4 |
-| startup_tempco | 2 | 114.8 | 15.3 | 2 | 3.8 |
-| total | | | | | 75.4 |
+| conv | 5 | 471.9 | 188.8 | 5 | 39.3 |
+| conv_tempco | 1 | 437.9 | 175.2 | 1 | 7.3 |
+| startup | 5 | 142.0 | 18.9 | 5 | 11.8 |
+| startup_tempco | 2 | 128.9 | 17.2 | 2 | 4.3 |
+| total | | | | | 62.8 |
 
-The LO-running benches take 75.4 core-minutes against 66, 37.7 minutes on 2 cores, over the limit,
-so the cuts above are to be tried in order.
+The LO-running benches take 62.8 core-minutes against 66, 31.4 minutes on 2 cores, so no cut is
+needed.
 
 ### Convergence run
 
-conv at tt at the 20 ps and at the 10 ps largest step (commit 6a893a4 with changes, 2026-12-23):
-gain 25.7776 and 25.7856 dB (I), 25.7735 and 25.7845 dB (Q), Q leading I by 90.006 and 89.999
-degrees. They differ by 0.0110 dB and 0.007 degrees against 0.01 dB and 0.2 degrees, so the 20 ps
-step does not hold.
+conv at tt at the 20 ps and at the 10 ps largest step (benches/conv.sp and the netlist of commit
+119f6d0 at tt, straight in ngspice with code 2, the two runs side by side): gain 25.7776 and
+25.7856 dB (I), 25.7735 and 25.7845 dB (Q), Q leading I by 90.006 and 89.999 degrees. They differ
+by 0.0110 dB and 0.007 degrees against 0.01 dB and 0.2 degrees, so the 20 ps step does not hold.

@@ -83,5 +83,30 @@ source through 1 F, go straight to gmin stepping with 1 Tohm from every node to 
 reference's nodes set, and stop on an operating point with an output beyond a rail: the kit's
 res_xhigh_po bodies allow spurious operating points, which mismatch samples reached without these
 measures. The noise bench replaces every res_xhigh_po instance by a linear resistor of the kit's
-value at the corner, because the kit's body has no thermal noise in ngspice. The LO-running rows
-(gain, iq_mismatch, iq_phase, startup and their _tempco forms) come with the next step.
+value at the corner, because the kit's body has no thermal noise in ngspice. 
+## Figures with the LO running
+
+From `signoff sim signoff/surfbaseband.toml BENCH --schematic` runs of the netlist and decks of
+commit 119f6d0, at the five locked corners. The conv runs searched their codes with an earlier
+benches/ac.sp, which found the same codes (2, 7, 0, 7, 0).
+
+| row | bench | figure at its worst corner | limit |
+|---|---|---|---|
+| gain | conv | 25.06 dB at ss_hot (25.06 to 25.83 dB) | at least 24 dB |
+| gain_tempco | conv_tempco | 24.49 dB at ss_hot | at least 24 dB |
+| iq_mismatch | conv | 0.0068 dB at ss_hot | -0.3 to 0.3 dB |
+| iq_phase | conv | 90.08 deg at ss_hot (90.00 to 90.08) | 85 to 95 deg |
+| startup, startup_short | startup | no settling within 5.5 us at tt, ss_hot and ff_hot; 4.80 us at ss_cold, 3.30 us at ff_cold | at most 5 us (4.76 us short form) |
+| startup_tempco | startup_tempco | 4.99 us at ss_cold, 2.58 us at ff_cold | at most 5 us |
+
+conv drives each LO pin through 2 pF with VDD/2 (1 + tanh(7.65 sin(2 pi f t))), 915 MHz, and the
+RF pins through 10 pF with a 915.2 MHz tone of 1 mV EMF from 2 x 50 ohm. A constant, the 200 kHz
+cosine and sine and a decaying term are fitted from 0.8 us to 2.5 us. The start-up bench runs the
+same LO at 91.5 MHz with the tone exactly at the LO frequency, and compares the period-averaged
+outputs with a reference run that has EN high from the start.
+
+The start-up misses because the amplifiers' inputs are held at VCM while the one shot runs, and
+the output common mode settles 6 to 9 mV below VCM. After the one shot the inputs drift to it
+through Rf into C_in and the RF coupling, a time constant of about 5.8 us, and the differential
+outputs follow. At 5.5 us they are still 0.8 to 4.7 % from their final values at tt, ss_hot and
+ff_hot.
