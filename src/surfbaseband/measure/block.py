@@ -10,6 +10,7 @@ from surfbaseband.measure.ota import MeasureError
 
 # written by `make` from the sizing study beside the block's netlist
 POLES = Path("build") / "spice" / "iq_mixer_tia_poles.json"
+CODE = "code.txt"
 PATH_FILES = {"i": "closed_i.txt", "q": "closed_q.txt"}
 
 
@@ -27,14 +28,19 @@ def read_poles(path, corner, code):
         raise MeasureError(f"{path}: no hand pole for corner {corner} and code {code}") from None
 
 
+def read_code(folder):
+    """The trim code that the deck wrote to code.txt, one of 0 to 7."""
+    code = ota.read_assignments(Path(folder) / CODE, ("trim_code",))["trim_code"]
+    if code != int(code) or not 0 <= code < 8:
+        raise MeasureError(f"{folder}/{CODE}: trim code {code:g} is not one of 0 to 7")
+    return int(code)
+
+
 def measure_ac(folder, poles=POLES, corner=None):
     corner = corner or os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise MeasureError("SIGNOFF_CORNER is not set")
-    code = ota.read_assignments(Path(folder) / "code.txt", ("trim_code",))["trim_code"]
-    if code != int(code) or not 0 <= code < 8:
-        raise MeasureError(f"{folder}/code.txt: trim code {code:g} is not one of 0 to 7")
-    code = int(code)
+    code = read_code(folder)
     pole = read_poles(poles, corner, code)
     figures = [("trim_code", code), ("hand_mhz", pole / 1e6)]
     for path, name in PATH_FILES.items():

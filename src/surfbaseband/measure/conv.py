@@ -26,27 +26,12 @@ GRID = 1e-9  # s
 FIT_LEAST_SPAN = 1.0e-6
 RECORD = "conv.txt"  # time, I output, time, Q output (wrdata of two real vectors)
 POLE = "pole.txt"  # tau_s, written by the ideal-switch deck
-CODE = "code.txt"  # trim_code, written by the block's conv deck
 
 
 def read_record(path):
     """Time and the two differential outputs of a wrdata file of two real vectors."""
-    rows = []
-    for line_number, line in enumerate(ota.read_lines(path), 1):
-        words = line.split()
-        if len(words) != 4:
-            raise MeasureError(f"{path}:{line_number}: {len(words)} columns, expected 4 "
-                               "(time, I output, time, Q output)")
-        row = [ota.number(word, path, line_number) for word in words]
-        if row[0] != row[2]:
-            raise MeasureError(f"{path}:{line_number}: time columns differ")
-        rows.append(row)
-    table = np.array(rows)
-    time = table[:, 0]
-    if len(time) < 2 or np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: times are not rising")
-    return time, table[:, 1], table[:, 3]
-
+    time, found = ota.read_real_wrdata(path, ("I output", "Q output"))
+    return time, found["I output"], found["Q output"]
 
 def uniform(time, values, start, stop=None, step=GRID):
     """The record from start to stop interpolated onto a uniform grid."""
@@ -112,10 +97,7 @@ def block_tau(folder, poles=None, corner=None):
     corner = corner or os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise MeasureError("SIGNOFF_CORNER is not set")
-    code = ota.read_assignments(Path(folder) / CODE, ("trim_code",))["trim_code"]
-    if code != int(code) or not 0 <= code < 8:
-        raise MeasureError(f"{folder}/{CODE}: trim code {code:g} is not one of 0 to 7")
-    pole = block.read_poles(poles or block.POLES, corner, int(code))
+    pole = block.read_poles(poles or block.POLES, corner, block.read_code(folder))
     return 1.0 / (2 * math.pi * pole)
 
 

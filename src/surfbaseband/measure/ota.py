@@ -77,6 +77,26 @@ def read_wrdata(path, vectors):
     return freq, values
 
 
+def read_real_wrdata(path, names):
+    """Time and each named real vector of a wrdata file, two columns (time, value) per vector."""
+    width = 2 * len(names)
+    rows = []
+    for line_number, line in enumerate(read_lines(path), 1):
+        words = line.split()
+        if len(words) != width:
+            raise MeasureError(f"{path}:{line_number}: {len(words)} columns, expected {width} "
+                               f"(time and value of {', '.join(names)})")
+        row = [number(word, path, line_number) for word in words]
+        if any(row[2 * index] != row[0] for index in range(len(names))):
+            raise MeasureError(f"{path}:{line_number}: time columns differ")
+        rows.append(row)
+    table = np.array(rows)
+    time = table[:, 0]
+    if len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: times are not rising")
+    return time, {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
 def read_assignments(path, names):
     """Values of a file of 'name = value' lines, each of names exactly once."""
     values = {}

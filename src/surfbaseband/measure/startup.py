@@ -27,23 +27,7 @@ SIGNALS = ("out_i", "out_q", "cm_i", "cm_q", "vcm", "en")
 
 def read_record(path):
     """Time and the six signals of a wrdata file of six real vectors."""
-    rows = []
-    width = 2 * len(SIGNALS)
-    for line_number, line in enumerate(ota.read_lines(path), 1):
-        words = line.split()
-        if len(words) != width:
-            raise MeasureError(f"{path}:{line_number}: {len(words)} columns, expected {width} "
-                               f"(time and value of {', '.join(SIGNALS)})")
-        row = [ota.number(word, path, line_number) for word in words]
-        if any(row[2 * index] != row[0] for index in range(len(SIGNALS))):
-            raise MeasureError(f"{path}:{line_number}: time columns differ")
-        rows.append(row)
-    table = np.array(rows)
-    time = table[:, 0]
-    if len(time) < 2 or np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: times are not rising")
-    return time, {name: table[:, 2 * index + 1] for index, name in enumerate(SIGNALS)}
-
+    return ota.read_real_wrdata(path, SIGNALS)
 
 def averaged(time, values, period):
     """Grid times and the mean over the period that ends at each of them."""
