@@ -4,7 +4,9 @@ block conversion with the LO running
 * Q. The RF tone at 915.2 MHz has 1 mV of EMF amplitude, split over 2 x 50 ohm, and reaches each RF
 * pin through 10 pF; each output carries 0.5 pF. EN is high from the start, the trim code is
 * handed over as .param code (from the ac bench's search at 27 C), and 2.5 us at a largest step of
-* 20 ps are written for the post, which fits the IF from 0.8 us.
+* 19 ps are written for the post, which fits the IF from 0.8 us. 19 ps, not 20: at 20 ps the gain
+* differed from a 10 ps run by 0.011 dB against the 0.01 dB that the convergence run allows, at
+* 19 ps by 0.006 dB (doc/budget.md, Convergence run).
 
 .param code=2 flo=915e6 frf=915.2e6 sharp=7.65
 .options klu
@@ -57,7 +59,7 @@ if beyond gt 0
   echo "Error: spurious operating point, an output beyond a rail or VCM at VSS"
   quit
 end
-tran 20p 2.5u 0 20p
+tran 19p 2.5u 0 19p
 wrdata conv.txt v(bbip)-v(bbin) v(bbqp)-v(bbqn)
 * the cost of the run, which the post reads back from the log
 rusage all

@@ -20,7 +20,7 @@ IQ_PHASE = (85.0, 95.0)  # the project row iq_phase
 def short_form(deck):
     """The conv deck at a tenth of its LO and RF frequencies (IF still 200 kHz), 200 ps steps."""
     deck = deck.replace("flo=915e6 frf=915.2e6", "flo=91.5e6 frf=91.7e6")
-    deck = deck.replace("tran 20p 2.5u 0 20p", "tran 200p 2.5u 0 200p")
+    deck = deck.replace("tran 19p 2.5u 0 19p", "tran 200p 2.5u 0 200p")
     assert "flo=91.5e6" in deck and "tran 200p" in deck
     return deck
 

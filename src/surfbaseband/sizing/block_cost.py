@@ -3,8 +3,9 @@
 # `make cost` (outside CI) runs the LO-running benches with `signoff sim` and calls `collect`,
 # which reads each run's transient time from the ngspice log that its command bench wrote and
 # records it in src/surfbaseband/sizing/data/block_cost.json; `convergence` adds the conv figures
-# of one tt run at the 20 ps step beside one at 10 ps. doc/budget.md is written from the record by
-# `python3 -m surfbaseband.sizing.standin budget`.
+# of one tt run at the bench's step beside one at 10 ps, as one more attempt after those already
+# recorded. doc/budget.md is written from the record by `python3 -m surfbaseband.sizing.standin
+# budget`.
 
 import argparse
 import json
@@ -73,16 +74,25 @@ def ci_core_minutes(record):
     return total / 60
 
 
-def convergence(coarse, fine, poles=None, corner="tt"):
-    """The conv figures of two run folders, and whether they agree as the architecture asks."""
+def convergence(coarse, fine, coarse_ps, fine_ps=10.0, poles=None, corner="tt"):
+    """The conv figures of two run folders at two largest steps, and whether they agree as the
+    architecture asks."""
+    if not fine_ps < coarse_ps:
+        raise CostError(f"the fine step ({fine_ps:g} ps) must be below the coarse one "
+                        f"({coarse_ps:g} ps)")
     found = {}
-    for name, folder in (("20 ps", coarse), ("10 ps", fine)):
+    for name, folder in (("coarse", coarse), ("fine", fine)):
         time, out_i, out_q = conv.read_record(Path(folder) / conv.RECORD)
         found[name] = dict(conv.figures(time, out_i, out_q, conv.block_tau(folder, poles, corner)))
-    gain = max(abs(found["20 ps"][key] - found["10 ps"][key]) for key in ("gain_i_db", "gain_q_db"))
-    phase = abs(found["20 ps"]["q_lead_deg"] - found["10 ps"]["q_lead_deg"])
-    return {"figures": found, "gain_db": gain, "phase_deg": phase,
-            "agree": gain <= CONVERGENCE_DB and phase <= CONVERGENCE_DEG}
+    return agreement(found, coarse_ps, fine_ps)
+
+
+def agreement(found, coarse_ps, fine_ps):
+    """The larger gain difference of I and Q, the phase difference, and whether both hold."""
+    gain = max(abs(found["coarse"][key] - found["fine"][key]) for key in ("gain_i_db", "gain_q_db"))
+    phase = abs(found["coarse"]["q_lead_deg"] - found["fine"]["q_lead_deg"])
+    return {"steps_ps": [coarse_ps, fine_ps], "figures": found, "gain_db": gain,
+            "phase_deg": phase, "agree": gain <= CONVERGENCE_DB and phase <= CONVERGENCE_DEG}
 
 
 def load(path=RECORD):
@@ -102,13 +112,24 @@ def load(path=RECORD):
         if not by_corner or any(not isinstance(value, (int, float)) or value <= 0
                                 for value in by_corner.values()):
             raise CostError(f"{path}: {bench} needs a positive time at every corner")
+    attempts = record.get("convergence", [])
+    if not isinstance(attempts, list):
+        raise CostError(f"{path}: convergence must be a list of attempts")
+    for number, attempt in enumerate(attempts, 1):
+        missing = [key for key in ("steps_ps", "figures", "run") if key not in attempt]
+        if missing or set(attempt["figures"]) != {"coarse", "fine"}:
+            raise CostError(f"{path}: convergence attempt {number} lacks {missing or 'figures'}")
+        coarse_ps, fine_ps = attempt["steps_ps"]
+        if attempt != dict(agreement(attempt["figures"], coarse_ps, fine_ps), run=attempt["run"]):
+            raise CostError(f"{path}: convergence attempt {number} does not follow from its figures")
     return record
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Record the block's measured simulation cost.")
     parser.add_argument("what", choices=("collect", "convergence"))
-    parser.add_argument("--coarse", help="run folder of conv at tt with the 20 ps step")
+    parser.add_argument("--coarse", help="run folder of conv at tt with the bench's step")
+    parser.add_argument("--coarse-ps", type=float, help="the bench's largest step in ps")
     parser.add_argument("--fine", help="run folder of conv at tt with the 10 ps step")
     parser.add_argument("--from-run", help="build/signoff of a `signoff run`, such as a CI run's, "
                                            "in place of this checkout's `signoff sim` folders")
@@ -124,10 +145,11 @@ def main(argv=None):
                 record["runs"] = collect()
                 record["run"] = crossings.stamp()
         else:
-            if not (args.coarse and args.fine):
-                raise CostError("give --coarse and --fine")
-            record["convergence"] = convergence(args.coarse, args.fine)
-            record["convergence"]["run"] = crossings.stamp()
+            if not (args.coarse and args.fine and args.coarse_ps):
+                raise CostError("give --coarse, --coarse-ps and --fine")
+            attempt = convergence(args.coarse, args.fine, args.coarse_ps)
+            attempt["run"] = crossings.stamp()
+            record.setdefault("convergence", []).append(attempt)
         record["generator"] = "python3 -m surfbaseband.sizing.block_cost (make cost)"
     except (CostError, MeasureError, OSError) as error:
         print(f"block cost: {error}", file=sys.stderr)

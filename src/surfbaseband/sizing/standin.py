@@ -967,21 +967,27 @@ def block_lines(record):
         + (", so no cut is needed." if total <= TRANSIENT_CORE_MIN else
            ", over the limit, so the cuts above are to be tried in order."),
     ]
-    found = record.get("convergence")
-    if found:
-        coarse, fine = found["figures"]["20 ps"], found["figures"]["10 ps"]
-        lines += [
-            "",
-            "### Convergence run",
-            "",
-            f"conv at tt at the 20 ps and at the 10 ps largest step ({found['run']}): gain "
-            f"{coarse['gain_i_db']:.4f} and {fine['gain_i_db']:.4f} dB (I), "
-            f"{coarse['gain_q_db']:.4f} and {fine['gain_q_db']:.4f} dB (Q), Q leading I by "
-            f"{coarse['q_lead_deg']:.3f} and {fine['q_lead_deg']:.3f} degrees. They differ by "
-            f"{found['gain_db']:.4f} dB and {found['phase_deg']:.3f} degrees against "
-            f"{block_cost.CONVERGENCE_DB} dB and {block_cost.CONVERGENCE_DEG} degrees, so the "
-            + ("20 ps step holds." if found["agree"] else "20 ps step does not hold."),
-        ]
+    attempts = record.get("convergence", [])
+    if attempts:
+        lines += ["", "### Convergence run", "",
+                  "conv at tt at the bench's largest step beside the same run at 10 ps, each attempt "
+                  f"held to {block_cost.CONVERGENCE_DB} dB and {block_cost.CONVERGENCE_DEG} "
+                  "degrees.", "",
+                  "| steps (ps) | gain I (dB) | gain Q (dB) | Q lead (deg) | gain difference (dB) | "
+                  "phase difference (deg) | result | run |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for attempt in attempts:
+            coarse, fine = attempt["figures"]["coarse"], attempt["figures"]["fine"]
+            steps = " and ".join(f"{step:g}" for step in attempt["steps_ps"])
+            lines.append(
+                f"| {steps} | {coarse['gain_i_db']:.4f} and {fine['gain_i_db']:.4f} | "
+                f"{coarse['gain_q_db']:.4f} and {fine['gain_q_db']:.4f} | "
+                f"{coarse['q_lead_deg']:.3f} and {fine['q_lead_deg']:.3f} | "
+                f"{attempt['gain_db']:.4f} | {attempt['phase_deg']:.3f} | "
+                f"{'holds' if attempt['agree'] else 'does not hold'} | {attempt['run']} |")
+        last = attempts[-1]
+        lines += ["", f"The bench runs at the {last['steps_ps'][0]:g} ps step of the last attempt, "
+                      + ("which holds." if last["agree"] else "which does not hold.")]
     return lines + [""]
 
 

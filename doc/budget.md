@@ -143,7 +143,12 @@ needed.
 
 ### Convergence run
 
-conv at tt at the 20 ps and at the 10 ps largest step (benches/conv.sp and the netlist of commit
-119f6d0 at tt, straight in ngspice with code 2, the two runs side by side): gain 25.7776 and
-25.7856 dB (I), 25.7735 and 25.7845 dB (Q), Q leading I by 90.006 and 89.999 degrees. They differ
-by 0.0110 dB and 0.007 degrees against 0.01 dB and 0.2 degrees, so the 20 ps step does not hold.
+conv at tt at the bench's largest step beside the same run at 10 ps, each attempt held to 0.01 dB
+and 0.2 degrees.
+
+| steps (ps) | gain I (dB) | gain Q (dB) | Q lead (deg) | gain difference (dB) | phase difference (deg) | result | run |
+|---|---|---|---|---|---|---|---|
+| 20 and 10 | 25.7776 and 25.7856 | 25.7735 and 25.7845 | 90.006 and 89.999 | 0.0110 | 0.007 | does not hold | benches/conv.sp and the netlist of commit 119f6d0 at tt, straight in ngspice with code 2, the two runs side by side |
+| 19 and 10 | 25.7798 and 25.7856 | 25.7794 and 25.7845 | 89.981 and 89.999 | 0.0059 | 0.018 | holds | benches/conv.sp and the netlist of commit 943f10a at tt, straight in ngspice with code 2, the 19 ps and 10 ps runs side by side |
+
+The bench runs at the 19 ps step of the last attempt, which holds.
