@@ -12,7 +12,7 @@ VENV := $(CURDIR)/.venv
 WITH_VENV = PATH="$$([ -x $(VENV)/bin/python ] && echo $(VENV)/bin:)$$PATH"
 PY = $(WITH_VENV) $$([ -x $(VENV)/bin/python ] && echo $(VENV)/bin/python || echo $(PYTHON))
 
-.PHONY: all build lock test pytest pending clean check-centroid tables sizing standin crossings cm-study cost
+.PHONY: all build lock test pytest pending clean check-centroid tables sizing standin crossings cm-study precharge-study cost
 
 all: build
 
@@ -87,6 +87,11 @@ crossings: build
 # doc/cm_study.md
 cm-study: build
 	$(PY) -m surfbaseband.sizing.cm_study
+
+# the start-up precharge attempts, outside CI, on the start-up decks of a signoff run of the
+# block with the VCM hold (commit 943f10a); rewrites doc/precharge_study.md
+precharge-study:
+	$(PY) -m surfbaseband.sizing.precharge_study --decks $(DECKS)
 
 # the LO-running benches on the schematic, outside CI: their measured cost into
 # src/surfbaseband/sizing/data/block_cost.json and doc/budget.md
