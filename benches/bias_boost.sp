@@ -1,6 +1,7 @@
 bias start-up boost
 * EN rises at 0.2 us. VG drives 100 pF, so that the VG follower's boost shows what it can source
-* rather than what a light load takes. The VCM buffer's boost is the current of its tail switch.
+* rather than what a light load takes. The VCM boost is the drain current of the precharge
+* follower, which charges PC and everything held on it.
 * shot_us is the time from EN crossing VDD/2 until the one shot (PRE) falls through VDD/2.
 
 vsup vdd 0 {vdd}
@@ -18,16 +19,16 @@ cbqn bbqn 0 0.5p
 
 .control
 set num_threads=1
-save all @m.xdut.xb.xswbv.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xb.xvfo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xb.xswc1.msky130_fd_pr__pfet_01v8_lvt[id]
+save all @m.xdut.xb.xswbv.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xb.xvfo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xb.xbopc.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 1n 2u 0 5n
 meas tran en_at when v(en) = {vdd / 2} rise = 1
 meas tran shot_end when v(pre) = {vdd / 2} fall = 1
 let shot_us = 1e6 * (shot_end - en_at)
 echo "shot_us = $&shot_us"
 
-* boost currents, the VG follower's output devices and the VCM buffer's tail switch
+* boost currents, the VG follower's output devices and the precharge follower
 let boost_vg = 1e6 * abs(@m.xdut.xb.xswbv.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xb.xvfo.msky130_fd_pr__pfet_01v8_lvt[id])
-let boost_vcm = 1e6 * abs(@m.xdut.xb.xswc1.msky130_fd_pr__pfet_01v8_lvt[id])
+let boost_vcm = 1e6 * abs(@m.xdut.xb.xbopc.msky130_fd_pr__nfet_01v8_lvt[id])
 meas tran boost_vg_ua max boost_vg
 meas tran boost_vcm_ua max boost_vcm
 .endc

@@ -558,7 +558,7 @@ output common mode, which settles 6 to 9 mV below VCM, through Rf into C_in and 
 to the output its Rf comes from while PRE is high. One reviewer who had no part in it read the
 requirements and the plan, built the change on copies of the netlists and ran the benches at the
 corners. It reported the three faults below, so the plan was not taken and the block keeps the
-VCM hold. The start-up row stays missed and is listed as ``unbuilt:case:startup_drift``.
+VCM hold. The cause given here was later found to be wrong (case 45).
 
 .. list-table::
    :header-rows: 1
@@ -577,7 +577,7 @@ VCM hold. The start-up row stays missed and is listed as ``unbuilt:case:startup_
      - high
      - Not taken. A precharge must last until the bias has settled, and VCM must keep a load
        while it starts.
-     - The reviewer's runs of startup.sp on the changed netlists; ``unbuilt:case:startup_drift``.
+     - The reviewer's runs of startup.sp on the changed netlists; case 45.
    * - 43
      - With the inputs joined to the outputs, each amplifier runs in unity feedback through the
        switches' Ron into C_in: its differential margin fell to 0.75 deg at ff_cold (3.0 to 14.5
@@ -597,6 +597,83 @@ ff_cold 0.79 us), restarts after EN pulses of 100 to 300 ns, bias_start within 2
 corners, the off current unchanged to five digits, the normal loop margins within 0.01 deg with
 the switches open, and a charge injection of 0.1 mV when PRE falls.
 
+Review of the precharge line
+----------------------------
+
+The start-up miss above was put down to a drift of 6 to 9 mV. A run that wrote every node of the
+start at tt showed instead that the one shot ended at 0.45 us while VCM was still pulled down by
+the 55 pF it held, so the inputs were left at 0.22 V against a final common mode of 0.374 V, 150
+mV low, and crept up through Rf for the rest of the record (case 45). A plan then drove a
+precharge line PC from an NMOS follower whose gate copies VGR, at eight times the VG replica's
+width and current with a matched sink, held the amplifiers' inputs, the mixer-side nodes and the
+outputs on PC while PRE is high, tied PC to VCM otherwise, and removed the VCM buffer's tail boost.
+doc/precharge_study.md gives the attempts that led to it. One reviewer who had no part in it read
+the requirements and the plan, built it on copies of the netlists and ran the benches at the
+corners. Its faults and what was done with each are below. The plan was taken, with the hold
+switches on the mixer nodes and outputs inside the bias cell, so that the baseband cell carries
+them too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
+     - The start-up miss was attributed to a 6 to 9 mV drift of the inputs after a hold on VCM.
+       The inputs were in fact left 68 to 277 mV below their final common mode at the five
+       corners, because VCM could not charge its load before PRE fell.
+     - high
+     - The precharge line. startup settles in 0.93 to 1.46 us at the five corners.
+     - doc/precharge_study.md (vcm_hold and gate_outputs); row startup on iq_mixer_tia.
+   * - 46
+     - In the reviewer's build, which held the mixer nodes and outputs only in iq_mixer_tia,
+       bias_start on the baseband cell took 3.24 us at ss_cold against 2 us, and bias_boost could
+       not read the removed boost switch.
+     - high
+     - The hold switches sit in the bias cell, so the baseband cell holds them as the block
+       does: bias_start 1.44 us at ss_cold. bias_boost reads the follower's drain current
+       (153 uA at ss_cold).
+     - Rows bias_start and bias_boost_vcm on the baseband cell.
+   * - 47
+     - PC is not an exact copy of VCM: at ss_cold it ends 27 mV above it, because the follower's
+       VDS is VDD - PC against the replica's VGS and the sink gives about 20 uA of its 40 uA.
+       When PRE falls, the sink lets go before the follower is off and PC kicks up.
+     - medium
+     - The offset stays listed. A sink switch on the follower's gate instead of PRE, tried
+       here, took bias_start at ss_cold from 1.44 to 1.74 us and startup from 1.45 to 1.46 us,
+       because the hold switches already open when PRE falls through PC plus a threshold,
+       before the sink's switch does. It was not kept.
+     - ``unbuilt:case:precharge_offset``.
+   * - 48
+     - The follower against the replica has a VGS sigma of about 9.5 mV. A +28 mV offset planted
+       in a copy took startup at ss_cold from 1.45 to 3.87 us and startup_tempco from 1.65 to
+       3.39 us, still inside 4.76 and 5 us.
+     - medium
+     - Listed until a mismatch run of the start-up bench exists.
+     - ``unbuilt:case:precharge_mismatch``.
+   * - 49
+     - In the reviewer's build the new devices' names fell outside the prefixes that bias_op
+       leaves out of the saturation margin (sw, st, bo), so bias_saturation read -254.7 mV.
+     - low
+     - Every new device's name begins with sw or bo: bias_saturation 50.1 mV at ss_cold.
+     - Row bias_saturation; tests/test_bias_netlist.py.
+   * - 50
+     - The block grows from 246 to 259 fingers against 240.
+     - low
+     - Listed with the budget's miss.
+     - ``unbuilt:case:device_budget``.
+
+The reviewer also found holding: startup at the five corners (0.93 to 1.45 us), startup_tempco
+1.65 us at ss_cold, a start after an EN pulse of 150 ns that repeats the plain one, the off current
+at ff_hot (1.554 uA against 1.711 uA before) and the on current unchanged, the follower's leakage
+with EN low (19 nA), VCM within 0.2 mV of its level before, and bias_restart 1.90 % at ss_cold
+against 2 %. It did not run bias_start at ff_hot, bias_restart at the other corners or a mismatch
+run of the start-up bench.
+
 Findings of the plan covered by the LO-running benches
 ------------------------------------------------------
 
@@ -607,9 +684,10 @@ Findings of the plan covered by the LO-running benches
    * - #
      - Covered by
    * - 5
-     - benches/startup.sp (2 pF on each LO pin, 10 pF on each RF pin) on the schematic: 4.80 us
-       at ss_cold and 3.30 us at ff_cold, but no settling within 5.5 us at tt, ss_hot and ff_hot
-       (``unbuilt:case:startup_drift``); bias_start 1.65 us at ss_cold on the baseband cell.
+     - benches/startup.sp (2 pF on each LO pin, 10 pF on each RF pin) on the schematic: 0.93 to
+       1.46 us at the five corners with the precharge line (no settling within 5.5 us at tt,
+       ss_hot and ff_hot with the VCM hold before it, case 45); bias_start 1.44 us at ss_cold
+       on the baseband cell.
    * - 7
      - The CI time in this step's closing note, with every LO-running bench in CI, and the
        block's measured cost in doc/budget.md (``make cost``).

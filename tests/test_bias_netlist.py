@@ -77,7 +77,8 @@ def test_baseband_holds_both_paths():
     text = baseband.netlist(3)
     print(text)
     assert text.count(" ota\n") == 2 and text.count(" tia_network\n") == 2
-    assert "xb VDD VSS EN VCM VG IBI IBQ inip inin inqp inqn PRE bias" in text
+    assert ("xb VDD VSS EN VCM VG IBI IBQ inip inin inqp inqn PRE MIP MIN MQP MQN BBIP BBIN BBQP "
+            "BBQN bias") in text
 
 
 def test_hand_reference_sits_at_the_unit_current(sized):

@@ -50,7 +50,7 @@ def test_count_matches_the_sizing_budget(study, texts):
 
 
 def test_device_budget_is_a_listed_miss(study, texts):
-    # 258 fingers against 240 is listed as unbuilt:case:device_budget; this case stays in as a
+    # 259 fingers against 240 is listed as unbuilt:case:device_budget; this case stays in as a
     # listed miss until the count is inside the limit
     counts = top.expand(list(texts.values()))
     pending = (ROOT / "signoff" / "pending").read_text()

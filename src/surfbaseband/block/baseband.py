@@ -17,7 +17,8 @@ def trim_nets(code, out_p, out_n):
 def netlist(code, name="baseband"):
     lines = [f"* {name}, written by surfbaseband.block.baseband at trim code {code}",
              f".subckt {name} {' '.join(PORTS)}",
-             "xb VDD VSS EN VCM VG IBI IBQ inip inin inqp inqn PRE bias"]
+             "xb VDD VSS EN VCM VG IBI IBQ inip inin inqp inqn PRE MIP MIN MQP MQN BBIP BBIN BBQP BBQN "
+             "bias"]
     for path, mix_p, mix_n, out_p, out_n in (("i", "MIP", "MIN", "BBIP", "BBIN"),
                                             ("q", "MQP", "MQN", "BBQP", "BBQN")):
         ib = "IBI" if path == "i" else "IBQ"

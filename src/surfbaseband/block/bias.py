@@ -4,7 +4,8 @@ from surfbaseband.block.ota import NetlistError, device_line
 from surfbaseband.primitives.res_array import xhigh_po_model
 from surfbaseband.sizing import biasnet
 
-PORTS = ["VDD", "VSS", "EN", "VCM", "VG", "IBI", "IBQ", "PIP", "PIN", "PQP", "PQN", "PRE"]
+PORTS = ["VDD", "VSS", "EN", "VCM", "VG", "IBI", "IBQ", "PIP", "PIN", "PQP", "PQN", "PRE",
+         "MIP", "MIN", "MQP", "MQN", "OIP", "OIN", "OQP", "OQN"]
 
 # Short instance names, because ngspice's `show` cuts a device's path at 21 characters. A name
 # that begins with sw, st or bo marks a switch, the start-up device or a boost device, which the
@@ -28,7 +29,12 @@ SHORT = {
     "vg_load_out": "vfo",
     "bo_charge": "bodl", "sw_shot_reset": "swdr", "shot_cap": "cdl", "sw_shot_p": "swdp",
     "sw_shot_n": "swdn", "sw_shot_off": "swdz", "sw_shot_bar_p": "swbp", "sw_shot_bar_n": "swbn", "sw_boost_vg": "swg1",
-    "sw_boost_vcm": "swc1", "sw_boost_vcm_en": "swc2", "bo_vg_out": "bovg",
+    "bo_vg_out": "bovg",
+    "bo_precharge": "bopc", "sw_precharge_gate": "swpcg", "sw_precharge_off": "swpcz",
+    "bo_precharge_sink": "bopck", "sw_precharge_sink": "swpck", "sw_precharge_idle": "swpcv",
+    "sw_pre_mixer_ip": "swmip", "sw_pre_mixer_in": "swmin", "sw_pre_mixer_qp": "swmqp",
+    "sw_pre_mixer_qn": "swmqn", "sw_pre_out_ip": "swhip", "sw_pre_out_in": "swhin",
+    "sw_pre_out_qp": "swhqp", "sw_pre_out_qn": "swhqn",
     "sw_boost_vg_out": "swbv",
     "sw_pre_ip": "swpip", "sw_pre_in": "swpin", "sw_pre_qp": "swpqp", "sw_pre_qn": "swpqn",
     "sw_off_ip": "swoip", "sw_off_in": "swoin", "sw_off_qp": "swoqp", "sw_off_qn": "swoqn",

@@ -68,7 +68,8 @@ def netlist(design):
     quad = switch_quad(design.switch_w, design.switch_l, design.switch_nf)
     lines = [f"* {NAME}, written by surfbaseband.block.top from the sizing",
              f".subckt {NAME} {' '.join(PORTS)}",
-             "xb VDD VSS EN VCM VG IBI IBQ inip inin inqp inqn PRE bias"]
+             "xb VDD VSS EN VCM VG IBI IBQ inip inin inqp inqn PRE MIP MIN MQP MQN BBIP BBIN BBQP BBQN "
+             "bias"]
     for path, (lo_p, lo_n, mix_p, mix_n, out_p, out_n, current) in PATHS.items():
         lines.append(f"xq{path} RFP RFN {lo_p} {lo_n} {mix_p} {mix_n} VSS {quad.name}")
         for pin in (lo_p, lo_n):

@@ -38,6 +38,7 @@ ROOM_FOLLOWER_W = 20.0
 COMPENSATION_SIDE = 36.0
 COMPENSATION_UNITS = 1
 ONE_SHOT_SIDE = 18.0      # boost and precharge time: this MiM charged from PB at 2.5 uA
+PRECHARGE_SHARE = 8       # precharge follower and its sink over the VG replica and its source
 
 AMPLIFIER_SINK = 10e-6    # each amplifier's IBIAS
 
@@ -166,7 +167,7 @@ def devices_of(length):
         "vg_load_diode": Device(PMOS, 10.0, MIRROR_LENGTH, ("ny", "ny", "VDD", "VDD")),
         "vg_load_out": Device(PMOS, 10.0, MIRROR_LENGTH, ("VG", "ny", "VDD", "VDD")),
 
-        # start-up boost: a one shot from EN opens both buffers' tails wide
+        # start-up boost: a one shot from EN opens the VG follower wide
         "bo_charge": Device(PMOS, pmos_load(0.5 * UNIT), MIRROR_LENGTH,
                             ("dl", "pb", "VDD", "VDD")),
         "sw_shot_reset": switch(NMOS, ("dl", "enb", "VSS", "VSS")),
@@ -177,18 +178,34 @@ def devices_of(length):
         "sw_shot_bar_p": switch(PMOS, ("preb", "PRE", "VDD", "VDD"), 0.5),
         "sw_shot_bar_n": switch(NMOS, ("preb", "PRE", "VSS", "VSS"), 0.5),
         "sw_boost_vg": Device(NMOS, 1.0, 0.5, ("vft", "PRE", "VSS", "VSS")),
-        "sw_boost_vcm": switch(PMOS, ("vt", "preb", "bc", "VDD"), 8.0),
-        "sw_boost_vcm_en": switch(PMOS, ("bc", "enb", "VDD", "VDD"), 8.0),
+
+        # precharge line PC while the one shot runs: a follower whose gate copies VGR, at
+        # PRECHARGE_SHARE times the VG replica's width and current, so that PC settles at VCM,
+        # with its matched sink; PC sits on VCM otherwise
+        "bo_precharge": Device(NMOS, PRECHARGE_SHARE * SWITCH_W, SWITCH_L,
+                               ("VDD", "pcg", "pc", "VSS")),
+        "sw_precharge_gate": switch(PMOS, ("vgr", "preb", "pcg", "VDD")),
+        "sw_precharge_off": switch(NMOS, ("pcg", "preb", "VSS", "VSS")),
+        "bo_precharge_sink": Device(NMOS, PRECHARGE_SHARE * line, MIRROR_LENGTH,
+                                    ("pc", "d1", "pck", "VSS"), nf=2),
+        "sw_precharge_sink": switch(NMOS, ("pck", "PRE", "VSS", "VSS"), 1.0),
+        "sw_precharge_idle": switch(NMOS, ("pc", "preb", "VCM", "VSS"), 1.0),
         "bo_vg_out": Device(PMOS, 20.0, MIRROR_LENGTH, ("bv", "ny", "VDD", "VDD"), count=2),
         "sw_boost_vg_out": switch(PMOS, ("VG", "preb", "bv", "VDD"), 8.0),
     }
 
-    # amplifier inputs held at VCM while the one shot runs, and at VSS while EN is low, so that
+    # amplifier inputs held at PC while the one shot runs, and at VSS while EN is low, so that
     # the precharge only ever sources
     for side in ("ip", "in", "qp", "qn"):
         pin = "P" + side.upper()
-        roles[f"sw_pre_{side}"] = switch(NMOS, (pin, "PRE", "VCM", "VSS"), 1.0)
+        roles[f"sw_pre_{side}"] = switch(NMOS, (pin, "PRE", "pc", "VSS"), 1.0)
         roles[f"sw_off_{side}"] = switch(NMOS, (pin, "enb", "VSS", "VSS"))
+
+    # mixer nodes and amplifier outputs held at PC too, so that no common-mode step reaches the
+    # inputs through Cf when the one shot ends
+    for side in ("ip", "in", "qp", "qn"):
+        roles[f"sw_pre_mixer_{side}"] = switch(NMOS, ("M" + side.upper(), "PRE", "pc", "VSS"), 1.0)
+        roles[f"sw_pre_out_{side}"] = switch(NMOS, ("O" + side.upper(), "PRE", "pc", "VSS"), 1.0)
     return roles
 
 

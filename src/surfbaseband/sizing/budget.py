@@ -108,7 +108,7 @@ def startup(study, corner):
         bias.Charge("bias line (PMOS mirror gates)", pmos_gates, mirror, inject),
         bias.Charge("VG line through R_b", 4 * (switch.LO_COUPLING + gate), now.vg, bias.BOOST,
                     rb / 4),
-        bias.Charge("VCM line and RF inputs", 2 * rf_coupling + 4 * (2 * now.cm() + now.c_mix())
+        bias.Charge("precharge line and RF inputs", 2 * rf_coupling + 4 * (2 * now.cm() + now.c_mix())
                     + 4 * now.c_in(), now.vcm, bias.BOOST),
         bias.Charge("amplifier outputs", 4 * loop.c2, now.vcm,
                     2 * draft.amplifier.i_out * now.ratio),

@@ -14,8 +14,10 @@ networks at the held trim code, so that the benches see the bias with its real l
 | VCM | common-mode level, the lower of the two replica levels |
 | VG | switch gate level, VCM plus the VGS of a switch replica |
 | IBI, IBQ | bias of the I and Q amplifiers, 10 uA sunk from each amplifier's IBIAS diode at tt |
-| PIP, PIN, PQP, PQN | the amplifiers' inputs, held at VCM during the start-up one shot and at VSS while EN is low |
-| PRE | the start-up one shot, high for 0.16 to 0.82 us after EN rises |
+| PIP, PIN, PQP, PQN | the amplifiers' inputs, held on the precharge line during the start-up one shot and at VSS while EN is low |
+| MIP, MIN, MQP, MQN | the mixer-side nodes of both networks, held on the precharge line during the one shot |
+| OIP, OIN, OQP, OQN | the amplifiers' outputs (BBIP, BBIN, BBQP, BBQN), held on the precharge line during the one shot |
+| PRE | the start-up one shot, high for 0.16 to 0.80 us after EN rises |
 
 ## Reference
 
@@ -58,10 +60,21 @@ MiM of 18 um is charged from PB and an inverter supplied from EN reads it. While
 
 - a native nfet_03v3_nvt (1/0.5 um), gated by PRE, drives D1 from VDD through an LVT switch on
   EN, so the reference starts within about 50 ns;
-- the tails of the VCM buffer and the VG follower are opened wide (at least 70 uA at the five
-  corners);
-- the amplifiers' inputs are held at VCM, because their C_in otherwise charges through Rf for
-  microseconds.
+- the VG follower's tail is opened wide and two more output devices join VG (at least 108 uA
+  into 100 pF at the five corners);
+- the precharge line PC is driven by an NMOS follower whose gate copies VGR, the top of the
+  switch replica that sits on VCM. The follower has eight times the replica's width (20/0.15 um)
+  and a sink of eight times its current (40 uA at tt), so PC settles at VCM. It sources 153 to
+  742 uA while the held nodes charge;
+- the amplifiers' inputs, the mixer-side nodes and the amplifiers' outputs are held on PC.
+
+The held nodes carry about 55 pF to ground (C_in, the RF coupling through the switch quads, Cf
+and the outputs' load), which the VCM buffer alone charges at about 0.4 V/us. A hold on VCM
+therefore left the inputs up to 150 mV low when PRE fell, and they drifted to the output common
+mode through Rf for about 5 us. The outputs are held too, because an output common mode still
+rising when PRE falls couples into the inputs through Cf. When PRE is low, the follower's gate
+sits at VSS and PC is tied to VCM, so that the open hold switches see no voltage across them.
+doc/precharge_study.md records the attempts that led to this arrangement.
 
 The one shot ends once PB has charged its capacitor, which needs a running reference, so the
 native is switched off by the running reference as the plan requires. A second, small native
@@ -77,7 +90,7 @@ reference if D1 is pulled to a rail after the one shot has ended (bench bias_res
 | bias_op_tempco | bias_op on the netlist filtered for the card's res_xhigh_po coefficient, at the four extreme corners |
 | idd | on_ua, off_ua |
 | idd_tempco | on_ua on the filtered netlist, at ss_hot and ff_hot |
-| bias_boost | boost_vg_ua into 100 pF on VG, boost_vcm_ua of the VCM buffer's tail, shot_us |
+| bias_boost | boost_vg_ua into 100 pF on VG, boost_vcm_ua of the precharge follower, shot_us |
 | bias_start | settle_us, the slowest of five starts: plain, and VCM or VG held at VDD or VSS until 0.19 us |
 | bias_restart | restart_error_pct after D1 is held at VSS, 0.3 V or VDD for 200 ns with EN high |
 

@@ -58,6 +58,11 @@ final values come from a reference run with the same stimuli and trim code in wh
 from the start. They are never taken from the tail of the start-up run itself, because a slow
 tail would then hide inside its own final value.
 
+While the bias's one shot (PRE) runs, the amplifiers' inputs, the mixer-side nodes and the
+outputs are held on a precharge line that a follower drives to a copy of VCM (doc/bias.md). Each
+input node then starts at its final common mode, which it could otherwise reach only through Rf
+into C_in and the RF coupling, a time constant of about 5 us.
+
 ## Static figures on the schematic
 
 From `signoff sim signoff/surfbaseband.toml BENCH --schematic` at commit 923fd8d, at the five
@@ -105,8 +110,8 @@ cosine and sine and a decaying term are fitted from 0.8 us to 2.5 us. The start-
 same LO at 91.5 MHz with the tone exactly at the LO frequency, and compares the period-averaged
 outputs with a reference run that has EN high from the start.
 
-The start-up misses because the amplifiers' inputs are held at VCM while the one shot runs, and
-the output common mode settles 6 to 9 mV below VCM. After the one shot the inputs drift to it
-through Rf into C_in and the RF coupling, a time constant of about 5.8 us, and the differential
-outputs follow. At 5.5 us they are still 0.8 to 4.7 % from their final values at tt, ss_hot and
-ff_hot.
+The start-up figures above are those of the VCM hold, before the precharge line. The inputs
+were held at VCM, but the one shot ended while VCM was still pulled down by the 55 pF that it
+held, so the inputs were left 100 to 150 mV below their final common mode and drifted through Rf.
+With the precharge line the start-up bench gives 0.93 us at tt to 1.45 us at ss_cold
+(`signoff sim signoff/surfbaseband.toml startup --schematic` on the netlist of this change).

@@ -140,8 +140,12 @@ Each amplifier holds these devices. w is the width of one instance of nf fingers
 | sw_shot_bar_p | pfet_01v8_lvt | 0.50 | 0.35 | 1 | 1 |
 | sw_shot_bar_n | nfet_01v8_lvt | 0.50 | 0.15 | 1 | 1 |
 | sw_boost_vg | nfet_01v8_lvt | 1.00 | 0.50 | 1 | 1 |
-| sw_boost_vcm | pfet_01v8_lvt | 8.00 | 0.35 | 1 | 1 |
-| sw_boost_vcm_en | pfet_01v8_lvt | 8.00 | 0.35 | 1 | 1 |
+| bo_precharge | nfet_01v8_lvt | 20.00 | 0.15 | 1 | 1 |
+| sw_precharge_gate | pfet_01v8_lvt | 1.00 | 0.35 | 1 | 1 |
+| sw_precharge_off | nfet_01v8_lvt | 0.50 | 0.15 | 1 | 1 |
+| bo_precharge_sink | nfet_01v8_lvt | 32.00 | 1.00 | 2 | 1 |
+| sw_precharge_sink | nfet_01v8_lvt | 1.00 | 0.15 | 1 | 1 |
+| sw_precharge_idle | nfet_01v8_lvt | 1.00 | 0.15 | 1 | 1 |
 | bo_vg_out | pfet_01v8_lvt | 20.00 | 1.00 | 1 | 2 |
 | sw_boost_vg_out | pfet_01v8_lvt | 8.00 | 0.35 | 1 | 1 |
 | sw_pre_ip | nfet_01v8_lvt | 1.00 | 0.15 | 1 | 1 |
@@ -152,6 +156,14 @@ Each amplifier holds these devices. w is the width of one instance of nf fingers
 | sw_off_qp | nfet_01v8_lvt | 0.50 | 0.15 | 1 | 1 |
 | sw_pre_qn | nfet_01v8_lvt | 1.00 | 0.15 | 1 | 1 |
 | sw_off_qn | nfet_01v8_lvt | 0.50 | 0.15 | 1 | 1 |
+| sw_pre_mixer_ip | nfet_01v8_lvt | 1.00 | 0.15 | 1 | 1 |
+| sw_pre_out_ip | nfet_01v8_lvt | 1.00 | 0.15 | 1 | 1 |
+| sw_pre_mixer_in | nfet_01v8_lvt | 1.00 | 0.15 | 1 | 1 |
+| sw_pre_out_in | nfet_01v8_lvt | 1.00 | 0.15 | 1 | 1 |
+| sw_pre_mixer_qp | nfet_01v8_lvt | 1.00 | 0.15 | 1 | 1 |
+| sw_pre_out_qp | nfet_01v8_lvt | 1.00 | 0.15 | 1 | 1 |
+| sw_pre_mixer_qn | nfet_01v8_lvt | 1.00 | 0.15 | 1 | 1 |
+| sw_pre_out_qn | nfet_01v8_lvt | 1.00 | 0.15 | 1 | 1 |
 
 ### Bias reference
 
@@ -177,12 +189,12 @@ Magic extracts every MOSFET finger as a device of its own, dummies included, and
 | switch quads | 48 | 4 |
 | amplifier I | 50 | 20 |
 | amplifier Q | 50 | 20 |
-| bias | 68 | 1 |
+| bias | 81 | 1 |
 | trim switches | 30 | 0 |
-| total | **246 miss** | 45 |
+| total | **259 miss** | 45 |
 | limit | 240 | 45 |
 
-The block misses the budget with 246 MOSFET fingers against at most 240.
+The block misses the budget with 259 MOSFET fingers against at most 240.
 
 ## Corners
 
@@ -335,7 +347,7 @@ Each node that must move at EN rising, with its capacitance, voltage step, curre
 |---|---|---|---|---|---|
 | bias line (PMOS mirror gates) | 2.962 | 0.586 | 12.8 |  | 135 |
 | VG line through R_b | 8.183 | 1.071 | 50.0 | 9.0 | 513 |
-| VCM line and RF inputs | 54.820 | 0.431 | 50.0 |  | 473 |
+| precharge line and RF inputs | 54.820 | 0.431 | 50.0 |  | 473 |
 | amplifier outputs | 2.569 | 0.431 | 120.0 |  | 9 |
 | Miller nodes | 1.121 | 0.592 | 120.0 |  | 6 |
 | baseband pole | 0.473 | 0.000 |  | 320.1 | 698 |
@@ -348,7 +360,7 @@ The path sums to 1.35 us against 4.76 us for the short form and 5 us for the row
 |---|---|---|---|---|---|
 | bias line (PMOS mirror gates) | 2.508 | 0.767 | 3.8 |  | 502 |
 | VG line through R_b | 8.180 | 0.922 | 50.0 | 12.2 | 611 |
-| VCM line and RF inputs | 58.849 | 0.226 | 50.0 |  | 266 |
+| precharge line and RF inputs | 58.849 | 0.226 | 50.0 |  | 266 |
 | amplifier outputs | 2.563 | 0.226 | 94.3 |  | 6 |
 | Miller nodes | 1.195 | 0.644 | 94.3 |  | 8 |
 | baseband pole | 0.446 | 0.000 |  | 436.9 | 897 |
