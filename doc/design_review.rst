@@ -700,14 +700,15 @@ Findings of the plan covered by the LO-running benches
        within 0.3 % over its last microsecond but 2 % short of the reference's final value fails;
        benches/startup.sp takes its final values from a 2 us reference run with EN high.
    * - 13
-     - The block's own conv rate, 188.8 core-s per simulated us, the mean of the five corners in
-       the CI run of commit 119f6d0 (doc/budget.md).
+     - The block's own conv rate, 144.3 core-s per simulated us at the 19 ps step, the mean of
+       the five corners in the CI run of commit d7d9d73 (188.8 at 20 ps in the run of commit
+       119f6d0 on a busier machine, doc/budget.md).
    * - 19
      - doc/budget.md's section on the block's measured cost, and the CI time of the closing note.
    * - 21
      - Row startup_short (4.76 us) on the short form; ``make crosscheck`` against the 915 MHz
        form is step 13.
    * - 24
-     - The short form at a 200 ps step costs 18.9 core-s per simulated us on the block, and the
-       LO-running benches 62.8 core-minutes against 66 in the CI run of commit 119f6d0
+     - The short form at a 200 ps step costs 14.0 core-s per simulated us on the block, and the
+       LO-running benches 48.3 core-minutes against 66 in the CI run of commit d7d9d73
        (doc/budget.md).

@@ -115,39 +115,39 @@ offsets and the mirrors' VDS errors.
 
 ## Figures at every corner and crossing
 
-Written by `make crossings` (commit 361c1cf, 2026-12-23) from `signoff sim` of each bench on the schematic, beside the sizing's hand figures. The five locked corners come first and the crossings follow. A miss is marked in bold. Do not edit these tables by hand.
+Written by `make crossings` (commit d7d9d73, 2026-12-23) from `signoff sim` of each bench on the schematic, beside the sizing's hand figures. The five locked corners come first and the crossings follow. A miss is marked in bold. Do not edit these tables by hand.
 
 ### bias_op
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| vcm_v | 0.3798 | 0.2815 | 0.2127 | 0.5303 | 0.4692 | 0.192 | 0.3309 | 0.2687 | 0.319 | 0.1845 | 0.4178 | 0.5625 |
-| vg_v | 0.9945 | 0.9155 | 0.9115 | 1.057 | 1.071 | 0.7816 | 0.8527 | 0.9792 | 0.9653 | 0.8936 | 0.9385 | 1.073 |
-| vg_room_v | 0.2055 | 0.2245 | 0.2285 | 0.2034 | 0.1889 | 0.3584 | 0.2873 | 0.1608 | 0.1747 | 0.2464 | 0.2015 | 0.1872 |
-| tail_i_ua | 54.5 | 70.23 | 56.37 | 55.34 | 44.08 | 49.19 | 59.36 | 55.46 | 68.19 | 80.25 | 58.25 | 37.07 |
-| out_cm_worst_mv | -5.901 | -8.684 | -11.58 | -2.438 | -3.756 | -15.03 | -16.63 | 2.912 | 7.829 | -12.8 | -2.26 | -3.077 |
-| vds_margin_mv | 81.96 | 75.36 | 50.34 | 79.94 | 79.55 | **39.62 miss** | **44.71 miss** | **25.51 miss** | **-100.2 miss** | **36.25 miss** | 74.69 | 82.82 |
+| vcm_v | 0.3797 | 0.2815 | 0.2127 | 0.53 | 0.4692 | 0.192 | 0.3309 | 0.2687 | 0.3168 | 0.1845 | 0.4176 | 0.5619 |
+| vg_v | 0.9945 | 0.9155 | 0.9115 | 1.056 | 1.071 | 0.7816 | 0.8526 | 0.9792 | 0.9633 | 0.8936 | 0.9383 | 1.072 |
+| vg_room_v | 0.2055 | 0.2245 | 0.2285 | 0.2037 | 0.1889 | 0.3584 | 0.2874 | 0.1608 | 0.1767 | 0.2464 | 0.2017 | 0.1878 |
+| tail_i_ua | 54.42 | 70.21 | 56.08 | 55.32 | 43.84 | 48.92 | 59.31 | 55.46 | 68.19 | 80.19 | 58.23 | 36.96 |
+| out_cm_worst_mv | -5.723 | -8.652 | -11.1 | -2.352 | -3.209 | -14.56 | -16.53 | 2.914 | 8.032 | -12.73 | -2.196 | -2.63 |
+| vds_margin_mv | 81.96 | 76.24 | 50.11 | 80.24 | 79.55 | **39.4 miss** | **44.66 miss** | **25.76 miss** | **-101.6 miss** | **36.21 miss** | 74.95 | 83.5 |
 
-### idd
+### idd_baseband
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| on_ua | 468 | 595.1 | 506.4 | 462.9 | 385.6 | 452.5 | 513.8 | 472.3 | 568.1 | 717.3 | 487.1 | 310.2 |
-| off_ua | 0.004575 | 0.02234 | 5.933e-05 | **1.205 miss** | 0.000256 | 5.943e-05 | 0.007358 | 0.001557 | **3.692 miss** | 5.933e-05 | **1.158 miss** | **1.205 miss** |
+| on_ua | 466.4 | 595.3 | 505.9 | 463.6 | 383.7 | 450.2 | 515.1 | 472.9 | 566.3 | 717.9 | 486.9 | 310.2 |
+| off_ua | 0.003986 | 0.02071 | 6.164e-05 | **1.048 miss** | 0.0002176 | 6.52e-05 | 0.01269 | 0.001131 | **3.254 miss** | 6.164e-05 | **1.002 miss** | **1.048 miss** |
 
 ### bias_boost
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| boost_vg_ua | 103.6 | 72.07 | 73.71 | 113 | 170.6 | **47.84 miss** | 51.87 | 143.3 | 101.4 | 72.86 | 81.44 | 123.2 |
-| boost_vcm_ua | 115.4 | 82.97 | 70.19 | 132.6 | 154.4 | 61.8 | 81.94 | 94.03 | 110.4 | 70.06 | 98.55 | 133.1 |
-| shot_us | 0.2597 | 0.2492 | 0.7766 | 0.155 | 0.2825 | 0.3392 | 0.1663 | 0.8187 | 0.2714 | 0.5652 | 0.1843 | 0.2457 |
+| boost_vg_ua | 170.5 | 111.4 | 108.6 | 197.9 | 250.1 | 94.81 | 119.2 | 164.1 | 109 | 107.9 | 141.9 | 198.6 |
+| boost_vcm_ua | 490.2 | 301.1 | 153.5 | 668.2 | 742.1 | 413.1 | 522.5 | 147.7 | 216.7 | 182 | 465.6 | 642.4 |
+| shot_us | 0.2643 | 0.2569 | 0.8043 | 0.1566 | 0.2857 | 0.3518 | 0.1701 | 0.8393 | 0.2769 | 0.5922 | 0.1875 | 0.2473 |
 
 ### bias_start
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| settle_us | 1.06 | 1.155 | 1.65 | 1.375 | 0.8809 | **2.195 miss** | 1.83 | 1.408 | 0.8017 | 1.189 | 1.264 | 1.283 |
+| settle_us | 0.8806 | 1.06 | 1.435 | 1.082 | 0.9147 | 1.226 | 1.157 | 1.412 | 0.9199 | 1.765 | 1.08 | 1.017 |
 
 ### Hand figures of the sizing
 

@@ -125,20 +125,20 @@ time, which replaces this estimate once the block is extracted.
 
 ## The block's measured cost
 
-Measured on the schematic of iq_mixer_tia itself in the CI run of commit 119f6d0 on a clean clone,
-2 cores (taskset 0,1), 2615 s in all: each corner's run of each LO-running bench, its transient
+Measured on the schematic of iq_mixer_tia itself in the CI run of commit d7d9d73 on a clean clone,
+2 cores (taskset 0,1), 2005 s in all: each corner's run of each LO-running bench, its transient
 time read from ngspice's rusage. The rate is the mean over the corners. `make cost` reruns the
 benches with `signoff sim` and rewrites the record, src/surfbaseband/sizing/data/block_cost.json.
 
 | bench | corners measured | mean core-s per run | core-s per simulated us | corners in CI | core-min in CI |
 |---|---|---|---|---|---|
-| conv | 5 | 471.9 | 188.8 | 5 | 39.3 |
-| conv_tempco | 1 | 437.9 | 175.2 | 1 | 7.3 |
-| startup | 5 | 142.0 | 18.9 | 5 | 11.8 |
-| startup_tempco | 2 | 128.9 | 17.2 | 2 | 4.3 |
-| total | | | | | 62.8 |
+| conv | 5 | 360.7 | 144.3 | 5 | 30.1 |
+| conv_tempco | 1 | 373.3 | 149.3 | 1 | 6.2 |
+| startup | 5 | 104.9 | 14.0 | 5 | 8.7 |
+| startup_tempco | 2 | 99.2 | 13.2 | 2 | 3.3 |
+| total | | | | | 48.3 |
 
-The LO-running benches take 62.8 core-minutes against 66, 31.4 minutes on 2 cores, so no cut is
+The LO-running benches take 48.3 core-minutes against 66, 24.2 minutes on 2 cores, so no cut is
 needed.
 
 ### Convergence run

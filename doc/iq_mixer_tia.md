@@ -83,6 +83,10 @@ signoff/pending until the block is drawn.
 | iq_mismatch_3sigma | mismatch | -0.152 to +0.146 dB (sigma 0.050 dB) | -0.3 to 0.3 dB |
 | iq_mismatch_tt | mismatch | 0.000 dB | -0.3 to 0.3 dB |
 
+The CI run of commit d7d9d73, with the precharge line, gives the same figures within 1 uA and
+0.001 MHz, except iq_mismatch_3sigma at -0.123 to +0.112 dB: the line's new devices draw their
+mismatch first, so every later device of each sample draws another value.
+
 The static benches hold the switches in one state (the on-gates at v(VG) + VDD/2), couple the
 source through 1 F, go straight to gmin stepping with 1 Tohm from every node to ground and the
 reference's nodes set, and stop on an operating point with an output beyond a rail: the kit's
@@ -91,18 +95,18 @@ measures. The noise bench replaces every res_xhigh_po instance by a linear resis
 value at the corner, because the kit's body has no thermal noise in ngspice. 
 ## Figures with the LO running
 
-From `signoff sim signoff/surfbaseband.toml BENCH --schematic` runs of the netlist and decks of
-commit 119f6d0, at the five locked corners. The conv runs searched their codes with an earlier
-benches/ac.sp, which found the same codes (2, 7, 0, 7, 0).
+From the CI run of commit d7d9d73 on a clean clone (`signoff run signoff/surfbaseband.toml`), at
+the five locked corners, with the precharge line in the bias and conv at a 19 ps step.
 
 | row | bench | figure at its worst corner | limit |
 |---|---|---|---|
 | gain | conv | 25.06 dB at ss_hot (25.06 to 25.83 dB) | at least 24 dB |
-| gain_tempco | conv_tempco | 24.49 dB at ss_hot | at least 24 dB |
-| iq_mismatch | conv | 0.0068 dB at ss_hot | -0.3 to 0.3 dB |
-| iq_phase | conv | 90.08 deg at ss_hot (90.00 to 90.08) | 85 to 95 deg |
-| startup, startup_short | startup | no settling within 5.5 us at tt, ss_hot and ff_hot; 4.80 us at ss_cold, 3.30 us at ff_cold | at most 5 us (4.76 us short form) |
-| startup_tempco | startup_tempco | 4.99 us at ss_cold, 2.58 us at ff_cold | at most 5 us |
+| gain_tempco | conv_tempco | 24.50 dB at ss_hot | at least 24 dB |
+| iq_mismatch | conv | 0.0066 dB at ss_hot | -0.3 to 0.3 dB |
+| iq_phase | conv | 89.97 deg at ss_hot (89.97 to 89.99) | 85 to 95 deg |
+| startup, startup_short | startup | 1.45 us at ss_cold (0.93 to 1.45 us) | at most 5 us (4.76 us short form) |
+| startup_stretch | startup | 1.45 us at ss_cold | at most 2 us |
+| startup_tempco | startup_tempco | 1.65 us at ss_cold (1.20 us at ff_cold) | at most 5 us |
 
 conv drives each LO pin through 2 pF with VDD/2 (1 + tanh(7.65 sin(2 pi f t))), 915 MHz, and the
 RF pins through 10 pF with a 915.2 MHz tone of 1 mV EMF from 2 x 50 ohm. A constant, the 200 kHz
@@ -110,8 +114,7 @@ cosine and sine and a decaying term are fitted from 0.8 us to 2.5 us. The start-
 same LO at 91.5 MHz with the tone exactly at the LO frequency, and compares the period-averaged
 outputs with a reference run that has EN high from the start.
 
-The start-up figures above are those of the VCM hold, before the precharge line. The inputs
-were held at VCM, but the one shot ended while VCM was still pulled down by the 55 pF that it
-held, so the inputs were left 100 to 150 mV below their final common mode and drifted through Rf.
-With the precharge line the start-up bench gives 0.93 us at tt to 1.45 us at ss_cold
-(`signoff sim signoff/surfbaseband.toml startup --schematic` on the netlist of this change).
+Before the precharge line, the inputs were held at VCM, but the one shot ended while VCM was
+still pulled down by the 55 pF that it held. The inputs were left 68 to 277 mV below their final
+common mode and drifted through Rf, so the start-up bench did not settle within 5.5 us at tt,
+ss_hot and ff_hot (doc/precharge_study.md, vcm_hold).
