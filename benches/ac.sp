@@ -80,31 +80,6 @@ if given ge 0
   set try = 8
 end
 option temp=27
-* the same fixed gmin list as at each code below, where the first point is spurious
-set tries = 0
-while $tries < 3
-  if $tries = 1
-    option gmin=1e-10
-  end
-  if $tries = 2
-    option gmin=1e-13
-  end
-  op
-  let outside = (abs(v(bbip) - v(xdut.vcm)) gt 1.5) + (abs(v(bbin) - v(xdut.vcm)) gt 1.5)
-  let outside = outside + (abs(v(bbqp) - v(xdut.vcm)) gt 1.5) + (abs(v(bbqn) - v(xdut.vcm)) gt 1.5)
-  if outside gt 0
-    echo "at 27 C: spurious operating point at try $tries"
-    let nexttry = $tries + 1
-    set tries = "$&nexttry"
-  else
-    set tries = 4
-  end
-end
-option gmin=1e-12
-if $tries = 3
-  echo "Error: spurious operating point, an output more than 1.5 V from VCM"
-  quit
-end
 while $try < 8
   let t0 = $vsupply * ($try - 2 * floor($try / 2))
   let t1 = $vsupply * (floor($try / 2) - 2 * floor($try / 4))
