@@ -601,9 +601,10 @@ Review of the precharge line
 ----------------------------
 
 The start-up miss above was put down to a drift of 6 to 9 mV. A run that wrote every node of the
-start at tt showed instead that the one shot ended at 0.45 us while VCM was still pulled down by
-the 55 pF it held, so the inputs were left at 0.22 V against a final common mode of 0.374 V, 150
-mV low, and crept up through Rf for the rest of the record (case 45). A plan then drove a
+start showed instead that the one shot ended while VCM was still pulled down by the about 55 pF
+it held, so at tt the inputs were left 152 mV below their final common mode when PRE fell at
+0.46 us (doc/precharge_study.md, vcm_hold), and crept up through Rf for the rest of the record
+(case 45). A plan then drove a
 precharge line PC from an NMOS follower whose gate copies VGR, at eight times the VG replica's
 width and current with a matched sink, held the amplifiers' inputs, the mixer-side nodes and the
 outputs on PC while PRE is high, tied PC to VCM otherwise, and removed the VCM buffer's tail boost.

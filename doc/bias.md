@@ -61,17 +61,18 @@ MiM of 18 um is charged from PB and an inverter supplied from EN reads it. While
 - a native nfet_03v3_nvt (1/0.5 um), gated by PRE, drives D1 from VDD through an LVT switch on
   EN, so the reference starts within about 50 ns;
 - the VG follower's tail is opened wide and two more output devices join VG (at least 108 uA
-  into 100 pF at the five corners);
+  into 100 pF at the five corners, `make crossings` at commit d7d9d73);
 - the precharge line PC is driven by an NMOS follower whose gate copies VGR, the top of the
   switch replica that sits on VCM. The follower has eight times the replica's width (20/0.15 um)
-  and a sink of eight times its current (40 uA at tt), so PC settles at VCM. It sources 153 to
-  742 uA while the held nodes charge;
+  and a sink of eight times its current (40 uA at tt by the sizing), so PC settles near VCM. It
+  sources 153 to 742 uA while the held nodes charge (bias_boost, the same run);
 - the amplifiers' inputs, the mixer-side nodes and the amplifiers' outputs are held on PC.
 
-The held nodes carry about 55 pF to ground (C_in, the RF coupling through the switch quads, Cf
-and the outputs' load), which the VCM buffer alone charges at about 0.4 V/us. A hold on VCM
-therefore left the inputs up to 150 mV low when PRE fell, and they drifted to the output common
-mode through Rf for about 5 us. The outputs are held too, because an output common mode still
+The held nodes carry about 55 pF to ground by the sizing's charge table (C_in, the RF coupling
+through the switch quads, Cf and the outputs' load), which the VCM buffer alone could not charge
+while PRE was high. A hold on VCM therefore left the inputs 68 to 277 mV low at the five corners
+when PRE fell (doc/precharge_study.md, vcm_hold), and they drifted to the output common mode
+through Rf for about 5 us. The outputs are held too, because an output common mode still
 rising when PRE falls couples into the inputs through Cf. When PRE is low, the follower's gate
 sits at VSS and PC is tied to VCM, so that the open hold switches see no voltage across them.
 doc/precharge_study.md records the attempts that led to this arrangement.
