@@ -7,9 +7,12 @@ block bandwidth with the trim search
 * at the corner's temperature, where the response of each path is written for the post script.
 * A code of 0 to 7 handed over as .param code skips the search and is held as it is: the ac_tempco
 * bench finds the code on the netlist at 27 C and holds it on the netlist filtered for the corner.
+* The search walks from .param start, a first guess that sets only how many codes it tries.
 
-.param code=-1
+.param code=-1 start=3
 bheld held 0 v={code}
+bstart started 0 v={start}
+rstarted started 0 1k
 rheld held 0 1k
 
 * Every operating point goes straight to gmin stepping, and every node has 1 Tohm to ground. In
@@ -69,18 +72,25 @@ alter vloin dc = $&low
 alter vloqn dc = $&low
 
 * the code nearest 0.99 MHz at 27 C, from the I path
-* An operating point with an output more than 1.5 V from VCM, beyond either rail, is the kit's
-* resistor bodies' spurious point and stops the run.
+* The bandwidth falls as the code rises, so the walk goes up from the first guess while the
+* bandwidth lies above 0.99 MHz and down while it lies below, and stops once the target lies
+* between the last two codes or an end is reached; the nearer of those two is the nearest of all
+* eight. Every operating point after a change of code costs gmin and source stepping, so the walk
+* takes two or three codes where a sweep of all eight took eight.
 set best = 0
 set bestdev = 1e12
-set try = 0
+let first = floor(v(started) + 0.5)
+let first = first * (first ge 0) * (first le 7) + 7 * (first gt 7)
+set try = "$&first"
+set step = 0
+set walking = 1
 let given = v(held)
 if given ge 0
   set best = "$&given"
-  set try = 8
+  set walking = 0
 end
 option temp=27
-while $try < 8
+while $walking = 1
   let t0 = $vsupply * ($try - 2 * floor($try / 2))
   let t1 = $vsupply * (floor($try / 2) - 2 * floor($try / 4))
   let t2 = $vsupply * floor($try / 4)
@@ -88,14 +98,18 @@ while $try < 8
   alter vtrim1 dc = $&t1
   alter vtrim2 dc = $&t2
   * an operating point inside the rails and a live path; where either fails, the same point
-  * again with gmin at 1e-10 and then at 1e-13 S, the fixed list of the mismatch bench
+  * again from a plain Newton start and then by gmin stepping with gmin at 1e-10 and at 1e-13 S,
+  * the fixed list of the mismatch bench
   set tries = 0
   set sane = 0
-  while $tries < 3
+  while $tries < 4
     if $tries = 1
-      option gmin=1e-10
+      option noopiter=0
     end
     if $tries = 2
+      option noopiter=1 gmin=1e-10
+    end
+    if $tries = 3
       option gmin=1e-13
     end
     op
@@ -108,7 +122,7 @@ while $try < 8
       meas ac g0 find h at=1e4
       if g0 ge 20
         set sane = 1
-        set tries = 3
+        set tries = 4
       end
     end
     if $sane = 0
@@ -117,9 +131,9 @@ while $try < 8
       set tries = "$&nexttry"
     end
   end
-  option gmin=1e-12
+  option noopiter=1 gmin=1e-12
   if $sane = 0
-    echo "Error: spurious or dead operating point at code $try at every gmin tried"
+    echo "Error: spurious or dead operating point at code $try at every start tried"
     quit
   end
   let target = g0 - 3.0103
@@ -130,7 +144,18 @@ while $try < 8
     set bestdev = "$&dev"
     set best = $try
   end
-  let next = $try + 1
+
+  * the direction from the first code, then stop once the target is passed or at an end
+  let above = f3 gt 0.99e6
+  if $step = 0
+    let direction = 2 * above - 1
+    set step = "$&direction"
+  end
+  let passed = ($step gt 0) * (1 - above) + ($step lt 0) * above
+  let next = $try + $step
+  if passed + (next lt 0) + (next gt 7) gt 0
+    set walking = 0
+  end
   set try = "$&next"
 end
 echo "trim_code = $best"
@@ -144,11 +169,35 @@ alter vtrim0 dc = $&t0
 alter vtrim1 dc = $&t1
 alter vtrim2 dc = $&t2
 option temp=$tc
-op
-let outside = (abs(v(bbip) - v(xdut.vcm)) gt 1.5) + (abs(v(bbin) - v(xdut.vcm)) gt 1.5)
-let outside = outside + (abs(v(bbqp) - v(xdut.vcm)) gt 1.5) + (abs(v(bbqn) - v(xdut.vcm)) gt 1.5)
-if outside gt 0
-  echo "Error: spurious operating point, an output more than 1.5 V from VCM"
+* the same fixed list where the point lands beyond 1.5 V from VCM: in mismatch samples at ss_hot
+* and ss_cold the first point at the corner's temperature did so after the search
+set tries = 0
+set sane = 0
+while $tries < 4
+  if $tries = 1
+    option noopiter=0
+  end
+  if $tries = 2
+    option noopiter=1 gmin=1e-10
+  end
+  if $tries = 3
+    option gmin=1e-13
+  end
+  op
+  let outside = (abs(v(bbip) - v(xdut.vcm)) gt 1.5) + (abs(v(bbin) - v(xdut.vcm)) gt 1.5)
+  let outside = outside + (abs(v(bbqp) - v(xdut.vcm)) gt 1.5) + (abs(v(bbqn) - v(xdut.vcm)) gt 1.5)
+  if outside = 0
+    set sane = 1
+    set tries = 4
+  else
+    echo "spurious operating point at the corner's temperature at try $tries"
+    let nexttry = $tries + 1
+    set tries = "$&nexttry"
+  end
+end
+option noopiter=1 gmin=1e-12
+if $sane = 0
+  echo "Error: spurious operating point, an output more than 1.5 V from VCM at every start tried"
   quit
 end
 ac dec 50 1e3 1e9

@@ -88,16 +88,21 @@ while $state < 3
     alter vloqn dc = $vhigh
   end
   * an operating point that must lie inside the rails with VCM above VSS; where it does not,
-  * the same point again with gmin at 1e-10 and then at 1e-13 S, a fixed list: in sample 17 of
-  * 40 the default gmin stepping ended on the resistor bodies' spurious point, and either of
-  * these did not
+  * the same point again from a plain Newton start and then by gmin stepping with gmin at 1e-10
+  * and at 1e-13 S, a fixed list. In sample 17 of 40 at tt the default gmin stepping ended on the
+  * resistor bodies' spurious point and either gmin did not; in sample 15 at ss_cold every gmin
+  * stepping of the second state stayed on the spurious point that the first try reached, and
+  * the Newton start from it did not
   set tries = 0
   set sane = 0
-  while $tries < 3
+  while $tries < 4
     if $tries = 1
-      option gmin=1e-10
+      option noopiter=0
     end
     if $tries = 2
+      option noopiter=1 gmin=1e-10
+    end
+    if $tries = 3
       option gmin=1e-13
     end
     op
@@ -107,7 +112,7 @@ while $state < 3
     let beyond = beyond + (v(xdut.vcm) lt 0.05)
     if beyond = 0
       set sane = 1
-      set tries = 3
+      set tries = 4
     else
       echo "state $state: spurious operating point at try $tries"
       let nexttry = $tries + 1
@@ -115,7 +120,7 @@ while $state < 3
     end
   end
   if $sane = 0
-    echo "Error: spurious operating point in state $state at every gmin tried"
+    echo "Error: spurious operating point in state $state at every start tried"
     quit
   end
   ac lin 1 200e3 200e3
@@ -123,7 +128,7 @@ while $state < 3
   let gq = abs(v(bbqp) - v(bbqn))
   set gi$state = "$&gi"
   set gq$state = "$&gq"
-  option gmin=1e-12
+  option noopiter=1 gmin=1e-12
   let next = $state + 1
   set state = "$&next"
 end

@@ -547,6 +547,12 @@ doc/cm_study.md, where `make cm-study` reruns them.
        pending with their out_of_reach records; the hand model's test
        (tests/test_ota_benches.py::test_planted_current_moves_the_common_mode_by_di_over_2g,
        11.75 mV against 11.07 mV by hand for 1 uA) and tests/test_cm_mismatch.py.
+   * - 51
+     - At ss_hot and ss_cold, mismatch pushed one output out of its room: I/Q gain -1.40 to
+       +1.22 dB at 3 sigma.
+     - high
+     - VCM raised; longer fixed loads, wider CMFB inputs.
+     - Rows iq_mismatch_3sigma_slow, iq_mismatch_3sigma_tempco.
 
 Review of a start-up precharge plan
 -----------------------------------

@@ -1,5 +1,6 @@
 # Resistor temperature factor tests
 
+import json
 import math
 import os
 import re
@@ -265,3 +266,50 @@ def test_code_and_search_together_fail(tmp_path, monkeypatch):
     (tmp_path / "d.sp").write_text("title\n.end\n")
     with pytest.raises(tempco_bench.BenchError, match="not both"):
         tempco_bench.run(str(tmp_path / "d.sp"), code=2, search=True)
+
+
+# first code of the search from the hand poles
+def write_poles(path, poles, corner="ss_hot"):
+    path.write_text(json.dumps({"generator": "test", "poles_hz": {corner: poles}}))
+    return path
+
+
+def test_first_guess_is_the_hand_pole_nearest_the_target(tmp_path):
+    from surfbaseband.measure import tempco_bench
+    falling = {str(code): 1.40e6 - 0.1e6 * code for code in range(8)}  # 1.40 down to 0.70 MHz
+    poles = write_poles(tmp_path / "poles.json", falling)
+    assert tempco_bench.first_guess("ss_hot", 1.0, poles) == 4  # 1.00 MHz
+    # the netlist's resistors scaled by 1.1 move every pole down by 1.1: 1.10 MHz / 1.1 is nearest
+    assert tempco_bench.first_guess("ss_hot", 1.1, poles) == 3
+
+
+@pytest.mark.parametrize("low, high", [(0.985e6, 0.996e6), (0.996e6, 0.985e6)])
+def test_first_guess_picks_the_nearer_in_both_orders(tmp_path, low, high):
+    from surfbaseband.measure import tempco_bench
+    poles = {str(code): 2e6 for code in range(8)}
+    poles["2"], poles["5"] = low, high
+    guess = tempco_bench.first_guess("ss_hot", 1.0, write_poles(tmp_path / "poles.json", poles))
+    # 0.985 MHz lies 5 kHz from the target and 0.996 MHz 6 kHz
+    assert guess == (2 if low == 0.985e6 else 5)
+
+
+@pytest.mark.parametrize("text, says", [
+    (None, "run make first"),
+    ("not json", "not JSON"),
+    (json.dumps({"poles_hz": {"tt": {str(code): 1e6 for code in range(8)}}}), "ss_hot"),
+    (json.dumps({"poles_hz": {"ss_hot": {str(code): 1e6 for code in range(7)}}}), "code 7"),
+])
+def test_first_guess_without_poles_fails(tmp_path, text, says):
+    from surfbaseband.measure import tempco_bench
+    path = tmp_path / "poles.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(tempco_bench.BenchError, match=says):
+        tempco_bench.first_guess("ss_hot", 1.0, path)
+
+
+def test_start_follows_the_deck_params_after_the_code():
+    deck = "title\n.param code=-1 start=3\nv1 a 0 1\n.end\n"
+    lines = tempco_bench.compose(deck, "", "", code=5, start=7).splitlines()
+    assert lines[3:6] == [".param code=-1 start=3", ".param code=5", ".param start=7"]
+    assert ".param start=0" in tempco_bench.compose(deck, "", "", start=0)

@@ -7,10 +7,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+from surfbaseband.measure import block
+from surfbaseband.measure.ota import MeasureError
 from surfbaseband.sizing import corners, tempco
 
 DECK = "tempco.sp"
 LOG = "tempco.log"
+TARGET_HZ = 0.99e6  # the search's target at 27 C, as benches/ac.sp has it
 NEEDED = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP")
 FIGURE = re.compile(r"\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf)\s*",
                     re.I)
@@ -51,11 +54,17 @@ def corner_of(name):
     return corner
 
 
-def compose(deck, header, netlist, code=None):
-    """Title line, header, netlist and the rest of the deck, with an optional trim code."""
+def compose(deck, header, netlist, code=None, start=None):
+    """Title line, header, netlist and the rest of the deck, with an optional trim code and an
+    optional first code of the search."""
     title, _, rest = deck.partition("\n")
     lines = rest.splitlines(keepends=True)
+    settings = []
     if code is not None:
+        settings.append(f".param code={code}\n")
+    if start is not None:
+        settings.append(f".param start={start}\n")
+    if settings:
         # place the code after the deck's own .param lines, because the last one wins in ngspice
         after = 0
         block = None
@@ -69,7 +78,7 @@ def compose(deck, header, netlist, code=None):
                 after = index + 1
             elif block is None and word.startswith("+") and after == index:
                 after = index + 1
-        lines.insert(after, f".param code={code}\n")
+        lines[after:after] = settings
     parts = [title + "\n", header, netlist]
     return "".join(part if part.endswith("\n") else part + "\n" for part in parts) + "".join(lines)
 
@@ -109,6 +118,15 @@ def post(command, folder):
         raise BenchError(f"post {command!r} exited with {done.returncode}: {done.stderr[-1000:]}")
 
 
+def first_guess(corner, scale, poles=block.POLES, target=TARGET_HZ):
+    """The code whose hand pole, scaled as the search's netlist, lies nearest the target."""
+    try:
+        hand = {code: block.read_poles(poles, corner, code) / scale for code in range(8)}
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+    return min(hand, key=lambda code: (abs(hand[code] - target), code))
+
+
 def searched_code(figures, folder):
     """The one trim code that a search run printed."""
     codes = [value for name, value in figures if name == "trim_code"]
@@ -145,7 +163,9 @@ def run(deck, code=None, command=None, search=False, search_deck=None, plain=Fal
         searching = folder / "search"
         searching.mkdir(exist_ok=True)
         finder = read(search_deck, "search deck") if search_deck else text
-        found = simulate(searching, compose(finder, header, tempco.scale_netlist(original, warm)))
+        start = first_guess(corner.name, warm)
+        found = simulate(searching, compose(finder, header, tempco.scale_netlist(original, warm),
+                                            start=start))
         code = searched_code(found, searching)
         print(f"trim code {code} found at 27 C (res_xhigh_po lengths times {warm:.6f})",
               flush=True)
