@@ -7,9 +7,6 @@ amplifier closed-loop bandwidth against 1/(2 pi Rf Cf)
 
 .param code=3 ibias=10u rsource=130
 .param ipair={3*ibias}
-* 1 Tohm from every node to ground, as in the block's static benches: at ff_cold the gmin stepping of
-* one code's operating point overflowed the kit's resistor-body expression without it
-.option rshunt=1e12
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)}
 
 * supply, bias and the corner's temperature

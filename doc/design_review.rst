@@ -548,10 +548,10 @@ doc/cm_study.md, where `make cm-study` reruns them.
        (tests/test_ota_benches.py::test_planted_current_moves_the_common_mode_by_di_over_2g,
        11.75 mV against 11.07 mV by hand for 1 uA) and tests/test_cm_mismatch.py.
    * - 51
-     - At ss_hot and ss_cold, mismatch pushed one output out of its room: I/Q gain -1.40 to
+     - At ss_hot and ss_cold, mismatch pushes one output out of its room: I/Q gain -1.40 to
        +1.22 dB at 3 sigma.
      - high
-     - VCM raised; longer fixed loads, wider CMFB inputs.
+     - Not found: one attempt met both rows but broke start-up at ss_hot.
      - Rows iq_mismatch_3sigma_slow, iq_mismatch_3sigma_tempco.
 
 Review of a start-up precharge plan
@@ -660,7 +660,9 @@ them too.
        in a copy took startup at ss_cold from 1.45 to 3.87 us and startup_tempco from 1.65 to
        3.39 us, still inside 4.76 and 5 us.
      - medium
-     - Listed until a mismatch run of the start-up bench exists.
+     - Listed. The start-up bench fails at ss_cold in some mismatch samples: the held nodes
+       start at the precharge level, near VCM, while a sample's output common mode settles tens
+       of mV away, and the rest comes through Rf into C_in, about 5 us.
      - ``unbuilt:case:precharge_mismatch``.
    * - 49
      - In the reviewer's build the new devices' names fell outside the prefixes that bias_op

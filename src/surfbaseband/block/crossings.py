@@ -234,10 +234,10 @@ def hand_section(hand, spread=None):
         f"G = {hand.g * 1e6:.1f} uS, dI = {hand.current_sigma * 1e9:.0f} nA (sigma), "
         f"CMFB offset {hand.offset_sigma * 1e3:.2f} mV; output common mode sigma "
         f"{hand.sigma * 1e3:.1f} mV by hand against {simulated}.\n",
-        "The fixed load's source gives most of it, then the tail and the CMFB diode, and each "
-        f"is divided by a G of only {hand.g * 1e6:.0f} uS. The attempts to raise G or remove the "
-        "fixed path, and why none of them is in the block, are in doc/cm_study.md and in the "
-        "rows' out_of_reach records.\n",
+        "The fixed load's path (its source, its diode and the fixed-load fingers) and the CMFB "
+        "diode give most of it, and each is divided by a G of only about 45 uS. The attempts to "
+        "raise G or remove the fixed path, and why none of them is in the block, are in "
+        "doc/cm_study.md and in the rows' out_of_reach records.\n",
     ])
 
 
@@ -283,9 +283,7 @@ that compares each output with VCM and feeds its diode, which the steered loads 
 The fixed part of each load copies a diode fed from a PMOS source whose drain sits at the tail's
 voltage, because a replica of the pair lies between them. The replica's two halves take their
 gates from INP and INN, so the fixed part follows the tail current over the corners and with the
-input common mode, and the CMFB corrects only the remainder. The fixed diode and its loads are
-10/4 um and the CMFB's diodes and steered loads 4/1 um, long for their threshold mismatch, which
-reaches the output common mode divided by the CMFB's transconductance. In the block the RF pins are
+input common mode, and the CMFB corrects only the remainder. In the block the RF pins are
 AC-coupled, so the inputs take their common mode from the outputs through Rf. A small PMOS source
 into each first-stage output keeps the outputs from resting at VDD, a second stable state in which
 the pair, the replica and the fixed loads are all off.
@@ -303,9 +301,7 @@ The benches put the amplifier inside one path's network (tia_network) with 1 F c
 source and switch resistance on each side, 0.5 pF on each output, and the trim code found at 27 C.
 The testbench stands in for the bias block: IBIAS draws the unit current at every corner, and VCM is
 the lower of VDD - VSG of a pair replica - 0.2 V and VDD - 0.15 V - VGS of a switch replica - 30 mV,
-taken through a smooth minimum 5 mV wide. This stand-in's VCM lies within 25 mV of the bias's at
-the five locked corners (vcm_v of ota_op and of bias_op), and bias_op on the baseband cell judges
-the amplifiers at the bias's own levels.
+taken through a smooth minimum 5 mV wide.
 The loop is broken at each output by Tian's double injection, which keeps the operating point, and
 the differential and common-mode loops are driven through the same breaks.
 

@@ -25,10 +25,7 @@ LENGTH_STEP = 0.01
 
 # replicas, at the densities of the devices they copy
 PAIR_DENSITY = 0.25       # uA/um of the amplifier's input pair at L = 1 um
-# Switch replica at about 0.5 uA/um, L = 0.15 um, near the switches' threshold. Both replicas share
-# the density, so VG stays at T while VCM, VDD less the room of T and one replica VGS, rises by
-# about 75 mV at ss_hot against 2 uA/um; the switches keep an overdrive of VDD/2 and more.
-SWITCH_W = 10.0
+SWITCH_W = 2.5            # switch replica at about 2 uA/um, L = 0.15 um
 SWITCH_L = 0.15
 
 # VDD less the common level T of both replicas: a diode at 1 uA/um less a follower at

@@ -19,9 +19,8 @@ from surfbaseband.sizing.devices import Devices
 TAIL_VDS = 0.3
 OTHER_VDS = 0.6
 
-# The tables hold no device longer than 1 um. The fixed diode and its loads (L = 4 um) and the lift
-# sources (L = 2 um) take their gm from L = 1 um at the same W/L, which reads the long devices'
-# gm/ID high; the lift's share is below 0.1 % of the total.
+# The lift sources are drawn at L = 2 um, which the tables do not hold; their gm is read at L = 1 um
+# and their share is below 0.1 % of the total.
 TABLE_LENGTHS = {"pfet_01v8_lvt": (0.35, 0.5, 1.0), "nfet_01v8_lvt": (0.15, 0.5, 1.0)}
 
 

@@ -42,20 +42,13 @@ PAIR_FINGERS = 4
 # common mode as the tail does; with the gates on VCM, a move of the input common mode moved the
 # output common mode by 0.77 of it in the same sense, a positive loop once the block's AC-coupled
 # inputs take their common mode from the outputs. The replica runs at about 1.15 times the pair's
-# density. The fixed diode and its loads are 20/4 um, because their threshold mismatch reaches
-# the output common mode divided by the CMFB's small transconductance (at 10/1 um they gave about
-# 16 of its 27 mV sigma by hand); the width keeps the diode's VGS, which is the replica's drain,
-# low enough for the replica to stay saturated at ss_hot.
+# density.
 LOAD_FINGER = 10.0
-FIXED_FINGER = 20.0
 FIXED_LOAD_FINGERS = 2
-FIXED_LENGTH = 4.0
 REPLICA_FINGERS = 1
 REPLICA_FINGER = 20.0  # a side
-# Each CMFB input runs at the pair's 0.25 uA/um, so that its VSG and the CMFB tail's room match the
-# main tail's; at 0.5 uA/um the CMFB tail kept only 34 mV of VDS - VDSAT at ss_cold once VCM rose.
-CMFB_PAIR = (16.0, 1.0)  # w and l of each CMFB input
-CMFB_DIODE = (4.0, 1.0)  # the CMFB's diodes and the steered loads, 1 um long for their mismatch
+CMFB_PAIR = (8.0, 1.0)  # w and l of each CMFB input, for its offset
+CMFB_DIODE = (4.0, 0.5)  # the CMFB's diodes and the steered loads
 
 # A small PMOS source into each first-stage output. With the inputs pulled to VDD the pair, the
 # replica and so the fixed loads are all off, and without it the first-stage outputs float low,
@@ -74,10 +67,9 @@ CM_SHARE = 0.8
 # more of the load, which its accuracy under mismatch needs, and still cross over below the
 # output pole. C_in at each input comes from large MiM units. The loop crosses over where |T| = 1
 # with the feedback factor Cf/(Cf + C_in), so the large C_in sets the crossover near 30 MHz while
-# the loop gain at 1 MHz, set by R_in and Rf, is kept. The wider CMFB inputs raise the common-mode
-# loop's gain, and CC and CX of 125 and 75 fF hold both margins above 60 degrees (about 63 and 61).
-CC = 125e-15
-CX = 75e-15
+# the loop gain at 1 MHz, set by R_in and Rf, is kept.
+CC = 115e-15
+CX = 70e-15
 CIN = 8e-12
 CIN_UNIT_SIDE = 20.0
 
@@ -204,10 +196,10 @@ def size_ota(unit_current=UNIT_CURRENT):
         cm_pair=Unit(PMOS, CMFB_PAIR[0] * scale, CMFB_PAIR[1], 1, 1),
         cm_diode=Unit(NMOS, CMFB_DIODE[0] * scale, CMFB_DIODE[1], 1, 1),
         load_cm=Unit(NMOS, CMFB_DIODE[0] * scale, CMFB_DIODE[1], 1, 1),
-        load_fixed=Unit(NMOS, FIXED_FINGER * scale, FIXED_LENGTH, 1, FIXED_LOAD_FINGERS),
+        load_fixed=Unit(NMOS, LOAD_FINGER * scale, LOAD_LENGTH, 1, FIXED_LOAD_FINGERS),
         fixed_source=source_unit(i_fixed, 1),
         fixed_replica=Unit(PMOS, REPLICA_FINGER, PAIR_LENGTH, 1, REPLICA_FINGERS),
-        fixed_diode=Unit(NMOS, FIXED_FINGER * scale, FIXED_LENGTH, 1, 1),
+        fixed_diode=Unit(NMOS, LOAD_FINGER * scale, LOAD_LENGTH, 1, 1),
         lift=Unit(PMOS, LIFT_UNIT[0], LIFT_UNIT[1], 1, 1),
         cc_unit_w=cc_side, cc_units=1, cx_unit_w=cx_side,
         i_bias=unit_current, i_tail=i_tail, i_out=i_out, i_cm=i_cm, i_fixed=i_fixed,

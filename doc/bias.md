@@ -41,17 +41,10 @@ buffers, which keeps their gate load off the reference's loop.
 
 A common level T lies about 0.2 V below VDD, set by a PMOS diode at 1 uA/um less a PMOS
 follower at 0.06 uA/um. Below T sit two replicas: one input device of the amplifier's pair at
-its 0.25 uA/um with its body on its source, and a switch replica (10/0.15 um at 0.5 uA/um) as a
+its 0.25 uA/um with its body on its source, and a switch replica (2.5/0.15 um at 2 uA/um) as a
 follower with its body at VSS. VCM is the lower of the two levels, taken by a buffer whose PMOS
 pair has both levels on its positive side. VG is a second switch replica on VCM, copied onto the
 VG line by an NMOS-input follower whose PMOS output device keeps VDD - VG at the room of T.
-
-The switch replicas run near the switches' threshold. VG is VCM plus the same VGS that sets the
-switch's level below T, so a lower density raises VCM and leaves VG near T. At 0.5 uA/um VCM is
-0.335 V at ss_hot and 0.235 V at ss_cold, against 0.282 V and 0.213 V at 2 uA/um (bias_op in the
-crossings below, and `make crossings` at commit d7d9d73). The amplifiers' outputs and input pairs
-need that room under mismatch at the slow corners (row iq_mismatch_3sigma_slow). The switches'
-on-gates still sit VDD/2 above the replica's VGS.
 
 Where the pair's level is the lower one (ss_cold, sf_cold), the tail keeps the room of T. Where
 the switch's level is lower, VG ends about 0.2 V below VDD whatever the pair needs, which is the
@@ -67,12 +60,12 @@ MiM of 18 um is charged from PB and an inverter supplied from EN reads it. While
 
 - a native nfet_03v3_nvt (1/0.5 um), gated by PRE, drives D1 from VDD through an LVT switch on
   EN, so the reference starts within about 50 ns;
-- the VG follower's tail is opened wide and two more output devices join VG (at least 107 uA
-  into 100 pF at the five corners, `make crossings` below);
+- the VG follower's tail is opened wide and two more output devices join VG (at least 108 uA
+  into 100 pF at the five corners, `make crossings` at commit d7d9d73);
 - the precharge line PC is driven by an NMOS follower whose gate copies VGR, the top of the
-  switch replica that sits on VCM. The follower has eight times the replica's width (80/0.15 um)
+  switch replica that sits on VCM. The follower has eight times the replica's width (20/0.15 um)
   and a sink of eight times its current (40 uA at tt by the sizing), so PC settles near VCM. It
-  sources 353 to 1015 uA while the held nodes charge (bias_boost, the same run);
+  sources 153 to 742 uA while the held nodes charge (bias_boost, the same run);
 - the amplifiers' inputs, the mixer-side nodes and the amplifiers' outputs are held on PC.
 
 The held nodes carry about 55 pF to ground by the sizing's charge table (C_in, the RF coupling
@@ -111,9 +104,9 @@ read this way is -5.9 mV at 10 us and at 40 us, and the .op gave -7.5 mV. bias_s
 reference values from a separate 40 us power-up for the same reason: at sf_cold a .op with EN high
 gave the zero-current state.
 
-The CMFB's inputs run at the pair's density (16/1 um), so that the CMFB tails keep the main
-tail's room where VCM sits on the pair's level (ss_cold, sf_cold), and its diodes and steered
-loads are 4/1 um for their mismatch.
+The CMFB's diodes and steered loads of the amplifier are 4/0.5 um (2/0.5 um before this step),
+which lowers the sense pair's drain and keeps 50 mV of margin at ss_hot with the card's
+coefficient (row bias_saturation_tempco).
 
 In bias_start, VG carries the block's load (R_b of 33 kohm to each of four gates, whose LO pin the
 driver couples through 2 pF). The operating-point margin leaves out the switches, the native start
@@ -123,39 +116,39 @@ offsets and the mirrors' VDS errors.
 
 ## Figures at every corner and crossing
 
-Written by `make crossings` (commit d364ad1 with changes, the tree of the slow-corner mismatch repair, 2026-12-24) from `signoff sim` of each bench on the schematic, beside the sizing's hand figures. The five locked corners come first and the crossings follow. A miss is marked in bold. Do not edit these tables by hand.
+Written by `make crossings` (commit d7d9d73, 2026-12-23) from `signoff sim` of each bench on the schematic, beside the sizing's hand figures. The five locked corners come first and the crossings follow. A miss is marked in bold. Do not edit these tables by hand.
 
 ### bias_op
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| vcm_v | 0.4265 | 0.3354 | 0.2354 | 0.5849 | 0.5103 | 0.1959 | 0.3508 | 0.3297 | 0.3749 | 0.2057 | 0.4713 | 0.6184 |
-| vg_v | 0.9742 | 0.8921 | 0.8688 | 1.045 | 1.045 | 0.7251 | 0.8055 | 0.9719 | 0.9476 | 0.8477 | 0.9257 | 1.063 |
-| vg_room_v | 0.2258 | 0.2479 | 0.2712 | 0.215 | 0.2151 | 0.4149 | 0.3345 | 0.1681 | 0.1924 | 0.2923 | 0.2143 | 0.197 |
-| tail_i_ua | 53.45 | 68.9 | 55.03 | 54.56 | 42.96 | 48.74 | 58.45 | 54.65 | 67.85 | 78.54 | 57.4 | 36.49 |
-| out_cm_worst_mv | -5.209 | -7.59 | -7.877 | -2.585 | -3.173 | -9.593 | -10.64 | 0.6001 | 2.446 | -7.964 | -2.498 | -3.019 |
-| vds_margin_mv | 81.96 | 83.31 | 65.13 | 83.92 | 79.55 | **46.58 miss** | 73.04 | 60.34 | **-56.73 miss** | 54.8 | 81.87 | 85.22 |
+| vcm_v | 0.3797 | 0.2815 | 0.2127 | 0.53 | 0.4692 | 0.192 | 0.3309 | 0.2687 | 0.3168 | 0.1845 | 0.4176 | 0.5619 |
+| vg_v | 0.9945 | 0.9155 | 0.9115 | 1.056 | 1.071 | 0.7816 | 0.8526 | 0.9792 | 0.9633 | 0.8936 | 0.9383 | 1.072 |
+| vg_room_v | 0.2055 | 0.2245 | 0.2285 | 0.2037 | 0.1889 | 0.3584 | 0.2874 | 0.1608 | 0.1767 | 0.2464 | 0.2017 | 0.1878 |
+| tail_i_ua | 54.42 | 70.21 | 56.08 | 55.32 | 43.84 | 48.92 | 59.31 | 55.46 | 68.19 | 80.19 | 58.23 | 36.96 |
+| out_cm_worst_mv | -5.723 | -8.652 | -11.1 | -2.352 | -3.209 | -14.56 | -16.53 | 2.914 | 8.032 | -12.73 | -2.196 | -2.63 |
+| vds_margin_mv | 81.96 | 76.24 | 50.11 | 80.24 | 79.55 | **39.4 miss** | **44.66 miss** | **25.76 miss** | **-101.6 miss** | **36.21 miss** | 74.95 | 83.5 |
 
 ### idd_baseband
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| on_ua | 462.8 | 590.4 | 503.3 | 457.9 | 381.5 | 450.9 | 511 | 469 | 563 | 712.5 | 482.6 | 306.5 |
-| off_ua | 0.004351 | 0.0222 | 6.201e-05 | **1.105 miss** | 0.0002782 | 7.515e-05 | 0.03039 | 0.001134 | **3.258 miss** | 6.201e-05 | **1.046 miss** | **1.104 miss** |
+| on_ua | 466.4 | 595.3 | 505.9 | 463.6 | 383.7 | 450.2 | 515.1 | 472.9 | 566.3 | 717.9 | 486.9 | 310.2 |
+| off_ua | 0.003986 | 0.02071 | 6.164e-05 | **1.048 miss** | 0.0002176 | 6.52e-05 | 0.01269 | 0.001131 | **3.254 miss** | 6.164e-05 | **1.002 miss** | **1.048 miss** |
 
 ### bias_boost
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| boost_vg_ua | 171.1 | 107 | 114.6 | 169.3 | 262.3 | 71.86 | 112.6 | 163.5 | 102.2 | 112.3 | 126.1 | 181.2 |
-| boost_vcm_ua | 620.2 | 372.4 | 352.9 | 921.4 | 1015 | 442.7 | 551.6 | 416.5 | 423.3 | 331 | 660.7 | 920.9 |
-| shot_us | 0.2644 | 0.2578 | 0.8084 | 0.1571 | 0.2859 | 0.3526 | 0.1709 | 0.8422 | 0.2777 | 0.5962 | 0.1875 | 0.2472 |
+| boost_vg_ua | 170.5 | 111.4 | 108.6 | 197.9 | 250.1 | 94.81 | 119.2 | 164.1 | 109 | 107.9 | 141.9 | 198.6 |
+| boost_vcm_ua | 490.2 | 301.1 | 153.5 | 668.2 | 742.1 | 413.1 | 522.5 | 147.7 | 216.7 | 182 | 465.6 | 642.4 |
+| shot_us | 0.2643 | 0.2569 | 0.8043 | 0.1566 | 0.2857 | 0.3518 | 0.1701 | 0.8393 | 0.2769 | 0.5922 | 0.1875 | 0.2473 |
 
 ### bias_start
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| settle_us | 0.9211 | 1.093 | 1.414 | 1.107 | 0.9804 | 1.05 | 1.231 | 1.414 | 1.012 | 1.234 | 1.084 | 1.066 |
+| settle_us | 0.8806 | 1.06 | 1.435 | 1.082 | 0.9147 | 1.226 | 1.157 | 1.412 | 0.9199 | 1.765 | 1.08 | 1.017 |
 
 ### Hand figures of the sizing
 
@@ -164,7 +157,7 @@ Written by `make crossings` (commit d364ad1 with changes, the tree of the slow-c
 | i_ref_ua | 5 | 6.018 | 4.738 | 5.471 | 4.366 | 4.298 | 5.376 | 4.806 | 6.111 | 6.627 | 5.471 | 3.843 |
 | room_v | 0.2163 | 0.2434 | 0.1766 | 0.2497 | 0.1834 | 0.1695 | 0.2312 | 0.1942 | 0.2658 | 0.1904 | 0.2497 | 0.2289 |
 | level_pair_v | 0.4685 | 0.3835 | 0.2442 | 0.674 | 0.533 | 0.2027 | 0.3513 | 0.4542 | 0.5856 | 0.2093 | 0.554 | 0.7239 |
-| level_switch_v | 0.4123 | 0.3259 | 0.3045 | 0.5167 | 0.4964 | 0.4072 | 0.4329 | 0.2786 | 0.2945 | 0.2813 | 0.4082 | 0.5524 |
-| vcm_v | 0.4123 | 0.3259 | 0.2442 | 0.5167 | 0.4964 | 0.2027 | 0.3513 | 0.2786 | 0.2945 | 0.2093 | 0.4082 | 0.5524 |
-| vg_v | 0.9837 | 0.8966 | 0.8962 | 1.01 | 1.077 | 0.7428 | 0.8183 | 0.9458 | 0.8742 | 0.8692 | 0.8903 | 1.031 |
+| level_switch_v | 0.3549 | 0.2585 | 0.258 | 0.4488 | 0.4487 | 0.3602 | 0.3653 | 0.2316 | 0.2271 | 0.2333 | 0.3406 | 0.4853 |
+| vcm_v | 0.3549 | 0.2585 | 0.2442 | 0.4488 | 0.4487 | 0.2027 | 0.3513 | 0.2316 | 0.2271 | 0.2093 | 0.3406 | 0.4853 |
+| vg_v | 0.9837 | 0.8966 | 0.9481 | 1.01 | 1.077 | 0.795 | 0.8932 | 0.9458 | 0.8742 | 0.9227 | 0.8903 | 1.031 |
 | on_ua | 485.3 | 584.1 | 459.8 | 530.9 | 423.7 | 417.1 | 521.8 | 466.4 | 593.1 | 643.2 | 530.9 | 372.9 |

@@ -46,10 +46,15 @@ so a floating plate would carry part of the selected plates' signal.
 
 ngspice 45 does not apply the card's temperature coefficient to the res_xhigh_po body: one unit of
 L = 20 um measures 147.29 kohm at -40, 27 and 85 C (pytest test_kit_hazards). The coefficient
-moves every res_xhigh_po in the block, the bias reference and R_in as well as Rf. The rows whose
-figures it moves (bandwidth_tempco, supply_current_tempco, startup_tempco and gain_tempco) are
-therefore judged on the extracted netlist with every res_xhigh_po length scaled by the card's
-f(T), and the bias current is sized with the coefficient applied.
+moves every res_xhigh_po in the block, the bias reference and R_in as well as Rf, and with them
+the figures of every row. The rows bandwidth_tempco, supply_current_tempco, startup_tempco,
+gain_tempco and iq_mismatch_3sigma_tempco are judged on the extracted netlist with every
+res_xhigh_po length scaled by the card's f(T), and the bias current is sized with the coefficient
+applied. The other rows, flicker_corner and the other mismatch rows among them, are judged
+without the coefficient, although it moves their figures as well. At ss_hot, for example, the I/Q
+gain mismatch over 40 samples has a sigma of 0.433 dB without it and 0.963 dB with it (rows
+iq_mismatch_3sigma_slow and iq_mismatch_3sigma_tempco, `signoff sim` of their benches on the
+schematic at the commit that added this sentence).
 
 ## Start-up
 
@@ -82,10 +87,18 @@ signoff/pending until the block is drawn.
 | powerdown_current | idd | 1.71 uA at ff_hot, a miss of the stretch row | 1 uA, printed |
 | iq_mismatch_3sigma | mismatch | -0.152 to +0.146 dB (sigma 0.050 dB) | -0.3 to 0.3 dB |
 | iq_mismatch_tt | mismatch | 0.000 dB | -0.3 to 0.3 dB |
+| iq_mismatch_3sigma_slow | mismatch_corners | -1.381 to +1.220 dB at ss_hot, -1.242 to +1.075 dB at ss_cold (38 of 40 samples), a miss | -0.3 to 0.3 dB |
+| iq_mismatch_3sigma_tempco | mismatch_tempco | -3.060 to +2.716 dB at ss_hot, a miss | -0.3 to 0.3 dB |
 
 The CI run of commit d7d9d73, with the precharge line, gives the same figures within 1 uA and
 0.001 MHz, except iq_mismatch_3sigma at -0.123 to +0.112 dB: the line's new devices draw their
-mismatch first, so every later device of each sample draws another value.
+mismatch first, so every later device of each sample draws another value. The two rows of the
+slow corners come from `signoff sim` of their benches at the commit that added them to this
+table. Each of their samples takes the code of its own search at 27 C, and the locked row
+iq_mismatch_3sigma is not called met while they miss. Under mismatch the output common-mode
+error and the output offset take one output of a path into its output device's triode region at
+the slow corners, where VCM is lowest, and that path's loop gain collapses; at ss_cold the 27 C
+search finds samples 36 and 37 dead at code 0.
 
 The static benches hold the switches in one state (the on-gates at v(VG) + VDD/2), couple the
 source through 1 F, go straight to gmin stepping with 1 Tohm from every node to ground and the

@@ -2,7 +2,7 @@
 
 This report is written by `python3 -m surfbaseband.sizing.report` (`make sizing`) from the gm/ID tables, the card figures in surfbaseband.sizing.card and the limits in signoff/surfbaseband.limits.toml and signoff/surfbaseband.toml. Do not edit it by hand. Every figure is a hand figure: the tables give the devices, and small models of the loop and of the switched mixer give the rest. Resistors carry the card's temperature coefficient f(T) at each corner's own sheet resistance unless a row says otherwise.
 
-The block has two switch quads on the shared RF node, two two-stage amplifiers with a PMOS input pair and a differential-difference CMFB, and a self-biased reference on one res_xhigh_po unit. Rf/R_in is 35.4, the block draws 518 uA at tt, and VCM is 0.431 V.
+The block has two switch quads on the shared RF node, two two-stage amplifiers with a PMOS input pair and a differential-difference CMFB, and a self-biased reference on one res_xhigh_po unit. Rf/R_in is 35.3, the block draws 518 uA at tt, and VCM is 0.431 V.
 
 ## Misses
 
@@ -11,13 +11,13 @@ The hand budget misses these rows. No limit has been eased.
 | figure | limit | corners and figures |
 |---|---|---|
 | VG buffer output | at least 0 V | tt -0.004 V, ss_hot -0.014 V, ff_hot -0.041 V, fs_hot -0.024 V, ff_hot_low_vdd -0.028 V, ff_hot_high_rc -0.033 V |
+| CMFB tail | at least 0 V | ss_hot -0.021 V, sf_hot -0.066 V |
 | pair tail | at least 0 V | sf_hot -0.031 V |
-| CMFB tail | at least 0 V | sf_hot -0.003 V |
-| bandwidth over 1/(2 pi Rf Cf) | 0.9 to 1.1  | fs_cold 1.141, fs_hot 1.287, ss_cold_low_rc 1.159 |
-| gain | at least 24 dB | fs_cold 22.613 dB, fs_hot 19.316 dB |
+| bandwidth over 1/(2 pi Rf Cf) | 0.9 to 1.1  | fs_cold 1.142, fs_hot 1.291, ss_cold_low_rc 1.156 |
+| gain | at least 24 dB | fs_cold 22.620 dB, fs_hot 19.323 dB |
 | pair drain | at least 0 V | fs_cold -0.016 V, fs_hot -0.211 V |
-| bandwidth at 27 C | 0.831544 to 1.2244 MHz | fs_hot 1.227 MHz |
-| bandwidth, f(T) applied | 0.7 to 1.4 MHz | fs_hot 1.483 MHz |
+| bandwidth at 27 C | 0.831544 to 1.2244 MHz | fs_hot 1.229 MHz |
+| bandwidth, f(T) applied | 0.7 to 1.4 MHz | fs_hot 1.488 MHz |
 | phase margin | at least 60 deg | fs_hot nan deg |
 
 ### Why the headroom misses
@@ -30,13 +30,13 @@ VCM follows the pair: it is the lower of VDD - VSG(pair) - 0.2 V and the VG foll
 |---|---|---|
 | switch | W = 20 um, L = 0.15 um, 2 fingers per unit, two units | worst Ron 1.2% of R_in (at most 2%) |
 | VG replica | W = 5 um, L = 0.15 um, 10.59 uA | one switch finger where vgs = vth at tt |
-| R_in | 2 units of W = 5.73 um, L = 12.78 um, 9.07 kohm | the load rule |
-| Rf | 8 units of W = 1.41 um, L = 27.18 um, 321.6 kohm | Rf/R_in = 35.44 from the gain row |
+| R_in | 2 units of W = 5.73 um, L = 12.83 um, 9.11 kohm | the load rule |
+| Rf | 8 units of W = 1.41 um, L = 27.19 um, 321.7 kohm | Rf/R_in = 35.31 from the gain row |
 | Cf | 16 units of 3.29 um, 379 fF fixed | RC spread 1.94:1 at 27 C |
 | trim | 2 : 4 : 8 units, least step 47.3 fF | binary, even counts |
 | C_m | one unit of 5.34 um, 60.3 fF | costs 0.5 dB of conversion gain |
 | C_in | pair gate plus 10 MiM units of 20 um (8.12 pF) | the crossover, through Cf/(Cf + C_in) above the pole |
-| Miller capacitor | 1 unit of 9.85 um, 125 fF | phase margin of both loops at least 60 deg in the loop bench |
+| Miller capacitor | 1 unit of 9.47 um, 115 fF | phase margin of both loops at least 60 deg in the loop bench |
 | R_b | 1 unit of W = 0.69 um, L = 11.41 um, 35.8 kohm | R_b (2 pF + gate) at most 100 ns at every corner |
 | reference resistor | the R_b unit | one unit cell for both |
 | VCM, VG at tt | 0.431 V, 1.071 V | VCM follows the pair |
@@ -60,25 +60,25 @@ Each amplifier holds these devices. w is the width of one instance of nf fingers
 | in_n | pfet_01v8_lvt | 30.00 | 1.00 | 1 | 4 |
 | fixed_replica_p | pfet_01v8_lvt | 20.00 | 1.00 | 1 | 1 |
 | fixed_replica_n | pfet_01v8_lvt | 20.00 | 1.00 | 1 | 1 |
-| cm_sense_p | pfet_01v8_lvt | 16.00 | 1.00 | 1 | 1 |
-| cm_sense_n | pfet_01v8_lvt | 16.00 | 1.00 | 1 | 1 |
-| cm_ref_p | pfet_01v8_lvt | 16.00 | 1.00 | 1 | 1 |
-| cm_ref_n | pfet_01v8_lvt | 16.00 | 1.00 | 1 | 1 |
-| load_cm_p | nfet_01v8_lvt | 4.00 | 1.00 | 1 | 1 |
-| load_cm_n | nfet_01v8_lvt | 4.00 | 1.00 | 1 | 1 |
-| cm_diode_sense | nfet_01v8_lvt | 4.00 | 1.00 | 1 | 1 |
-| cm_diode_ref | nfet_01v8_lvt | 4.00 | 1.00 | 1 | 1 |
-| load_fixed_p | nfet_01v8_lvt | 20.00 | 4.00 | 1 | 2 |
-| load_fixed_n | nfet_01v8_lvt | 20.00 | 4.00 | 1 | 2 |
-| fixed_diode | nfet_01v8_lvt | 20.00 | 4.00 | 1 | 1 |
+| cm_sense_p | pfet_01v8_lvt | 8.00 | 1.00 | 1 | 1 |
+| cm_sense_n | pfet_01v8_lvt | 8.00 | 1.00 | 1 | 1 |
+| cm_ref_p | pfet_01v8_lvt | 8.00 | 1.00 | 1 | 1 |
+| cm_ref_n | pfet_01v8_lvt | 8.00 | 1.00 | 1 | 1 |
+| load_cm_p | nfet_01v8_lvt | 4.00 | 0.50 | 1 | 1 |
+| load_cm_n | nfet_01v8_lvt | 4.00 | 0.50 | 1 | 1 |
+| cm_diode_sense | nfet_01v8_lvt | 4.00 | 0.50 | 1 | 1 |
+| cm_diode_ref | nfet_01v8_lvt | 4.00 | 0.50 | 1 | 1 |
+| load_fixed_p | nfet_01v8_lvt | 10.00 | 1.00 | 1 | 2 |
+| load_fixed_n | nfet_01v8_lvt | 10.00 | 1.00 | 1 | 2 |
+| fixed_diode | nfet_01v8_lvt | 10.00 | 1.00 | 1 | 1 |
 | lift_p | pfet_01v8_lvt | 4.00 | 2.00 | 1 | 1 |
 | lift_n | pfet_01v8_lvt | 4.00 | 2.00 | 1 | 1 |
 | out_p | nfet_01v8_lvt | 24.00 | 0.50 | 1 | 1 |
 | out_n | nfet_01v8_lvt | 24.00 | 0.50 | 1 | 1 |
-| cc_p | cap_mim_m3_1 | 9.85 | 9.85 | 1 | 1 |
-| cc_n | cap_mim_m3_1 | 9.85 | 9.85 | 1 | 1 |
-| cx_p | cap_mim_m3_1 | 5.97 | 5.97 | 1 | 1 |
-| cx_n | cap_mim_m3_1 | 5.97 | 5.97 | 1 | 1 |
+| cc_p | cap_mim_m3_1 | 9.47 | 9.47 | 1 | 1 |
+| cc_n | cap_mim_m3_1 | 9.47 | 9.47 | 1 | 1 |
+| cx_p | cap_mim_m3_1 | 5.77 | 5.77 | 1 | 1 |
+| cx_n | cap_mim_m3_1 | 5.77 | 5.77 | 1 | 1 |
 
 ### Bias devices
 
@@ -115,7 +115,7 @@ Each amplifier holds these devices. w is the width of one instance of nf fingers
 | room_source | pfet_01v8_lvt | 15.00 | 1.00 | 1 | 1 |
 | level_pair | pfet_01v8_lvt | 10.00 | 1.00 | 1 | 1 |
 | level_pair_sink | nfet_01v8_lvt | 2.00 | 1.00 | 1 | 1 |
-| level_switch | nfet_01v8_lvt | 10.00 | 0.15 | 1 | 1 |
+| level_switch | nfet_01v8_lvt | 2.50 | 0.15 | 1 | 1 |
 | level_switch_sink | nfet_01v8_lvt | 4.00 | 1.00 | 1 | 1 |
 | vcm_tail | pfet_01v8_lvt | 20.00 | 1.00 | 1 | 1 |
 | vcm_in_pair | pfet_01v8_lvt | 10.00 | 1.00 | 1 | 1 |
@@ -124,7 +124,7 @@ Each amplifier holds these devices. w is the width of one instance of nf fingers
 | vcm_load_diode | nfet_01v8_lvt | 5.00 | 1.00 | 1 | 1 |
 | vcm_load_out | nfet_01v8_lvt | 5.00 | 1.00 | 1 | 1 |
 | vg_source | pfet_01v8_lvt | 20.00 | 1.00 | 1 | 1 |
-| vg_replica | nfet_01v8_lvt | 10.00 | 0.15 | 1 | 1 |
+| vg_replica | nfet_01v8_lvt | 2.50 | 0.15 | 1 | 1 |
 | vg_return | nfet_01v8_lvt | 4.00 | 1.00 | 1 | 1 |
 | vg_tail | nfet_01v8_lvt | 4.00 | 1.00 | 1 | 1 |
 | vg_in_replica | nfet_01v8_lvt | 1.50 | 1.00 | 1 | 1 |
@@ -140,7 +140,7 @@ Each amplifier holds these devices. w is the width of one instance of nf fingers
 | sw_shot_bar_p | pfet_01v8_lvt | 0.50 | 0.35 | 1 | 1 |
 | sw_shot_bar_n | nfet_01v8_lvt | 0.50 | 0.15 | 1 | 1 |
 | sw_boost_vg | nfet_01v8_lvt | 1.00 | 0.50 | 1 | 1 |
-| bo_precharge | nfet_01v8_lvt | 80.00 | 0.15 | 1 | 1 |
+| bo_precharge | nfet_01v8_lvt | 20.00 | 0.15 | 1 | 1 |
 | sw_precharge_gate | pfet_01v8_lvt | 1.00 | 0.35 | 1 | 1 |
 | sw_precharge_off | nfet_01v8_lvt | 0.50 | 0.15 | 1 | 1 |
 | bo_precharge_sink | nfet_01v8_lvt | 32.00 | 1.00 | 2 | 1 |
@@ -178,7 +178,7 @@ The vgs_over_r reference has the smaller greatest ratio, so it is used. The tt t
 
 ### Amplifier topology
 
-The noise gain is about 36. One stage of the pair and its loads gives 22 at tt from the tables, a loop gain below 1 at DC, which would lose most of the gain row. A single stage with load compensation is therefore out, and the amplifier has two stages with Miller compensation. The second stage adds 35. The CMFB compares each output with VCM through its own PMOS pair, and the summed currents steer a small part of the first-stage loads. The loads' fixed part follows the tail current through a replica of the pair. doc/amplifier.md gives the circuit and its simulated figures.
+The noise gain is about 36. One stage of the pair and its loads gives 23 at tt from the tables, a loop gain below 1 at DC, which would lose most of the gain row. A single stage with load compensation is therefore out, and the amplifier has two stages with Miller compensation. The second stage adds 35. The CMFB compares each output with VCM through its own PMOS pair, and the summed currents steer a small part of the first-stage loads. The loads' fixed part follows the tail current through a replica of the pair. doc/amplifier.md gives the circuit and its simulated figures.
 
 ## Device budget
 
@@ -206,20 +206,20 @@ Each cell is the hand figure at that corner, marked where it misses its limit. T
 |---|---|---|---|---|---|---|---|
 | VG | V | printed | 1.071 | 1.001 | 0.922 | 1.145 | 1.139 |
 | trim code |  | printed | 2 | 7 | 0 | 7 | 0 |
-| bandwidth at 27 C | MHz | 0.831544 to 1.2244 MHz | 1.031 | 0.977 | 0.953 | 0.966 | 0.945 |
-| bandwidth, f(T) applied | MHz | 0.7 to 1.4 MHz | 1.031 | 1.180 | 0.825 | 1.101 | 0.803 |
-| bandwidth, no f(T) | MHz | 0.7 to 1.4 MHz | 1.026 | 1.011 | 0.989 | 0.958 | 0.947 |
-| bandwidth over 1/(2 pi Rf Cf) |  | 0.9 to 1.1  | 0.982 | 1.037 | 1.024 | 0.983 | 0.981 |
-| GBW | MHz | printed | 513 | 669 | 458 | 616 | 405 |
-| phase margin | deg | at least 60 deg | 76.3 | 83.1 | 83.0 | 68.6 | 79.6 |
-| crossover | MHz | printed | 20 | 25 | 15 | 30 | 15 |
-| loop gain at 1 MHz |  | printed | 12.1 | 5.4 | 8.3 | 13.2 | 11.0 |
+| bandwidth at 27 C | MHz | 0.831544 to 1.2244 MHz | 1.033 | 0.978 | 0.955 | 0.967 | 0.948 |
+| bandwidth, f(T) applied | MHz | 0.7 to 1.4 MHz | 1.033 | 1.182 | 0.825 | 1.104 | 0.804 |
+| bandwidth, no f(T) | MHz | 0.7 to 1.4 MHz | 1.028 | 1.012 | 0.989 | 0.960 | 0.949 |
+| bandwidth over 1/(2 pi Rf Cf) |  | 0.9 to 1.1  | 0.984 | 1.039 | 1.024 | 0.986 | 0.983 |
+| GBW | MHz | printed | 558 | 728 | 498 | 670 | 441 |
+| phase margin | deg | at least 60 deg | 75.1 | 82.5 | 81.9 | 67.3 | 78.5 |
+| crossover | MHz | printed | 22 | 27 | 16 | 33 | 16 |
+| loop gain at 1 MHz |  | printed | 13.1 | 5.6 | 8.9 | 14.1 | 12.0 |
 | feedback above the pole |  | printed | 0.052 | 0.073 | 0.045 | 0.073 | 0.045 |
-| gain | dB | at least 24 dB | 25.645 | 24.505 | 24.971 | 25.688 | 25.530 |
+| gain | dB | at least 24 dB | 25.641 | 24.505 | 24.992 | 25.681 | 25.525 |
 | Q lead | deg | 85 to 95 deg | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 |
-| white noise | nV/rtHz | printed | 21.3 | 20.6 | 21.1 | 20.9 | 21.5 |
-| 1/f corner | kHz | at most 100 kHz | 11.2 | 15.4 | 10.4 | 14.7 | 10.1 |
-| 3 sigma I/Q gain | dB | -0.3 to 0.3 dB | 0.119 | 0.118 | 0.120 | 0.119 | 0.120 |
+| white noise | nV/rtHz | printed | 20.9 | 20.2 | 20.8 | 20.5 | 21.2 |
+| 1/f corner | kHz | at most 100 kHz | 17.6 | 26.7 | 14.1 | 23.8 | 14.0 |
+| 3 sigma I/Q gain | dB | -0.3 to 0.3 dB | 0.119 | 0.118 | 0.119 | 0.118 | 0.119 |
 | supply current | uA | at most 800 uA | 518 | 729 | 407 | 660 | 372 |
 | Ron | ohm | printed | 63 | 84 | 54 | 69 | 45 |
 | bias ratio |  | printed | 1.000 | 1.408 | 0.786 | 1.274 | 0.720 |
@@ -232,20 +232,20 @@ The skewed devices run at 1.14 V, cold with high R and C and hot with low R and 
 |---|---|---|---|---|---|---|---|---|---|
 | VG | V | printed | 0.761 | 0.918 | 0.994 | 1.000 | 0.913 | 1.012 | 1.146 |
 | trim code |  | printed | 0 | 7 | 1 | 7 | 7 | 7 | 0 |
-| bandwidth at 27 C | MHz | 0.831544 to 1.2244 MHz | 0.952 | 0.999 | 0.958 | **1.227 miss** | 0.977 | 0.984 | 0.945 |
-| bandwidth, f(T) applied | MHz | 0.7 to 1.4 MHz | 0.827 | 1.107 | 0.805 | **1.483 miss** | 0.923 | 1.188 | 1.096 |
-| bandwidth, no f(T) | MHz | 0.7 to 1.4 MHz | 0.983 | 0.963 | 0.979 | 1.254 | 1.129 | 1.019 | 0.935 |
-| bandwidth over 1/(2 pi Rf Cf) |  | 0.9 to 1.1  | 1.018 | 0.988 | **1.141 miss** | **1.287 miss** | **1.159 miss** | 1.046 | 0.968 |
-| GBW | MHz | printed | 427 | 657 | 376 | 465 | 767 | 576 | 378 |
-| phase margin | deg | at least 60 deg | 83.9 | 66.7 | 103.8 | **nan miss** | 75.7 | 88.9 | 81.7 |
-| crossover | MHz | printed | 14 | 32 | 9 | nan | 33 | 20 | 13 |
-| loop gain at 1 MHz |  | printed | 7.4 | 13.3 | 2.7 | 1.0 | 5.6 | 4.4 | 9.1 |
+| bandwidth at 27 C | MHz | 0.831544 to 1.2244 MHz | 0.954 | 0.998 | 0.960 | **1.229 miss** | 0.978 | 0.985 | 0.948 |
+| bandwidth, f(T) applied | MHz | 0.7 to 1.4 MHz | 0.827 | 1.109 | 0.805 | **1.488 miss** | 0.921 | 1.191 | 1.100 |
+| bandwidth, no f(T) | MHz | 0.7 to 1.4 MHz | 0.982 | 0.965 | 0.980 | 1.258 | 1.126 | 1.022 | 0.938 |
+| bandwidth over 1/(2 pi Rf Cf) |  | 0.9 to 1.1  | 1.018 | 0.990 | **1.142 miss** | **1.291 miss** | **1.156 miss** | 1.048 | 0.972 |
+| GBW | MHz | printed | 464 | 715 | 408 | 506 | 835 | 626 | 411 |
+| phase margin | deg | at least 60 deg | 82.8 | 65.3 | 103.3 | **nan miss** | 74.4 | 88.4 | 80.7 |
+| crossover | MHz | printed | 15 | 34 | 9 | nan | 35 | 21 | 14 |
+| loop gain at 1 MHz |  | printed | 7.9 | 14.3 | 2.8 | 1.0 | 5.8 | 4.5 | 9.9 |
 | feedback above the pole |  | printed | 0.045 | 0.073 | 0.050 | 0.072 | 0.073 | 0.072 | 0.044 |
-| gain | dB | at least 24 dB | 24.850 | 25.644 | **22.613 miss** | **19.316 miss** | 24.307 | 24.182 | 25.497 |
+| gain | dB | at least 24 dB | 24.881 | 25.640 | **22.620 miss** | **19.323 miss** | 24.347 | 24.180 | 25.489 |
 | Q lead | deg | 85 to 95 deg | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 |
-| white noise | nV/rtHz | printed | 21.3 | 20.6 | 21.8 | 23.1 | 18.2 | 21.3 | 23.8 |
-| 1/f corner | kHz | at most 100 kHz | 10.2 | 13.8 | 10.5 | 21.6 | 14.3 | 15.5 | 10.3 |
-| 3 sigma I/Q gain | dB | -0.3 to 0.3 dB | 0.120 | 0.118 | 0.120 | 0.118 | 0.119 | 0.118 | 0.119 |
+| white noise | nV/rtHz | printed | 21.0 | 20.2 | 21.5 | 22.4 | 17.9 | 20.8 | 23.4 |
+| 1/f corner | kHz | at most 100 kHz | 13.7 | 21.8 | 15.7 | 40.9 | 20.3 | 25.5 | 15.9 |
+| 3 sigma I/Q gain | dB | -0.3 to 0.3 dB | 0.119 | 0.118 | 0.119 | 0.118 | 0.119 | 0.118 | 0.119 |
 | supply current | uA | at most 800 uA | 366 | 647 | 414 | 741 | 577 | 660 | 477 |
 | Ron | ohm | printed | 51 | 80 | 51 | 79 | 53 | 75 | 70 |
 | bias ratio |  | printed | 0.706 | 1.250 | 0.799 | 1.432 | 1.114 | 1.274 | 0.921 |
@@ -273,7 +273,7 @@ Vdsat is 2/(gm/ID), and swing is the conv bench's output amplitude on each side.
 |---|---|---|---|---|---|---|---|
 | pair tail | V | at least 0 V | 0.058 | 0.027 | 0.053 | 0.121 | 0.063 |
 | pair drain | V | at least 0 V | 0.211 | 0.080 | 0.180 | 0.180 | 0.341 |
-| CMFB tail | V | at least 0 V | 0.067 | 0.047 | 0.064 | 0.118 | 0.069 |
+| CMFB tail | V | at least 0 V | 0.010 | **-0.021 miss** | 0.021 | 0.048 | 0.024 |
 | output low | V | at least 0 V | 0.299 | 0.178 | 0.113 | 0.405 | 0.403 |
 | output high | V | at least 0 V | 0.582 | 0.577 | 0.769 | 0.473 | 0.599 |
 | switch off | V | at least 0 V | 0.627 | 0.542 | 0.611 | 0.644 | 0.703 |
@@ -286,7 +286,7 @@ Vdsat is 2/(gm/ID), and swing is the conv bench's output amplitude on each side.
 |---|---|---|---|---|---|---|---|---|---|
 | pair tail | V | at least 0 V | 0.065 | **-0.031 miss** | 0.205 | 0.214 | 0.032 | 0.110 | 0.154 |
 | pair drain | V | at least 0 V | 0.247 | 0.226 | **-0.016 miss** | **-0.211 miss** | 0.152 | 0.056 | 0.208 |
-| CMFB tail | V | at least 0 V | 0.072 | **-0.003 miss** | 0.221 | 0.254 | 0.049 | 0.118 | 0.152 |
+| CMFB tail | V | at least 0 V | 0.030 | **-0.066 miss** | 0.173 | 0.178 | 0.002 | 0.048 | 0.088 |
 | output low | V | at least 0 V | 0.067 | 0.207 | 0.169 | 0.166 | 0.080 | 0.285 | 0.436 |
 | output high | V | at least 0 V | 0.825 | 0.569 | 0.699 | 0.566 | 0.777 | 0.473 | 0.475 |
 | switch off | V | at least 0 V | 0.627 | 0.563 | 0.625 | 0.560 | 0.597 | 0.584 | 0.662 |
@@ -297,18 +297,18 @@ Vdsat is 2/(gm/ID), and swing is the conv bench's output amplitude on each side.
 
 ## Hand against simulation
 
-The amplifier benches hold IBIAS at the unit current at every corner, so the hand figures here are taken at the bias ratio of 1, unlike the corner tables above. The simulated figures come from `make crossings` (commit d364ad1 with changes, 2026-12-24) on the schematic. The error is the hand figure over the simulated one, less 1. For each figure the table gives tt and the locked corner where the hand model is worst.
+The amplifier benches hold IBIAS at the unit current at every corner, so the hand figures here are taken at the bias ratio of 1, unlike the corner tables above. The simulated figures come from `make crossings` (commit dbced85 with changes, 2026-12-23) on the schematic. The error is the hand figure over the simulated one, less 1. For each figure the table gives tt and the locked corner where the hand model is worst.
 
 | figure | unit | corner | hand | simulated | error |
 |---|---|---|---|---|---|
-| GBW | MHz | tt | 513.338 | 418.150 | +23% |
-| phase margin | deg | tt | 76.258 | 71.350 | +7% |
-| phase margin | deg | ff_hot | 68.257 | 62.974 | +8% |
-| loop gain at 1 MHz |  | tt | 12.098 | 12.769 | -5% |
-| loop gain at 1 MHz |  | ss_cold | 5.786 | 11.593 | -50% |
-| least saturation margin | V | tt | 0.057 | 0.110 | -48% |
-| least saturation margin | V | ff_cold | 0.029 | 0.087 | -67% |
-| amplifier current | uA | tt | 219.500 | 217.180 | +1% |
+| GBW | MHz | tt | 558.403 | 451.060 | +24% |
+| phase margin | deg | tt | 75.055 | 71.288 | +5% |
+| phase margin | deg | ff_hot | 66.885 | 61.148 | +9% |
+| loop gain at 1 MHz |  | tt | 13.106 | 12.996 | +1% |
+| loop gain at 1 MHz |  | ss_cold | 6.103 | 11.415 | -47% |
+| least saturation margin | V | tt | 0.010 | 0.069 | -85% |
+| least saturation margin | V | ff_cold | -0.007 | 0.053 | -113% |
+| amplifier current | uA | tt | 219.500 | 216.900 | +1% |
 
 The hand loop takes each stage as one pole with the tables' gm and gds, and the CMFB, the split load and the replica are outside it. Its saturation margin is the least of the headroom inequalities, which take Vdsat as 2/(gm/ID), while the bench reads VDS - VDSAT of every device from the card.
 
@@ -318,24 +318,24 @@ The held code is the one nearest 0.99 MHz at 27 C with the corner's process, sup
 
 | corner | code | 27 C (MHz) | no f(T) (MHz) | f(T) applied (MHz) |
 |---|---|---|---|---|
-| tt | 2 | 1.031 | 1.026 | 1.031 |
-| ss_hot | 7 | 0.977 | 1.011 | 1.180 |
-| ss_cold | 0 | 0.953 | 0.989 | 0.825 |
-| ff_hot | 7 | 0.966 | 0.958 | 1.101 |
-| ff_cold | 0 | 0.945 | 0.947 | 0.803 |
-| sf_cold | 0 | 0.952 | 0.983 | 0.827 |
-| sf_hot | 7 | 0.999 | 0.963 | 1.107 |
-| fs_cold | 1 | 0.958 | 0.979 | 0.805 |
-| fs_hot | 7 | 1.227 | 1.254 | 1.483 |
-| ss_cold_low_rc | 7 | 0.977 | 1.129 | 0.923 |
-| ff_hot_low_vdd | 7 | 0.984 | 1.019 | 1.188 |
-| ff_hot_high_rc | 0 | 0.945 | 0.935 | 1.096 |
+| tt | 2 | 1.033 | 1.028 | 1.033 |
+| ss_hot | 7 | 0.978 | 1.012 | 1.182 |
+| ss_cold | 0 | 0.955 | 0.989 | 0.825 |
+| ff_hot | 7 | 0.967 | 0.960 | 1.104 |
+| ff_cold | 0 | 0.948 | 0.949 | 0.804 |
+| sf_cold | 0 | 0.954 | 0.982 | 0.827 |
+| sf_hot | 7 | 0.998 | 0.965 | 1.109 |
+| fs_cold | 1 | 0.960 | 0.980 | 0.805 |
+| fs_hot | 7 | 1.229 | 1.258 | 1.488 |
+| ss_cold_low_rc | 7 | 0.978 | 1.126 | 0.921 |
+| ff_hot_low_vdd | 7 | 0.985 | 1.022 | 1.191 |
+| ff_hot_high_rc | 0 | 0.948 | 0.938 | 1.100 |
 
-The held code leaves 0.7 to 1.4 MHz at fs_hot (1.483 MHz).
+The held code leaves 0.7 to 1.4 MHz at fs_hot (1.488 MHz).
 
 ## Conv rows at ff_cold
 
-The least hand conversion gain of the locked corners is 24.50 dB at ss_hot. ff_cold gives 25.53 dB, place 3 of 5 from the least. The systematic I/Q difference is zero by hand at every corner, because both paths are the same circuit, and Q leads I by the figure in the corner table, so ff_cold is at its worst in no conv row.
+The least hand conversion gain of the locked corners is 24.51 dB at ss_hot. ff_cold gives 25.53 dB, place 3 of 5 from the least. The systematic I/Q difference is zero by hand at every corner, because both paths are the same circuit, and Q leads I by the figure in the corner table, so ff_cold is at its worst in no conv row.
 
 ## Start-up charge
 
@@ -348,9 +348,9 @@ Each node that must move at EN rising, with its capacitance, voltage step, curre
 | bias line (PMOS mirror gates) | 2.962 | 0.586 | 12.8 |  | 135 |
 | VG line through R_b | 8.183 | 1.071 | 50.0 | 9.0 | 513 |
 | precharge line and RF inputs | 54.820 | 0.431 | 50.0 |  | 473 |
-| amplifier outputs | 2.652 | 0.431 | 120.0 |  | 10 |
-| Miller nodes | 1.222 | 0.592 | 120.0 |  | 6 |
-| baseband pole | 0.473 | 0.000 |  | 320.0 | 698 |
+| amplifier outputs | 2.569 | 0.431 | 120.0 |  | 9 |
+| Miller nodes | 1.121 | 0.592 | 120.0 |  | 6 |
+| baseband pole | 0.473 | 0.000 |  | 320.1 | 698 |
 
 The path sums to 1.35 us against 4.76 us for the short form and 5 us for the row.
 
@@ -360,16 +360,16 @@ The path sums to 1.35 us against 4.76 us for the short form and 5 us for the row
 |---|---|---|---|---|---|
 | bias line (PMOS mirror gates) | 2.508 | 0.767 | 3.8 |  | 502 |
 | VG line through R_b | 8.180 | 0.922 | 50.0 | 12.2 | 611 |
-| precharge line and RF inputs | 58.848 | 0.226 | 50.0 |  | 266 |
-| amplifier outputs | 2.634 | 0.226 | 94.3 |  | 6 |
-| Miller nodes | 1.301 | 0.644 | 94.3 |  | 9 |
-| baseband pole | 0.446 | 0.000 |  | 436.7 | 897 |
+| precharge line and RF inputs | 58.849 | 0.226 | 50.0 |  | 266 |
+| amplifier outputs | 2.563 | 0.226 | 94.3 |  | 6 |
+| Miller nodes | 1.195 | 0.644 | 94.3 |  | 8 |
+| baseband pole | 0.446 | 0.000 |  | 436.9 | 897 |
 
 The path sums to 2.01 us against 4.76 us for the short form and 5 us for the row.
 
 ## Noise
 
-The input-referred density is the source's 100 ohm, R_in, Ron and Rf of both sides and the amplifier's own noise times ((R_in + Ron + 100 ohm + Rf)/Rf)^2. The amplifier's 1/f noise is the pair's and the loads' (the loads' times (gm_load/gm_pair)^2), with K from surfbaseband.sizing.flicker. The corner is A/B of S = B + A/f fitted from 1 kHz to 1 MHz with 1/S weights, as on the noise bench. At tt the white floor is 21.3 nV/rtHz, of which the resistors give 17.7 nV/rtHz. The pair has 120 um2 a side, and the loads run at gm/ID = 19.
+The input-referred density is the source's 100 ohm, R_in, Ron and Rf of both sides and the amplifier's own noise times ((R_in + Ron + 100 ohm + Rf)/Rf)^2. The amplifier's 1/f noise is the pair's and the loads' (the loads' times (gm_load/gm_pair)^2), with K from surfbaseband.sizing.flicker. The corner is A/B of S = B + A/f fitted from 1 kHz to 1 MHz with 1/S weights, as on the noise bench. At tt the white floor is 20.9 nV/rtHz, of which the resistors give 17.7 nV/rtHz. The pair has 120 um2 a side, and the loads run at gm/ID = 16.
 
 ## Hand models
 
