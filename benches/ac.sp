@@ -11,9 +11,9 @@ block bandwidth with the trim search
 
 .param code=-1 start=3
 bheld held 0 v={code}
+rheld held 0 1k
 bstart started 0 v={start}
 rstarted started 0 1k
-rheld held 0 1k
 
 * Every operating point goes straight to gmin stepping, and every node has 1 Tohm to ground. In
 * mismatch samples a Newton start from the last solution, after the trim pins changed, landed
@@ -169,8 +169,8 @@ alter vtrim0 dc = $&t0
 alter vtrim1 dc = $&t1
 alter vtrim2 dc = $&t2
 option temp=$tc
-* the same fixed list where the point lands beyond 1.5 V from VCM: in mismatch samples at ss_hot
-* and ss_cold the first point at the corner's temperature did so after the search
+* the same fixed list where the point lands beyond 1.5 V from VCM: in a mismatch sample at ss_hot
+* the first point at the corner's temperature did so after the search
 set tries = 0
 set sane = 0
 while $tries < 4

@@ -90,9 +90,9 @@ while $state < 3
   * an operating point that must lie inside the rails with VCM above VSS; where it does not,
   * the same point again from a plain Newton start and then by gmin stepping with gmin at 1e-10
   * and at 1e-13 S, a fixed list. In sample 17 of 40 at tt the default gmin stepping ended on the
-  * resistor bodies' spurious point and either gmin did not; in sample 15 at ss_cold every gmin
-  * stepping of the second state stayed on the spurious point that the first try reached, and
-  * the Newton start from it did not
+  * resistor bodies' spurious point and either gmin did not. With a trial amplifier, every gmin
+  * stepping of one sample's second state at ss_cold stayed on the spurious point that the first
+  * try reached, and a plain Newton start from it did not
   set tries = 0
   set sane = 0
   while $tries < 4

@@ -53,8 +53,7 @@ res_xhigh_po length scaled by the card's f(T), and the bias current is sized wit
 applied. The other rows, flicker_corner and the other mismatch rows among them, are judged
 without the coefficient, although it moves their figures as well. At ss_hot, for example, the I/Q
 gain mismatch over 40 samples has a sigma of 0.433 dB without it and 0.963 dB with it (rows
-iq_mismatch_3sigma_slow and iq_mismatch_3sigma_tempco, `signoff sim` of their benches on the
-schematic at the commit that added this sentence).
+iq_mismatch_3sigma_slow and iq_mismatch_3sigma_tempco, the CI run of commit 2f29f83).
 
 ## Start-up
 
@@ -93,8 +92,7 @@ signoff/pending until the block is drawn.
 The CI run of commit d7d9d73, with the precharge line, gives the same figures within 1 uA and
 0.001 MHz, except iq_mismatch_3sigma at -0.123 to +0.112 dB: the line's new devices draw their
 mismatch first, so every later device of each sample draws another value. The two rows of the
-slow corners come from `signoff sim` of their benches at the commit that added them to this
-table. Each of their samples takes the code of its own search at 27 C, and the locked row
+slow corners come from the CI run of commit 2f29f83. Each of their samples takes the code of its own search at 27 C, and the locked row
 iq_mismatch_3sigma is not called met while they miss. Under mismatch the output common-mode
 error and the output offset take one output of a path into its output device's triode region at
 the slow corners, where VCM is lowest, and that path's loop gain collapses; at ss_cold the 27 C
