@@ -21,15 +21,15 @@ def test_sigma_adds_the_parts_in_quadrature(result):
 
 
 def test_g_is_the_sense_gm_times_the_mirror_ratio(result):
-    # one CMFB input at 4 uA of 8/1 um: gm/ID of about 11 from the tables, and a 1:1 mirror
+    # one CMFB input at 4 uA of 16/1 um: gm/ID of about 13.5 from the tables, and a 1:1 mirror
     assert result.ratio == pytest.approx(1.0)
-    assert 35e-6 < result.g < 55e-6
+    assert 45e-6 < result.g < 65e-6
     assert result.g == pytest.approx(result.sense_gm * result.ratio)
 
 
 def test_sigma_of_one_device_is_the_kits_coefficient_over_root_area():
-    unit = sizing.size_ota().cm_pair  # 8 x 1 um
-    assert cm_mismatch.sigma_vth(unit) == pytest.approx(1.089e-2 / math.sqrt(8.0))
+    unit = sizing.size_ota().cm_pair  # 16 x 1 um
+    assert cm_mismatch.sigma_vth(unit) == pytest.approx(1.089e-2 / math.sqrt(16.0))
 
 
 def test_larger_part_counts_more_in_both_orders():
@@ -54,6 +54,6 @@ def test_zero_current_fails():
 
 
 def test_hand_sigma_matches_the_recorded_simulation(result):
-    # ota_op over 40 fixed-seed samples at tt gave sigma 27.4 mV (make crossings, doc/amplifier.md);
-    # the fixed diode's part doubled alone would raise the hand figure from 27.0 to 36.9 mV
-    assert result.sigma == pytest.approx(27.4e-3, rel=0.15)
+    # ota_op over 40 fixed-seed samples at tt gave sigma 20.6 mV (make crossings, doc/amplifier.md);
+    # the fixed diode's part doubled alone would raise the hand figure from 19.9 to 29.0 mV
+    assert result.sigma == pytest.approx(20.6e-3, rel=0.15)

@@ -234,8 +234,8 @@ def hand_section(hand, spread=None):
         f"G = {hand.g * 1e6:.1f} uS, dI = {hand.current_sigma * 1e9:.0f} nA (sigma), "
         f"CMFB offset {hand.offset_sigma * 1e3:.2f} mV; output common mode sigma "
         f"{hand.sigma * 1e3:.1f} mV by hand against {simulated}.\n",
-        "The fixed load's path (its source, its diode and the fixed-load fingers) and the CMFB "
-        "diode give most of it, and each is divided by a G of only about 45 uS. The attempts to "
+        "The fixed load's path (its source, its diode and the fixed-load fingers) gives most of "
+        f"it, and each part is divided by a G of only {hand.g * 1e6:.0f} uS. The attempts to "
         "raise G or remove the fixed path, and why none of them is in the block, are in "
         "doc/cm_study.md and in the rows' out_of_reach records.\n",
     ])

@@ -29,10 +29,13 @@ UNIT_CURRENT = 10e-6
 TAIL_FINGERS = 3
 OUT_FINGERS = 3
 
-# Input pair of 120 um a side at L = 1 um: 0.25 uA/um keeps VSG near 0.5 V at tt, and the area
-# holds the pair's 1/f noise below the white floor at the flicker row's corner. Four fingers a
-# side keep the ABBA order.
-PAIR_FINGER = 30.0
+# Input pair of 180 um a side at L = 1 um, about 0.15 uA/um. The tail's drain sits at the input
+# common mode plus the pair's VSG, and at ss_cold, where VCM is the pair replica's level, the tail
+# keeps only the room of T: the lower VSG of the wide pair gives it more, which the restart after
+# a disturbed reference needs while the held inputs drift back through Rf. The area holds the
+# pair's 1/f noise below the white floor at the flicker row's corner. Four fingers a side keep the
+# ABBA order.
+PAIR_FINGER = 45.0
 PAIR_FINGERS = 4
 
 # The fixed part of each first-stage load is two fingers of the NMOS diode's unit, biased from a
@@ -41,14 +44,19 @@ PAIR_FINGERS = 4
 # replica's two halves take their gates from INP and INN, so its source also follows the input
 # common mode as the tail does; with the gates on VCM, a move of the input common mode moved the
 # output common mode by 0.77 of it in the same sense, a positive loop once the block's AC-coupled
-# inputs take their common mode from the outputs. The replica runs at about 1.15 times the pair's
-# density.
+# inputs take their common mode from the outputs. The replica is a sixth of a pair side's width,
+# as it was with the narrower pair.
 LOAD_FINGER = 10.0
 FIXED_LOAD_FINGERS = 2
 REPLICA_FINGERS = 1
-REPLICA_FINGER = 20.0  # a side
-CMFB_PAIR = (8.0, 1.0)  # w and l of each CMFB input, for its offset
-CMFB_DIODE = (4.0, 0.5)  # the CMFB's diodes and the steered loads
+REPLICA_FINGER = 30.0  # a side
+# The CMFB's threshold mismatch reaches the output common mode divided by its small
+# transconductance, and under mismatch at the slow corners that common-mode error took one output
+# of a path towards its device's triode edge. Inputs of 16/1 um and diodes and steered loads of
+# 8/1 um have twice and four times the area of 8/1 and 4/0.5 um before them; the wide diode's
+# low VGS leaves the sense inputs their drain-source room at ss_hot.
+CMFB_PAIR = (16.0, 1.0)  # w and l of each CMFB input
+CMFB_DIODE = (8.0, 1.0)  # the CMFB's diodes and the steered loads
 
 # A small PMOS source into each first-stage output. With the inputs pulled to VDD the pair, the
 # replica and so the fixed loads are all off, and without it the first-stage outputs float low,
@@ -56,7 +64,11 @@ CMFB_DIODE = (4.0, 0.5)  # the CMFB's diodes and the steered loads
 LIFT_SHARE = 0.1
 LIFT_UNIT = (4.0, 2.0)  # w and l; at 2 um wide and L = 1 um it carried 1.4 times its share
 
-OUT_FINGER = 24.0  # second stage, one finger a side at L = 0.5 um
+# Second stage, one finger a side at L = 0.5 um. Its VGS is the first-stage outputs' level, which
+# sets the input pair's drain-source room at ss_hot, where VCM is the switch replica's level; at
+# 48 um the VGS is lower than at 24 um, and so is its saturation voltage, the room that the
+# outputs' offsets under mismatch take at ss_cold.
+OUT_FINGER = 48.0
 OUT_UNITS = 1
 
 # Each CMFB pair's tail carries 0.8 of a unit, so the CMFB steers about a quarter of the load.
@@ -67,9 +79,11 @@ CM_SHARE = 0.8
 # more of the load, which its accuracy under mismatch needs, and still cross over below the
 # output pole. C_in at each input comes from large MiM units. The loop crosses over where |T| = 1
 # with the feedback factor Cf/(Cf + C_in), so the large C_in sets the crossover near 30 MHz while
-# the loop gain at 1 MHz, set by R_in and Rf, is kept.
-CC = 115e-15
-CX = 70e-15
+# the loop gain at 1 MHz, set by R_in and Rf, is kept. The wider CMFB inputs raise the
+# common-mode loop's gain and the wider second stage loads the first-stage outputs; CC and CX of
+# 140 and 90 fF hold both margins above 60 degrees.
+CC = 140e-15
+CX = 90e-15
 CIN = 8e-12
 CIN_UNIT_SIDE = 20.0
 

@@ -104,8 +104,8 @@ read this way is -5.9 mV at 10 us and at 40 us, and the .op gave -7.5 mV. bias_s
 reference values from a separate 40 us power-up for the same reason: at sf_cold a .op with EN high
 gave the zero-current state.
 
-The CMFB's diodes and steered loads of the amplifier are 4/0.5 um (2/0.5 um before this step),
-which lowers the sense pair's drain and keeps 50 mV of margin at ss_hot with the card's
+The CMFB's diodes and steered loads of the amplifier are 8/1 um. Their VGS is the sense pair's
+drain level, and the wide diode's low VGS keeps the sense pair saturated at ss_hot with the card's
 coefficient (row bias_saturation_tempco).
 
 In bias_start, VG carries the block's load (R_b of 33 kohm to each of four gates, whose LO pin the

@@ -2,7 +2,7 @@
 
 This report is written by `python3 -m surfbaseband.sizing.report` (`make sizing`) from the gm/ID tables, the card figures in surfbaseband.sizing.card and the limits in signoff/surfbaseband.limits.toml and signoff/surfbaseband.toml. Do not edit it by hand. Every figure is a hand figure: the tables give the devices, and small models of the loop and of the switched mixer give the rest. Resistors carry the card's temperature coefficient f(T) at each corner's own sheet resistance unless a row says otherwise.
 
-The block has two switch quads on the shared RF node, two two-stage amplifiers with a PMOS input pair and a differential-difference CMFB, and a self-biased reference on one res_xhigh_po unit. Rf/R_in is 35.3, the block draws 518 uA at tt, and VCM is 0.431 V.
+The block has two switch quads on the shared RF node, two two-stage amplifiers with a PMOS input pair and a differential-difference CMFB, and a self-biased reference on one res_xhigh_po unit. Rf/R_in is 32.2, the block draws 518 uA at tt, and VCM is 0.431 V.
 
 ## Misses
 
@@ -11,32 +11,29 @@ The hand budget misses these rows. No limit has been eased.
 | figure | limit | corners and figures |
 |---|---|---|
 | VG buffer output | at least 0 V | tt -0.004 V, ss_hot -0.014 V, ff_hot -0.041 V, fs_hot -0.024 V, ff_hot_low_vdd -0.028 V, ff_hot_high_rc -0.033 V |
-| CMFB tail | at least 0 V | ss_hot -0.021 V, sf_hot -0.066 V |
-| pair tail | at least 0 V | sf_hot -0.031 V |
-| bandwidth over 1/(2 pi Rf Cf) | 0.9 to 1.1  | fs_cold 1.142, fs_hot 1.291, ss_cold_low_rc 1.156 |
-| gain | at least 24 dB | fs_cold 22.620 dB, fs_hot 19.323 dB |
-| pair drain | at least 0 V | fs_cold -0.016 V, fs_hot -0.211 V |
-| bandwidth at 27 C | 0.831544 to 1.2244 MHz | fs_hot 1.229 MHz |
-| bandwidth, f(T) applied | 0.7 to 1.4 MHz | fs_hot 1.488 MHz |
-| phase margin | at least 60 deg | fs_hot nan deg |
+| pair tail | at least 0 V | sf_hot -0.030 V |
+| CMFB tail | at least 0 V | sf_hot -0.035 V |
+| gain | at least 24 dB | fs_cold 23.020 dB, fs_hot 20.917 dB |
+| bandwidth over 1/(2 pi Rf Cf) | 0.9 to 1.1  | fs_hot 1.163 |
+| pair drain | at least 0 V | fs_hot -0.164 V |
 
 ### Why the headroom misses
 
-VCM follows the pair: it is the lower of VDD - VSG(pair) - 0.2 V and the VG follower's level, so the pair's tail keeps its room at every corner. The PMOS pair's VSG runs from 0.327 V at ff_hot_high_rc to 0.762 V at sf_cold, while the first stage's output sits at the second stage's VGS, 0.532 to 0.664 V. Where the follower's level is the lower one and the pair's VSG is small, the pair's drain loses its room. The misses fall at ff_hot, ff_hot_high_rc, ff_hot_low_vdd, fs_cold, fs_hot, sf_hot, ss_hot, tt.
+VCM follows the pair: it is the lower of VDD - VSG(pair) - 0.2 V and the VG follower's level, so the pair's tail keeps its room at every corner. The PMOS pair's VSG runs from 0.295 V at ff_hot_high_rc to 0.739 V at sf_cold, while the first stage's output sits at the second stage's VGS, 0.489 to 0.627 V. Where the follower's level is the lower one and the pair's VSG is small, the pair's drain loses its room. The misses fall at ff_hot, ff_hot_high_rc, ff_hot_low_vdd, fs_hot, sf_hot, ss_hot, tt.
 
 ## Sizes
 
 | part | size | from |
 |---|---|---|
-| switch | W = 20 um, L = 0.15 um, 2 fingers per unit, two units | worst Ron 1.2% of R_in (at most 2%) |
+| switch | W = 20 um, L = 0.15 um, 2 fingers per unit, two units | worst Ron 1.1% of R_in (at most 2%) |
 | VG replica | W = 5 um, L = 0.15 um, 10.59 uA | one switch finger where vgs = vth at tt |
-| R_in | 2 units of W = 5.73 um, L = 12.83 um, 9.11 kohm | the load rule |
-| Rf | 8 units of W = 1.41 um, L = 27.19 um, 321.7 kohm | Rf/R_in = 35.31 from the gain row |
+| R_in | 2 units of W = 5.73 um, L = 14.09 um, 10.00 kohm | the load rule |
+| Rf | 8 units of W = 1.41 um, L = 27.19 um, 321.7 kohm | Rf/R_in = 32.17 from the gain row |
 | Cf | 16 units of 3.29 um, 379 fF fixed | RC spread 1.94:1 at 27 C |
 | trim | 2 : 4 : 8 units, least step 47.3 fF | binary, even counts |
-| C_m | one unit of 5.34 um, 60.3 fF | costs 0.5 dB of conversion gain |
+| C_m | one unit of 5.33 um, 60.1 fF | costs 0.5 dB of conversion gain |
 | C_in | pair gate plus 10 MiM units of 20 um (8.12 pF) | the crossover, through Cf/(Cf + C_in) above the pole |
-| Miller capacitor | 1 unit of 9.47 um, 115 fF | phase margin of both loops at least 60 deg in the loop bench |
+| Miller capacitor | 1 unit of 10.57 um, 140 fF | phase margin of both loops at least 60 deg in the loop bench |
 | R_b | 1 unit of W = 0.69 um, L = 11.41 um, 35.8 kohm | R_b (2 pF + gate) at most 100 ns at every corner |
 | reference resistor | the R_b unit | one unit cell for both |
 | VCM, VG at tt | 0.431 V, 1.071 V | VCM follows the pair |
@@ -56,29 +53,29 @@ Each amplifier holds these devices. w is the width of one instance of nf fingers
 | cm_tail_p | pfet_01v8_lvt | 16.00 | 1.00 | 1 | 1 |
 | cm_tail_n | pfet_01v8_lvt | 16.00 | 1.00 | 1 | 1 |
 | fixed_source | pfet_01v8_lvt | 23.00 | 1.00 | 1 | 1 |
-| in_p | pfet_01v8_lvt | 30.00 | 1.00 | 1 | 4 |
-| in_n | pfet_01v8_lvt | 30.00 | 1.00 | 1 | 4 |
-| fixed_replica_p | pfet_01v8_lvt | 20.00 | 1.00 | 1 | 1 |
-| fixed_replica_n | pfet_01v8_lvt | 20.00 | 1.00 | 1 | 1 |
-| cm_sense_p | pfet_01v8_lvt | 8.00 | 1.00 | 1 | 1 |
-| cm_sense_n | pfet_01v8_lvt | 8.00 | 1.00 | 1 | 1 |
-| cm_ref_p | pfet_01v8_lvt | 8.00 | 1.00 | 1 | 1 |
-| cm_ref_n | pfet_01v8_lvt | 8.00 | 1.00 | 1 | 1 |
-| load_cm_p | nfet_01v8_lvt | 4.00 | 0.50 | 1 | 1 |
-| load_cm_n | nfet_01v8_lvt | 4.00 | 0.50 | 1 | 1 |
-| cm_diode_sense | nfet_01v8_lvt | 4.00 | 0.50 | 1 | 1 |
-| cm_diode_ref | nfet_01v8_lvt | 4.00 | 0.50 | 1 | 1 |
+| in_p | pfet_01v8_lvt | 45.00 | 1.00 | 1 | 4 |
+| in_n | pfet_01v8_lvt | 45.00 | 1.00 | 1 | 4 |
+| fixed_replica_p | pfet_01v8_lvt | 30.00 | 1.00 | 1 | 1 |
+| fixed_replica_n | pfet_01v8_lvt | 30.00 | 1.00 | 1 | 1 |
+| cm_sense_p | pfet_01v8_lvt | 16.00 | 1.00 | 1 | 1 |
+| cm_sense_n | pfet_01v8_lvt | 16.00 | 1.00 | 1 | 1 |
+| cm_ref_p | pfet_01v8_lvt | 16.00 | 1.00 | 1 | 1 |
+| cm_ref_n | pfet_01v8_lvt | 16.00 | 1.00 | 1 | 1 |
+| load_cm_p | nfet_01v8_lvt | 8.00 | 1.00 | 1 | 1 |
+| load_cm_n | nfet_01v8_lvt | 8.00 | 1.00 | 1 | 1 |
+| cm_diode_sense | nfet_01v8_lvt | 8.00 | 1.00 | 1 | 1 |
+| cm_diode_ref | nfet_01v8_lvt | 8.00 | 1.00 | 1 | 1 |
 | load_fixed_p | nfet_01v8_lvt | 10.00 | 1.00 | 1 | 2 |
 | load_fixed_n | nfet_01v8_lvt | 10.00 | 1.00 | 1 | 2 |
 | fixed_diode | nfet_01v8_lvt | 10.00 | 1.00 | 1 | 1 |
 | lift_p | pfet_01v8_lvt | 4.00 | 2.00 | 1 | 1 |
 | lift_n | pfet_01v8_lvt | 4.00 | 2.00 | 1 | 1 |
-| out_p | nfet_01v8_lvt | 24.00 | 0.50 | 1 | 1 |
-| out_n | nfet_01v8_lvt | 24.00 | 0.50 | 1 | 1 |
-| cc_p | cap_mim_m3_1 | 9.47 | 9.47 | 1 | 1 |
-| cc_n | cap_mim_m3_1 | 9.47 | 9.47 | 1 | 1 |
-| cx_p | cap_mim_m3_1 | 5.77 | 5.77 | 1 | 1 |
-| cx_n | cap_mim_m3_1 | 5.77 | 5.77 | 1 | 1 |
+| out_p | nfet_01v8_lvt | 48.00 | 0.50 | 1 | 1 |
+| out_n | nfet_01v8_lvt | 48.00 | 0.50 | 1 | 1 |
+| cc_p | cap_mim_m3_1 | 10.57 | 10.57 | 1 | 1 |
+| cc_n | cap_mim_m3_1 | 10.57 | 10.57 | 1 | 1 |
+| cx_p | cap_mim_m3_1 | 6.56 | 6.56 | 1 | 1 |
+| cx_n | cap_mim_m3_1 | 6.56 | 6.56 | 1 | 1 |
 
 ### Bias devices
 
@@ -178,7 +175,7 @@ The vgs_over_r reference has the smaller greatest ratio, so it is used. The tt t
 
 ### Amplifier topology
 
-The noise gain is about 36. One stage of the pair and its loads gives 23 at tt from the tables, a loop gain below 1 at DC, which would lose most of the gain row. A single stage with load compensation is therefore out, and the amplifier has two stages with Miller compensation. The second stage adds 35. The CMFB compares each output with VCM through its own PMOS pair, and the summed currents steer a small part of the first-stage loads. The loads' fixed part follows the tail current through a replica of the pair. doc/amplifier.md gives the circuit and its simulated figures.
+The noise gain is about 33. One stage of the pair and its loads gives 24 at tt from the tables, a loop gain below 1 at DC, which would lose most of the gain row. A single stage with load compensation is therefore out, and the amplifier has two stages with Miller compensation. The second stage adds 39. The CMFB compares each output with VCM through its own PMOS pair, and the summed currents steer a small part of the first-stage loads. The loads' fixed part follows the tail current through a replica of the pair. doc/amplifier.md gives the circuit and its simulated figures.
 
 ## Device budget
 
@@ -204,22 +201,22 @@ Each cell is the hand figure at that corner, marked where it misses its limit. T
 
 | figure | unit | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| VG | V | printed | 1.071 | 1.001 | 0.922 | 1.145 | 1.139 |
+| VG | V | printed | 1.071 | 1.001 | 0.948 | 1.145 | 1.139 |
 | trim code |  | printed | 2 | 7 | 0 | 7 | 0 |
-| bandwidth at 27 C | MHz | 0.831544 to 1.2244 MHz | 1.033 | 0.978 | 0.955 | 0.967 | 0.948 |
-| bandwidth, f(T) applied | MHz | 0.7 to 1.4 MHz | 1.033 | 1.182 | 0.825 | 1.104 | 0.804 |
-| bandwidth, no f(T) | MHz | 0.7 to 1.4 MHz | 1.028 | 1.012 | 0.989 | 0.960 | 0.949 |
-| bandwidth over 1/(2 pi Rf Cf) |  | 0.9 to 1.1  | 0.984 | 1.039 | 1.024 | 0.986 | 0.983 |
-| GBW | MHz | printed | 558 | 728 | 498 | 670 | 441 |
-| phase margin | deg | at least 60 deg | 75.1 | 82.5 | 81.9 | 67.3 | 78.5 |
-| crossover | MHz | printed | 22 | 27 | 16 | 33 | 16 |
-| loop gain at 1 MHz |  | printed | 13.1 | 5.6 | 8.9 | 14.1 | 12.0 |
-| feedback above the pole |  | printed | 0.052 | 0.073 | 0.045 | 0.073 | 0.045 |
-| gain | dB | at least 24 dB | 25.641 | 24.505 | 24.992 | 25.681 | 25.525 |
+| bandwidth at 27 C | MHz | 0.831544 to 1.2244 MHz | 1.031 | 0.971 | 0.954 | 0.964 | 0.948 |
+| bandwidth, f(T) applied | MHz | 0.7 to 1.4 MHz | 1.031 | 1.131 | 0.812 | 1.098 | 0.804 |
+| bandwidth, no f(T) | MHz | 0.7 to 1.4 MHz | 1.026 | 0.979 | 0.960 | 0.956 | 0.949 |
+| bandwidth over 1/(2 pi Rf Cf) |  | 0.9 to 1.1  | 0.982 | 1.004 | 0.995 | 0.982 | 0.984 |
+| GBW | MHz | printed | 500 | 677 | 439 | 611 | 389 |
+| phase margin | deg | at least 60 deg | 74.7 | 73.2 | 79.5 | 66.0 | 78.5 |
+| crossover | MHz | printed | 20 | 30 | 15 | 30 | 14 |
+| loop gain at 1 MHz |  | printed | 13.6 | 10.0 | 11.2 | 15.9 | 11.5 |
+| feedback above the pole |  | printed | 0.052 | 0.071 | 0.044 | 0.071 | 0.044 |
+| gain | dB | at least 24 dB | 24.930 | 24.503 | 24.577 | 25.007 | 24.765 |
 | Q lead | deg | 85 to 95 deg | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 |
-| white noise | nV/rtHz | printed | 20.9 | 20.2 | 20.8 | 20.5 | 21.2 |
-| 1/f corner | kHz | at most 100 kHz | 17.6 | 26.7 | 14.1 | 23.8 | 14.0 |
-| 3 sigma I/Q gain | dB | -0.3 to 0.3 dB | 0.119 | 0.118 | 0.119 | 0.118 | 0.119 |
+| white noise | nV/rtHz | printed | 21.3 | 20.3 | 21.3 | 20.7 | 21.7 |
+| 1/f corner | kHz | at most 100 kHz | 12.3 | 16.8 | 9.8 | 15.8 | 9.9 |
+| 3 sigma I/Q gain | dB | -0.3 to 0.3 dB | 0.116 | 0.115 | 0.116 | 0.115 | 0.116 |
 | supply current | uA | at most 800 uA | 518 | 729 | 407 | 660 | 372 |
 | Ron | ohm | printed | 63 | 84 | 54 | 69 | 45 |
 | bias ratio |  | printed | 1.000 | 1.408 | 0.786 | 1.274 | 0.720 |
@@ -230,22 +227,22 @@ The skewed devices run at 1.14 V, cold with high R and C and hot with low R and 
 
 | figure | unit | limit | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|
-| VG | V | printed | 0.761 | 0.918 | 0.994 | 1.000 | 0.913 | 1.012 | 1.146 |
-| trim code |  | printed | 0 | 7 | 1 | 7 | 7 | 7 | 0 |
-| bandwidth at 27 C | MHz | 0.831544 to 1.2244 MHz | 0.954 | 0.998 | 0.960 | **1.229 miss** | 0.978 | 0.985 | 0.948 |
-| bandwidth, f(T) applied | MHz | 0.7 to 1.4 MHz | 0.827 | 1.109 | 0.805 | **1.488 miss** | 0.921 | 1.191 | 1.100 |
-| bandwidth, no f(T) | MHz | 0.7 to 1.4 MHz | 0.982 | 0.965 | 0.980 | 1.258 | 1.126 | 1.022 | 0.938 |
-| bandwidth over 1/(2 pi Rf Cf) |  | 0.9 to 1.1  | 1.018 | 0.990 | **1.142 miss** | **1.291 miss** | **1.156 miss** | 1.048 | 0.972 |
-| GBW | MHz | printed | 464 | 715 | 408 | 506 | 835 | 626 | 411 |
-| phase margin | deg | at least 60 deg | 82.8 | 65.3 | 103.3 | **nan miss** | 74.4 | 88.4 | 80.7 |
-| crossover | MHz | printed | 15 | 34 | 9 | nan | 35 | 21 | 14 |
-| loop gain at 1 MHz |  | printed | 7.9 | 14.3 | 2.8 | 1.0 | 5.8 | 4.5 | 9.9 |
-| feedback above the pole |  | printed | 0.045 | 0.073 | 0.050 | 0.072 | 0.073 | 0.072 | 0.044 |
-| gain | dB | at least 24 dB | 24.881 | 25.640 | **22.620 miss** | **19.323 miss** | 24.347 | 24.180 | 25.489 |
+| VG | V | printed | 0.785 | 0.954 | 0.994 | 1.000 | 0.940 | 1.012 | 1.146 |
+| trim code |  | printed | 0 | 7 | 0 | 7 | 7 | 7 | 0 |
+| bandwidth at 27 C | MHz | 0.831544 to 1.2244 MHz | 0.951 | 0.968 | 1.005 | 1.117 | 0.971 | 0.969 | 0.948 |
+| bandwidth, f(T) applied | MHz | 0.7 to 1.4 MHz | 0.813 | 1.101 | 0.846 | 1.322 | 0.848 | 1.141 | 1.101 |
+| bandwidth, no f(T) | MHz | 0.7 to 1.4 MHz | 0.962 | 0.958 | 1.008 | 1.134 | 0.990 | 0.987 | 0.940 |
+| bandwidth over 1/(2 pi Rf Cf) |  | 0.9 to 1.1  | 0.997 | 0.984 | 1.044 | **1.163 miss** | 1.016 | 1.013 | 0.973 |
+| GBW | MHz | printed | 403 | 643 | 383 | 507 | 754 | 587 | 370 |
+| phase margin | deg | at least 60 deg | 80.7 | 64.3 | 96.5 | 111.1 | 65.2 | 79.5 | 79.9 |
+| crossover | MHz | printed | 14 | 32 | 9 | 10 | 36 | 24 | 13 |
+| loop gain at 1 MHz |  | printed | 9.6 | 16.5 | 4.0 | 1.8 | 15.5 | 7.4 | 10.0 |
+| feedback above the pole |  | printed | 0.044 | 0.072 | 0.044 | 0.070 | 0.072 | 0.071 | 0.044 |
+| gain | dB | at least 24 dB | 24.453 | 24.998 | **23.020 miss** | **20.917 miss** | 24.757 | 24.202 | 24.777 |
 | Q lead | deg | 85 to 95 deg | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 |
-| white noise | nV/rtHz | printed | 21.0 | 20.2 | 21.5 | 22.4 | 17.9 | 20.8 | 23.4 |
-| 1/f corner | kHz | at most 100 kHz | 13.7 | 21.8 | 15.7 | 40.9 | 20.3 | 25.5 | 15.9 |
-| 3 sigma I/Q gain | dB | -0.3 to 0.3 dB | 0.119 | 0.118 | 0.119 | 0.118 | 0.119 | 0.118 | 0.119 |
+| white noise | nV/rtHz | printed | 21.5 | 20.5 | 21.7 | 21.7 | 18.3 | 20.9 | 23.7 |
+| 1/f corner | kHz | at most 100 kHz | 9.3 | 14.6 | 10.8 | 24.1 | 13.8 | 16.5 | 11.3 |
+| 3 sigma I/Q gain | dB | -0.3 to 0.3 dB | 0.116 | 0.115 | 0.116 | 0.115 | 0.116 | 0.115 | 0.115 |
 | supply current | uA | at most 800 uA | 366 | 647 | 414 | 741 | 577 | 660 | 477 |
 | Ron | ohm | printed | 51 | 80 | 51 | 79 | 53 | 75 | 70 |
 | bias ratio |  | printed | 0.706 | 1.250 | 0.799 | 1.432 | 1.114 | 1.274 | 0.921 |
@@ -271,29 +268,29 @@ Vdsat is 2/(gm/ID), and swing is the conv bench's output amplitude on each side.
 
 | figure | unit | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| pair tail | V | at least 0 V | 0.058 | 0.027 | 0.053 | 0.121 | 0.063 |
-| pair drain | V | at least 0 V | 0.211 | 0.080 | 0.180 | 0.180 | 0.341 |
-| CMFB tail | V | at least 0 V | 0.010 | **-0.021 miss** | 0.021 | 0.048 | 0.024 |
-| output low | V | at least 0 V | 0.299 | 0.178 | 0.113 | 0.405 | 0.403 |
-| output high | V | at least 0 V | 0.582 | 0.577 | 0.769 | 0.473 | 0.599 |
+| pair tail | V | at least 0 V | 0.093 | 0.076 | 0.054 | 0.157 | 0.089 |
+| pair drain | V | at least 0 V | 0.233 | 0.113 | 0.220 | 0.209 | 0.357 |
+| CMFB tail | V | at least 0 V | 0.067 | 0.047 | 0.041 | 0.118 | 0.069 |
+| output low | V | at least 0 V | 0.317 | 0.205 | 0.152 | 0.428 | 0.416 |
+| output high | V | at least 0 V | 0.583 | 0.578 | 0.747 | 0.474 | 0.600 |
 | switch off | V | at least 0 V | 0.627 | 0.542 | 0.611 | 0.644 | 0.703 |
-| VG buffer tail | V | at least 0 V | 0.251 | 0.067 | 0.107 | 0.301 | 0.389 |
-| VG buffer input | V | at least 0 V | 0.171 | 0.148 | 0.141 | 0.256 | 0.174 |
-| VG buffer output | V | at least 0 V | **-0.004 miss** | **-0.014 miss** | 0.110 | **-0.041 miss** | 0.010 |
-| VCM buffer tail | V | at least 0 V | 0.143 | 0.144 | 0.119 | 0.219 | 0.128 |
+| VG buffer tail | V | at least 0 V | 0.251 | 0.067 | 0.132 | 0.301 | 0.389 |
+| VG buffer input | V | at least 0 V | 0.171 | 0.148 | 0.116 | 0.256 | 0.174 |
+| VG buffer output | V | at least 0 V | **-0.004 miss** | **-0.014 miss** | 0.084 | **-0.041 miss** | 0.010 |
+| VCM buffer tail | V | at least 0 V | 0.143 | 0.144 | 0.096 | 0.219 | 0.128 |
 
 | figure | unit | limit | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|
-| pair tail | V | at least 0 V | 0.065 | **-0.031 miss** | 0.205 | 0.214 | 0.032 | 0.110 | 0.154 |
-| pair drain | V | at least 0 V | 0.247 | 0.226 | **-0.016 miss** | **-0.211 miss** | 0.152 | 0.056 | 0.208 |
-| CMFB tail | V | at least 0 V | 0.030 | **-0.066 miss** | 0.173 | 0.178 | 0.002 | 0.048 | 0.088 |
-| output low | V | at least 0 V | 0.067 | 0.207 | 0.169 | 0.166 | 0.080 | 0.285 | 0.436 |
-| output high | V | at least 0 V | 0.825 | 0.569 | 0.699 | 0.566 | 0.777 | 0.473 | 0.475 |
+| pair tail | V | at least 0 V | 0.066 | **-0.030 miss** | 0.233 | 0.265 | 0.035 | 0.149 | 0.187 |
+| pair drain | V | at least 0 V | 0.285 | 0.286 | 0.006 | **-0.164 miss** | 0.198 | 0.088 | 0.233 |
+| CMFB tail | V | at least 0 V | 0.050 | **-0.035 miss** | 0.221 | 0.254 | 0.025 | 0.118 | 0.152 |
+| output low | V | at least 0 V | 0.104 | 0.264 | 0.183 | 0.193 | 0.126 | 0.308 | 0.453 |
+| output high | V | at least 0 V | 0.804 | 0.537 | 0.700 | 0.566 | 0.753 | 0.474 | 0.476 |
 | switch off | V | at least 0 V | 0.627 | 0.563 | 0.625 | 0.560 | 0.597 | 0.584 | 0.662 |
-| VG buffer tail | V | at least 0 V | 0.021 | 0.084 | 0.169 | 0.057 | 0.049 | 0.168 | 0.370 |
-| VG buffer input | V | at least 0 V | 0.194 | 0.126 | 0.312 | 0.389 | 0.132 | 0.268 | 0.278 |
-| VG buffer output | V | at least 0 V | 0.273 | 0.075 | 0.031 | **-0.024 miss** | 0.114 | **-0.028 miss** | **-0.033 miss** |
-| VCM buffer tail | V | at least 0 V | 0.121 | 0.085 | 0.286 | 0.367 | 0.113 | 0.219 | 0.238 |
+| VG buffer tail | V | at least 0 V | 0.045 | 0.119 | 0.169 | 0.057 | 0.076 | 0.168 | 0.370 |
+| VG buffer input | V | at least 0 V | 0.169 | 0.091 | 0.312 | 0.389 | 0.105 | 0.268 | 0.278 |
+| VG buffer output | V | at least 0 V | 0.249 | 0.040 | 0.031 | **-0.024 miss** | 0.087 | **-0.028 miss** | **-0.033 miss** |
+| VCM buffer tail | V | at least 0 V | 0.099 | 0.053 | 0.286 | 0.367 | 0.089 | 0.219 | 0.238 |
 
 ## Hand against simulation
 
@@ -301,13 +298,13 @@ The amplifier benches hold IBIAS at the unit current at every corner, so the han
 
 | figure | unit | corner | hand | simulated | error |
 |---|---|---|---|---|---|
-| GBW | MHz | tt | 558.403 | 451.060 | +24% |
-| phase margin | deg | tt | 75.055 | 71.288 | +5% |
-| phase margin | deg | ff_hot | 66.885 | 61.148 | +9% |
-| loop gain at 1 MHz |  | tt | 13.106 | 12.996 | +1% |
-| loop gain at 1 MHz |  | ss_cold | 6.103 | 11.415 | -47% |
-| least saturation margin | V | tt | 0.010 | 0.069 | -85% |
-| least saturation margin | V | ff_cold | -0.007 | 0.053 | -113% |
+| GBW | MHz | tt | 500.244 | 451.060 | +11% |
+| phase margin | deg | tt | 74.674 | 71.288 | +5% |
+| phase margin | deg | ff_hot | 65.824 | 61.148 | +8% |
+| loop gain at 1 MHz |  | tt | 13.612 | 12.996 | +5% |
+| loop gain at 1 MHz |  | ss_hot | 10.608 | 12.207 | -13% |
+| least saturation margin | V | tt | 0.067 | 0.069 | -3% |
+| least saturation margin | V | ss_cold | 0.031 | 0.060 | -49% |
 | amplifier current | uA | tt | 219.500 | 216.900 | +1% |
 
 The hand loop takes each stage as one pole with the tables' gm and gds, and the CMFB, the split load and the replica are outside it. Its saturation margin is the least of the headroom inequalities, which take Vdsat as 2/(gm/ID), while the bench reads VDS - VDSAT of every device from the card.
@@ -318,24 +315,24 @@ The held code is the one nearest 0.99 MHz at 27 C with the corner's process, sup
 
 | corner | code | 27 C (MHz) | no f(T) (MHz) | f(T) applied (MHz) |
 |---|---|---|---|---|
-| tt | 2 | 1.033 | 1.028 | 1.033 |
-| ss_hot | 7 | 0.978 | 1.012 | 1.182 |
-| ss_cold | 0 | 0.955 | 0.989 | 0.825 |
-| ff_hot | 7 | 0.967 | 0.960 | 1.104 |
+| tt | 2 | 1.031 | 1.026 | 1.031 |
+| ss_hot | 7 | 0.971 | 0.979 | 1.131 |
+| ss_cold | 0 | 0.954 | 0.960 | 0.812 |
+| ff_hot | 7 | 0.964 | 0.956 | 1.098 |
 | ff_cold | 0 | 0.948 | 0.949 | 0.804 |
-| sf_cold | 0 | 0.954 | 0.982 | 0.827 |
-| sf_hot | 7 | 0.998 | 0.965 | 1.109 |
-| fs_cold | 1 | 0.960 | 0.980 | 0.805 |
-| fs_hot | 7 | 1.229 | 1.258 | 1.488 |
-| ss_cold_low_rc | 7 | 0.978 | 1.126 | 0.921 |
-| ff_hot_low_vdd | 7 | 0.985 | 1.022 | 1.191 |
-| ff_hot_high_rc | 0 | 0.948 | 0.938 | 1.100 |
+| sf_cold | 0 | 0.951 | 0.962 | 0.813 |
+| sf_hot | 7 | 0.968 | 0.958 | 1.101 |
+| fs_cold | 0 | 1.005 | 1.008 | 0.846 |
+| fs_hot | 7 | 1.117 | 1.134 | 1.322 |
+| ss_cold_low_rc | 7 | 0.971 | 0.990 | 0.848 |
+| ff_hot_low_vdd | 7 | 0.969 | 0.987 | 1.141 |
+| ff_hot_high_rc | 0 | 0.948 | 0.940 | 1.101 |
 
-The held code leaves 0.7 to 1.4 MHz at fs_hot (1.488 MHz).
+The held code keeps 0.7 to 1.4 MHz at every corner.
 
 ## Conv rows at ff_cold
 
-The least hand conversion gain of the locked corners is 24.51 dB at ss_hot. ff_cold gives 25.53 dB, place 3 of 5 from the least. The systematic I/Q difference is zero by hand at every corner, because both paths are the same circuit, and Q leads I by the figure in the corner table, so ff_cold is at its worst in no conv row.
+The least hand conversion gain of the locked corners is 24.50 dB at ss_hot. ff_cold gives 24.76 dB, place 3 of 5 from the least. The systematic I/Q difference is zero by hand at every corner, because both paths are the same circuit, and Q leads I by the figure in the corner table, so ff_cold is at its worst in no conv row.
 
 ## Start-up charge
 
@@ -345,31 +342,31 @@ Each node that must move at EN rising, with its capacitance, voltage step, curre
 
 | node | C (pF) | step (V) | current (uA) | R (kohm) | time (ns) |
 |---|---|---|---|---|---|
-| bias line (PMOS mirror gates) | 2.962 | 0.586 | 12.8 |  | 135 |
+| bias line (PMOS mirror gates) | 2.948 | 0.582 | 12.8 |  | 134 |
 | VG line through R_b | 8.183 | 1.071 | 50.0 | 9.0 | 513 |
-| precharge line and RF inputs | 54.820 | 0.431 | 50.0 |  | 473 |
-| amplifier outputs | 2.569 | 0.431 | 120.0 |  | 9 |
-| Miller nodes | 1.121 | 0.592 | 120.0 |  | 6 |
+| precharge line and RF inputs | 55.389 | 0.431 | 50.0 |  | 477 |
+| amplifier outputs | 2.725 | 0.431 | 120.0 |  | 10 |
+| Miller nodes | 1.607 | 0.553 | 120.0 |  | 7 |
 | baseband pole | 0.473 | 0.000 |  | 320.1 | 698 |
 
-The path sums to 1.35 us against 4.76 us for the short form and 5 us for the row.
+The path sums to 1.34 us against 4.76 us for the short form and 5 us for the row.
 
 ### ss_cold
 
 | node | C (pF) | step (V) | current (uA) | R (kohm) | time (ns) |
 |---|---|---|---|---|---|
 | bias line (PMOS mirror gates) | 2.508 | 0.767 | 3.8 |  | 502 |
-| VG line through R_b | 8.180 | 0.922 | 50.0 | 12.2 | 611 |
-| precharge line and RF inputs | 58.849 | 0.226 | 50.0 |  | 266 |
-| amplifier outputs | 2.563 | 0.226 | 94.3 |  | 6 |
-| Miller nodes | 1.195 | 0.644 | 94.3 |  | 8 |
+| VG line through R_b | 8.180 | 0.948 | 50.0 | 12.2 | 615 |
+| precharge line and RF inputs | 59.351 | 0.248 | 50.0 |  | 295 |
+| amplifier outputs | 2.707 | 0.248 | 94.3 |  | 7 |
+| Miller nodes | 1.700 | 0.611 | 94.3 |  | 11 |
 | baseband pole | 0.446 | 0.000 |  | 436.9 | 897 |
 
 The path sums to 2.01 us against 4.76 us for the short form and 5 us for the row.
 
 ## Noise
 
-The input-referred density is the source's 100 ohm, R_in, Ron and Rf of both sides and the amplifier's own noise times ((R_in + Ron + 100 ohm + Rf)/Rf)^2. The amplifier's 1/f noise is the pair's and the loads' (the loads' times (gm_load/gm_pair)^2), with K from surfbaseband.sizing.flicker. The corner is A/B of S = B + A/f fitted from 1 kHz to 1 MHz with 1/S weights, as on the noise bench. At tt the white floor is 20.9 nV/rtHz, of which the resistors give 17.7 nV/rtHz. The pair has 120 um2 a side, and the loads run at gm/ID = 16.
+The input-referred density is the source's 100 ohm, R_in, Ron and Rf of both sides and the amplifier's own noise times ((R_in + Ron + 100 ohm + Rf)/Rf)^2. The amplifier's 1/f noise is the pair's and the loads' (the loads' times (gm_load/gm_pair)^2), with K from surfbaseband.sizing.flicker. The corner is A/B of S = B + A/f fitted from 1 kHz to 1 MHz with 1/S weights, as on the noise bench. At tt the white floor is 21.3 nV/rtHz, of which the resistors give 18.6 nV/rtHz. The pair has 180 um2 a side, and the loads run at gm/ID = 17.
 
 ## Hand models
 
