@@ -24,7 +24,7 @@ AC-coupled, so the inputs take their common mode from the outputs through Rf. A 
 into each first-stage output keeps the outputs from resting at VDD, a second stable state in which
 the pair, the replica and the fixed loads are all off.
 
-Each first-stage output has a MiM capacitor of CC + CX (115 + 70 fF) to its own output
+Each first-stage output has a MiM capacitor of CC + CX (140 + 90 fF) to its own output
 and one of CX to the other output. The differential loop sees CC, and the common-mode loop sees
 CC + 2 CX, so the CMFB steers about a quarter of the load and still crosses over below the output
 pole. The loop gain at 1 MHz is set by R_in and Rf and needs a GBW near 500 MHz, while the crossover
@@ -47,52 +47,50 @@ stops with an error where an input or output lies more than 1.5 V from VCM.
 
 ## Figures at every corner and crossing
 
-Written by `make crossings` (commit dbced85 with changes, 2026-12-23) from `signoff sim` of each bench on the schematic. The five locked corners come first and the crossings follow. A miss is marked in bold. Do not edit these tables by hand.
+Written by `make crossings` (commit e9f2a03, 2026-12-24) from `signoff sim` of each bench on the schematic. The five locked corners come first and the crossings follow. A miss is marked in bold. Do not edit these tables by hand.
 
 ### ota_op
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | vcm_v | printed | 0.422 | 0.3487 | 0.2115 | 0.5837 | 0.4912 | 0.1579 | 0.3722 | 0.2565 | 0.3458 | 0.2115 | 0.4637 | 0.5837 |
-| out_cm_error_mv | -20 to 20 mV | -8.842 | -11.4 | -10.25 | -4.738 | -6.571 | -10.97 | **-21.59 miss** | 3.325 | 5.306 | -10.25 | -4.34 | -4.738 |
-| vds_margin_mv | at least 50 mV | 68.88 | 76.83 | 59.89 | 108.3 | 53.48 | 63.87 | **21.07 miss** | **10.99 miss** | **-74.58 miss** | 59.89 | 105.6 | 108.3 |
-| supply_ua | printed (stretch) | 216.9 | 218.9 | 211.6 | 223.2 | 213.3 | 210.9 | 213.8 | 222.9 | 230.6 | 211.6 | 223.1 | 223.2 |
+| out_cm_error_mv | -20 to 20 mV | -6.887 | -9.319 | -7.85 | -4.972 | -4.511 | -9.158 | -14.08 | 0.5383 | -1.546 | -7.85 | -4.675 | -4.972 |
+| vds_margin_mv | at least 50 mV | 118.8 | 132.2 | 100.2 | 167.2 | 95.09 | 83.64 | 69.44 | **32.17 miss** | **-51.22 miss** | 100.2 | 164.5 | 167.2 |
+| supply_ua | printed (stretch) | 218.1 | 220.1 | 212.9 | 224.2 | 214.6 | 212.2 | 215.4 | 223.7 | 231.5 | 212.9 | 224.1 | 224.2 |
 
 ### ota_ac
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| trim_code | printed | 2 | 7 | 0 | 7 | 0 | 0 | 7 | 1 | 7 | 7 | 7 | 0 |
-| gain_db | printed | 30.51 | 30.3 | 30.36 | 30.51 | 30.59 | 30.16 | 30.44 | 28.68 | 24.36 | 30.31 | 30.34 | 30.56 |
-| bw_mhz | printed | 1.033 | 0.9672 | 0.9694 | 0.9563 | 0.9614 | 0.9755 | 0.959 | 0.92 | 1.254 | 0.9758 | 0.9642 | 0.9562 |
-| bw_ratio | 0.92 to 1.08 at tt; 0.9 to 1.1 (stretch) | 0.9763 | 0.9851 | 0.9897 | 0.9738 | 0.9813 | 0.9958 | 0.9767 | 1.058 | **1.277 miss** | 0.9941 | 0.982 | 0.9758 |
+| trim_code | printed | 2 | 7 | 0 | 6 | 0 | 0 | 7 | 0 | 7 | 7 | 7 | 0 |
+| gain_db | printed | 29.78 | 29.66 | 29.7 | 29.77 | 29.84 | 29.59 | 29.74 | 28.76 | 25.28 | 29.66 | 29.68 | 29.82 |
+| bw_mhz | printed | 1.031 | 0.958 | 0.965 | 1.02 | 0.9617 | 0.9665 | 0.9536 | 0.9896 | 1.151 | 0.966 | 0.9569 | 0.9571 |
+| bw_ratio | 0.92 to 1.08 at tt; 0.9 to 1.1 (stretch) | 0.9744 | 0.9757 | 0.9852 | 0.9686 | 0.9816 | 0.9867 | 0.9712 | 1.01 | **1.173 miss** | 0.9841 | 0.9746 | 0.9767 |
 
 ### ota_loop
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| dm_gain_dc | printed | 1036 | 656.1 | 644.4 | 1140 | 1263 | 446.1 | 921.5 | 137.9 | run failed | 645 | 726.3 | 1138 |
-| dm_gbw_mhz | printed | 451.1 | 460.7 | 439.3 | 476.2 | 460.1 | 401.4 | 459.7 | 333.9 | run failed | 553.9 | 462.1 | 372.4 |
-| dm_loop_dc | printed | 25.97 | 16.21 | 16.95 | 27.49 | 32.23 | 11.96 | 22.8 | 3.531 | run failed | 16.72 | 17.68 | 28.35 |
-| dm_loop_1mhz | printed | 13 | 12.21 | 11.41 | 14.51 | 13.56 | 9.583 | 13.71 | 4.044 | run failed | 14.28 | 12.48 | 11.02 |
-| dm_loop_f3db | at least 16 (stretch) | **12.76 miss** | **12.33 miss** | **11.58 miss** | **14.82 miss** | **13.92 miss** | **9.662 miss** | **13.96 miss** | **4.015 miss** | run failed | **14.35 miss** | **12.64 miss** | **11.36 miss** |
-| dm_ugf_mhz | printed | 20.18 | 25.47 | 17.51 | 26.69 | 18.26 | 16.47 | 26.06 | 12.41 | run failed | 32.21 | 25.44 | 14.61 |
-| dm_pm_deg | at least 60 deg | 71.29 | 63.92 | 77.31 | 61.15 | 75 | 80.01 | 61.89 | 93.28 | run failed | 63.55 | 64.23 | 75.2 |
-| cm_loop_dc | printed | 259.1 | 218.7 | 186.8 | 259.1 | 283.2 | 121 | 226 | 163.1 | run failed | 183.4 | 230.9 | 268.4 |
-| cm_ugf_mhz | printed | 24.88 | 25.27 | 25.12 | 25.27 | 25.29 | 24.29 | 26.22 | 21.23 | run failed | 31.55 | 24.78 | 20.07 |
-| cm_pm_deg | at least 60 deg | 71.48 | 67.55 | 74.12 | 67.93 | 73.8 | 75.18 | 66.77 | 74.64 | run failed | 68.39 | 68.01 | 73.77 |
-
-Runs that gave no figures: fs_hot: the post of bench ota_loop exited with 1: ota loop: build/signoff/surfbaseband.sim.ota_loop/spec/ota_loop/fs_hot/loop_dm_v.txt and loop_dm_i.txt: loop gain is below unity at 1000 Hz; see build/signoff/surfbaseband.sim.ota_loop/spec/ota_loop/fs_hot/post.log
+| dm_gain_dc | printed | 1203 | 881.4 | 827 | 1306 | 1382 | 627.6 | 1108 | 219.1 | 54.62 | 827.7 | 933.5 | 1304 |
+| dm_gbw_mhz | printed | 389.1 | 401.7 | 383.4 | 410.2 | 398.2 | 355.4 | 395.4 | 339.6 | 196.8 | 479.8 | 402.9 | 324.2 |
+| dm_loop_dc | printed | 33.23 | 23.95 | 23.8 | 34.83 | 38.85 | 18.33 | 30.11 | 6.205 | 1.385 | 23.45 | 25.09 | 35.85 |
+| dm_loop_1mhz | printed | 12.76 | 13.26 | 11.77 | 13.96 | 12.96 | 10.57 | 13.77 | 5.867 | 1.673 | 15.43 | 13.33 | 10.63 |
+| dm_loop_f3db | at least 16 (stretch) | **12.51 miss** | **13.53 miss** | **12.04 miss** | **13.8 miss** | **13.34 miss** | **10.78 miss** | **14.12 miss** | **5.877 miss** | **1.72 miss** | **15.64 miss** | **13.62 miss** | **11 miss** |
+| dm_ugf_mhz | printed | 17.77 | 23.07 | 15.47 | 22.59 | 16.01 | 14.59 | 23.08 | 12.19 | 7.185 | 28.61 | 23.05 | 12.92 |
+| dm_pm_deg | at least 60 deg | 72.46 | 63.85 | 77.79 | 64.22 | 76.09 | 79.9 | 63.2 | 88.21 | 113.5 | 64.82 | 64.07 | 75.79 |
+| cm_loop_dc | printed | 343.6 | 306.5 | 266.9 | 342.8 | 363.3 | 192.7 | 301.7 | 249.6 | 145.5 | 262 | 314.2 | 354.3 |
+| cm_ugf_mhz | printed | 22.91 | 23.46 | 23.14 | 23.67 | 23.42 | 22.33 | 23.56 | 21.4 | 14.98 | 28.95 | 23.29 | 18.85 |
+| cm_pm_deg | at least 60 deg | 66.93 | 62.45 | 69.9 | 62.8 | 69.41 | 71.01 | 62.34 | 70.27 | 66.21 | 63.31 | 62.59 | 69.28 |
 
 ## Mismatch
 
-ota_op on 40 fixed-seed mismatch samples at tt (`signoff sim ... --samples 40`, commit dbced85 with changes, 2026-12-23).
+ota_op on 40 fixed-seed mismatch samples at tt (`signoff sim ... --samples 40`, commit e9f2a03, 2026-12-24).
 
 | figure | least | greatest | sigma |
 |---|---|---|---|
-| out_cm_error_mv | -86.23 | 65.2 | 27.4 |
-| vds_margin_mv | 26.38 | 110.1 | 19.2 |
-| supply_ua | 205.5 | 227.5 | 5.04 |
+| out_cm_error_mv | -63.32 | 48.67 | 20.6 |
+| vds_margin_mv | 78.56 | 148.8 | 18 |
+| supply_ua | 207.2 | 227.9 | 4.83 |
 
 ## Output common mode under mismatch, by hand
 
@@ -100,39 +98,35 @@ A current error dI common to both first-stage outputs moves the output common mo
 
 | role | sigma of VTH, mV | gm, uS | common current, nA | output CM, mV |
 |---|---|---|---|---|
-| tail | 1.72 | 222.3 | 331 | 7.34 |
-| fixed_source | 2.27 | 129.9 | 590 | 13.06 |
-| fixed_diode | 1.73 | 190.0 | 656 | 14.51 |
-| load_fixed | 1.73 | 190.0 | 328 | 7.26 |
-| fixed_replica | 2.44 | 2.3 | 8 | 0.17 |
-| load_cm | 3.86 | 138.4 | 377 | 8.35 |
-| cm_diode | 3.86 | 138.4 | 534 | 11.81 |
-| cm_tail | 2.72 | 88.9 | 171 | 3.79 |
-| lift | 3.85 | 11.3 | 31 | 0.68 |
-| cm_pair | 3.85 | 45.2 |  | 3.85 |
+| tail | 1.72 | 222.3 | 331 | 6.15 |
+| fixed_source | 2.27 | 129.9 | 590 | 10.94 |
+| fixed_diode | 1.73 | 190.0 | 656 | 12.16 |
+| load_fixed | 1.73 | 190.0 | 328 | 6.08 |
+| fixed_replica | 1.99 | 2.3 | 6 | 0.12 |
+| load_cm | 1.93 | 137.1 | 187 | 3.47 |
+| cm_diode | 1.93 | 137.1 | 264 | 4.90 |
+| cm_tail | 2.72 | 88.9 | 171 | 3.17 |
+| lift | 3.85 | 11.3 | 31 | 0.57 |
+| cm_pair | 2.72 | 53.9 |  | 2.72 |
 
-G = 45.2 uS, dI = 1205 nA (sigma), CMFB offset 3.85 mV; output common mode sigma 27.0 mV by hand against 27.4 mV over the 40 samples above.
+G = 53.9 uS, dI = 1063 nA (sigma), CMFB offset 2.72 mV; output common mode sigma 19.9 mV by hand against 20.6 mV over the 40 samples above.
 
-The fixed load's path (its source, its diode and the fixed-load fingers) and the CMFB diode give most of it, and each is divided by a G of only about 45 uS. The attempts to raise G or remove the fixed path, and why none of them is in the block, are in doc/cm_study.md and in the rows' out_of_reach records.
+The fixed load's path (its source, its diode and the fixed-load fingers) gives most of it, and each part is divided by a G of only 54 uS. The attempts to raise G or remove the fixed path, and why none of them is in the block, are in doc/cm_study.md and in the rows' out_of_reach records.
 
 ## Misses
 
-- ota_op.out_cm_error_mv at sf_hot: -21.59
-- ota_op.vds_margin_mv at sf_hot: 21.07
-- ota_op.vds_margin_mv at fs_cold: 10.99
-- ota_op.vds_margin_mv at fs_hot: -74.58
-- ota_ac.bw_ratio at fs_hot: 1.277 (stretch)
-- ota_loop.dm_loop_f3db at tt: 12.76 (stretch)
-- ota_loop.dm_loop_f3db at ss_hot: 12.33 (stretch)
-- ota_loop.dm_loop_f3db at ss_cold: 11.58 (stretch)
-- ota_loop.dm_loop_f3db at ff_hot: 14.82 (stretch)
-- ota_loop.dm_loop_f3db at ff_cold: 13.92 (stretch)
-- ota_loop.dm_loop_f3db at sf_cold: 9.662 (stretch)
-- ota_loop.dm_loop_f3db at sf_hot: 13.96 (stretch)
-- ota_loop.dm_loop_f3db at fs_cold: 4.015 (stretch)
-- ota_loop.dm_loop_f3db at fs_hot: run failed
-- ota_loop.dm_loop_f3db at ss_cold_low_rc: 14.35 (stretch)
-- ota_loop.dm_loop_f3db at ff_hot_low_vdd: 12.64 (stretch)
-- ota_loop.dm_loop_f3db at ff_hot_high_rc: 11.36 (stretch)
-- ota_loop.dm_pm_deg at fs_hot: run failed
-- ota_loop.cm_pm_deg at fs_hot: run failed
+- ota_op.vds_margin_mv at fs_cold: 32.17
+- ota_op.vds_margin_mv at fs_hot: -51.22
+- ota_ac.bw_ratio at fs_hot: 1.173 (stretch)
+- ota_loop.dm_loop_f3db at tt: 12.51 (stretch)
+- ota_loop.dm_loop_f3db at ss_hot: 13.53 (stretch)
+- ota_loop.dm_loop_f3db at ss_cold: 12.04 (stretch)
+- ota_loop.dm_loop_f3db at ff_hot: 13.8 (stretch)
+- ota_loop.dm_loop_f3db at ff_cold: 13.34 (stretch)
+- ota_loop.dm_loop_f3db at sf_cold: 10.78 (stretch)
+- ota_loop.dm_loop_f3db at sf_hot: 14.12 (stretch)
+- ota_loop.dm_loop_f3db at fs_cold: 5.877 (stretch)
+- ota_loop.dm_loop_f3db at fs_hot: 1.72 (stretch)
+- ota_loop.dm_loop_f3db at ss_cold_low_rc: 15.64 (stretch)
+- ota_loop.dm_loop_f3db at ff_hot_low_vdd: 13.62 (stretch)
+- ota_loop.dm_loop_f3db at ff_hot_high_rc: 11 (stretch)

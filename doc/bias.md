@@ -116,39 +116,39 @@ offsets and the mirrors' VDS errors.
 
 ## Figures at every corner and crossing
 
-Written by `make crossings` (commit d7d9d73, 2026-12-23) from `signoff sim` of each bench on the schematic, beside the sizing's hand figures. The five locked corners come first and the crossings follow. A miss is marked in bold. Do not edit these tables by hand.
+Written by `make crossings` (commit e9f2a03, 2026-12-24) from `signoff sim` of each bench on the schematic, beside the sizing's hand figures. The five locked corners come first and the crossings follow. A miss is marked in bold. Do not edit these tables by hand.
 
 ### bias_op
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | vcm_v | 0.3797 | 0.2815 | 0.2127 | 0.53 | 0.4692 | 0.192 | 0.3309 | 0.2687 | 0.3168 | 0.1845 | 0.4176 | 0.5619 |
-| vg_v | 0.9945 | 0.9155 | 0.9115 | 1.056 | 1.071 | 0.7816 | 0.8526 | 0.9792 | 0.9633 | 0.8936 | 0.9383 | 1.072 |
-| vg_room_v | 0.2055 | 0.2245 | 0.2285 | 0.2037 | 0.1889 | 0.3584 | 0.2874 | 0.1608 | 0.1767 | 0.2464 | 0.2017 | 0.1878 |
-| tail_i_ua | 54.42 | 70.21 | 56.08 | 55.32 | 43.84 | 48.92 | 59.31 | 55.46 | 68.19 | 80.19 | 58.23 | 36.96 |
-| out_cm_worst_mv | -5.723 | -8.652 | -11.1 | -2.352 | -3.209 | -14.56 | -16.53 | 2.914 | 8.032 | -12.73 | -2.196 | -2.63 |
-| vds_margin_mv | 81.96 | 76.24 | 50.11 | 80.24 | 79.55 | **39.4 miss** | **44.66 miss** | **25.76 miss** | **-101.6 miss** | **36.21 miss** | 74.95 | 83.5 |
+| vg_v | 0.9944 | 0.9154 | 0.9115 | 1.056 | 1.071 | 0.7816 | 0.8527 | 0.9792 | 0.9633 | 0.8936 | 0.9383 | 1.072 |
+| vg_room_v | 0.2056 | 0.2246 | 0.2285 | 0.2037 | 0.189 | 0.3584 | 0.2873 | 0.1608 | 0.1767 | 0.2464 | 0.2017 | 0.1878 |
+| tail_i_ua | 54.93 | 70.87 | 56.86 | 55.73 | 44.31 | 49.69 | 60.07 | 55.88 | 68.81 | 81.31 | 58.7 | 37.23 |
+| out_cm_worst_mv | -5.68 | -8.171 | -8.022 | -4.057 | -3.328 | -10.65 | -12.03 | 0.4277 | -1.189 | -8.26 | -3.871 | -4.518 |
+| vds_margin_mv | 81.95 | 83.3 | 69.83 | 80.23 | 79.55 | 76.92 | 93.33 | **47.2 miss** | **-78.51 miss** | 68.67 | 74.95 | 83.5 |
 
 ### idd_baseband
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| on_ua | 466.4 | 595.3 | 505.9 | 463.6 | 383.7 | 450.2 | 515.1 | 472.9 | 566.3 | 717.9 | 486.9 | 310.2 |
-| off_ua | 0.003986 | 0.02071 | 6.164e-05 | **1.048 miss** | 0.0002176 | 6.52e-05 | 0.01269 | 0.001131 | **3.254 miss** | 6.164e-05 | **1.002 miss** | **1.048 miss** |
+| on_ua | 469.9 | 599.5 | 508.8 | 464.5 | 387.3 | 452.9 | 517 | 474.4 | 568.4 | 720.9 | 488.3 | 310.5 |
+| off_ua | 0.003989 | 0.02073 | 6.182e-05 | **1.05 miss** | 0.0002177 | 6.537e-05 | 0.01269 | 0.001133 | **3.268 miss** | 6.182e-05 | **1.004 miss** | **1.05 miss** |
 
 ### bias_boost
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| boost_vg_ua | 170.5 | 111.4 | 108.6 | 197.9 | 250.1 | 94.81 | 119.2 | 164.1 | 109 | 107.9 | 141.9 | 198.6 |
-| boost_vcm_ua | 490.2 | 301.1 | 153.5 | 668.2 | 742.1 | 413.1 | 522.5 | 147.7 | 216.7 | 182 | 465.6 | 642.4 |
-| shot_us | 0.2643 | 0.2569 | 0.8043 | 0.1566 | 0.2857 | 0.3518 | 0.1701 | 0.8393 | 0.2769 | 0.5922 | 0.1875 | 0.2473 |
+| boost_vg_ua | 170.7 | 115 | 117.8 | 191.2 | 260.7 | 108.1 | 117.7 | 165.3 | 107.3 | 118 | 143.4 | 194 |
+| boost_vcm_ua | 485.7 | 293.6 | 159.9 | 658.9 | 710.2 | 462.7 | 491.2 | 148.7 | 211.9 | 167.8 | 461 | 642.3 |
+| shot_us | 0.2641 | 0.2567 | 0.8043 | 0.1568 | 0.2857 | 0.3519 | 0.1701 | 0.8394 | 0.2771 | 0.5921 | 0.1876 | 0.2475 |
 
 ### bias_start
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| settle_us | 0.8806 | 1.06 | 1.435 | 1.082 | 0.9147 | 1.226 | 1.157 | 1.412 | 0.9199 | 1.765 | 1.08 | 1.017 |
+| settle_us | 0.9195 | 1.063 | 1.393 | 1.098 | 0.8555 | 1.056 | 1.156 | 1.412 | 0.9564 | 1.227 | 1.079 | 1.027 |
 
 ### Hand figures of the sizing
 

@@ -294,18 +294,18 @@ Vdsat is 2/(gm/ID), and swing is the conv bench's output amplitude on each side.
 
 ## Hand against simulation
 
-The amplifier benches hold IBIAS at the unit current at every corner, so the hand figures here are taken at the bias ratio of 1, unlike the corner tables above. The simulated figures come from `make crossings` (commit dbced85 with changes, 2026-12-23) on the schematic. The error is the hand figure over the simulated one, less 1. For each figure the table gives tt and the locked corner where the hand model is worst.
+The amplifier benches hold IBIAS at the unit current at every corner, so the hand figures here are taken at the bias ratio of 1, unlike the corner tables above. The simulated figures come from `make crossings` (commit e9f2a03 with changes, 2026-12-24) on the schematic. The error is the hand figure over the simulated one, less 1. For each figure the table gives tt and the locked corner where the hand model is worst.
 
 | figure | unit | corner | hand | simulated | error |
 |---|---|---|---|---|---|
-| GBW | MHz | tt | 500.244 | 451.060 | +11% |
-| phase margin | deg | tt | 74.674 | 71.288 | +5% |
-| phase margin | deg | ff_hot | 65.824 | 61.148 | +8% |
-| loop gain at 1 MHz |  | tt | 13.612 | 12.996 | +5% |
-| loop gain at 1 MHz |  | ss_hot | 10.608 | 12.207 | -13% |
-| least saturation margin | V | tt | 0.067 | 0.069 | -3% |
-| least saturation margin | V | ss_cold | 0.031 | 0.060 | -49% |
-| amplifier current | uA | tt | 219.500 | 216.900 | +1% |
+| GBW | MHz | tt | 500.244 | 389.050 | +29% |
+| phase margin | deg | tt | 74.674 | 72.456 | +3% |
+| phase margin | deg | ff_hot | 65.824 | 64.219 | +2% |
+| loop gain at 1 MHz |  | tt | 13.612 | 12.763 | +7% |
+| loop gain at 1 MHz |  | ss_hot | 10.608 | 13.258 | -20% |
+| least saturation margin | V | tt | 0.067 | 0.119 | -44% |
+| least saturation margin | V | ss_cold | 0.031 | 0.100 | -69% |
+| amplifier current | uA | tt | 219.500 | 218.130 | +1% |
 
 The hand loop takes each stage as one pole with the tables' gm and gds, and the CMFB, the split load and the replica are outside it. Its saturation margin is the least of the headroom inequalities, which take Vdsat as 2/(gm/ID), while the bench reads VDS - VDSAT of every device from the card.
 
