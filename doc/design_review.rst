@@ -397,7 +397,7 @@ signoff/surfbaseband.toml ota_op --schematic --samples 40``.
    * - 31
      - Each amplifier had 64 fingers with its dummies, 128 of the block's 240.
      - medium
-     - The current sources and the pair use 40 um and 30 um fingers: 50 fingers each with the
+     - The current sources and the pair use 40 um and 45 um fingers: 50 fingers each with the
        dummies of five rows.
      - The block counts 246 against 240 since the trim switches became one finger each (258
        before), with a bias of 68 fingers; the count of the expanded block netlist plus the
@@ -471,9 +471,9 @@ bias was then changed as below, and every bench named in the last column was rer
      - medium
      - bias_op_tempco runs bias_op on the filtered netlist at the four extreme corners. It gave
        24.1 mV at ss_hot until the amplifier's CMFB diodes and steered loads were widened from
-       2/0.5 um to 4/0.5 um, which lowers the sense pair's drain; it now gives 50.0 mV, with no
-       margin to spare.
-     - Row bias_saturation_tempco (met on the schematic, 50.0 mV at ss_hot).
+       2/0.5 um to 4/0.5 um, which lowers the sense pair's drain; with the 8/1 um diodes of
+       commit e9f2a03 the least is 71.4 mV, at ss_cold.
+     - Row bias_saturation_tempco (met on the schematic, 71.4 mV at ss_cold).
    * - 38
      - Under mismatch the output common mode spread -75 to +52 mV over 10 samples and the least
        margin fell to 28.5 mV at ss_cold. The VCM buffer sat up to 38 mV below the lower level
@@ -525,7 +525,8 @@ doc/cm_study.md, where `make cm-study` reruns them.
    * - 41
      - Over 40 fixed-seed samples at tt the output common mode spans mean - 3 sigma -94.1 mV
        against 20 mV (sigma 27.4 mV), the least VDS - VDSAT falls to 26.4 mV in 6 samples, and
-       the baseband cell spreads -98 to +81 mV at 3 sigma. By hand (doc/amplifier.md) the fixed
+       the baseband cell spreads -98 to +81 mV at 3 sigma. With the amplifier's sizes of commit
+       e9f2a03 these are -70.4 mV (sigma 20.6 mV), 78.6 mV and -84 to +63 mV. By hand (doc/amplifier.md) the fixed
        load's path and the CMFB diode give 1.2 uA of common current error, against a G of
        45 uS from the output common mode into the steered load: 27.0 mV of sigma.
      - high
@@ -548,10 +549,10 @@ doc/cm_study.md, where `make cm-study` reruns them.
        (tests/test_ota_benches.py::test_planted_current_moves_the_common_mode_by_di_over_2g,
        11.75 mV against 11.07 mV by hand for 1 uA) and tests/test_cm_mismatch.py.
    * - 51
-     - At ss_hot and ss_cold, mismatch pushes one output out of its room: I/Q gain -1.40 to
-       +1.22 dB at 3 sigma.
+     - Mismatch pushes one output out of its room at ss_hot and ss_cold: -1.40 to +1.22 dB.
      - high
-     - Not found: one attempt met both rows but broke start-up at ss_hot.
+     - Wider pair and second stage, larger CMFB: -0.25 to +0.23 dB; -0.47 to +0.45 dB with
+       the coefficient.
      - Rows iq_mismatch_3sigma_slow, iq_mismatch_3sigma_tempco.
 
 Review of a start-up precharge plan

@@ -52,8 +52,8 @@ gain_tempco and iq_mismatch_3sigma_tempco are judged on the extracted netlist wi
 res_xhigh_po length scaled by the card's f(T), and the bias current is sized with the coefficient
 applied. The other rows, flicker_corner and the other mismatch rows among them, are judged
 without the coefficient, although it moves their figures as well. At ss_hot, for example, the I/Q
-gain mismatch over 40 samples has a sigma of 0.433 dB without it and 0.963 dB with it (rows
-iq_mismatch_3sigma_slow and iq_mismatch_3sigma_tempco, the CI run of commit 2f29f83).
+gain mismatch over 40 samples has a sigma of 0.080 dB without it and 0.154 dB with it (rows
+iq_mismatch_3sigma_slow and iq_mismatch_3sigma_tempco, the signoff run of commit f85d9f7).
 
 ## Start-up
 
@@ -69,34 +69,38 @@ into C_in and the RF coupling, a time constant of about 5 us.
 
 ## Static figures on the schematic
 
-From `signoff sim signoff/surfbaseband.toml BENCH --schematic` at commit 923fd8d, at the five
-locked corners (the mismatch row on 40 fixed-seed samples at tt). The layout does not exist yet, so
-signoff holds each row on the schematic only (ROW/schematic) and every row stays in
+From the signoff run of commit f85d9f7 on this machine (`signoff run signoff/surfbaseband.toml`),
+at the five locked corners (the mismatch rows on 40 fixed-seed samples). The layout does not
+exist yet, so signoff holds each row on the schematic only (ROW/schematic) and every row stays in
 signoff/pending until the block is drawn.
 
 | row | bench | figure at its worst corner | limit |
 |---|---|---|---|
-| bandwidth | ac | 0.955 MHz at ff_hot (0.955 to 1.034 MHz; codes 2, 7, 0, 7, 0) | 0.7 to 1.4 MHz |
-| bandwidth_tempco | ac_tempco | 0.813 MHz at ff_cold (0.813 to 1.192 MHz, the 27 C code held) | 0.7 to 1.4 MHz |
-| hand_bandwidth | ac | 0.989 at tt (0.980 to 1.032 at the five corners) | 0.9 to 1.1 |
-| flicker_corner | noise | 22.9 kHz at ss_hot (16.9 to 22.9 kHz) | at most 100 kHz (30 kHz stretch) |
-| input_noise | noise | 24.2 nV/rtHz at tt (20.8 to 26.4) | printed |
-| supply_current | idd | 596.7 uA at ss_hot | at most 800 uA |
-| supply_current_tempco | idd_tempco | 709.9 uA at ss_hot | at most 800 uA |
-| powerdown_current | idd | 1.71 uA at ff_hot, a miss of the stretch row | 1 uA, printed |
-| iq_mismatch_3sigma | mismatch | -0.152 to +0.146 dB (sigma 0.050 dB) | -0.3 to 0.3 dB |
+| bandwidth | ac | 0.959 MHz at ff_cold (0.959 to 1.032 MHz; codes 2, 7, 0, 6, 0) | 0.7 to 1.4 MHz |
+| bandwidth_tempco | ac_tempco | 0.813 MHz at ff_cold (0.813 to 1.131 MHz, the 27 C code held) | 0.7 to 1.4 MHz |
+| hand_bandwidth | ac | 0.987 at tt (0.975 to 1.003 at the five corners) | 0.9 to 1.1 |
+| flicker_corner | noise | 14.3 kHz at ss_hot (11.3 to 14.3 kHz) | at most 100 kHz (30 kHz stretch) |
+| input_noise | noise | 24.1 nV/rtHz at tt (21.0 to 26.0) | printed |
+| supply_current | idd | 598.1 uA at ss_hot | at most 800 uA |
+| supply_current_tempco | idd_tempco | 712.7 uA at ss_hot | at most 800 uA |
+| powerdown_current | idd | 1.55 uA at ff_hot, a miss of the stretch row | 1 uA, printed |
+| iq_mismatch_3sigma | mismatch | -0.106 to +0.098 dB at tt | -0.3 to 0.3 dB |
 | iq_mismatch_tt | mismatch | 0.000 dB | -0.3 to 0.3 dB |
-| iq_mismatch_3sigma_slow | mismatch_corners | -1.381 to +1.220 dB at ss_hot, -1.242 to +1.075 dB at ss_cold (38 of 40 samples), a miss | -0.3 to 0.3 dB |
-| iq_mismatch_3sigma_tempco | mismatch_tempco | -3.060 to +2.716 dB at ss_hot, a miss | -0.3 to 0.3 dB |
+| iq_mismatch_3sigma_slow | mismatch_corners | -0.249 to +0.229 dB at ss_hot (40 samples), -0.219 to +0.202 dB at ss_cold (39 of 40), undecided | -0.3 to 0.3 dB |
+| iq_mismatch_3sigma_tempco | mismatch_tempco | -0.474 to +0.449 dB at ss_hot (37 of 40), a miss | -0.3 to 0.3 dB |
 
-The CI run of commit d7d9d73, with the precharge line, gives the same figures within 1 uA and
-0.001 MHz, except iq_mismatch_3sigma at -0.123 to +0.112 dB: the line's new devices draw their
-mismatch first, so every later device of each sample draws another value. The two rows of the
-slow corners come from the CI run of commit 2f29f83. Each of their samples takes the code of its own search at 27 C, and the locked row
-iq_mismatch_3sigma is not called met while they miss. Under mismatch the output common-mode
-error and the output offset take one output of a path into its output device's triode region at
-the slow corners, where VCM is lowest, and that path's loop gain collapses; at ss_cold the 27 C
-search finds samples 36 and 37 dead at code 0.
+Each sample of the two rows of the slow corners takes the code of its own search at 27 C, and the
+locked row iq_mismatch_3sigma is not called met while they are open. Sample 37 at ss_cold, and
+samples 5, 9 and 26 of the form with the coefficient, have no operating point: every start of the
+fixed list ends on the res_xhigh_po bodies' spurious point (in sample 37 the amplifier inputs sit
+near -0.9 V), so
+signoff counts those rows undecided. Under mismatch the output common-mode error and the output
+offset take the amplifiers towards the edge of their room at the slow corners: the input pair's
+drain-source room at ss_hot, where VCM is the switch replica's level, and the output devices' room
+above VCM at ss_cold. The amplifier's sizes (doc/amplifier.md) give that room inside the
+amplifier, because a higher VCM at ss_hot, with VG held at T, leaves the switches less gate drive
+and slowed the start. With the coefficient the bias current is about a fifth higher at ss_hot and
+VCM lower, and the spread still misses.
 
 The static benches hold the switches in one state (the on-gates at v(VG) + VDD/2), couple the
 source through 1 F, go straight to gmin stepping with 1 Tohm from every node to ground and the
