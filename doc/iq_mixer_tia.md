@@ -110,18 +110,20 @@ measures. The noise bench replaces every res_xhigh_po instance by a linear resis
 value at the corner, because the kit's body has no thermal noise in ngspice. 
 ## Figures with the LO running
 
-From the CI run of commit d7d9d73 on a clean clone (`signoff run signoff/surfbaseband.toml`), at
-the five locked corners, with the precharge line in the bias and conv at a 19 ps step.
+conv from `signoff sim signoff/surfbaseband.toml conv --schematic` at commit f85d9f7, because
+conv ran out of its 30 minutes in the signoff run of that commit while other jobs shared the
+cores; the other rows from that signoff run. At the
+five locked corners, with the precharge line in the bias and conv at a 19 ps step.
 
 | row | bench | figure at its worst corner | limit |
 |---|---|---|---|
-| gain | conv | 25.06 dB at ss_hot (25.06 to 25.83 dB) | at least 24 dB |
-| gain_tempco | conv_tempco | 24.50 dB at ss_hot | at least 24 dB |
-| iq_mismatch | conv | 0.0066 dB at ss_hot | -0.3 to 0.3 dB |
-| iq_phase | conv | 89.97 deg at ss_hot (89.97 to 89.99) | 85 to 95 deg |
-| startup, startup_short | startup | 1.45 us at ss_cold (0.93 to 1.45 us) | at most 5 us (4.76 us short form) |
-| startup_stretch | startup | 1.45 us at ss_cold | at most 2 us |
-| startup_tempco | startup_tempco | 1.65 us at ss_cold (1.20 us at ff_cold) | at most 5 us |
+| gain | conv | 24.76 dB at ss_hot (24.76 to 25.13 dB) | at least 24 dB |
+| gain_tempco | conv_tempco | 24.58 dB at ss_hot | at least 24 dB |
+| iq_mismatch | conv | 0.0071 dB at ss_hot | -0.3 to 0.3 dB |
+| iq_phase | conv | 89.98 deg at ss_hot (89.98 to 89.99) | 85 to 95 deg |
+| startup, startup_short | startup | 1.48 us at ss_cold (0.89 to 1.48 us) | at most 5 us (4.76 us short form) |
+| startup_stretch | startup | 1.48 us at ss_cold | at most 2 us |
+| startup_tempco | startup_tempco | 1.67 us at ss_cold (1.21 us at ff_cold) | at most 5 us |
 
 conv drives each LO pin through 2 pF with VDD/2 (1 + tanh(7.65 sin(2 pi f t))), 915 MHz, and the
 RF pins through 10 pF with a 915.2 MHz tone of 1 mV EMF from 2 x 50 ohm. A constant, the 200 kHz
