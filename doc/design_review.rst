@@ -661,9 +661,10 @@ them too.
        in a copy took startup at ss_cold from 1.45 to 3.87 us and startup_tempco from 1.65 to
        3.39 us, still inside 4.76 and 5 us.
      - medium
-     - Listed. The start-up bench fails at ss_cold in some mismatch samples: the held nodes
-       start at the precharge level, near VCM, while a sample's output common mode settles tens
-       of mV away, and the rest comes through Rf into C_in, about 5 us.
+     - Listed. The start-up bench fails at ss_cold in 3 of 15 mismatch samples (2 more stop on
+       the resistor bodies' overflow): the held nodes start at the precharge level, near VCM,
+       while a sample's output common mode settles tens of mV away, and the rest comes through
+       Rf into C_in, about 5 us.
      - ``unbuilt:case:precharge_mismatch``.
    * - 49
      - In the reviewer's build the new devices' names fell outside the prefixes that bias_op
