@@ -525,10 +525,11 @@ doc/cm_study.md, where `make cm-study` reruns them.
    * - 41
      - Over 40 fixed-seed samples at tt the output common mode spans mean - 3 sigma -94.1 mV
        against 20 mV (sigma 27.4 mV), the least VDS - VDSAT falls to 26.4 mV in 6 samples, and
-       the baseband cell spreads -98 to +81 mV at 3 sigma. With the amplifier's sizes of commit
-       e9f2a03 these are -70.4 mV (sigma 20.6 mV), 78.6 mV and -84 to +63 mV. By hand (doc/amplifier.md) the fixed
+       the baseband cell spreads -98 to +81 mV at 3 sigma. By hand (doc/amplifier.md) the fixed
        load's path and the CMFB diode give 1.2 uA of common current error, against a G of
-       45 uS from the output common mode into the steered load: 27.0 mV of sigma.
+       45 uS from the output common mode into the steered load: 27.0 mV of sigma. With the
+       amplifier's sizes of commit e9f2a03 these are -70.4 mV (sigma 20.6 mV), 78.6 mV and
+       -84 to +63 mV, and 1.06 uA against 54 uS by hand: 19.9 mV.
      - high
      - Not found in this amplifier. A CMFB that sets the whole load and takes its diode current
        as I_S - k I_R (so that the CMFB tails' errors cancel) gives 2.2 to 5.0 mV of sigma, but a

@@ -201,7 +201,7 @@ def test_row_dummies(sized, built):
         rail = "VSS" if "nfet" in words[5] else "VDD"
         assert words[1:5] == [rail] * 4
     pair = next(words for words in dummies if words[0].startswith("Xotai_dummy_pair"))
-    assert "w=45" in pair and "l=1" in pair
+    assert f"w={ota_sizing.PAIR_FINGER:g}" in pair and "l=1" in pair
 
 
 def test_ideal_sinks_draw_the_unit_current(built):

@@ -44,12 +44,12 @@ PAIR_FINGERS = 4
 # replica's two halves take their gates from INP and INN, so its source also follows the input
 # common mode as the tail does; with the gates on VCM, a move of the input common mode moved the
 # output common mode by 0.77 of it in the same sense, a positive loop once the block's AC-coupled
-# inputs take their common mode from the outputs. The replica is a sixth of a pair side's width,
-# as it was with the narrower pair.
+# inputs take their common mode from the outputs. Each replica half is a sixth of a pair side's
+# width.
 LOAD_FINGER = 10.0
 FIXED_LOAD_FINGERS = 2
 REPLICA_FINGERS = 1
-REPLICA_FINGER = 30.0  # a side
+REPLICA_FINGER = PAIR_FINGER * PAIR_FINGERS / 6  # a side, 30 um
 # The CMFB's threshold mismatch reaches the output common mode divided by its small
 # transconductance, and under mismatch at the slow corners that common-mode error took one output
 # of a path towards its device's triode edge. Inputs of 16/1 um and diodes and steered loads of

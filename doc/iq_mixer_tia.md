@@ -93,8 +93,7 @@ Each sample of the two rows of the slow corners takes the code of its own search
 locked row iq_mismatch_3sigma is not called met while they are open. Sample 37 at ss_cold, and
 samples 5, 9 and 26 of the form with the coefficient, have no operating point: every start of the
 fixed list ends on the res_xhigh_po bodies' spurious point (in sample 37 the amplifier inputs sit
-near -0.9 V), so
-signoff counts those rows undecided. Under mismatch the output common-mode error and the output
+near -0.9 V), so signoff counts those rows undecided. Under mismatch the output common-mode error and the output
 offset take the amplifiers towards the edge of their room at the slow corners: the input pair's
 drain-source room at ss_hot, where VCM is the switch replica's level, and the output devices' room
 above VCM at ss_cold. The amplifier's sizes (doc/amplifier.md) give that room inside the
@@ -112,8 +111,8 @@ value at the corner, because the kit's body has no thermal noise in ngspice.
 
 conv from `signoff sim signoff/surfbaseband.toml conv --schematic` at commit f85d9f7, because
 conv ran out of its 30 minutes in the signoff run of that commit while other jobs shared the
-cores; the other rows from that signoff run. At the
-five locked corners, with the precharge line in the bias and conv at a 19 ps step.
+cores; the other rows from that signoff run. At the five locked corners, with the precharge line
+in the bias and conv at a 19 ps step.
 
 | row | bench | figure at its worst corner | limit |
 |---|---|---|---|
