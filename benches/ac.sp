@@ -15,11 +15,11 @@ rheld held 0 1k
 bstart started 0 v={start}
 rstarted started 0 1k
 
-* Every operating point goes straight to gmin stepping, and every node has 1 Tohm to ground. In
-* mismatch samples a Newton start from the last solution, after the trim pins changed, landed
-* on the resistor bodies' spurious point (an output at -0.87 V) or a dead state, and the first
-* iteration overflowed the kit's resistor-body expression; the 1 Tohm shunts, which give the
-* bodies' inner nodes a path, removed the spurious points in the samples tried.
+* Every operating point goes straight to gmin stepping, and every node has 1 Tohm to ground. The
+* kit's res_xhigh_po body turns negative at about a hundred volts across it, so the circuit has a
+* spurious solution in which the nodes between the series units of Rf and R_in sit at 1e9 to 1e10
+* V, each carrying the body current into its 1 Tohm shunt, with the amplifier inputs and outputs
+* near or beyond the rails; without the shunts the first iteration overflowed the expression.
 .option noopiter rshunt=1e12
 * The reference's nodes start from their enabled levels at tt, away from its zero-current state,
 * which a mismatch sample's operating point also reached without them. The names are the bias
@@ -98,11 +98,11 @@ while $walking = 1
   alter vtrim1 dc = $&t1
   alter vtrim2 dc = $&t2
   * an operating point inside the rails and a live path; where either fails, the same point
-  * again from a plain Newton start and then by gmin stepping with gmin at 1e-10 and at 1e-13 S,
-  * the fixed list of the mismatch bench
+  * from the mismatch bench's fixed list: a plain Newton start, gmin stepping with gmin at 1e-10
+  * and at 1e-13 S, and source stepping alone
   set tries = 0
   set sane = 0
-  while $tries < 4
+  while $tries < 5
     if $tries = 1
       option noopiter=0
     end
@@ -111,6 +111,9 @@ while $walking = 1
     end
     if $tries = 3
       option gmin=1e-13
+    end
+    if $tries = 4
+      option gmin=1e-12 gminsteps=0
     end
     op
     let beyond = (v(bbip) lt -0.1) + (v(bbin) lt -0.1) + (v(bbqp) lt -0.1) + (v(bbqn) lt -0.1)
@@ -122,7 +125,7 @@ while $walking = 1
       meas ac g0 find h at=1e4
       if g0 ge 20
         set sane = 1
-        set tries = 4
+        set tries = 5
       end
     end
     if $sane = 0
@@ -131,7 +134,7 @@ while $walking = 1
       set tries = "$&nexttry"
     end
   end
-  option noopiter=1 gmin=1e-12
+  option noopiter=1 gmin=1e-12 gminsteps=1
   if $sane = 0
     echo "Error: spurious or dead operating point at code $try at every start tried"
     quit
@@ -173,7 +176,7 @@ option temp=$tc
 * the first point at the corner's temperature did so after the search
 set tries = 0
 set sane = 0
-while $tries < 4
+while $tries < 5
   if $tries = 1
     option noopiter=0
   end
@@ -183,19 +186,22 @@ while $tries < 4
   if $tries = 3
     option gmin=1e-13
   end
+  if $tries = 4
+    option gmin=1e-12 gminsteps=0
+  end
   op
   let outside = (abs(v(bbip) - v(xdut.vcm)) gt 1.5) + (abs(v(bbin) - v(xdut.vcm)) gt 1.5)
   let outside = outside + (abs(v(bbqp) - v(xdut.vcm)) gt 1.5) + (abs(v(bbqn) - v(xdut.vcm)) gt 1.5)
   if outside = 0
     set sane = 1
-    set tries = 4
+    set tries = 5
   else
     echo "spurious operating point at the corner's temperature at try $tries"
     let nexttry = $tries + 1
     set tries = "$&nexttry"
   end
 end
-option noopiter=1 gmin=1e-12
+option noopiter=1 gmin=1e-12 gminsteps=1
 if $sane = 0
   echo "Error: spurious operating point, an output more than 1.5 V from VCM at every start tried"
   quit

@@ -11,11 +11,11 @@ block I/Q gain mismatch at 200 kHz in both static switch states
 bheld held 0 v={code}
 rheld held 0 1k
 
-* Every operating point goes straight to gmin stepping, and every node has 1 Tohm to ground. In
-* mismatch samples a Newton start from the last solution, after the trim pins changed, landed
-* on the resistor bodies' spurious point (an output at -0.87 V) or a dead state, and the first
-* iteration overflowed the kit's resistor-body expression; the 1 Tohm shunts, which give the
-* bodies' inner nodes a path, removed the spurious points in the samples tried.
+* Every operating point goes straight to gmin stepping, and every node has 1 Tohm to ground. The
+* kit's res_xhigh_po body turns negative at about a hundred volts across it, so the circuit has a
+* spurious solution in which the nodes between the series units of Rf and R_in sit at 1e9 to 1e10
+* V, each carrying the body current into its 1 Tohm shunt, with the amplifier inputs and outputs
+* near or beyond the rails; without the shunts the first iteration overflowed the expression.
 .option noopiter rshunt=1e12
 * The reference's nodes start from their enabled levels at tt, away from its zero-current state,
 * which a mismatch sample's operating point also reached without them. The names are the bias
@@ -87,15 +87,14 @@ while $state < 3
     alter vloin dc = $vhigh
     alter vloqn dc = $vhigh
   end
-  * an operating point that must lie inside the rails with VCM above VSS; where it does not,
-  * the same point again from a plain Newton start and then by gmin stepping with gmin at 1e-10
-  * and at 1e-13 S, a fixed list. In sample 17 of 40 at tt the default gmin stepping ended on the
-  * resistor bodies' spurious point and either gmin did not. With a trial amplifier, every gmin
-  * stepping of one sample's second state at ss_cold stayed on the spurious point that the first
-  * try reached, and a plain Newton start from it did not
+  * an operating point that must lie inside the rails with VCM above VSS; where it does not, the
+  * same point from a fixed list of starts: a plain Newton start, gmin stepping with gmin at 1e-10
+  * and at 1e-13 S, and source stepping alone, which raises every source from zero as a power-up
+  * does. Every op starts afresh, so the list only changes the path. In samples at ss_cold every
+  * gmin stepping ended on the spurious solution and source stepping did not
   set tries = 0
   set sane = 0
-  while $tries < 4
+  while $tries < 5
     if $tries = 1
       option noopiter=0
     end
@@ -105,6 +104,9 @@ while $state < 3
     if $tries = 3
       option gmin=1e-13
     end
+    if $tries = 4
+      option gmin=1e-12 gminsteps=0
+    end
     op
     let beyond = (v(bbip) lt -0.1) + (v(bbin) lt -0.1) + (v(bbqp) lt -0.1) + (v(bbqn) lt -0.1)
     let beyond = beyond + (v(bbip) gt $vsupply + 0.1) + (v(bbin) gt $vsupply + 0.1)
@@ -112,7 +114,7 @@ while $state < 3
     let beyond = beyond + (v(xdut.vcm) lt 0.05)
     if beyond = 0
       set sane = 1
-      set tries = 4
+      set tries = 5
     else
       echo "state $state: spurious operating point at try $tries"
       let nexttry = $tries + 1
@@ -128,7 +130,7 @@ while $state < 3
   let gq = abs(v(bbqp) - v(bbqn))
   set gi$state = "$&gi"
   set gq$state = "$&gq"
-  option noopiter=1 gmin=1e-12
+  option noopiter=1 gmin=1e-12 gminsteps=1
   let next = $state + 1
   set state = "$&next"
 end

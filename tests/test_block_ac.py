@@ -188,3 +188,61 @@ def test_mismatch_bench_holds_the_sizing_code_at_tt():
     deck = (ROOT / "benches" / "mismatch.sp").read_text()
     held = [int(value) for value in regex.findall(r"^\.param code=(\d+)$", deck, regex.M)]
     assert held == [design.study().draft.codes["tt"]]
+
+
+# The mismatch bench's fixed list of starts. Each case runs the deck at tt with a deliberate test
+# edit of a copy that refuses the first starts of the list, so that a later start must decide.
+
+def mismatch_run(tmp_path, name, edit=None):
+    from test_ota_benches import COMBINED, header
+    from surfbaseband.block import bias, network, ota, top
+    from surfbaseband.measure import tempco_bench
+    from surfbaseband.sizing import biasnet, design
+    if not os.environ.get("PDK_ROOT") or not COMBINED.is_dir():
+        pytest.fail(f"the kit's models are missing: PDK_ROOT is {os.environ.get('PDK_ROOT')!r}")
+    study = design.study()
+    sizes = study.design
+    netlist = "\n".join([top.netlist(sizes), ota.netlist(sizes.ota), network.netlist(sizes),
+                         bias.netlist(biasnet.reference_length(study.devices, study.corners[0]))])
+    deck = (ROOT / "benches" / "mismatch.sp").read_text()
+    if edit:
+        deck = edit(deck)
+    folder = tmp_path / name
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    print(f"ngspice mismatch.sp at tt, {name}")
+    text = tempco_bench.compose(deck, header("tt"), netlist)
+    try:
+        found = dict(tempco_bench.simulate(folder, text))
+    except tempco_bench.BenchError as error:
+        found = {"error": str(error)}
+    return found, (folder / tempco_bench.LOG).read_text()
+
+
+def refuse_before(count):
+    """Deliberate test edit: the rail check refuses every start before try `count`."""
+    def edit(deck):
+        old = "    if beyond = 0\n"
+        assert deck.count(old) == 1
+        return deck.replace(old, f"    let beyond = beyond + ($tries lt {count})\n" + old)
+    return edit
+
+
+def test_mismatch_bench_source_stepping_decides_the_same_point(tmp_path):
+    # with the first four starts refused, source stepping alone must give the operating point of
+    # the first start: the same gains within 0.001 dB
+    plain, _ = mismatch_run(tmp_path, "plain")
+    last, log = mismatch_run(tmp_path, "last", refuse_before(4))
+    print(plain, last)
+    assert "state 1: spurious operating point at try 3" in log
+    assert "state 1: spurious operating point at try 4" not in log
+    for figure in ("gain_i_db", "gain_q_db", "iq_gain_db"):
+        assert abs(float(last[figure]) - float(plain[figure])) < 1e-3, figure
+
+
+def test_mismatch_bench_stops_when_every_start_is_refused(tmp_path):
+    found, log = mismatch_run(tmp_path, "none", refuse_before(5))
+    print(found)
+    assert "state 1: spurious operating point at try 4" in log
+    assert "every start tried" in found["error"]
+    assert "iq_gain_db" not in found

@@ -1,6 +1,7 @@
 # Netlists of the amplifier and the feedback network
 
 import re
+from pathlib import Path
 
 import pytest
 
@@ -30,8 +31,8 @@ def test_every_unit_is_its_own_instance(sizes):
 
 
 def test_fingers_match_the_sizing(sizes):
-    fingers = sum(int(words[-1].split("=")[1]) for words in instances(ota.netlist(sizes.ota))
-                  if "fet" in words[5])
+    fingers = sum(int(word.split("=")[1]) for words in instances(ota.netlist(sizes.ota))
+                  if "fet" in words[5] for word in words if word.startswith("nf="))
     expected = sum(entry["count"] * entry["nf"] for role, entry in sizes.ota.items()
                    if role != "topology" and entry["kind"] != "cap_mim_m3_1")
     print(f"{fingers} MOSFET fingers")
@@ -119,3 +120,25 @@ def test_amplifier_current_against_hand():
     assert amplifier.current == pytest.approx(hand, rel=1e-9)
     assert amplifier.i_fixed * sizing.FIXED_LOAD_FINGERS + amplifier.i_cm == pytest.approx(
         0.5 * amplifier.i_tail + amplifier.i_lift)
+
+
+def test_every_mosfet_carries_its_drawn_junctions():
+    # every kit MOSFET of the built block netlist gives the areas and perimeters of its drawn
+    # unit; without them the card's zero defaults stand (tests/test_kit_hazards.py)
+    import re as regex
+    from surfbaseband.tech import sky130 as tech
+    folder = Path(__file__).resolve().parents[1] / "build" / "spice"
+    lines = []
+    for name in ("iq_mixer_tia", "ota", "bias"):
+        path = folder / f"{name}.spice"
+        if not path.is_file():
+            pytest.fail(f"{path} is missing: run make first")
+        lines += [line for line in path.read_text().splitlines()
+                  if line.startswith("X") and regex.search(r"sky130_fd_pr__[np]fet_", line)]
+    print(f"{len(lines)} MOSFET lines")
+    assert len(lines) > 100
+    for line in lines:
+        values = dict(word.split("=", 1) for word in line.split() if "=" in word)
+        expected = dict(word.split("=", 1) for word in
+                        tech.junctions(float(values["w"]), int(values["nf"])).split())
+        assert {key: values.get(key) for key in expected} == expected, line

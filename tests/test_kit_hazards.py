@@ -34,3 +34,18 @@ def test_xhigh_po_body_has_no_tempco(tmp_path):
     assert 140e3 < values[27.0] < 155e3
     for temperature in (-40.0, 85.0):
         assert abs(values[temperature] / values[27.0] - 1) < 1e-3
+
+
+
+def test_drawn_areas_reach_the_mos_card(tmp_path):
+    # The kit's MOSFET cards default to zero drain and source areas, and its diode then runs on
+    # the gate-edge sidewall alone. Every netlist writer gives the drawn areas
+    # (surfbaseband.tech.sky130.junctions), which the card must take: measured here, the drawn
+    # pfet's drain diode at 0.76 V forward carries about a ninth of the bare one's 22 uA. Both
+    # currents flow into the drain, out of the drain source's + terminal.
+    output = run_deck("mos_junction.sp", tmp_path)
+    found = {name: float(value) for name, value in re.findall(r"^(\w+_a) = (\S+)$", output, re.M)}
+    print(found)
+    assert sorted(found) == ["bare_a", "drawn_a"]
+    assert found["bare_a"] > 1e-6 and found["drawn_a"] > 1e-7
+    assert found["drawn_a"] < 0.5 * found["bare_a"]

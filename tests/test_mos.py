@@ -75,3 +75,27 @@ def test_garbled_ring_stops(options):
     with pytest.raises(STOPS) as error:
         guard_ring(**options)
     print(f"guard_ring({options}): {error.value}")
+
+
+@pytest.mark.parametrize("kind, w, l, nf", [("nfet_01v8_lvt", 1.0, 0.15, 1),
+                                            ("nfet_01v8_lvt", 10.0, 0.15, 2),
+                                            ("pfet_01v8_lvt", 6.0, 1.0, 3)])
+def test_junction_areas_are_the_drawn_diffusion(kind, w, l, nf):
+    # the netlists' ad + as must be the drawn diffusion less the gates, and a two-finger unit's
+    # drain its one inner strip
+    from surfbaseband.tech import sky130 as tech
+    cell = mos(kind, w=w, l=l, nf=nf)
+    drawn = sum(shape.box.area() for shape in cell.shapes if shape.layer == tech.DIFF) * 1e-6
+    (ad, pd), (as_, ps) = tech.diffusion(w, nf)
+    print(f"{cell.name}: diffusion {drawn:.4f} um^2, gates {w * l:.4f}, ad {ad:.4f}, as {as_:.4f}")
+    assert ad + as_ == pytest.approx(drawn - w * l, abs=1e-6)
+    if nf == 2:
+        assert ad == pytest.approx(w / 2 * (tech.LICON_SIZE + 2 * tech.LICON_GATE_SPACING))
+    assert pd > 2 * w / nf and ps > 2 * w / nf
+
+
+@pytest.mark.parametrize("w, nf", [(0.0, 1), (-1.0, 1), (1.0, 0)])
+def test_junctions_of_no_device_fail(w, nf):
+    from surfbaseband.tech import sky130 as tech
+    with pytest.raises(TechError, match="no diffusion"):
+        tech.junctions(w, nf)

@@ -65,7 +65,7 @@ def device_line(name, entry, nets):
     w, l, nf = entry["w"], entry["l"], entry["nf"]
     if nf < 1 or w / nf < least_w - 1e-9 or l < least_l - 1e-9:
         raise NetlistError(f"{name}: {kind} has no model at w={w:g} l={l:g} nf={nf}")
-    return f"X{name} {' '.join(nets)} {model} w={w:g} l={l:g} nf={nf}"
+    return f"X{name} {' '.join(nets)} {model} w={w:g} l={l:g} nf={nf} {tech.junctions(w, nf)}"
 
 
 def netlist(entries, name="ota"):

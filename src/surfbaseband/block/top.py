@@ -28,7 +28,8 @@ def mos(name, d, g, s, b, size, kind):
     model, least_w, least_l = tech.model(kind)
     if size["w"] / size["nf"] < least_w - 1e-9 or size["l"] < least_l - 1e-9:
         raise TopError(f"{name}: {kind} has no model at {size}")
-    return f"X{name} {d} {g} {s} {b} {model} w={size['w']:g} l={size['l']:g} nf={size['nf']}"
+    return (f"X{name} {d} {g} {s} {b} {model} w={size['w']:g} l={size['l']:g} nf={size['nf']} "
+            f"{tech.junctions(size['w'], size['nf'])}")
 
 
 def trim(path, out_p, out_n):

@@ -166,7 +166,8 @@ class Cell:
                 raise CellError(f"{self.name}/{device.name}: {device.kind} has no model at "
                                 f"w={device.w} l={device.l} nf={device.nf}")
             lines.append(f"X{device.name} {' '.join(device.nets)} {name} "
-                         f"w={device.w:g} l={device.l:g} nf={device.nf}")
+                         f"w={device.w:g} l={device.l:g} nf={device.nf} "
+                         f"{tech.junctions(device.w, device.nf)}")
         for instance in self.instances:
             nets = " ".join(instance.nets[port] for port in instance.cell.ports)
             lines.append(f"X{instance.name} {nets} {instance.cell.name}")

@@ -65,10 +65,13 @@ LIFT_SHARE = 0.1
 LIFT_UNIT = (4.0, 2.0)  # w and l; at 2 um wide and L = 1 um it carried 1.4 times its share
 
 # Second stage, one finger a side at L = 0.5 um. Its VGS is the first-stage outputs' level, which
-# sets the input pair's drain-source room at ss_hot, where VCM is the switch replica's level; at
-# 48 um the VGS is lower than at 24 um, and so is its saturation voltage, the room that the
-# outputs' offsets under mismatch take at ss_cold.
-OUT_FINGER = 48.0
+# sets the input pair's drain-source room at ss_hot, where VCM is the switch replica's level, and
+# its saturation voltage is the room that the outputs keep below VCM. Under mismatch at ss_hot
+# with the resistor coefficient an output sits near 0.18 V, where a 48 um device's gds nearly
+# doubles and the pair is left about 0.18 V of VSD; the loop gain then differs between the
+# paths. At 144 um both the VGS and the saturation voltage are lower, at the cost of a lower
+# GBW from the larger gate at the first-stage outputs.
+OUT_FINGER = 144.0
 OUT_UNITS = 1
 
 # Each CMFB pair's tail carries 0.8 of a unit, so the CMFB steers about a quarter of the load.

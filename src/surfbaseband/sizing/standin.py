@@ -60,10 +60,6 @@ RAIL = {"nfet_01v8_lvt": "VSS", "pfet_01v8_lvt": "VDD", "nfet_03v3_nvt": "VSS"}
 # VCM reference, which the sizing does not give yet
 VCM_STACK = {"w": 0.42, "l": 2.0, "nf": 1}
 
-# diffusion beyond the gate, as extracted from switch_quad_w10
-DIFFUSION_END = 0.285
-DIFFUSION_INNER = 0.28
-
 # wiring estimate from the primitives' extraction
 WIRE_PER_MOS_TERMINAL = 2.0e-15  # switch_quad_w10, 4.8 to 9.9 fF on nets of four unit terminals
 WIRE_PER_RESISTOR_HEAD = 1.0e-15  # res_array_4x8, 65 fF over 64 heads
@@ -209,17 +205,7 @@ def rows_of(devices):
     return rows
 
 
-def diffusion(w, nf):
-    """Drain and source areas and perimeters of one unit, strips alternating S D S ..."""
-    finger = w / nf
-    drain = [0.0, 0.0]
-    source = [0.0, 0.0]
-    for strip in range(nf + 1):
-        length = DIFFUSION_END if strip in (0, nf) else DIFFUSION_INNER
-        side = source if strip % 2 == 0 else drain
-        side[0] += finger * length
-        side[1] += 2 * (finger + length)
-    return drain, source
+diffusion = tech.diffusion
 
 
 class Netlist:
@@ -250,8 +236,8 @@ class Netlist:
         for finger in range(nf):
             label = name if nf == 1 else f"{name}_f{finger}"
             self.add(label, f"X{label} {drain} {gate} {source} {body} {model} w={w / nf:g} "
-                     f"l={l:g} nf=1 ad={ad / nf:.4g} as={as_ / nf:.4g} pd={pd / nf:.4g} "
-                     f"ps={ps / nf:.4g}", group, (drain, gate, source))
+                     f"l={l:g} nf=1 ad={ad / nf:.6g} as={as_ / nf:.6g} pd={pd / nf:.6g} "
+                     f"ps={ps / nf:.6g}", group, (drain, gate, source))
             self.counts[kind] += 1
             self.counts["mosfet"] += 1
         for net in (drain, gate, source):

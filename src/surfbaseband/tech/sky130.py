@@ -167,6 +167,37 @@ def model(kind):
     return MODELS[kind]
 
 
+# Source and drain strips as surfbaseband.primitives.mos draws them: an end strip holds the
+# contact and its end enclosure, an inner strip a contact with the gate spacing on both sides.
+DIFFUSION_END = max(DIFF_LICON_ENCLOSURE_END + LICON_SIZE + LICON_GATE_SPACING,
+                    DIFF_GATE_EXTENSION)
+DIFFUSION_INNER = LICON_SIZE + 2 * LICON_GATE_SPACING
+
+
+def diffusion(w, nf):
+    """Drain and source (area, perimeter) of one drawn unit of nf fingers, strips S D S ...
+
+    The kit's MOSFET cards default to zero areas, which leaves a device without its junctions:
+    no capacitance and no diode to the body."""
+    if nf < 1 or not w > 0:
+        raise TechError(f"no diffusion for w = {w} um and nf = {nf}")
+    finger = w / nf
+    drain = [0.0, 0.0]
+    source = [0.0, 0.0]
+    for strip in range(nf + 1):
+        length = DIFFUSION_END if strip in (0, nf) else DIFFUSION_INNER
+        side = source if strip % 2 == 0 else drain
+        side[0] += finger * length
+        side[1] += 2 * (finger + length)
+    return tuple(drain), tuple(source)
+
+
+def junctions(w, nf):
+    """The instance parameters ad, as, pd and ps of one drawn unit, in um^2 and um."""
+    (ad, pd), (as_, ps) = diffusion(w, nf)
+    return f"ad={ad:.6g} as={as_:.6g} pd={pd:.6g} ps={ps:.6g}"
+
+
 def nm(value):
     """Convert um to integer nm, stopping on a value off the manufacturing grid."""
     count = round(value / DBU)

@@ -47,50 +47,50 @@ stops with an error where an input or output lies more than 1.5 V from VCM.
 
 ## Figures at every corner and crossing
 
-Written by `make crossings` (commit e9f2a03, 2026-12-24) from `signoff sim` of each bench on the schematic. The five locked corners come first and the crossings follow. A miss is marked in bold. Do not edit these tables by hand.
+Written by `make crossings` (commit a7b6427 with changes, 2026-12-24) from `signoff sim` of each bench on the schematic. The five locked corners come first and the crossings follow. A miss is marked in bold. Do not edit these tables by hand.
 
 ### ota_op
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | vcm_v | printed | 0.422 | 0.3487 | 0.2115 | 0.5837 | 0.4912 | 0.1579 | 0.3722 | 0.2565 | 0.3458 | 0.2115 | 0.4637 | 0.5837 |
-| out_cm_error_mv | -20 to 20 mV | -6.887 | -9.319 | -7.85 | -4.972 | -4.511 | -9.158 | -14.08 | 0.5383 | -1.546 | -7.85 | -4.675 | -4.972 |
-| vds_margin_mv | at least 50 mV | 118.8 | 132.2 | 100.2 | 167.2 | 95.09 | 83.64 | 69.44 | **32.17 miss** | **-51.22 miss** | 100.2 | 164.5 | 167.2 |
-| supply_ua | printed (stretch) | 218.1 | 220.1 | 212.9 | 224.2 | 214.6 | 212.2 | 215.4 | 223.7 | 231.5 | 212.9 | 224.1 | 224.2 |
+| out_cm_error_mv | -20 to 20 mV | -12.84 | -15.97 | -12.9 | -11.96 | -9.748 | -14.28 | **-20.98 miss** | -5.504 | -15.4 | -12.9 | -11.79 | -11.96 |
+| vds_margin_mv | at least 50 mV | 121.7 | 135.5 | 102.7 | 170.6 | 97.67 | 96.06 | 72.92 | **42.03 miss** | **-59.75 miss** | 102.7 | 165 | 170.6 |
+| supply_ua | printed (stretch) | 218.5 | 220.4 | 213.2 | 224.5 | 215 | 212.5 | 215.9 | 224 | 232.1 | 213.2 | 224.4 | 224.5 |
 
 ### ota_ac
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| trim_code | printed | 2 | 7 | 0 | 6 | 0 | 0 | 7 | 0 | 7 | 7 | 7 | 0 |
-| gain_db | printed | 29.78 | 29.66 | 29.7 | 29.77 | 29.84 | 29.59 | 29.74 | 28.76 | 25.28 | 29.66 | 29.68 | 29.82 |
-| bw_mhz | printed | 1.031 | 0.958 | 0.965 | 1.02 | 0.9617 | 0.9665 | 0.9536 | 0.9896 | 1.151 | 0.966 | 0.9569 | 0.9571 |
-| bw_ratio | 0.92 to 1.08 at tt; 0.9 to 1.1 (stretch) | 0.9744 | 0.9757 | 0.9852 | 0.9686 | 0.9816 | 0.9867 | 0.9712 | 1.01 | **1.173 miss** | 0.9841 | 0.9746 | 0.9767 |
+| trim_code | printed | 2 | 6 | 0 | 6 | 0 | 0 | 6 | 0 | 7 | 6 | 6 | 0 |
+| gain_db | printed | 29.65 | 29.58 | 29.6 | 29.64 | 29.69 | 29.52 | 29.6 | 29.22 | 27.48 | 29.55 | 29.58 | 29.68 |
+| bw_mhz | printed | 1.025 | 1.014 | 0.9601 | 1.012 | 0.9586 | 0.9591 | 1.011 | 0.9707 | 1.04 | 1.023 | 1.014 | 0.9535 |
+| bw_ratio | 0.92 to 1.08 at tt; 0.9 to 1.1 (stretch) | 0.9687 | 0.9636 | 0.9801 | 0.961 | 0.9784 | 0.9791 | 0.9608 | 0.9909 | 1.06 | 0.9723 | 0.9629 | 0.973 |
 
 ### ota_loop
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| dm_gain_dc | printed | 1203 | 881.4 | 827 | 1306 | 1382 | 627.6 | 1108 | 219.1 | 54.62 | 827.7 | 933.5 | 1304 |
-| dm_gbw_mhz | printed | 389.1 | 401.7 | 383.4 | 410.2 | 398.2 | 355.4 | 395.4 | 339.6 | 196.8 | 479.8 | 402.9 | 324.2 |
-| dm_loop_dc | printed | 33.23 | 23.95 | 23.8 | 34.83 | 38.85 | 18.33 | 30.11 | 6.205 | 1.385 | 23.45 | 25.09 | 35.85 |
-| dm_loop_1mhz | printed | 12.76 | 13.26 | 11.77 | 13.96 | 12.96 | 10.57 | 13.77 | 5.867 | 1.673 | 15.43 | 13.33 | 10.63 |
-| dm_loop_f3db | at least 16 (stretch) | **12.51 miss** | **13.53 miss** | **12.04 miss** | **13.8 miss** | **13.34 miss** | **10.78 miss** | **14.12 miss** | **5.877 miss** | **1.72 miss** | **15.64 miss** | **13.62 miss** | **11 miss** |
-| dm_ugf_mhz | printed | 17.77 | 23.07 | 15.47 | 22.59 | 16.01 | 14.59 | 23.08 | 12.19 | 7.185 | 28.61 | 23.05 | 12.92 |
-| dm_pm_deg | at least 60 deg | 72.46 | 63.85 | 77.79 | 64.22 | 76.09 | 79.9 | 63.2 | 88.21 | 113.5 | 64.82 | 64.07 | 75.79 |
-| cm_loop_dc | printed | 343.6 | 306.5 | 266.9 | 342.8 | 363.3 | 192.7 | 301.7 | 249.6 | 145.5 | 262 | 314.2 | 354.3 |
-| cm_ugf_mhz | printed | 22.91 | 23.46 | 23.14 | 23.67 | 23.42 | 22.33 | 23.56 | 21.4 | 14.98 | 28.95 | 23.29 | 18.85 |
-| cm_pm_deg | at least 60 deg | 66.93 | 62.45 | 69.9 | 62.8 | 69.41 | 71.01 | 62.34 | 70.27 | 66.21 | 63.31 | 62.59 | 69.28 |
+| dm_gain_dc | printed | 1282 | 1055 | 956.9 | 1350 | 1417 | 760.7 | 1171 | 422.2 | 116.8 | 957.5 | 1093 | 1349 |
+| dm_gbw_mhz | printed | 323.9 | 329.1 | 323.1 | 334.2 | 336.7 | 293.8 | 321.5 | 319.9 | 237 | 389.7 | 329.3 | 273.3 |
+| dm_loop_dc | printed | 36.43 | 29.49 | 28.14 | 37.18 | 40.94 | 22.62 | 32.72 | 12.31 | 3.182 | 27.77 | 30.29 | 38.15 |
+| dm_loop_1mhz | printed | 11.27 | 11.69 | 10.71 | 12.11 | 11.46 | 9.646 | 11.63 | 8.514 | 3.559 | 13.54 | 11.68 | 9.406 |
+| dm_loop_f3db | at least 16 (stretch) | **11.08 miss** | **11.59 miss** | **11.03 miss** | **12.03 miss** | **11.84 miss** | **9.93 miss** | **11.55 miss** | **8.633 miss** | **3.57 miss** | **13.38 miss** | **11.59 miss** | **9.77 miss** |
+| dm_ugf_mhz | printed | 15.04 | 18.31 | 13.27 | 18.63 | 13.75 | 12.27 | 18.12 | 12.5 | 11.63 | 22.46 | 18.34 | 11.1 |
+| dm_pm_deg | at least 60 deg | 71.33 | 63.56 | 76.72 | 63.22 | 75.37 | 79.55 | 64.08 | 80.58 | 89.78 | 65.64 | 64.16 | 74.73 |
+| cm_loop_dc | printed | 346.2 | 312.2 | 287.6 | 331.1 | 364.3 | 221.7 | 299.4 | 272.6 | 156.3 | 282.7 | 308.3 | 341 |
+| cm_ugf_mhz | printed | 20.76 | 20.95 | 21.07 | 21.11 | 21.45 | 20.08 | 21.01 | 19.5 | 12.87 | 25.75 | 20.79 | 17.23 |
+| cm_pm_deg | at least 60 deg | 65.55 | 60.84 | 68.9 | 61.13 | 68.44 | 70.67 | 61.11 | 69.62 | 66.14 | 62.29 | 61.36 | 68.05 |
 
 ## Mismatch
 
-ota_op on 40 fixed-seed mismatch samples at tt (`signoff sim ... --samples 40`, commit e9f2a03, 2026-12-24).
+ota_op on 40 fixed-seed mismatch samples at tt (`signoff sim ... --samples 40`, commit a7b6427 with changes, 2026-12-24).
 
 | figure | least | greatest | sigma |
 |---|---|---|---|
-| out_cm_error_mv | -63.32 | 48.67 | 20.6 |
-| vds_margin_mv | 78.56 | 148.8 | 18 |
-| supply_ua | 207.2 | 227.9 | 4.83 |
+| out_cm_error_mv | -70.77 | 42.65 | 20.8 |
+| vds_margin_mv | 80.84 | 153.7 | 18.2 |
+| supply_ua | 207.6 | 228.2 | 4.83 |
 
 ## Output common mode under mismatch, by hand
 
@@ -109,24 +109,24 @@ A current error dI common to both first-stage outputs moves the output common mo
 | lift | 3.85 | 11.3 | 31 | 0.57 |
 | cm_pair | 2.72 | 53.9 |  | 2.72 |
 
-G = 53.9 uS, dI = 1063 nA (sigma), CMFB offset 2.72 mV; output common mode sigma 19.9 mV by hand against 20.6 mV over the 40 samples above.
+G = 53.9 uS, dI = 1063 nA (sigma), CMFB offset 2.72 mV; output common mode sigma 19.9 mV by hand against 20.8 mV over the 40 samples above.
 
 The fixed load's path (its source, its diode and the fixed-load fingers) gives most of it, and each part is divided by a G of only 54 uS. The attempts to raise G or remove the fixed path, and why none of them is in the block, are in doc/cm_study.md and in the rows' out_of_reach records.
 
 ## Misses
 
-- ota_op.vds_margin_mv at fs_cold: 32.17
-- ota_op.vds_margin_mv at fs_hot: -51.22
-- ota_ac.bw_ratio at fs_hot: 1.173 (stretch)
-- ota_loop.dm_loop_f3db at tt: 12.51 (stretch)
-- ota_loop.dm_loop_f3db at ss_hot: 13.53 (stretch)
-- ota_loop.dm_loop_f3db at ss_cold: 12.04 (stretch)
-- ota_loop.dm_loop_f3db at ff_hot: 13.8 (stretch)
-- ota_loop.dm_loop_f3db at ff_cold: 13.34 (stretch)
-- ota_loop.dm_loop_f3db at sf_cold: 10.78 (stretch)
-- ota_loop.dm_loop_f3db at sf_hot: 14.12 (stretch)
-- ota_loop.dm_loop_f3db at fs_cold: 5.877 (stretch)
-- ota_loop.dm_loop_f3db at fs_hot: 1.72 (stretch)
-- ota_loop.dm_loop_f3db at ss_cold_low_rc: 15.64 (stretch)
-- ota_loop.dm_loop_f3db at ff_hot_low_vdd: 13.62 (stretch)
-- ota_loop.dm_loop_f3db at ff_hot_high_rc: 11 (stretch)
+- ota_op.out_cm_error_mv at sf_hot: -20.98
+- ota_op.vds_margin_mv at fs_cold: 42.03
+- ota_op.vds_margin_mv at fs_hot: -59.75
+- ota_loop.dm_loop_f3db at tt: 11.08 (stretch)
+- ota_loop.dm_loop_f3db at ss_hot: 11.59 (stretch)
+- ota_loop.dm_loop_f3db at ss_cold: 11.03 (stretch)
+- ota_loop.dm_loop_f3db at ff_hot: 12.03 (stretch)
+- ota_loop.dm_loop_f3db at ff_cold: 11.84 (stretch)
+- ota_loop.dm_loop_f3db at sf_cold: 9.93 (stretch)
+- ota_loop.dm_loop_f3db at sf_hot: 11.55 (stretch)
+- ota_loop.dm_loop_f3db at fs_cold: 8.633 (stretch)
+- ota_loop.dm_loop_f3db at fs_hot: 3.57 (stretch)
+- ota_loop.dm_loop_f3db at ss_cold_low_rc: 13.38 (stretch)
+- ota_loop.dm_loop_f3db at ff_hot_low_vdd: 11.59 (stretch)
+- ota_loop.dm_loop_f3db at ff_hot_high_rc: 9.77 (stretch)

@@ -116,39 +116,39 @@ offsets and the mirrors' VDS errors.
 
 ## Figures at every corner and crossing
 
-Written by `make crossings` (commit e9f2a03, 2026-12-24) from `signoff sim` of each bench on the schematic, beside the sizing's hand figures. The five locked corners come first and the crossings follow. A miss is marked in bold. Do not edit these tables by hand.
+Written by `make crossings` (commit a7b6427, 2026-12-24) from `signoff sim` of each bench on the schematic, beside the sizing's hand figures. The five locked corners come first and the crossings follow. A miss is marked in bold. Do not edit these tables by hand.
 
 ### bias_op
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| vcm_v | 0.3797 | 0.2815 | 0.2127 | 0.53 | 0.4692 | 0.192 | 0.3309 | 0.2687 | 0.3168 | 0.1845 | 0.4176 | 0.5619 |
-| vg_v | 0.9944 | 0.9154 | 0.9115 | 1.056 | 1.071 | 0.7816 | 0.8527 | 0.9792 | 0.9633 | 0.8936 | 0.9383 | 1.072 |
-| vg_room_v | 0.2056 | 0.2246 | 0.2285 | 0.2037 | 0.189 | 0.3584 | 0.2873 | 0.1608 | 0.1767 | 0.2464 | 0.2017 | 0.1878 |
-| tail_i_ua | 54.93 | 70.87 | 56.86 | 55.73 | 44.31 | 49.69 | 60.07 | 55.88 | 68.81 | 81.31 | 58.7 | 37.23 |
-| out_cm_worst_mv | -5.68 | -8.171 | -8.022 | -4.057 | -3.328 | -10.65 | -12.03 | 0.4277 | -1.189 | -8.26 | -3.871 | -4.518 |
-| vds_margin_mv | 81.95 | 83.3 | 69.83 | 80.23 | 79.55 | 76.92 | 93.33 | **47.2 miss** | **-78.51 miss** | 68.67 | 74.95 | 83.5 |
+| vcm_v | 0.3798 | 0.2815 | 0.2127 | 0.53 | 0.4692 | 0.1921 | 0.3309 | 0.2687 | 0.3168 | 0.1845 | 0.4176 | 0.5619 |
+| vg_v | 0.9945 | 0.9154 | 0.9115 | 1.056 | 1.071 | 0.7816 | 0.8527 | 0.9792 | 0.9633 | 0.8936 | 0.9383 | 1.072 |
+| vg_room_v | 0.2055 | 0.2246 | 0.2285 | 0.2037 | 0.189 | 0.3584 | 0.2873 | 0.1608 | 0.1767 | 0.2464 | 0.2017 | 0.1878 |
+| tail_i_ua | 55.04 | 71.03 | 57.05 | 55.82 | 44.42 | 49.9 | 60.27 | 56 | 69.23 | 81.61 | 58.81 | 37.29 |
+| out_cm_worst_mv | -11.59 | -15.09 | -13.08 | -11 | -8.494 | -15.83 | -18.89 | -5.366 | -19.64 | -13.49 | -11.08 | -11.44 |
+| vds_margin_mv | 81.96 | 83.31 | 69.83 | 80.24 | 79.55 | 79.56 | 93.33 | 52.42 | **-91.07 miss** | 68.67 | 74.95 | 83.5 |
 
 ### idd_baseband
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| on_ua | 469.9 | 599.5 | 508.8 | 464.5 | 387.3 | 452.9 | 517 | 474.4 | 568.4 | 720.9 | 488.3 | 310.5 |
-| off_ua | 0.003989 | 0.02073 | 6.182e-05 | **1.05 miss** | 0.0002177 | 6.537e-05 | 0.01269 | 0.001133 | **3.268 miss** | 6.182e-05 | **1.004 miss** | **1.05 miss** |
+| on_ua | 468.8 | 600.3 | 508.8 | 465.3 | 388.1 | 454 | 517.9 | 475 | 570.5 | 723.9 | 489.3 | 311.1 |
+| off_ua | 0.003988 | 0.02081 | 6.12e-05 | **1.052 miss** | 0.0002171 | 6.475e-05 | 0.01277 | 0.001132 | **3.28 miss** | 6.12e-05 | **1.005 miss** | **1.051 miss** |
 
 ### bias_boost
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| boost_vg_ua | 170.7 | 115 | 117.8 | 191.2 | 260.7 | 108.1 | 117.7 | 165.3 | 107.3 | 118 | 143.4 | 194 |
-| boost_vcm_ua | 485.7 | 293.6 | 159.9 | 658.9 | 710.2 | 462.7 | 491.2 | 148.7 | 211.9 | 167.8 | 461 | 642.3 |
-| shot_us | 0.2641 | 0.2567 | 0.8043 | 0.1568 | 0.2857 | 0.3519 | 0.1701 | 0.8394 | 0.2771 | 0.5921 | 0.1876 | 0.2475 |
+| boost_vg_ua | 173.9 | 114.5 | 116.6 | 188.5 | 263.7 | 107.1 | 116.7 | 164.7 | 107.4 | 115.2 | 139.7 | 186.8 |
+| boost_vcm_ua | 443.3 | 281.1 | 160 | 659.2 | 660.1 | 456.8 | 456.1 | 147.7 | 260 | 166 | 462.2 | 646 |
+| shot_us | 0.2661 | 0.2582 | 0.8078 | 0.1579 | 0.2872 | 0.3538 | 0.172 | 0.8423 | 0.2784 | 0.5949 | 0.1883 | 0.2487 |
 
 ### bias_start
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| settle_us | 0.9195 | 1.063 | 1.393 | 1.098 | 0.8555 | 1.056 | 1.156 | 1.412 | 0.9564 | 1.227 | 1.079 | 1.027 |
+| settle_us | 0.8359 | 1.042 | 1.352 | 1.082 | 0.8387 | 1.028 | 1.171 | 1.353 | 0.9223 | 1.367 | 1.046 | 0.9782 |
 
 ### Hand figures of the sizing
 

@@ -2,7 +2,7 @@
 
 This report is written by `python3 -m surfbaseband.sizing.report` (`make sizing`) from the gm/ID tables, the card figures in surfbaseband.sizing.card and the limits in signoff/surfbaseband.limits.toml and signoff/surfbaseband.toml. Do not edit it by hand. Every figure is a hand figure: the tables give the devices, and small models of the loop and of the switched mixer give the rest. Resistors carry the card's temperature coefficient f(T) at each corner's own sheet resistance unless a row says otherwise.
 
-The block has two switch quads on the shared RF node, two two-stage amplifiers with a PMOS input pair and a differential-difference CMFB, and a self-biased reference on one res_xhigh_po unit. Rf/R_in is 32.2, the block draws 518 uA at tt, and VCM is 0.431 V.
+The block has two switch quads on the shared RF node, two two-stage amplifiers with a PMOS input pair and a differential-difference CMFB, and a self-biased reference on one res_xhigh_po unit. Rf/R_in is 31.6, the block draws 518 uA at tt, and VCM is 0.431 V.
 
 ## Misses
 
@@ -11,15 +11,16 @@ The hand budget misses these rows. No limit has been eased.
 | figure | limit | corners and figures |
 |---|---|---|
 | VG buffer output | at least 0 V | tt -0.004 V, ss_hot -0.014 V, ff_hot -0.041 V, fs_hot -0.024 V, ff_hot_low_vdd -0.028 V, ff_hot_high_rc -0.033 V |
-| pair tail | at least 0 V | sf_hot -0.030 V |
+| phase margin | at least 60 deg | ss_hot 58.7 deg, ff_hot 58.7 deg, sf_hot 57.2 deg, ss_cold_low_rc 57.9 deg |
+| pair tail | at least 0 V | sf_hot -0.028 V |
 | CMFB tail | at least 0 V | sf_hot -0.035 V |
-| gain | at least 24 dB | fs_cold 23.020 dB, fs_hot 20.917 dB |
-| bandwidth over 1/(2 pi Rf Cf) | 0.9 to 1.1  | fs_hot 1.163 |
-| pair drain | at least 0 V | fs_hot -0.164 V |
+| gain | at least 24 dB | fs_cold 23.445 dB, fs_hot 21.169 dB |
+| bandwidth over 1/(2 pi Rf Cf) | 0.9 to 1.1  | fs_hot 1.147 |
+| pair drain | at least 0 V | fs_hot -0.101 V |
 
 ### Why the headroom misses
 
-VCM follows the pair: it is the lower of VDD - VSG(pair) - 0.2 V and the VG follower's level, so the pair's tail keeps its room at every corner. The PMOS pair's VSG runs from 0.295 V at ff_hot_high_rc to 0.739 V at sf_cold, while the first stage's output sits at the second stage's VGS, 0.489 to 0.627 V. Where the follower's level is the lower one and the pair's VSG is small, the pair's drain loses its room. The misses fall at ff_hot, ff_hot_high_rc, ff_hot_low_vdd, fs_hot, sf_hot, ss_hot, tt.
+VCM follows the pair: it is the lower of VDD - VSG(pair) - 0.2 V and the VG follower's level, so the pair's tail keeps its room at every corner. The PMOS pair's VSG runs from 0.293 V at ff_hot_high_rc to 0.738 V at sf_cold, while the first stage's output sits at the second stage's VGS, 0.430 to 0.580 V. Where the follower's level is the lower one and the pair's VSG is small, the pair's drain loses its room. The misses fall at ff_hot, ff_hot_high_rc, ff_hot_low_vdd, fs_hot, sf_hot, ss_hot, tt.
 
 ## Sizes
 
@@ -27,8 +28,8 @@ VCM follows the pair: it is the lower of VDD - VSG(pair) - 0.2 V and the VG foll
 |---|---|---|
 | switch | W = 20 um, L = 0.15 um, 2 fingers per unit, two units | worst Ron 1.1% of R_in (at most 2%) |
 | VG replica | W = 5 um, L = 0.15 um, 10.59 uA | one switch finger where vgs = vth at tt |
-| R_in | 2 units of W = 5.73 um, L = 14.09 um, 10.00 kohm | the load rule |
-| Rf | 8 units of W = 1.41 um, L = 27.19 um, 321.7 kohm | Rf/R_in = 32.17 from the gain row |
+| R_in | 2 units of W = 5.73 um, L = 14.35 um, 10.18 kohm | the load rule |
+| Rf | 8 units of W = 1.41 um, L = 27.19 um, 321.7 kohm | Rf/R_in = 31.60 from the gain row |
 | Cf | 16 units of 3.29 um, 379 fF fixed | RC spread 1.94:1 at 27 C |
 | trim | 2 : 4 : 8 units, least step 47.3 fF | binary, even counts |
 | C_m | one unit of 5.33 um, 60.1 fF | costs 0.5 dB of conversion gain |
@@ -70,8 +71,8 @@ Each amplifier holds these devices. w is the width of one instance of nf fingers
 | fixed_diode | nfet_01v8_lvt | 10.00 | 1.00 | 1 | 1 |
 | lift_p | pfet_01v8_lvt | 4.00 | 2.00 | 1 | 1 |
 | lift_n | pfet_01v8_lvt | 4.00 | 2.00 | 1 | 1 |
-| out_p | nfet_01v8_lvt | 48.00 | 0.50 | 1 | 1 |
-| out_n | nfet_01v8_lvt | 48.00 | 0.50 | 1 | 1 |
+| out_p | nfet_01v8_lvt | 144.00 | 0.50 | 1 | 1 |
+| out_n | nfet_01v8_lvt | 144.00 | 0.50 | 1 | 1 |
 | cc_p | cap_mim_m3_1 | 10.57 | 10.57 | 1 | 1 |
 | cc_n | cap_mim_m3_1 | 10.57 | 10.57 | 1 | 1 |
 | cx_p | cap_mim_m3_1 | 6.56 | 6.56 | 1 | 1 |
@@ -175,7 +176,7 @@ The vgs_over_r reference has the smaller greatest ratio, so it is used. The tt t
 
 ### Amplifier topology
 
-The noise gain is about 33. One stage of the pair and its loads gives 24 at tt from the tables, a loop gain below 1 at DC, which would lose most of the gain row. A single stage with load compensation is therefore out, and the amplifier has two stages with Miller compensation. The second stage adds 39. The CMFB compares each output with VCM through its own PMOS pair, and the summed currents steer a small part of the first-stage loads. The loads' fixed part follows the tail current through a replica of the pair. doc/amplifier.md gives the circuit and its simulated figures.
+The noise gain is about 33. One stage of the pair and its loads gives 25 at tt from the tables, a loop gain below 1 at DC, which would lose most of the gain row. A single stage with load compensation is therefore out, and the amplifier has two stages with Miller compensation. The second stage adds 41. The CMFB compares each output with VCM through its own PMOS pair, and the summed currents steer a small part of the first-stage loads. The loads' fixed part follows the tail current through a replica of the pair. doc/amplifier.md gives the circuit and its simulated figures.
 
 ## Device budget
 
@@ -203,20 +204,20 @@ Each cell is the hand figure at that corner, marked where it misses its limit. T
 |---|---|---|---|---|---|---|---|
 | VG | V | printed | 1.071 | 1.001 | 0.948 | 1.145 | 1.139 |
 | trim code |  | printed | 2 | 7 | 0 | 7 | 0 |
-| bandwidth at 27 C | MHz | 0.831544 to 1.2244 MHz | 1.031 | 0.971 | 0.954 | 0.964 | 0.948 |
-| bandwidth, f(T) applied | MHz | 0.7 to 1.4 MHz | 1.031 | 1.131 | 0.812 | 1.098 | 0.804 |
-| bandwidth, no f(T) | MHz | 0.7 to 1.4 MHz | 1.026 | 0.979 | 0.960 | 0.956 | 0.949 |
-| bandwidth over 1/(2 pi Rf Cf) |  | 0.9 to 1.1  | 0.982 | 1.004 | 0.995 | 0.982 | 0.984 |
-| GBW | MHz | printed | 500 | 677 | 439 | 611 | 389 |
-| phase margin | deg | at least 60 deg | 74.7 | 73.2 | 79.5 | 66.0 | 78.5 |
-| crossover | MHz | printed | 20 | 30 | 15 | 30 | 14 |
-| loop gain at 1 MHz |  | printed | 13.6 | 10.0 | 11.2 | 15.9 | 11.5 |
+| bandwidth at 27 C | MHz | 0.831544 to 1.2244 MHz | 1.031 | 0.968 | 0.954 | 0.962 | 0.949 |
+| bandwidth, f(T) applied | MHz | 0.7 to 1.4 MHz | 1.031 | 1.105 | 0.810 | 1.097 | 0.804 |
+| bandwidth, no f(T) | MHz | 0.7 to 1.4 MHz | 1.026 | 0.962 | 0.956 | 0.955 | 0.950 |
+| bandwidth over 1/(2 pi Rf Cf) |  | 0.9 to 1.1  | 0.981 | 0.987 | 0.991 | 0.980 | 0.984 |
+| GBW | MHz | printed | 500 | 691 | 438 | 612 | 388 |
+| phase margin | deg | at least 60 deg | 68.7 | **58.7 miss** | 74.3 | **58.7 miss** | 73.4 |
+| crossover | MHz | printed | 19 | 31 | 15 | 28 | 13 |
+| loop gain at 1 MHz |  | printed | 13.8 | 16.9 | 11.6 | 16.4 | 11.4 |
 | feedback above the pole |  | printed | 0.052 | 0.071 | 0.044 | 0.071 | 0.044 |
-| gain | dB | at least 24 dB | 24.930 | 24.503 | 24.577 | 25.007 | 24.765 |
+| gain | dB | at least 24 dB | 24.805 | 24.826 | 24.503 | 24.890 | 24.626 |
 | Q lead | deg | 85 to 95 deg | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 |
-| white noise | nV/rtHz | printed | 21.3 | 20.3 | 21.3 | 20.7 | 21.7 |
-| 1/f corner | kHz | at most 100 kHz | 12.3 | 16.8 | 9.8 | 15.8 | 9.9 |
-| 3 sigma I/Q gain | dB | -0.3 to 0.3 dB | 0.116 | 0.115 | 0.116 | 0.115 | 0.116 |
+| white noise | nV/rtHz | printed | 21.5 | 20.4 | 21.5 | 20.8 | 21.8 |
+| 1/f corner | kHz | at most 100 kHz | 12.2 | 16.3 | 9.6 | 15.6 | 9.8 |
+| 3 sigma I/Q gain | dB | -0.3 to 0.3 dB | 0.115 | 0.114 | 0.115 | 0.114 | 0.115 |
 | supply current | uA | at most 800 uA | 518 | 729 | 407 | 660 | 372 |
 | Ron | ohm | printed | 63 | 84 | 54 | 69 | 45 |
 | bias ratio |  | printed | 1.000 | 1.408 | 0.786 | 1.274 | 0.720 |
@@ -229,20 +230,20 @@ The skewed devices run at 1.14 V, cold with high R and C and hot with low R and 
 |---|---|---|---|---|---|---|---|---|---|
 | VG | V | printed | 0.785 | 0.954 | 0.994 | 1.000 | 0.940 | 1.012 | 1.146 |
 | trim code |  | printed | 0 | 7 | 0 | 7 | 7 | 7 | 0 |
-| bandwidth at 27 C | MHz | 0.831544 to 1.2244 MHz | 0.951 | 0.968 | 1.005 | 1.117 | 0.971 | 0.969 | 0.948 |
-| bandwidth, f(T) applied | MHz | 0.7 to 1.4 MHz | 0.813 | 1.101 | 0.846 | 1.322 | 0.848 | 1.141 | 1.101 |
-| bandwidth, no f(T) | MHz | 0.7 to 1.4 MHz | 0.962 | 0.958 | 1.008 | 1.134 | 0.990 | 0.987 | 0.940 |
-| bandwidth over 1/(2 pi Rf Cf) |  | 0.9 to 1.1  | 0.997 | 0.984 | 1.044 | **1.163 miss** | 1.016 | 1.013 | 0.973 |
-| GBW | MHz | printed | 403 | 643 | 383 | 507 | 754 | 587 | 370 |
-| phase margin | deg | at least 60 deg | 80.7 | 64.3 | 96.5 | 111.1 | 65.2 | 79.5 | 79.9 |
-| crossover | MHz | printed | 14 | 32 | 9 | 10 | 36 | 24 | 13 |
-| loop gain at 1 MHz |  | printed | 9.6 | 16.5 | 4.0 | 1.8 | 15.5 | 7.4 | 10.0 |
+| bandwidth at 27 C | MHz | 0.831544 to 1.2244 MHz | 0.951 | 0.965 | 0.994 | 1.086 | 0.968 | 0.965 | 0.949 |
+| bandwidth, f(T) applied | MHz | 0.7 to 1.4 MHz | 0.810 | 1.098 | 0.832 | 1.298 | 0.840 | 1.101 | 1.103 |
+| bandwidth, no f(T) | MHz | 0.7 to 1.4 MHz | 0.957 | 0.957 | 0.987 | 1.118 | 0.976 | 0.959 | 0.941 |
+| bandwidth over 1/(2 pi Rf Cf) |  | 0.9 to 1.1  | 0.991 | 0.982 | 1.022 | **1.147 miss** | 1.002 | 0.984 | 0.975 |
+| GBW | MHz | printed | 402 | 643 | 393 | 507 | 753 | 610 | 370 |
+| phase margin | deg | at least 60 deg | 75.5 | **57.2 miss** | 88.2 | 106.0 | **57.9 miss** | 60.1 | 74.7 |
+| crossover | MHz | printed | 13 | 29 | 11 | 11 | 33 | 27 | 13 |
+| loop gain at 1 MHz |  | printed | 10.2 | 17.1 | 5.3 | 2.0 | 18.3 | 15.2 | 10.1 |
 | feedback above the pole |  | printed | 0.044 | 0.072 | 0.044 | 0.070 | 0.072 | 0.071 | 0.044 |
-| gain | dB | at least 24 dB | 24.453 | 24.998 | **23.020 miss** | **20.917 miss** | 24.757 | 24.202 | 24.777 |
+| gain | dB | at least 24 dB | 24.420 | 24.888 | **23.445 miss** | **21.169 miss** | 24.753 | 24.812 | 24.647 |
 | Q lead | deg | 85 to 95 deg | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 |
-| white noise | nV/rtHz | printed | 21.5 | 20.5 | 21.7 | 21.7 | 18.3 | 20.9 | 23.7 |
-| 1/f corner | kHz | at most 100 kHz | 9.3 | 14.6 | 10.8 | 24.1 | 13.8 | 16.5 | 11.3 |
-| 3 sigma I/Q gain | dB | -0.3 to 0.3 dB | 0.116 | 0.115 | 0.116 | 0.115 | 0.116 | 0.115 | 0.115 |
+| white noise | nV/rtHz | printed | 21.7 | 20.6 | 21.8 | 21.8 | 18.4 | 20.8 | 23.9 |
+| 1/f corner | kHz | at most 100 kHz | 9.2 | 14.4 | 10.5 | 23.9 | 13.7 | 15.6 | 11.1 |
+| 3 sigma I/Q gain | dB | -0.3 to 0.3 dB | 0.115 | 0.114 | 0.115 | 0.114 | 0.115 | 0.114 | 0.115 |
 | supply current | uA | at most 800 uA | 366 | 647 | 414 | 741 | 577 | 660 | 477 |
 | Ron | ohm | printed | 51 | 80 | 51 | 79 | 53 | 75 | 70 |
 | bias ratio |  | printed | 0.706 | 1.250 | 0.799 | 1.432 | 1.114 | 1.274 | 0.921 |
@@ -268,11 +269,11 @@ Vdsat is 2/(gm/ID), and swing is the conv bench's output amplitude on each side.
 
 | figure | unit | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| pair tail | V | at least 0 V | 0.093 | 0.076 | 0.054 | 0.157 | 0.089 |
-| pair drain | V | at least 0 V | 0.233 | 0.113 | 0.220 | 0.209 | 0.357 |
+| pair tail | V | at least 0 V | 0.095 | 0.081 | 0.056 | 0.158 | 0.090 |
+| pair drain | V | at least 0 V | 0.285 | 0.176 | 0.264 | 0.270 | 0.399 |
 | CMFB tail | V | at least 0 V | 0.067 | 0.047 | 0.041 | 0.118 | 0.069 |
-| output low | V | at least 0 V | 0.317 | 0.205 | 0.152 | 0.428 | 0.416 |
-| output high | V | at least 0 V | 0.583 | 0.578 | 0.747 | 0.474 | 0.600 |
+| output low | V | at least 0 V | 0.332 | 0.226 | 0.164 | 0.445 | 0.426 |
+| output high | V | at least 0 V | 0.583 | 0.578 | 0.748 | 0.474 | 0.600 |
 | switch off | V | at least 0 V | 0.627 | 0.542 | 0.611 | 0.644 | 0.703 |
 | VG buffer tail | V | at least 0 V | 0.251 | 0.067 | 0.132 | 0.301 | 0.389 |
 | VG buffer input | V | at least 0 V | 0.171 | 0.148 | 0.116 | 0.256 | 0.174 |
@@ -281,11 +282,11 @@ Vdsat is 2/(gm/ID), and swing is the conv bench's output amplitude on each side.
 
 | figure | unit | limit | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|
-| pair tail | V | at least 0 V | 0.066 | **-0.030 miss** | 0.233 | 0.265 | 0.035 | 0.149 | 0.187 |
-| pair drain | V | at least 0 V | 0.285 | 0.286 | 0.006 | **-0.164 miss** | 0.198 | 0.088 | 0.233 |
+| pair tail | V | at least 0 V | 0.067 | **-0.028 miss** | 0.237 | 0.265 | 0.036 | 0.155 | 0.189 |
+| pair drain | V | at least 0 V | 0.328 | 0.347 | 0.050 | **-0.101 miss** | 0.244 | 0.151 | 0.291 |
 | CMFB tail | V | at least 0 V | 0.050 | **-0.035 miss** | 0.221 | 0.254 | 0.025 | 0.118 | 0.152 |
-| output low | V | at least 0 V | 0.104 | 0.264 | 0.183 | 0.193 | 0.126 | 0.308 | 0.453 |
-| output high | V | at least 0 V | 0.804 | 0.537 | 0.700 | 0.566 | 0.753 | 0.474 | 0.476 |
+| output low | V | at least 0 V | 0.115 | 0.281 | 0.195 | 0.213 | 0.141 | 0.325 | 0.466 |
+| output high | V | at least 0 V | 0.804 | 0.538 | 0.700 | 0.567 | 0.753 | 0.474 | 0.476 |
 | switch off | V | at least 0 V | 0.627 | 0.563 | 0.625 | 0.560 | 0.597 | 0.584 | 0.662 |
 | VG buffer tail | V | at least 0 V | 0.045 | 0.119 | 0.169 | 0.057 | 0.076 | 0.168 | 0.370 |
 | VG buffer input | V | at least 0 V | 0.169 | 0.091 | 0.312 | 0.389 | 0.105 | 0.268 | 0.278 |
@@ -294,18 +295,18 @@ Vdsat is 2/(gm/ID), and swing is the conv bench's output amplitude on each side.
 
 ## Hand against simulation
 
-The amplifier benches hold IBIAS at the unit current at every corner, so the hand figures here are taken at the bias ratio of 1, unlike the corner tables above. The simulated figures come from `make crossings` (commit e9f2a03 with changes, 2026-12-24) on the schematic. The error is the hand figure over the simulated one, less 1. For each figure the table gives tt and the locked corner where the hand model is worst.
+The amplifier benches hold IBIAS at the unit current at every corner, so the hand figures here are taken at the bias ratio of 1, unlike the corner tables above. The simulated figures come from `make crossings` (commit a7b6427 with changes, 2026-12-24) on the schematic. The error is the hand figure over the simulated one, less 1. For each figure the table gives tt and the locked corner where the hand model is worst.
 
 | figure | unit | corner | hand | simulated | error |
 |---|---|---|---|---|---|
-| GBW | MHz | tt | 500.244 | 389.050 | +29% |
-| phase margin | deg | tt | 74.674 | 72.456 | +3% |
-| phase margin | deg | ff_hot | 65.824 | 64.219 | +2% |
-| loop gain at 1 MHz |  | tt | 13.612 | 12.763 | +7% |
-| loop gain at 1 MHz |  | ss_hot | 10.608 | 13.258 | -20% |
-| least saturation margin | V | tt | 0.067 | 0.119 | -44% |
-| least saturation margin | V | ss_cold | 0.031 | 0.100 | -69% |
-| amplifier current | uA | tt | 219.500 | 218.130 | +1% |
+| GBW | MHz | tt | 499.972 | 323.880 | +54% |
+| phase margin | deg | tt | 68.660 | 71.334 | -4% |
+| phase margin | deg | ff_hot | 58.451 | 63.223 | -8% |
+| loop gain at 1 MHz |  | tt | 13.774 | 11.272 | +22% |
+| loop gain at 1 MHz |  | ss_cold | 12.964 | 10.711 | +21% |
+| least saturation margin | V | tt | 0.067 | 0.122 | -45% |
+| least saturation margin | V | ss_cold | 0.031 | 0.103 | -70% |
+| amplifier current | uA | tt | 219.500 | 218.460 | +0% |
 
 The hand loop takes each stage as one pole with the tables' gm and gds, and the CMFB, the split load and the replica are outside it. Its saturation margin is the least of the headroom inequalities, which take Vdsat as 2/(gm/ID), while the bench reads VDS - VDSAT of every device from the card.
 
@@ -316,23 +317,23 @@ The held code is the one nearest 0.99 MHz at 27 C with the corner's process, sup
 | corner | code | 27 C (MHz) | no f(T) (MHz) | f(T) applied (MHz) |
 |---|---|---|---|---|
 | tt | 2 | 1.031 | 1.026 | 1.031 |
-| ss_hot | 7 | 0.971 | 0.979 | 1.131 |
-| ss_cold | 0 | 0.954 | 0.960 | 0.812 |
-| ff_hot | 7 | 0.964 | 0.956 | 1.098 |
-| ff_cold | 0 | 0.948 | 0.949 | 0.804 |
-| sf_cold | 0 | 0.951 | 0.962 | 0.813 |
-| sf_hot | 7 | 0.968 | 0.958 | 1.101 |
-| fs_cold | 0 | 1.005 | 1.008 | 0.846 |
-| fs_hot | 7 | 1.117 | 1.134 | 1.322 |
-| ss_cold_low_rc | 7 | 0.971 | 0.990 | 0.848 |
-| ff_hot_low_vdd | 7 | 0.969 | 0.987 | 1.141 |
-| ff_hot_high_rc | 0 | 0.948 | 0.940 | 1.101 |
+| ss_hot | 7 | 0.968 | 0.962 | 1.105 |
+| ss_cold | 0 | 0.954 | 0.956 | 0.810 |
+| ff_hot | 7 | 0.962 | 0.955 | 1.097 |
+| ff_cold | 0 | 0.949 | 0.950 | 0.804 |
+| sf_cold | 0 | 0.951 | 0.957 | 0.810 |
+| sf_hot | 7 | 0.965 | 0.957 | 1.098 |
+| fs_cold | 0 | 0.994 | 0.987 | 0.832 |
+| fs_hot | 7 | 1.086 | 1.118 | 1.298 |
+| ss_cold_low_rc | 7 | 0.968 | 0.976 | 0.840 |
+| ff_hot_low_vdd | 7 | 0.965 | 0.959 | 1.101 |
+| ff_hot_high_rc | 0 | 0.949 | 0.941 | 1.103 |
 
 The held code keeps 0.7 to 1.4 MHz at every corner.
 
 ## Conv rows at ff_cold
 
-The least hand conversion gain of the locked corners is 24.50 dB at ss_hot. ff_cold gives 24.76 dB, place 3 of 5 from the least. The systematic I/Q difference is zero by hand at every corner, because both paths are the same circuit, and Q leads I by the figure in the corner table, so ff_cold is at its worst in no conv row.
+The least hand conversion gain of the locked corners is 24.50 dB at ss_cold. ff_cold gives 24.63 dB, place 2 of 5 from the least. The systematic I/Q difference is zero by hand at every corner, because both paths are the same circuit, and Q leads I by the figure in the corner table, so ff_cold is at its worst in no conv row.
 
 ## Start-up charge
 
@@ -342,11 +343,11 @@ Each node that must move at EN rising, with its capacitance, voltage step, curre
 
 | node | C (pF) | step (V) | current (uA) | R (kohm) | time (ns) |
 |---|---|---|---|---|---|
-| bias line (PMOS mirror gates) | 2.948 | 0.582 | 12.8 |  | 134 |
+| bias line (PMOS mirror gates) | 2.948 | 0.581 | 12.8 |  | 134 |
 | VG line through R_b | 8.183 | 1.071 | 50.0 | 9.0 | 513 |
-| precharge line and RF inputs | 55.389 | 0.431 | 50.0 |  | 477 |
-| amplifier outputs | 2.725 | 0.431 | 120.0 |  | 10 |
-| Miller nodes | 1.607 | 0.553 | 120.0 |  | 7 |
+| precharge line and RF inputs | 55.383 | 0.431 | 50.0 |  | 477 |
+| amplifier outputs | 3.016 | 0.431 | 120.0 |  | 11 |
+| Miller nodes | 2.600 | 0.500 | 120.0 |  | 11 |
 | baseband pole | 0.473 | 0.000 |  | 320.1 | 698 |
 
 The path sums to 1.34 us against 4.76 us for the short form and 5 us for the row.
@@ -357,16 +358,16 @@ The path sums to 1.34 us against 4.76 us for the short form and 5 us for the row
 |---|---|---|---|---|---|
 | bias line (PMOS mirror gates) | 2.508 | 0.767 | 3.8 |  | 502 |
 | VG line through R_b | 8.180 | 0.948 | 50.0 | 12.2 | 615 |
-| precharge line and RF inputs | 59.351 | 0.248 | 50.0 |  | 295 |
-| amplifier outputs | 2.707 | 0.248 | 94.3 |  | 7 |
-| Miller nodes | 1.700 | 0.611 | 94.3 |  | 11 |
+| precharge line and RF inputs | 59.347 | 0.248 | 50.0 |  | 295 |
+| amplifier outputs | 2.997 | 0.248 | 94.3 |  | 8 |
+| Miller nodes | 2.724 | 0.566 | 94.3 |  | 16 |
 | baseband pole | 0.446 | 0.000 |  | 436.9 | 897 |
 
 The path sums to 2.01 us against 4.76 us for the short form and 5 us for the row.
 
 ## Noise
 
-The input-referred density is the source's 100 ohm, R_in, Ron and Rf of both sides and the amplifier's own noise times ((R_in + Ron + 100 ohm + Rf)/Rf)^2. The amplifier's 1/f noise is the pair's and the loads' (the loads' times (gm_load/gm_pair)^2), with K from surfbaseband.sizing.flicker. The corner is A/B of S = B + A/f fitted from 1 kHz to 1 MHz with 1/S weights, as on the noise bench. At tt the white floor is 21.3 nV/rtHz, of which the resistors give 18.6 nV/rtHz. The pair has 180 um2 a side, and the loads run at gm/ID = 17.
+The input-referred density is the source's 100 ohm, R_in, Ron and Rf of both sides and the amplifier's own noise times ((R_in + Ron + 100 ohm + Rf)/Rf)^2. The amplifier's 1/f noise is the pair's and the loads' (the loads' times (gm_load/gm_pair)^2), with K from surfbaseband.sizing.flicker. The corner is A/B of S = B + A/f fitted from 1 kHz to 1 MHz with 1/S weights, as on the noise bench. At tt the white floor is 21.5 nV/rtHz, of which the resistors give 18.7 nV/rtHz. The pair has 180 um2 a side, and the loads run at gm/ID = 17.
 
 ## Hand models
 
