@@ -9,9 +9,11 @@ block bandwidth with the trim search
 * bench finds the code on the netlist at 27 C and holds it on the netlist filtered for the corner.
 * The search walks from .param start, a first guess that sets only how many codes it tries.
 
-.param code=-1 start=3
+.param code=-1 start=3 room=0.5
 bheld held 0 v={code}
 rheld held 0 1k
+broom roomset 0 v={room}
+rroom roomset 0 1k
 bstart started 0 v={start}
 rstarted started 0 1k
 
@@ -61,6 +63,8 @@ let tc = v(tcorner)
 set tc = "$&tc"
 let supply = v(vdd)
 set vsupply = "$&supply"
+let room = v(roomset)
+set room = "$&room"
 
 * the LO levels from the first operating point
 let vg = v(xdut.vg)
@@ -97,7 +101,8 @@ while $walking = 1
   alter vtrim0 dc = $&t0
   alter vtrim1 dc = $&t1
   alter vtrim2 dc = $&t2
-  * an operating point inside the rails and a live path; where either fails, the same point
+  * an operating point inside the rails, with every amplifier input and output within .param
+  * room of VCM as in the mismatch bench, and a live path; where either fails, the same point
   * from the mismatch bench's fixed list: a plain Newton start, gmin stepping with gmin at 1e-10
   * and at 1e-13 S, and source stepping alone
   set tries = 0
@@ -119,6 +124,18 @@ while $walking = 1
     let beyond = (v(bbip) lt -0.1) + (v(bbin) lt -0.1) + (v(bbqp) lt -0.1) + (v(bbqn) lt -0.1)
     let beyond = beyond + (v(bbip) gt $vsupply + 0.1) + (v(bbin) gt $vsupply + 0.1)
     let beyond = beyond + (v(bbqp) gt $vsupply + 0.1) + (v(bbqn) gt $vsupply + 0.1)
+    let far = vector(8)
+    let far[0] = abs(v(bbip) - v(xdut.vcm))
+    let far[1] = abs(v(bbin) - v(xdut.vcm))
+    let far[2] = abs(v(bbqp) - v(xdut.vcm))
+    let far[3] = abs(v(bbqn) - v(xdut.vcm))
+    let far[4] = abs(v(xdut.inip) - v(xdut.vcm))
+    let far[5] = abs(v(xdut.inin) - v(xdut.vcm))
+    let far[6] = abs(v(xdut.inqp) - v(xdut.vcm))
+    let far[7] = abs(v(xdut.inqn) - v(xdut.vcm))
+    let farthest = vecmax(far)
+    echo "code $try, try $tries: farthest input or output $&farthest V from VCM"
+    let beyond = beyond + (farthest gt $room)
     if beyond = 0
       ac dec 50 1e4 1e8
       let h = db(v(bbip) - v(bbin))
@@ -172,8 +189,9 @@ alter vtrim0 dc = $&t0
 alter vtrim1 dc = $&t1
 alter vtrim2 dc = $&t2
 option temp=$tc
-* the same fixed list where the point lands beyond 1.5 V from VCM: in a mismatch sample at ss_hot
-* the first point at the corner's temperature did so after the search
+* the same fixed list where an output lands beyond 1.5 V from VCM, or an input or output beyond
+* .param room: in a mismatch sample at ss_hot the first point at the corner's temperature did so
+* after the search
 set tries = 0
 set sane = 0
 while $tries < 5
@@ -192,6 +210,18 @@ while $tries < 5
   op
   let outside = (abs(v(bbip) - v(xdut.vcm)) gt 1.5) + (abs(v(bbin) - v(xdut.vcm)) gt 1.5)
   let outside = outside + (abs(v(bbqp) - v(xdut.vcm)) gt 1.5) + (abs(v(bbqn) - v(xdut.vcm)) gt 1.5)
+  let far = vector(8)
+  let far[0] = abs(v(bbip) - v(xdut.vcm))
+  let far[1] = abs(v(bbin) - v(xdut.vcm))
+  let far[2] = abs(v(bbqp) - v(xdut.vcm))
+  let far[3] = abs(v(bbqn) - v(xdut.vcm))
+  let far[4] = abs(v(xdut.inip) - v(xdut.vcm))
+  let far[5] = abs(v(xdut.inin) - v(xdut.vcm))
+  let far[6] = abs(v(xdut.inqp) - v(xdut.vcm))
+  let far[7] = abs(v(xdut.inqn) - v(xdut.vcm))
+  let farthest = vecmax(far)
+  echo "held code, try $tries: farthest input or output $&farthest V from VCM"
+  let outside = outside + (farthest gt $room)
   if outside = 0
     set sane = 1
     set tries = 5
@@ -203,7 +233,7 @@ while $tries < 5
 end
 option noopiter=1 gmin=1e-12 gminsteps=1
 if $sane = 0
-  echo "Error: spurious operating point, an output more than 1.5 V from VCM at every start tried"
+  echo "Error: spurious operating point, an output more than 1.5 V or a node more than $room V from VCM at every start tried"
   quit
 end
 ac dec 50 1e3 1e9

@@ -7,9 +7,11 @@ block I/Q gain mismatch at 200 kHz in both static switch states
 * the sizing's code at tt, .param code. Each path's differential gain at 200 kHz is averaged over
 * the two states, and iq_gain_db is the I gain less the Q gain, in dB.
 
-.param code=2
+.param code=2 room=0.5
 bheld held 0 v={code}
 rheld held 0 1k
+broom roomset 0 v={room}
+rroom roomset 0 1k
 
 * Every operating point goes straight to gmin stepping, and every node has 1 Tohm to ground. The
 * kit's res_xhigh_po body turns negative at about a hundred volts across it, so the circuit has a
@@ -55,6 +57,8 @@ let supply = v(vdd)
 set vsupply = "$&supply"
 let code = v(held)
 set code = "$&code"
+let room = v(roomset)
+set room = "$&room"
 
 * the LO levels from the first operating point
 let vg = v(xdut.vg)
@@ -87,11 +91,13 @@ while $state < 3
     alter vloin dc = $vhigh
     alter vloqn dc = $vhigh
   end
-  * an operating point that must lie inside the rails with VCM above VSS; where it does not, the
-  * same point from a fixed list of starts: a plain Newton start, gmin stepping with gmin at 1e-10
+  * an operating point with every output inside the rails, VCM above VSS and every amplifier input
+  * and output within .param room of VCM (0.5 V, some ten times a sample's static offset), because
+  * a spurious solution once left the outputs inside the rails with one input at 19 V; where it
+  * does not, the same point from a fixed list of starts: a plain Newton start, gmin stepping with gmin at 1e-10
   * and at 1e-13 S, and source stepping alone, which raises every source from zero as a power-up
-  * does. Every op starts afresh, so the list only changes the path. In samples at ss_cold every
-  * gmin stepping ended on the spurious solution and source stepping did not
+  * does. Which start lands where also depends on the solutions before it. In samples at ss_cold
+  * every gmin stepping ended on the spurious solution and source stepping did not
   set tries = 0
   set sane = 0
   while $tries < 5
@@ -112,6 +118,18 @@ while $state < 3
     let beyond = beyond + (v(bbip) gt $vsupply + 0.1) + (v(bbin) gt $vsupply + 0.1)
     let beyond = beyond + (v(bbqp) gt $vsupply + 0.1) + (v(bbqn) gt $vsupply + 0.1)
     let beyond = beyond + (v(xdut.vcm) lt 0.05)
+    let far = vector(8)
+    let far[0] = abs(v(bbip) - v(xdut.vcm))
+    let far[1] = abs(v(bbin) - v(xdut.vcm))
+    let far[2] = abs(v(bbqp) - v(xdut.vcm))
+    let far[3] = abs(v(bbqn) - v(xdut.vcm))
+    let far[4] = abs(v(xdut.inip) - v(xdut.vcm))
+    let far[5] = abs(v(xdut.inin) - v(xdut.vcm))
+    let far[6] = abs(v(xdut.inqp) - v(xdut.vcm))
+    let far[7] = abs(v(xdut.inqn) - v(xdut.vcm))
+    let farthest = vecmax(far)
+    echo "state $state, try $tries: farthest input or output $&farthest V from VCM"
+    let beyond = beyond + (farthest gt $room)
     if beyond = 0
       set sane = 1
       set tries = 5

@@ -550,11 +550,11 @@ doc/cm_study.md, where `make cm-study` reruns them.
        (tests/test_ota_benches.py::test_planted_current_moves_the_common_mode_by_di_over_2g,
        11.75 mV against 11.07 mV by hand for 1 uA) and tests/test_cm_mismatch.py.
    * - 51
-     - Mismatch pushes one output out of its room at ss_hot and ss_cold: -1.40 to +1.22 dB.
+     - Mismatch pushes an output out of its room at the slow corners: -1.40 to +1.22 dB.
      - high
-     - Wider pair and second stage, larger CMFB: -0.25 to +0.23 dB; -0.47 to +0.45 dB with
-       the coefficient.
-     - Rows iq_mismatch_3sigma_slow, iq_mismatch_3sigma_tempco.
+     - Second stage 144 um, fixed load centred, CX 110 fF; source stepping and an input check
+       decide every sample.
+     - Rows iq_mismatch_3sigma_slow, iq_mismatch_3sigma_tempco; tests/test_block_ac.py.
 
 Review of a start-up precharge plan
 -----------------------------------

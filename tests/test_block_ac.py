@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 import os
 import subprocess
 import sys
@@ -186,14 +187,14 @@ def test_mismatch_bench_holds_the_sizing_code_at_tt():
     import re as regex
     from surfbaseband.sizing import design
     deck = (ROOT / "benches" / "mismatch.sp").read_text()
-    held = [int(value) for value in regex.findall(r"^\.param code=(\d+)$", deck, regex.M)]
+    held = [int(value) for value in regex.findall(r"^\.param code=(\d+)\b", deck, regex.M)]
     assert held == [design.study().draft.codes["tt"]]
 
 
-# The mismatch bench's fixed list of starts. Each case runs the deck at tt with a deliberate test
-# edit of a copy that refuses the first starts of the list, so that a later start must decide.
+# The mismatch bench's fixed list of starts and its check of the operating point. Each case runs
+# the deck at tt; an edit function is a deliberate test edit of a copy.
 
-def mismatch_run(tmp_path, name, edit=None):
+def mismatch_run(folder, deck):
     from test_ota_benches import COMBINED, header
     from surfbaseband.block import bias, network, ota, top
     from surfbaseband.measure import tempco_bench
@@ -204,13 +205,9 @@ def mismatch_run(tmp_path, name, edit=None):
     sizes = study.design
     netlist = "\n".join([top.netlist(sizes), ota.netlist(sizes.ota), network.netlist(sizes),
                          bias.netlist(biasnet.reference_length(study.devices, study.corners[0]))])
-    deck = (ROOT / "benches" / "mismatch.sp").read_text()
-    if edit:
-        deck = edit(deck)
-    folder = tmp_path / name
     folder.mkdir()
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    print(f"ngspice mismatch.sp at tt, {name}")
+    print(f"ngspice mismatch.sp at tt in {folder.name}")
     text = tempco_bench.compose(deck, header("tt"), netlist)
     try:
         found = dict(tempco_bench.simulate(folder, text))
@@ -219,8 +216,15 @@ def mismatch_run(tmp_path, name, edit=None):
     return found, (folder / tempco_bench.LOG).read_text()
 
 
+def with_room(deck, room):
+    """Deliberate test edit: the check's room set to `room` volts."""
+    old = ".param code=2 room=0.5\n"
+    assert deck.count(old) == 1
+    return deck.replace(old, f".param code=2 room={room:.6g}\n")
+
+
 def refuse_before(count):
-    """Deliberate test edit: the rail check refuses every start before try `count`."""
+    """Deliberate test edit: the check refuses every start before try `count`."""
     def edit(deck):
         old = "    if beyond = 0\n"
         assert deck.count(old) == 1
@@ -228,21 +232,42 @@ def refuse_before(count):
     return edit
 
 
-def test_mismatch_bench_source_stepping_decides_the_same_point(tmp_path):
+@pytest.fixture(scope="module")
+def plain_mismatch(tmp_path_factory):
+    deck = (ROOT / "benches" / "mismatch.sp").read_text()
+    found, log = mismatch_run(tmp_path_factory.mktemp("mismatch") / "plain", deck)
+    farthest = [float(value) for value in
+                re.findall(r"farthest input or output (\S+) V from VCM", log)]
+    print(found, farthest)
+    assert len(farthest) == 2 and "iq_gain_db" in found
+    return deck, found, max(farthest)
+
+
+def test_mismatch_bench_source_stepping_decides_the_same_point(tmp_path, plain_mismatch):
     # with the first four starts refused, source stepping alone must give the operating point of
     # the first start: the same gains within 0.001 dB
-    plain, _ = mismatch_run(tmp_path, "plain")
-    last, log = mismatch_run(tmp_path, "last", refuse_before(4))
-    print(plain, last)
+    deck, plain, _ = plain_mismatch
+    last, log = mismatch_run(tmp_path / "last", refuse_before(4)(deck))
+    print(last)
     assert "state 1: spurious operating point at try 3" in log
     assert "state 1: spurious operating point at try 4" not in log
     for figure in ("gain_i_db", "gain_q_db", "iq_gain_db"):
         assert abs(float(last[figure]) - float(plain[figure])) < 1e-3, figure
 
 
-def test_mismatch_bench_stops_when_every_start_is_refused(tmp_path):
-    found, log = mismatch_run(tmp_path, "none", refuse_before(5))
+def test_mismatch_bench_room_just_above_the_farthest_node_passes(tmp_path, plain_mismatch):
+    deck, plain, farthest = plain_mismatch
+    found, log = mismatch_run(tmp_path / "above", with_room(deck, 1.05 * farthest))
+    assert "spurious" not in log
+    assert found["gain_i_db"] == plain["gain_i_db"]
+
+
+def test_mismatch_bench_room_just_below_the_farthest_node_stops(tmp_path, plain_mismatch):
+    # every start lands on the same point, which the check then refuses, so the bench must stop
+    # with no figure
+    deck, _, farthest = plain_mismatch
+    found, log = mismatch_run(tmp_path / "below", with_room(deck, 0.95 * farthest))
     print(found)
-    assert "state 1: spurious operating point at try 4" in log
+    assert "spurious operating point at try 4" in log
     assert "every start tried" in found["error"]
     assert "iq_gain_db" not in found

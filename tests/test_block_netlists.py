@@ -114,12 +114,13 @@ def test_feedback_crosses_over(sizes):
 
 def test_amplifier_current_against_hand():
     amplifier = sizing.size_ota()
-    # bias, tail, two second-stage sides, two CMFB tails, fixed-load source, two lifts
-    hand = (1 + 6 + 2 * 6 + 2 * 0.8 + 1.15 + 2 * 0.1) * sizing.UNIT_CURRENT
+    # bias, tail, two second-stage sides, two CMFB tails, fixed-load source (1.15 units, 3 %
+    # more for the fixed fingers' lower VDS), two lifts
+    hand = (1 + 6 + 2 * 6 + 2 * 0.8 + 1.15 * 1.03 + 2 * 0.1) * sizing.UNIT_CURRENT
     print(f"{amplifier.current * 1e6:.1f} uA, hand {hand * 1e6:.1f} uA")
     assert amplifier.current == pytest.approx(hand, rel=1e-9)
-    assert amplifier.i_fixed * sizing.FIXED_LOAD_FINGERS + amplifier.i_cm == pytest.approx(
-        0.5 * amplifier.i_tail + amplifier.i_lift)
+    assert amplifier.i_fixed * sizing.FIXED_LOAD_FINGERS == pytest.approx(
+        (0.5 * amplifier.i_tail + amplifier.i_lift - amplifier.i_cm) * sizing.FIXED_CENTRING)
 
 
 def test_every_mosfet_carries_its_drawn_junctions():

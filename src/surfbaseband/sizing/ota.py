@@ -58,6 +58,14 @@ REPLICA_FINGER = PAIR_FINGER * PAIR_FINGERS / 6  # a side, 30 um
 CMFB_PAIR = (16.0, 1.0)  # w and l of each CMFB input
 CMFB_DIODE = (8.0, 1.0)  # the CMFB's diodes and the steered loads
 
+# The fixed part of the load carries 3 % more than the ratio of the currents gives. Its fingers
+# sit at VDS = VGS of the second stage, below their diode's VGS (0.48 against 0.54 V at ss_hot),
+# and the PMOS sources each sit at a VDS of their own, so at the plain ratio the CMFB steered
+# about 0.7 uA more than its share and the output common mode settled 9.7 to 16.0 mV below VCM
+# over the five corners (ota_op). Against the CMFB's G of about 54 uS each 1 % of the fixed
+# current (0.22 uA) moves it by about 4 mV; with 3 % ota_op gave -2.8 to +2.1 mV.
+FIXED_CENTRING = 1.03
+
 # A small PMOS source into each first-stage output. With the inputs pulled to VDD the pair, the
 # replica and so the fixed loads are all off, and without it the first-stage outputs float low,
 # which holds the outputs at VDD through Rf: a second stable state that AC-coupled inputs allow.
@@ -83,10 +91,11 @@ CM_SHARE = 0.8
 # output pole. C_in at each input comes from large MiM units. The loop crosses over where |T| = 1
 # with the feedback factor Cf/(Cf + C_in), so the large C_in sets the crossover near 30 MHz while
 # the loop gain at 1 MHz, set by R_in and Rf, is kept. The wider CMFB inputs raise the
-# common-mode loop's gain and the wider second stage loads the first-stage outputs; CC and CX of
-# 140 and 90 fF hold both margins above 60 degrees.
+# common-mode loop's gain and the wider second stage loads the first-stage outputs. With the fixed
+# load centred the outputs sit higher and the common-mode loop's gain rises: CX of 90 fF left
+# 59.7 degrees at ss_hot and 110 fF gives 62.8, with the differential margin at 62.2 (ota_loop).
 CC = 140e-15
-CX = 90e-15
+CX = 110e-15
 CIN = 8e-12
 CIN_UNIT_SIDE = 20.0
 
@@ -198,8 +207,9 @@ def size_ota(unit_current=UNIT_CURRENT):
     i_lift = LIFT_SHARE * unit_current
     half = 0.5 * i_tail
 
-    # fixed part of the load: the half current and the lift less what the CMFB steers at balance
-    i_load_fixed = half + i_lift - i_cm
+    # fixed part of the load: the half current and the lift less what the CMFB steers at balance,
+    # centred for the fixed fingers' lower VDS
+    i_load_fixed = (half + i_lift - i_cm) * FIXED_CENTRING
     i_fixed = i_load_fixed / FIXED_LOAD_FINGERS
     cc_side = card.mim_side(CC + CX)
     cx_side = card.mim_side(CX)

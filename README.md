@@ -4,7 +4,9 @@ surfbaseband is a library of SKY130 layout primitives drawn with klayout.db, a g
 knows its nets, and the block built from them: `iq_mixer_tia`, the quadrature passive mixer with
 transimpedance baseband of a duty-cycled 902 to 928 MHz direct-conversion receiver. The block uses
 the low-threshold devices at 1.2 V. Each primitive is described once, and both its GDS and its
-SPICE netlist are written from that description, so LVS proves that the two agree.
+SPICE netlist are written from that description, so LVS proves that the two agree. Every
+transistor line of a netlist carries the drain and source areas and perimeters of its drawn unit,
+because the kit's cards default to none.
 
 ## Getting started
 

@@ -24,7 +24,7 @@ AC-coupled, so the inputs take their common mode from the outputs through Rf. A 
 into each first-stage output keeps the outputs from resting at VDD, a second stable state in which
 the pair, the replica and the fixed loads are all off.
 
-Each first-stage output has a MiM capacitor of CC + CX (140 + 90 fF) to its own output
+Each first-stage output has a MiM capacitor of CC + CX (140 + 110 fF) to its own output
 and one of CX to the other output. The differential loop sees CC, and the common-mode loop sees
 CC + 2 CX, so the CMFB steers about a quarter of the load and still crosses over below the output
 pole. The loop gain at 1 MHz is set by R_in and Rf and needs a GBW near 500 MHz, while the crossover
@@ -47,50 +47,50 @@ stops with an error where an input or output lies more than 1.5 V from VCM.
 
 ## Figures at every corner and crossing
 
-Written by `make crossings` (commit a7b6427 with changes, 2026-12-24) from `signoff sim` of each bench on the schematic. The five locked corners come first and the crossings follow. A miss is marked in bold. Do not edit these tables by hand.
+Written by `make crossings` (commit f0a69e0 with changes, 2026-12-24) from `signoff sim` of each bench on the schematic. The five locked corners come first and the crossings follow. A miss is marked in bold. Do not edit these tables by hand.
 
 ### ota_op
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | vcm_v | printed | 0.422 | 0.3487 | 0.2115 | 0.5837 | 0.4912 | 0.1579 | 0.3722 | 0.2565 | 0.3458 | 0.2115 | 0.4637 | 0.5837 |
-| out_cm_error_mv | -20 to 20 mV | -12.84 | -15.97 | -12.9 | -11.96 | -9.748 | -14.28 | **-20.98 miss** | -5.504 | -15.4 | -12.9 | -11.79 | -11.96 |
-| vds_margin_mv | at least 50 mV | 121.7 | 135.5 | 102.7 | 170.6 | 97.67 | 96.06 | 72.92 | **42.03 miss** | **-59.75 miss** | 102.7 | 165 | 170.6 |
-| supply_ua | printed (stretch) | 218.5 | 220.4 | 213.2 | 224.5 | 215 | 212.5 | 215.9 | 224 | 232.1 | 213.2 | 224.4 | 224.5 |
+| out_cm_error_mv | -20 to 20 mV | -0.5282 | -2.317 | -2.848 | 2.143 | 0.5982 | -4.327 | -8.076 | 6.525 | 7.557 | -2.848 | 2.442 | 2.143 |
+| vds_margin_mv | at least 50 mV | 115.7 | 128.8 | 97.71 | 163.7 | 92.65 | 104 | 66.52 | 52.9 | **-41.08 miss** | 97.71 | 161.1 | 163.7 |
+| supply_ua | printed (stretch) | 218.2 | 220.1 | 212.9 | 224.3 | 214.6 | 212.2 | 215.4 | 223.8 | 231.8 | 212.9 | 224.2 | 224.3 |
 
 ### ota_ac
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | trim_code | printed | 2 | 6 | 0 | 6 | 0 | 0 | 6 | 0 | 7 | 6 | 6 | 0 |
-| gain_db | printed | 29.65 | 29.58 | 29.6 | 29.64 | 29.69 | 29.52 | 29.6 | 29.22 | 27.48 | 29.55 | 29.58 | 29.68 |
-| bw_mhz | printed | 1.025 | 1.014 | 0.9601 | 1.012 | 0.9586 | 0.9591 | 1.011 | 0.9707 | 1.04 | 1.023 | 1.014 | 0.9535 |
-| bw_ratio | 0.92 to 1.08 at tt; 0.9 to 1.1 (stretch) | 0.9687 | 0.9636 | 0.9801 | 0.961 | 0.9784 | 0.9791 | 0.9608 | 0.9909 | 1.06 | 0.9723 | 0.9629 | 0.973 |
+| gain_db | printed | 29.65 | 29.59 | 29.61 | 29.64 | 29.69 | 29.55 | 29.61 | 29.32 | 28.22 | 29.57 | 29.59 | 29.68 |
+| bw_mhz | printed | 1.024 | 1.013 | 0.9599 | 1.011 | 0.9585 | 0.959 | 1.011 | 0.9683 | 1.007 | 1.022 | 1.013 | 0.9534 |
+| bw_ratio | 0.92 to 1.08 at tt; 0.9 to 1.1 (stretch) | 0.9684 | 0.9629 | 0.9799 | 0.9606 | 0.9783 | 0.979 | 0.9603 | 0.9884 | 1.026 | 0.9717 | 0.9623 | 0.9729 |
 
 ### ota_loop
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| dm_gain_dc | printed | 1282 | 1055 | 956.9 | 1350 | 1417 | 760.7 | 1171 | 422.2 | 116.8 | 957.5 | 1093 | 1349 |
-| dm_gbw_mhz | printed | 323.9 | 329.1 | 323.1 | 334.2 | 336.7 | 293.8 | 321.5 | 319.9 | 237 | 389.7 | 329.3 | 273.3 |
-| dm_loop_dc | printed | 36.43 | 29.49 | 28.14 | 37.18 | 40.94 | 22.62 | 32.72 | 12.31 | 3.182 | 27.77 | 30.29 | 38.15 |
-| dm_loop_1mhz | printed | 11.27 | 11.69 | 10.71 | 12.11 | 11.46 | 9.646 | 11.63 | 8.514 | 3.559 | 13.54 | 11.68 | 9.406 |
-| dm_loop_f3db | at least 16 (stretch) | **11.08 miss** | **11.59 miss** | **11.03 miss** | **12.03 miss** | **11.84 miss** | **9.93 miss** | **11.55 miss** | **8.633 miss** | **3.57 miss** | **13.38 miss** | **11.59 miss** | **9.77 miss** |
-| dm_ugf_mhz | printed | 15.04 | 18.31 | 13.27 | 18.63 | 13.75 | 12.27 | 18.12 | 12.5 | 11.63 | 22.46 | 18.34 | 11.1 |
-| dm_pm_deg | at least 60 deg | 71.33 | 63.56 | 76.72 | 63.22 | 75.37 | 79.55 | 64.08 | 80.58 | 89.78 | 65.64 | 64.16 | 74.73 |
-| cm_loop_dc | printed | 346.2 | 312.2 | 287.6 | 331.1 | 364.3 | 221.7 | 299.4 | 272.6 | 156.3 | 282.7 | 308.3 | 341 |
-| cm_ugf_mhz | printed | 20.76 | 20.95 | 21.07 | 21.11 | 21.45 | 20.08 | 21.01 | 19.5 | 12.87 | 25.75 | 20.79 | 17.23 |
-| cm_pm_deg | at least 60 deg | 65.55 | 60.84 | 68.9 | 61.13 | 68.44 | 70.67 | 61.11 | 69.62 | 66.14 | 62.29 | 61.36 | 68.05 |
+| dm_gain_dc | printed | 1302 | 1097 | 992.7 | 1366 | 1426 | 811.4 | 1192 | 497.7 | 175.1 | 993.3 | 1131 | 1365 |
+| dm_gbw_mhz | printed | 320.2 | 326.1 | 321.1 | 330.6 | 332.6 | 296.2 | 317.4 | 322 | 263.1 | 387.9 | 326.1 | 270.1 |
+| dm_loop_dc | printed | 36.97 | 30.62 | 29.15 | 37.6 | 41.18 | 24.07 | 33.25 | 14.5 | 4.805 | 28.76 | 31.33 | 38.58 |
+| dm_loop_1mhz | printed | 11.19 | 11.67 | 10.71 | 12.02 | 11.35 | 9.803 | 11.53 | 9.091 | 4.989 | 13.57 | 11.65 | 9.335 |
+| dm_loop_f3db | at least 16 (stretch) | **10.99 miss** | **11.57 miss** | **11.04 miss** | **11.94 miss** | **11.73 miss** | **10.1 miss** | **11.45 miss** | **9.249 miss** | **4.988 miss** | **13.41 miss** | **11.56 miss** | **9.697 miss** |
+| dm_ugf_mhz | printed | 14.78 | 17.98 | 13.14 | 18.26 | 13.53 | 12.31 | 17.74 | 12.65 | 13.62 | 22.12 | 18.01 | 10.95 |
+| dm_pm_deg | at least 60 deg | 70.29 | 62.44 | 75.6 | 62.2 | 74.39 | 78.16 | 63.09 | 78.6 | 81.11 | 64.42 | 63.04 | 73.68 |
+| cm_loop_dc | printed | 349.2 | 318.1 | 296.2 | 332.6 | 365.5 | 236 | 303.7 | 285.3 | 190.2 | 291 | 311.4 | 342.7 |
+| cm_ugf_mhz | printed | 18.87 | 19.22 | 19.23 | 19.26 | 19.41 | 18.55 | 19.27 | 18.01 | 13.32 | 23.67 | 19.01 | 15.62 |
+| cm_pm_deg | at least 60 deg | 67.24 | 62.76 | 70.15 | 63.18 | 69.96 | 71.48 | 62.96 | 70.96 | 67.36 | 63.96 | 63.37 | 69.58 |
 
 ## Mismatch
 
-ota_op on 40 fixed-seed mismatch samples at tt (`signoff sim ... --samples 40`, commit a7b6427 with changes, 2026-12-24).
+ota_op on 40 fixed-seed mismatch samples at tt (`signoff sim ... --samples 40`, commit f0a69e0 with changes, 2026-12-24).
 
 | figure | least | greatest | sigma |
 |---|---|---|---|
-| out_cm_error_mv | -70.77 | 42.65 | 20.8 |
-| vds_margin_mv | 80.84 | 153.7 | 18.2 |
-| supply_ua | 207.6 | 228.2 | 4.83 |
+| out_cm_error_mv | -56.11 | 55.37 | 20.6 |
+| vds_margin_mv | 72.14 | 144.8 | 18 |
+| supply_ua | 207.3 | 227.9 | 4.83 |
 
 ## Output common mode under mismatch, by hand
 
@@ -99,34 +99,32 @@ A current error dI common to both first-stage outputs moves the output common mo
 | role | sigma of VTH, mV | gm, uS | common current, nA | output CM, mV |
 |---|---|---|---|---|
 | tail | 1.72 | 222.3 | 331 | 6.15 |
-| fixed_source | 2.27 | 129.9 | 590 | 10.94 |
-| fixed_diode | 1.73 | 190.0 | 656 | 12.16 |
-| load_fixed | 1.73 | 190.0 | 328 | 6.08 |
-| fixed_replica | 1.99 | 2.3 | 6 | 0.12 |
+| fixed_source | 2.24 | 133.8 | 599 | 11.10 |
+| fixed_diode | 1.73 | 194.2 | 670 | 12.43 |
+| load_fixed | 1.73 | 194.2 | 335 | 6.21 |
+| fixed_replica | 1.99 | 2.4 | 7 | 0.12 |
 | load_cm | 1.93 | 137.1 | 187 | 3.47 |
 | cm_diode | 1.93 | 137.1 | 264 | 4.90 |
 | cm_tail | 2.72 | 88.9 | 171 | 3.17 |
 | lift | 3.85 | 11.3 | 31 | 0.57 |
 | cm_pair | 2.72 | 53.9 |  | 2.72 |
 
-G = 53.9 uS, dI = 1063 nA (sigma), CMFB offset 2.72 mV; output common mode sigma 19.9 mV by hand against 20.8 mV over the 40 samples above.
+G = 53.9 uS, dI = 1079 nA (sigma), CMFB offset 2.72 mV; output common mode sigma 20.2 mV by hand against 20.6 mV over the 40 samples above.
 
 The fixed load's path (its source, its diode and the fixed-load fingers) gives most of it, and each part is divided by a G of only 54 uS. The attempts to raise G or remove the fixed path, and why none of them is in the block, are in doc/cm_study.md and in the rows' out_of_reach records.
 
 ## Misses
 
-- ota_op.out_cm_error_mv at sf_hot: -20.98
-- ota_op.vds_margin_mv at fs_cold: 42.03
-- ota_op.vds_margin_mv at fs_hot: -59.75
-- ota_loop.dm_loop_f3db at tt: 11.08 (stretch)
-- ota_loop.dm_loop_f3db at ss_hot: 11.59 (stretch)
-- ota_loop.dm_loop_f3db at ss_cold: 11.03 (stretch)
-- ota_loop.dm_loop_f3db at ff_hot: 12.03 (stretch)
-- ota_loop.dm_loop_f3db at ff_cold: 11.84 (stretch)
-- ota_loop.dm_loop_f3db at sf_cold: 9.93 (stretch)
-- ota_loop.dm_loop_f3db at sf_hot: 11.55 (stretch)
-- ota_loop.dm_loop_f3db at fs_cold: 8.633 (stretch)
-- ota_loop.dm_loop_f3db at fs_hot: 3.57 (stretch)
-- ota_loop.dm_loop_f3db at ss_cold_low_rc: 13.38 (stretch)
-- ota_loop.dm_loop_f3db at ff_hot_low_vdd: 11.59 (stretch)
-- ota_loop.dm_loop_f3db at ff_hot_high_rc: 9.77 (stretch)
+- ota_op.vds_margin_mv at fs_hot: -41.08
+- ota_loop.dm_loop_f3db at tt: 10.99 (stretch)
+- ota_loop.dm_loop_f3db at ss_hot: 11.57 (stretch)
+- ota_loop.dm_loop_f3db at ss_cold: 11.04 (stretch)
+- ota_loop.dm_loop_f3db at ff_hot: 11.94 (stretch)
+- ota_loop.dm_loop_f3db at ff_cold: 11.73 (stretch)
+- ota_loop.dm_loop_f3db at sf_cold: 10.1 (stretch)
+- ota_loop.dm_loop_f3db at sf_hot: 11.45 (stretch)
+- ota_loop.dm_loop_f3db at fs_cold: 9.249 (stretch)
+- ota_loop.dm_loop_f3db at fs_hot: 4.988 (stretch)
+- ota_loop.dm_loop_f3db at ss_cold_low_rc: 13.41 (stretch)
+- ota_loop.dm_loop_f3db at ff_hot_low_vdd: 11.56 (stretch)
+- ota_loop.dm_loop_f3db at ff_hot_high_rc: 9.697 (stretch)

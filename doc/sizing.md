@@ -11,7 +11,7 @@ The hand budget misses these rows. No limit has been eased.
 | figure | limit | corners and figures |
 |---|---|---|
 | VG buffer output | at least 0 V | tt -0.004 V, ss_hot -0.014 V, ff_hot -0.041 V, fs_hot -0.024 V, ff_hot_low_vdd -0.028 V, ff_hot_high_rc -0.033 V |
-| phase margin | at least 60 deg | ss_hot 58.7 deg, ff_hot 58.7 deg, sf_hot 57.2 deg, ss_cold_low_rc 57.9 deg |
+| phase margin | at least 60 deg | ss_hot 58.7 deg, ff_hot 58.7 deg, sf_hot 57.3 deg, ss_cold_low_rc 57.9 deg |
 | pair tail | at least 0 V | sf_hot -0.028 V |
 | CMFB tail | at least 0 V | sf_hot -0.035 V |
 | gain | at least 24 dB | fs_cold 23.445 dB, fs_hot 21.169 dB |
@@ -34,7 +34,7 @@ VCM follows the pair: it is the lower of VDD - VSG(pair) - 0.2 V and the VG foll
 | trim | 2 : 4 : 8 units, least step 47.3 fF | binary, even counts |
 | C_m | one unit of 5.33 um, 60.1 fF | costs 0.5 dB of conversion gain |
 | C_in | pair gate plus 10 MiM units of 20 um (8.12 pF) | the crossover, through Cf/(Cf + C_in) above the pole |
-| Miller capacitor | 1 unit of 10.57 um, 140 fF | phase margin of both loops at least 60 deg in the loop bench |
+| Miller capacitor | 1 unit of 11.03 um, 140 fF | phase margin of both loops at least 60 deg in the loop bench |
 | R_b | 1 unit of W = 0.69 um, L = 11.41 um, 35.8 kohm | R_b (2 pF + gate) at most 100 ns at every corner |
 | reference resistor | the R_b unit | one unit cell for both |
 | VCM, VG at tt | 0.431 V, 1.071 V | VCM follows the pair |
@@ -53,7 +53,7 @@ Each amplifier holds these devices. w is the width of one instance of nf fingers
 | src_n | pfet_01v8_lvt | 40.00 | 1.00 | 1 | 3 |
 | cm_tail_p | pfet_01v8_lvt | 16.00 | 1.00 | 1 | 1 |
 | cm_tail_n | pfet_01v8_lvt | 16.00 | 1.00 | 1 | 1 |
-| fixed_source | pfet_01v8_lvt | 23.00 | 1.00 | 1 | 1 |
+| fixed_source | pfet_01v8_lvt | 23.69 | 1.00 | 1 | 1 |
 | in_p | pfet_01v8_lvt | 45.00 | 1.00 | 1 | 4 |
 | in_n | pfet_01v8_lvt | 45.00 | 1.00 | 1 | 4 |
 | fixed_replica_p | pfet_01v8_lvt | 30.00 | 1.00 | 1 | 1 |
@@ -73,10 +73,10 @@ Each amplifier holds these devices. w is the width of one instance of nf fingers
 | lift_n | pfet_01v8_lvt | 4.00 | 2.00 | 1 | 1 |
 | out_p | nfet_01v8_lvt | 144.00 | 0.50 | 1 | 1 |
 | out_n | nfet_01v8_lvt | 144.00 | 0.50 | 1 | 1 |
-| cc_p | cap_mim_m3_1 | 10.57 | 10.57 | 1 | 1 |
-| cc_n | cap_mim_m3_1 | 10.57 | 10.57 | 1 | 1 |
-| cx_p | cap_mim_m3_1 | 6.56 | 6.56 | 1 | 1 |
-| cx_n | cap_mim_m3_1 | 6.56 | 6.56 | 1 | 1 |
+| cc_p | cap_mim_m3_1 | 11.03 | 11.03 | 1 | 1 |
+| cc_n | cap_mim_m3_1 | 11.03 | 11.03 | 1 | 1 |
+| cx_p | cap_mim_m3_1 | 7.27 | 7.27 | 1 | 1 |
+| cx_n | cap_mim_m3_1 | 7.27 | 7.27 | 1 | 1 |
 
 ### Bias devices
 
@@ -208,7 +208,7 @@ Each cell is the hand figure at that corner, marked where it misses its limit. T
 | bandwidth, f(T) applied | MHz | 0.7 to 1.4 MHz | 1.031 | 1.105 | 0.810 | 1.097 | 0.804 |
 | bandwidth, no f(T) | MHz | 0.7 to 1.4 MHz | 1.026 | 0.962 | 0.956 | 0.955 | 0.950 |
 | bandwidth over 1/(2 pi Rf Cf) |  | 0.9 to 1.1  | 0.981 | 0.987 | 0.991 | 0.980 | 0.984 |
-| GBW | MHz | printed | 500 | 691 | 438 | 612 | 388 |
+| GBW | MHz | printed | 500 | 690 | 438 | 611 | 388 |
 | phase margin | deg | at least 60 deg | 68.7 | **58.7 miss** | 74.3 | **58.7 miss** | 73.4 |
 | crossover | MHz | printed | 19 | 31 | 15 | 28 | 13 |
 | loop gain at 1 MHz |  | printed | 13.8 | 16.9 | 11.6 | 16.4 | 11.4 |
@@ -218,7 +218,7 @@ Each cell is the hand figure at that corner, marked where it misses its limit. T
 | white noise | nV/rtHz | printed | 21.5 | 20.4 | 21.5 | 20.8 | 21.8 |
 | 1/f corner | kHz | at most 100 kHz | 12.2 | 16.3 | 9.6 | 15.6 | 9.8 |
 | 3 sigma I/Q gain | dB | -0.3 to 0.3 dB | 0.115 | 0.114 | 0.115 | 0.114 | 0.115 |
-| supply current | uA | at most 800 uA | 518 | 729 | 407 | 660 | 372 |
+| supply current | uA | at most 800 uA | 518 | 730 | 408 | 661 | 373 |
 | Ron | ohm | printed | 63 | 84 | 54 | 69 | 45 |
 | bias ratio |  | printed | 1.000 | 1.408 | 0.786 | 1.274 | 0.720 |
 
@@ -234,17 +234,17 @@ The skewed devices run at 1.14 V, cold with high R and C and hot with low R and 
 | bandwidth, f(T) applied | MHz | 0.7 to 1.4 MHz | 0.810 | 1.098 | 0.832 | 1.298 | 0.840 | 1.101 | 1.103 |
 | bandwidth, no f(T) | MHz | 0.7 to 1.4 MHz | 0.957 | 0.957 | 0.987 | 1.118 | 0.976 | 0.959 | 0.941 |
 | bandwidth over 1/(2 pi Rf Cf) |  | 0.9 to 1.1  | 0.991 | 0.982 | 1.022 | **1.147 miss** | 1.002 | 0.984 | 0.975 |
-| GBW | MHz | printed | 402 | 643 | 393 | 507 | 753 | 610 | 370 |
-| phase margin | deg | at least 60 deg | 75.5 | **57.2 miss** | 88.2 | 106.0 | **57.9 miss** | 60.1 | 74.7 |
+| GBW | MHz | printed | 403 | 642 | 393 | 506 | 752 | 609 | 370 |
+| phase margin | deg | at least 60 deg | 75.5 | **57.3 miss** | 88.2 | 106.0 | **57.9 miss** | 60.1 | 74.7 |
 | crossover | MHz | printed | 13 | 29 | 11 | 11 | 33 | 27 | 13 |
-| loop gain at 1 MHz |  | printed | 10.2 | 17.1 | 5.3 | 2.0 | 18.3 | 15.2 | 10.1 |
+| loop gain at 1 MHz |  | printed | 10.2 | 17.1 | 5.3 | 2.0 | 18.3 | 15.1 | 10.1 |
 | feedback above the pole |  | printed | 0.044 | 0.072 | 0.044 | 0.070 | 0.072 | 0.071 | 0.044 |
 | gain | dB | at least 24 dB | 24.420 | 24.888 | **23.445 miss** | **21.169 miss** | 24.753 | 24.812 | 24.647 |
 | Q lead | deg | 85 to 95 deg | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 |
 | white noise | nV/rtHz | printed | 21.7 | 20.6 | 21.8 | 21.8 | 18.4 | 20.8 | 23.9 |
 | 1/f corner | kHz | at most 100 kHz | 9.2 | 14.4 | 10.5 | 23.9 | 13.7 | 15.6 | 11.1 |
 | 3 sigma I/Q gain | dB | -0.3 to 0.3 dB | 0.115 | 0.114 | 0.115 | 0.114 | 0.115 | 0.114 | 0.115 |
-| supply current | uA | at most 800 uA | 366 | 647 | 414 | 741 | 577 | 660 | 477 |
+| supply current | uA | at most 800 uA | 366 | 648 | 414 | 742 | 578 | 661 | 477 |
 | Ron | ohm | printed | 51 | 80 | 51 | 79 | 53 | 75 | 70 |
 | bias ratio |  | printed | 0.706 | 1.250 | 0.799 | 1.432 | 1.114 | 1.274 | 0.921 |
 
@@ -295,18 +295,18 @@ Vdsat is 2/(gm/ID), and swing is the conv bench's output amplitude on each side.
 
 ## Hand against simulation
 
-The amplifier benches hold IBIAS at the unit current at every corner, so the hand figures here are taken at the bias ratio of 1, unlike the corner tables above. The simulated figures come from `make crossings` (commit a7b6427 with changes, 2026-12-24) on the schematic. The error is the hand figure over the simulated one, less 1. For each figure the table gives tt and the locked corner where the hand model is worst.
+The amplifier benches hold IBIAS at the unit current at every corner, so the hand figures here are taken at the bias ratio of 1, unlike the corner tables above. The simulated figures come from `make crossings` (commit f0a69e0 with changes, 2026-12-24) on the schematic. The error is the hand figure over the simulated one, less 1. For each figure the table gives tt and the locked corner where the hand model is worst.
 
 | figure | unit | corner | hand | simulated | error |
 |---|---|---|---|---|---|
-| GBW | MHz | tt | 499.972 | 323.880 | +54% |
-| phase margin | deg | tt | 68.660 | 71.334 | -4% |
-| phase margin | deg | ff_hot | 58.451 | 63.223 | -8% |
-| loop gain at 1 MHz |  | tt | 13.774 | 11.272 | +22% |
-| loop gain at 1 MHz |  | ss_cold | 12.964 | 10.711 | +21% |
-| least saturation margin | V | tt | 0.067 | 0.122 | -45% |
-| least saturation margin | V | ss_cold | 0.031 | 0.103 | -70% |
-| amplifier current | uA | tt | 219.500 | 218.460 | +0% |
+| GBW | MHz | tt | 499.674 | 320.170 | +56% |
+| phase margin | deg | tt | 68.676 | 70.293 | -2% |
+| phase margin | deg | ff_hot | 58.488 | 62.199 | -6% |
+| loop gain at 1 MHz |  | tt | 13.768 | 11.185 | +23% |
+| loop gain at 1 MHz |  | ss_cold | 12.965 | 10.709 | +21% |
+| least saturation margin | V | tt | 0.067 | 0.116 | -42% |
+| least saturation margin | V | ss_cold | 0.031 | 0.098 | -69% |
+| amplifier current | uA | tt | 219.845 | 218.150 | +1% |
 
 The hand loop takes each stage as one pole with the tables' gm and gds, and the CMFB, the split load and the replica are outside it. Its saturation margin is the least of the headroom inequalities, which take Vdsat as 2/(gm/ID), while the bench reads VDS - VDSAT of every device from the card.
 
