@@ -231,12 +231,13 @@ while $tries < 5
     set tries = "$&nexttry"
   end
 end
-option noopiter=1 gmin=1e-12 gminsteps=1
 if $sane = 0
   echo "Error: spurious operating point, an output more than 1.5 V or a node more than $room V from VCM at every start tried"
   quit
 end
+* the .ac takes its own operating point, so the start that passed must still be the one set
 ac dec 50 1e3 1e9
+option noopiter=1 gmin=1e-12 gminsteps=1
 wrdata closed_i.txt v(bbip)-v(bbin)
 wrdata closed_q.txt v(bbqp)-v(bbqn)
 .endc

@@ -271,3 +271,23 @@ def test_mismatch_bench_room_just_below_the_farthest_node_stops(tmp_path, plain_
     assert "spurious operating point at try 4" in log
     assert "every start tried" in found["error"]
     assert "iq_gain_db" not in found
+
+
+
+@pytest.mark.parametrize("deck, loops", [("mismatch.sp", 1), ("ac.sp", 2)])
+def test_every_ac_runs_before_the_options_are_restored(deck, loops):
+    # An .ac takes its own operating point, with the options set when it runs. In the signoff run
+    # of commit 64f8bdf the hold of ac_tempco at ff_cold passed at its second start, a plain
+    # Newton start, but the options were set back to gmin stepping before its .ac, which then
+    # ran on a dead point (no -3 dB point up to 1 GHz). Each list of starts must therefore be
+    # followed by its .ac before the line that sets the options back.
+    import re as regex
+    text = (ROOT / "benches" / deck).read_text()
+    control = text[text.index(".control"):]
+    restore = "option noopiter=1 gmin=1e-12 gminsteps=1"
+    starts = [match.start() for match in regex.finditer(r"while \$tries < 5", control)]
+    restores = [match.start() for match in regex.finditer(regex.escape(restore), control)]
+    assert len(starts) == loops and len(restores) == loops
+    for start, back in zip(starts, restores):
+        assert start < back
+        assert regex.search(r"^\s*ac (lin|dec) ", control[start:back], regex.M), (deck, start)

@@ -24,6 +24,14 @@ AC-coupled, so the inputs take their common mode from the outputs through Rf. A 
 into each first-stage output keeps the outputs from resting at VDD, a second stable state in which
 the pair, the replica and the fixed loads are all off.
 
+The fixed part carries 3 % more than the ratio of the currents gives, because its fingers sit at
+the second stage's VGS, below their diode's (0.48 against 0.54 V at ss_hot), and each PMOS source
+at a VDS of its own; at the plain ratio the output common mode settled 9.7 to 16.0 mV below VCM,
+and with the 3 % it lies within 2.8 mV of VCM at the five corners. The second stage is one finger
+of 144 um at L = 0.5 um a side. Its low VGS leaves the pair its drain-source room, and its low
+saturation voltage the outputs theirs, where mismatch takes an output well below VCM at ss_hot
+(doc/iq_mixer_tia.md).
+
 Each first-stage output has a MiM capacitor of CC + CX (140 + 110 fF) to its own output
 and one of CX to the other output. The differential loop sees CC, and the common-mode loop sees
 CC + 2 CX, so the CMFB steers about a quarter of the load and still crosses over below the output

@@ -90,23 +90,26 @@ signoff/pending until the block is drawn.
 | iq_mismatch_3sigma_tempco | mismatch_tempco | -0.474 to +0.449 dB at ss_hot (37 of 40), a miss | -0.3 to 0.3 dB |
 
 Each sample of the two rows of the slow corners takes the code of its own search at 27 C, and the
-locked row iq_mismatch_3sigma is not called met while they are open. Sample 37 at ss_cold, and
-samples 5, 9 and 26 of the form with the coefficient, have no operating point: every start of the
-fixed list ends on the res_xhigh_po bodies' spurious point (in sample 37 the amplifier inputs sit
-near -0.9 V), so signoff counts those rows undecided. Under mismatch the output common-mode error and the output
-offset take the amplifiers towards the edge of their room at the slow corners: the input pair's
-drain-source room at ss_hot, where VCM is the switch replica's level, and the output devices' room
-above VCM at ss_cold. The amplifier's sizes (doc/amplifier.md) give that room inside the
-amplifier, because a higher VCM at ss_hot, with VG held at T, leaves the switches less gate drive
-and slowed the start. With the coefficient the bias current is about a fifth higher at ss_hot and
-VCM lower, and the spread still misses.
+locked row iq_mismatch_3sigma is called met only with them. Under mismatch an output sits away
+from VCM by the CMFB's error and by the offset that the shared RF node passes between the paths
+(about 40 mV at ss_hot with the coefficient). With a second stage of 48 um the outputs then sat
+near 0.18 V, where that device's gds nearly doubled and the pair kept only about 0.18 V of VSD, so
+the loop gain at 200 kHz differed between the paths and the form with the coefficient missed.
+The second stage of 144 um has a lower VGS and saturation voltage, and the fixed part of the load
+is centred so that the output common mode sits within 3 mV of VCM at the five corners
+(doc/amplifier.md).
 
 The static benches hold the switches in one state (the on-gates at v(VG) + VDD/2), couple the
 source through 1 F, go straight to gmin stepping with 1 Tohm from every node to ground and the
-reference's nodes set, and stop on an operating point with an output beyond a rail: the kit's
-res_xhigh_po bodies allow spurious operating points, which mismatch samples reached without these
-measures. The noise bench replaces every res_xhigh_po instance by a linear resistor of the kit's
-value at the corner, because the kit's body has no thermal noise in ngspice. 
+reference's nodes set, and refuse an operating point with an output beyond a rail or an
+amplifier input or output more than 0.5 V from VCM. The kit's res_xhigh_po body turns negative at
+about a hundred volts, so the block has spurious solutions in which the nodes between series units
+of Rf and R_in sit at 1e9 to 1e10 V; one of them left the outputs inside the rails with an input at
+19 V. A refused point is retried from a fixed list of starts, the last of which is source
+stepping alone, and every sample of the mismatch rows is decided. The noise bench replaces every
+res_xhigh_po instance by a linear resistor of the kit's value at the corner, because the kit's
+body has no thermal noise in ngspice.
+
 ## Figures with the LO running
 
 conv from `signoff sim signoff/surfbaseband.toml conv --schematic` at commit f85d9f7, because
