@@ -52,8 +52,8 @@ gain_tempco and iq_mismatch_3sigma_tempco are judged on the extracted netlist wi
 res_xhigh_po length scaled by the card's f(T), and the bias current is sized with the coefficient
 applied. The other rows, flicker_corner and the other mismatch rows among them, are judged
 without the coefficient, although it moves their figures as well. At ss_hot, for example, the I/Q
-gain mismatch over 40 samples has a sigma of 0.080 dB without it and 0.154 dB with it (rows
-iq_mismatch_3sigma_slow and iq_mismatch_3sigma_tempco, the signoff run of commit f85d9f7).
+gain mismatch over 40 samples has a sigma of 0.037 dB without it and 0.045 dB with it (rows
+iq_mismatch_3sigma_slow and iq_mismatch_3sigma_tempco, the signoff run of commit 0397c15).
 
 ## Start-up
 
@@ -65,29 +65,33 @@ tail would then hide inside its own final value.
 While the bias's one shot (PRE) runs, the amplifiers' inputs, the mixer-side nodes and the
 outputs are held on a precharge line that a follower drives to a copy of VCM (doc/bias.md). Each
 input node then starts at its final common mode, which it could otherwise reach only through Rf
-into C_in and the RF coupling, a time constant of about 5 us.
+into C_in and the RF coupling, a time constant of about 5 us. Under mismatch a sample's output
+common mode settles away from VCM by the CMFB's error, and the rest still comes that way: of
+samples 1 to 15 at ss_cold, nine settle in 1.38 to 3.04 us, three are still more than 1 % away at
+5.5 us and three stop on the kit's resistor-body overflow (`signoff sim` of startup with 15
+samples at commit 64f8bdf; case precharge_mismatch in signoff/pending).
 
 ## Static figures on the schematic
 
-From the signoff run of commit f85d9f7 on this machine (`signoff run signoff/surfbaseband.toml`),
+From the signoff run of commit 0397c15 on this machine (`signoff run signoff/surfbaseband.toml`),
 at the five locked corners (the mismatch rows on 40 fixed-seed samples). The layout does not
 exist yet, so signoff holds each row on the schematic only (ROW/schematic) and every row stays in
 signoff/pending until the block is drawn.
 
 | row | bench | figure at its worst corner | limit |
 |---|---|---|---|
-| bandwidth | ac | 0.959 MHz at ff_cold (0.959 to 1.032 MHz; codes 2, 7, 0, 6, 0) | 0.7 to 1.4 MHz |
-| bandwidth_tempco | ac_tempco | 0.813 MHz at ff_cold (0.813 to 1.131 MHz, the 27 C code held) | 0.7 to 1.4 MHz |
-| hand_bandwidth | ac | 0.987 at tt (0.975 to 1.003 at the five corners) | 0.9 to 1.1 |
-| flicker_corner | noise | 14.3 kHz at ss_hot (11.3 to 14.3 kHz) | at most 100 kHz (30 kHz stretch) |
-| input_noise | noise | 24.1 nV/rtHz at tt (21.0 to 26.0) | printed |
-| supply_current | idd | 598.1 uA at ss_hot | at most 800 uA |
-| supply_current_tempco | idd_tempco | 712.7 uA at ss_hot | at most 800 uA |
-| powerdown_current | idd | 1.55 uA at ff_hot, a miss of the stretch row | 1 uA, printed |
+| bandwidth | ac | 0.955 MHz at ff_cold (0.955 to 1.025 MHz; codes 2, 7, 0, 6, 0) | 0.7 to 1.4 MHz |
+| bandwidth_tempco | ac_tempco | 0.810 MHz at ff_cold (0.810 to 1.158 MHz, the 27 C code held) | 0.7 to 1.4 MHz |
+| hand_bandwidth | ac | 0.981 at tt (0.966 to 0.998 at the five corners) | 0.9 to 1.1 |
+| flicker_corner | noise | 14.2 kHz at ss_hot (11.3 to 14.2 kHz) | at most 100 kHz (30 kHz stretch) |
+| input_noise | noise | 24.3 nV/rtHz at tt (21.2 to 26.2) | printed |
+| supply_current | idd | 598.6 uA at ss_hot | at most 800 uA |
+| supply_current_tempco | idd_tempco | 714.9 uA at ss_hot | at most 800 uA |
+| powerdown_current | idd | 1.56 uA at ff_hot, a miss of the stretch row | 1 uA, printed |
 | iq_mismatch_3sigma | mismatch | -0.106 to +0.098 dB at tt | -0.3 to 0.3 dB |
 | iq_mismatch_tt | mismatch | 0.000 dB | -0.3 to 0.3 dB |
-| iq_mismatch_3sigma_slow | mismatch_corners | -0.249 to +0.229 dB at ss_hot (40 samples), -0.219 to +0.202 dB at ss_cold (39 of 40), undecided | -0.3 to 0.3 dB |
-| iq_mismatch_3sigma_tempco | mismatch_tempco | -0.474 to +0.449 dB at ss_hot (37 of 40), a miss | -0.3 to 0.3 dB |
+| iq_mismatch_3sigma_slow | mismatch_corners | -0.117 to +0.107 dB at ss_hot, -0.130 to +0.122 dB at ss_cold (40 samples each) | -0.3 to 0.3 dB |
+| iq_mismatch_3sigma_tempco | mismatch_tempco | -0.142 to +0.130 dB at ss_hot (40 samples) | -0.3 to 0.3 dB |
 
 Each sample of the two rows of the slow corners takes the code of its own search at 27 C, and the
 locked row iq_mismatch_3sigma is called met only with them. Under mismatch an output sits away
@@ -112,20 +116,18 @@ body has no thermal noise in ngspice.
 
 ## Figures with the LO running
 
-conv from `signoff sim signoff/surfbaseband.toml conv --schematic` at commit f85d9f7, because
-conv ran out of its 30 minutes in the signoff run of that commit while other jobs shared the
-cores; the other rows from that signoff run. At the five locked corners, with the precharge line
-in the bias and conv at a 19 ps step.
+From the signoff run of commit 0397c15, at the five locked corners, with the precharge line in
+the bias and conv at a 19 ps step.
 
 | row | bench | figure at its worst corner | limit |
 |---|---|---|---|
-| gain | conv | 24.76 dB at ss_hot (24.76 to 25.13 dB) | at least 24 dB |
-| gain_tempco | conv_tempco | 24.58 dB at ss_hot | at least 24 dB |
-| iq_mismatch | conv | 0.0071 dB at ss_hot | -0.3 to 0.3 dB |
-| iq_phase | conv | 89.98 deg at ss_hot (89.98 to 89.99) | 85 to 95 deg |
-| startup, startup_short | startup | 1.48 us at ss_cold (0.89 to 1.48 us) | at most 5 us (4.76 us short form) |
-| startup_stretch | startup | 1.48 us at ss_cold | at most 2 us |
-| startup_tempco | startup_tempco | 1.67 us at ss_cold (1.21 us at ff_cold) | at most 5 us |
+| gain | conv | 24.74 dB at ss_cold (24.74 to 24.96 dB) | at least 24 dB |
+| gain_tempco | conv_tempco | 24.75 dB at ss_hot | at least 24 dB |
+| iq_mismatch | conv | 0.0079 dB at ss_hot | -0.3 to 0.3 dB |
+| iq_phase | conv | 90.03 deg at ss_hot (90.00 to 90.03) | 85 to 95 deg |
+| startup, startup_short | startup | 1.51 us at ss_cold (0.86 to 1.51 us) | at most 5 us (4.76 us short form) |
+| startup_stretch | startup | 1.51 us at ss_cold | at most 2 us |
+| startup_tempco | startup_tempco | 1.69 us at ss_cold (1.20 us at ff_cold) | at most 5 us |
 
 conv drives each LO pin through 2 pF with VDD/2 (1 + tanh(7.65 sin(2 pi f t))), 915 MHz, and the
 RF pins through 10 pF with a 915.2 MHz tone of 1 mV EMF from 2 x 50 ohm. A constant, the 200 kHz
