@@ -147,6 +147,20 @@ def test_block_ac_at_tt_keeps_the_sizing_code_and_the_hand_pole(tmp_path):
     assert abs(found["gain_i_db"] - hand_db) < 1.0
 
 
+def block_netlist():
+    """The sizing's study and the block's netlist written from it, with the kit checked."""
+    from test_ota_benches import COMBINED
+    from surfbaseband.block import bias, network, ota, top
+    from surfbaseband.sizing import biasnet, design
+    if not os.environ.get("PDK_ROOT") or not COMBINED.is_dir():
+        pytest.fail(f"the kit's models are missing: PDK_ROOT is {os.environ.get('PDK_ROOT')!r}")
+    study = design.study()
+    sizes = study.design
+    return study, "\n".join([top.netlist(sizes), ota.netlist(sizes.ota), network.netlist(sizes),
+                              bias.netlist(biasnet.reference_length(study.devices,
+                                                                   study.corners[0]))])
+
+
 def test_trim_code_is_kept_per_die_and_the_bandwidth_falls_with_the_resistors(tmp_path):
     # The case trim_per_die: the code found at 27 C is held on a netlist whose res_xhigh_po
     # lengths are forced to 1.2 times, so the code stays and the bandwidth falls by 1/1.2. The
@@ -156,12 +170,7 @@ def test_trim_code_is_kept_per_die_and_the_bandwidth_falls_with_the_resistors(tm
     from surfbaseband.block import bias, build, network, ota, top
     from surfbaseband.measure import tempco_bench
     from surfbaseband.sizing import biasnet, design, tempco
-    if not os.environ.get("PDK_ROOT") or not COMBINED.is_dir():
-        pytest.fail(f"the kit's models are missing: PDK_ROOT is {os.environ.get('PDK_ROOT')!r}")
-    study = design.study()
-    sizes = study.design
-    netlist = "\n".join([top.netlist(sizes), ota.netlist(sizes.ota), network.netlist(sizes),
-                         bias.netlist(biasnet.reference_length(study.devices, study.corners[0]))])
+    study, netlist = block_netlist()
     deck = (ROOT / "benches" / "ac.sp").read_text()
     poles = tmp_path / "poles.json"
     poles.write_text(build.poles(study))
@@ -199,12 +208,7 @@ def mismatch_run(folder, deck):
     from surfbaseband.block import bias, network, ota, top
     from surfbaseband.measure import tempco_bench
     from surfbaseband.sizing import biasnet, design
-    if not os.environ.get("PDK_ROOT") or not COMBINED.is_dir():
-        pytest.fail(f"the kit's models are missing: PDK_ROOT is {os.environ.get('PDK_ROOT')!r}")
-    study = design.study()
-    sizes = study.design
-    netlist = "\n".join([top.netlist(sizes), ota.netlist(sizes.ota), network.netlist(sizes),
-                         bias.netlist(biasnet.reference_length(study.devices, study.corners[0]))])
+    study, netlist = block_netlist()
     folder.mkdir()
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     print(f"ngspice mismatch.sp at tt in {folder.name}")
